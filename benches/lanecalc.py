@@ -1,0 +1,97 @@
+"""Arithmetic of the lane: pulse responses, the lock-phase relation, eye, alignment, balance."""
+import numpy as np
+
+from spice import crossings
+
+
+def pulse_from_ac(freqs, response, ui, edge, step=0.25e-12, span=4e-9):
+    """Response to one UI pulse (1 V, trapezoid with 10-90 % edge time edge) from a transfer function sampled on freqs."""
+    count = int(round(span / step))
+    grid = np.fft.rfftfreq(count, step)
+    h = np.interp(grid, freqs, response.real, right=0.0) + 1j * np.interp(grid, freqs, response.imag, right=0.0)
+    rise = edge / 0.8
+    # trapezoid: rectangle of width ui convolved with a rectangle of width rise
+    spectrum = ui * np.sinc(grid * ui) * np.sinc(grid * rise) * np.exp(-1j * np.pi * grid * (ui + rise))
+    time = np.arange(count) * step
+    return time, np.fft.irfft(h * spectrum, count) / step
+
+
+def eye_centre(time, pulse, ui):
+    """Sampling offset after launch and inner eye height of one pulse response (cursor less every other cursor)."""
+    best = (-np.inf, 0.0)
+    period = len(time)
+    step = time[1] - time[0]
+    per_ui = int(round(ui / step))
+    for start in range(per_ui):
+        cursors = pulse[start::per_ui][:period // per_ui]
+        main = int(np.argmax(cursors))
+        inner = cursors[main] - (np.sum(np.abs(cursors)) - abs(cursors[main]))
+        if inner > best[0]:
+            best = (inner, time[start + main * per_ui])
+    return best[1], best[0]
+
+
+def lock_offset(time, pulse, lo_i, lo_q, ui, mixer_delay):
+    """Launch offsets tau in [0, 2 ui) at which the I and Q products of one pulse are equal and of one sign.
+
+    lo_i, lo_q: functions of time (the LO waveforms at the mixers, either period 2 ui). The
+    baseband of a pulse launched at tau is a(tau) = integral h(t - tau - mixer_delay) lo_i(t) dt,
+    b likewise with lo_q; the loop locks u = a + jb at pi/4 (mod pi), so a = b.
+    """
+    taus = np.arange(0.0, 2 * ui, 0.05e-12)
+    step = time[1] - time[0]
+    a = np.array([np.sum(pulse * lo_i(time + tau + mixer_delay)) * step for tau in taus])
+    b = np.array([np.sum(pulse * lo_q(time + tau + mixer_delay)) * step for tau in taus])
+    d = a - b
+    found = []
+    for k in range(len(taus) - 1):
+        if d[k] == 0 or d[k] * d[k + 1] < 0:
+            x = taus[k] + (taus[k + 1] - taus[k]) * d[k] / (d[k] - d[k + 1])
+            if a[k] * b[k] > 0 and abs(a[k]) > 0.2 * np.max(np.abs(a)):
+                found.append(x)
+    return found, taus, a, b
+
+
+def wrap(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def sample(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+def inner_eye(values, bits):
+    """Least one less largest zero, in the unit of values; negative when closed."""
+    values, bits = np.asarray(values), np.asarray(bits)
+    if not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("the eye needs ones and zeros")
+    return values[bits == 1].min() - values[bits == 0].max()
+
+
+def align(received, sent, period=127):
+    """Best start in the repeating sent pattern for a received run: (start, errors, next best errors)."""
+    received = np.asarray(received, dtype=int)
+    if received.size == 0:
+        raise ValueError("nothing received")
+    scores = []
+    for start in range(period):
+        expected = sent[(start + np.arange(received.size)) % period]
+        scores.append(int(np.sum(expected != received)))
+    order = np.argsort(scores, kind="stable")
+    return int(order[0]), scores[order[0]], scores[order[1]]
+
+
+def pd_balance(a, b, vref):
+    """Mean of sgn(a - b) sgn(a + b) over samples outside the dead zone (dropped only where |a| and |b| are both under vref)."""
+    a, b = np.asarray(a), np.asarray(b)
+    kept = (np.abs(a) >= vref) | (np.abs(b) >= vref)
+    if kept.sum() == 0:
+        raise ValueError("every sample lies in the dead zone")
+    return float(np.mean(np.sign(a[kept] - b[kept]) * np.sign(a[kept] + b[kept]))), int(kept.sum())
+
+
+def phase_of(a, b):
+    """Angle of u = a + jb, mod pi, from the mean of u squared (radians in [0, pi))."""
+    u = np.asarray(a) + 1j * np.asarray(b)
+    return float(np.angle(np.mean(u * u)) / 2 % np.pi)

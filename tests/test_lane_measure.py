@@ -1,0 +1,150 @@
+"""The lane's own measurements, on signals with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from lanecalc import align, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
+from spice import SimulationError, crossings, prbs7, read_raw  # noqa: E402
+
+UI = 100e-12
+
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 1e-9, 20001)
+    signal = np.sin(2 * np.pi * 5e9 * t - 0.3)
+    rising = crossings(t, signal)
+    falling = crossings(t, signal, rising=False)
+    expected = (0.3 / (2 * np.pi) + np.arange(5)) / 5e9
+    assert np.allclose(rising, expected[expected < 1e-9], atol=1e-15)
+    assert np.allclose(falling - rising[: len(falling)], 100e-12, atol=1e-15)
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert not any(np.array_equal(bits[:127], np.roll(bits[:127], k)) for k in range(1, 127))
+    assert list(bits[:7]) == [1] * 7
+
+
+def test_inner_eye_signs_and_orders():
+    values = np.array([0.20, -0.15, 0.10, -0.30])
+    bits = np.array([1, 0, 1, 0])
+    assert inner_eye(values, bits) == pytest.approx(0.10 + 0.15)
+    assert inner_eye(values[::-1], bits[::-1]) == pytest.approx(0.25)
+    assert inner_eye(-values, 1 - bits) == pytest.approx(0.25)
+    assert inner_eye(np.array([0.1, 0.2]), np.array([0, 1])) == pytest.approx(0.1)
+    assert inner_eye(np.array([0.3, -0.1, 0.05]), np.array([0, 1, 1])) < 0
+    with pytest.raises(ValueError):
+        inner_eye(np.array([0.1, 0.2]), np.array([1, 1]))
+
+
+def test_align_finds_the_start_and_counts_errors():
+    sent = prbs7(127)
+    received = np.tile(sent, 3)[40:240]
+    start, errors, following = align(received, sent)
+    assert (start, errors) == (40, 0)
+    assert following > 50
+    flipped = received.copy()
+    flipped[[3, 77]] ^= 1
+    start, errors, _ = align(flipped, sent)
+    assert (start, errors) == (40, 2)
+    with pytest.raises(ValueError):
+        align(np.array([], dtype=int), sent)
+
+
+def test_pd_balance_and_dead_zone():
+    a = np.array([0.5, 0.5, 0.01, -0.5])
+    b = np.array([0.1, 0.9, 0.01, 0.5])
+    balance, kept = pd_balance(a, b, 0.05)
+    # sgn(a-b)sgn(a+b): +1, -1, dropped, sign(-1)*sign(0) = 0
+    assert kept == 3
+    assert balance == pytest.approx((1 - 1 + 0) / 3)
+    # a sample is dropped only where both are under VREF
+    balance, kept = pd_balance(np.array([0.01]), np.array([0.5]), 0.05)
+    assert (kept, balance) == (1, -1.0)
+    with pytest.raises(ValueError):
+        pd_balance(np.array([0.01]), np.array([0.01]), 0.05)
+
+
+def test_phase_of_is_mod_pi():
+    r = np.linspace(-1, 1, 101)
+    assert phase_of(r * np.cos(0.4), r * np.sin(0.4)) == pytest.approx(0.4)
+    assert phase_of(r * np.cos(0.4 + np.pi), r * np.sin(0.4 + np.pi)) == pytest.approx(0.4)
+    assert phase_of(r * np.cos(2.0), r * np.sin(2.0)) == pytest.approx(2.0)
+
+
+def test_pulse_of_a_flat_channel_is_the_trapezoid():
+    freqs = np.linspace(0, 100e9, 4001)
+    t, pulse = pulse_from_ac(freqs, np.ones_like(freqs, dtype=complex), UI, 30e-12)
+    step = t[1] - t[0]
+    assert np.sum(pulse) * step == pytest.approx(UI, rel=1e-3)
+    assert pulse.max() == pytest.approx(1.0, abs=0.02)
+    half = t[pulse > 0.5]
+    assert half[-1] - half[0] == pytest.approx(UI, abs=2e-12)
+    # a pure delay moves it, and halving the response halves it
+    t, late = pulse_from_ac(freqs, 0.5 * np.exp(-2j * np.pi * freqs * 200e-12), UI, 30e-12)
+    assert t[np.argmax(late)] - t[np.argmax(pulse)] == pytest.approx(200e-12, abs=1e-12)
+    assert late.max() == pytest.approx(0.5, abs=0.01)
+
+
+def test_eye_centre_of_a_symmetric_pulse():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    pulse = np.exp(-((t - 0.6e-9) / 40e-12) ** 2)
+    centre, eye = eye_centre(t, pulse, UI)
+    assert centre == pytest.approx(0.6e-9, abs=0.3e-12)
+    assert eye == pytest.approx(1.0 - 2 * np.exp(-((100 / 40) ** 2)) - 2 * np.exp(-((200 / 40) ** 2)), abs=1e-3)
+
+
+def test_lock_offset_of_a_symmetric_pulse():
+    """A pulse centred at tc gives a = b where the I crossing lies T/4 after tc (the architecture's relation)."""
+    t = np.arange(0, 2e-9, 0.25e-12)
+    tc = 0.5e-9
+    pulse = np.exp(-((t - tc) / 35e-12) ** 2)
+    omega = np.pi / UI
+    # Q lags I by a quarter of the LO period (50 ps); I = sin rises at t = 0 (mod 200 ps)
+    taus, *_ = lock_offset(t, pulse, lambda x: np.sin(omega * x), lambda x: np.sin(omega * (x - 50e-12)), UI, 0.0)
+    assert len(taus) == 2
+    assert taus[1] - taus[0] == pytest.approx(UI, abs=0.1e-12)
+    for tau in taus:
+        # I crosses a quarter UI after the pulse centre, Q a quarter UI before it
+        assert wrap(tau + tc + 25e-12, UI) == pytest.approx(0.0, abs=0.2e-12)
+        assert wrap(tau + tc - 75e-12, UI) == pytest.approx(0.0, abs=0.2e-12)
+    moved, *_ = lock_offset(t, pulse, lambda x: np.sin(omega * x), lambda x: np.sin(omega * (x - 50e-12)), UI, 7e-12)
+    assert wrap(moved[0] - taus[0] + 7e-12, UI) == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_wrap():
+    assert wrap(130e-12, UI) == pytest.approx(30e-12)
+    assert wrap(-60e-12, UI) == pytest.approx(40e-12)
+    assert wrap(49e-12, UI) == pytest.approx(49e-12)
+
+
+def _raw(tmp_path, names, rows, complex_=False, cut=0):
+    header = "Title: test\nDate: now\nPlotname: Transient Analysis\nFlags: " + ("complex" if complex_ else "real") + "\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+    header += "".join(f"\t{k}\t{name}\tvoltage\n" for k, name in enumerate(names)) + "Binary:\n"
+    values = np.array(rows, dtype=complex if complex_ else float)
+    body = np.stack([values.real, values.imag], axis=-1).astype("<f8").tobytes() if complex_ else values.astype("<f8").tobytes()
+    path = tmp_path / "x.raw"
+    path.write_bytes(header.encode() + body[: len(body) - cut])
+    return path
+
+
+def test_read_raw_real_and_complex(tmp_path):
+    data = read_raw(_raw(tmp_path, ["time", "v(a)"], [[0, 1.5], [1e-12, -2.0]]))
+    assert list(data["v(a)"]) == [1.5, -2.0]
+    data = read_raw(_raw(tmp_path, ["frequency", "v(a)"], [[1e9, 1 + 2j], [2e9, 3 - 1j]], complex_=True))
+    assert data["v(a)"][1] == 3 - 1j
+
+
+def test_read_raw_refuses_a_cut_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_raw(_raw(tmp_path, ["time", "v(a)"], [[0, 1.5], [1e-12, -2.0]], cut=8))
+    path = tmp_path / "y.raw"
+    path.write_text("Title: nothing\n")
+    with pytest.raises(SimulationError):
+        read_raw(path)
