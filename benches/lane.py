@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The transistor lane: block sweep at the corner, code choice, then the whole receiver in two passes."""
 import argparse
-import json
 import os
 import sys
 import time as clock
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lanecalc import align, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
+from lanecalc import align, integral, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
 from spice import ROOT, SimulationError, crossings, fail, prbs7, run  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -301,12 +300,12 @@ def periodic(time, signal, period, start, stop):
 
 
 def serial_order():
-    """Serial position, within a word, of the bit on each demux15 output q0..q39."""
-    order = json.loads((ROOT / "benches" / "bit_order.json").read_text())
-    positions = order["position_of_q"]
-    if sorted(positions) != list(range(40)):
-        raise ValueError("bit_order.json: position_of_q is not a permutation of 0..39")
-    return np.array(positions)
+    """Serial position, within a word, of the bit on each demux15 output q0..q39.
+
+    demux14's q_i carries bit 8k + i of each group of eight (q0 earliest); demux15's q[5i + j] holds
+    the j-th bit in time of its lane d_i, and lane d_i is demux14's q_i.
+    """
+    return np.array([8 * j + i for i in range(8) for j in range(5)])
 
 
 def main():
@@ -445,8 +444,8 @@ def measure(lane, plot):
     # ENERGY
     window = (t >= CHECK_FROM) & (t <= PASS2_STOP)
     span = t[window][-1] - t[window][0]
-    power = (-np.trapz(second["i(vvcc)"][window], t[window]) * lane.vcc
-             - np.trapz(second["i(vvdd)"][window], t[window]) * lane.vdd) / span
+    power = (-integral(t[window], second["i(vvcc)"][window]) * lane.vcc
+             - integral(t[window], second["i(vvdd)"][window]) * lane.vdd) / span
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"energy_pj = {power * ui * 1e12:.3f}")
 

@@ -95,3 +95,9 @@ def phase_of(a, b):
     """Angle of u = a + jb, mod pi, from the mean of u squared (radians in [0, pi))."""
     u = np.asarray(a) + 1j * np.asarray(b)
     return float(np.angle(np.mean(u * u)) / 2 % np.pi)
+
+
+def integral(time, signal):
+    """Trapezoidal integral over the given samples."""
+    time, signal = np.asarray(time), np.asarray(signal)
+    return float(np.sum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time)))

@@ -1,6 +1,7 @@
 """ngspice runs for the project's command benches: decks in, vectors out, any failure fatal."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -54,8 +55,9 @@ def run(folder, name, body, header, netlist, vectors, minutes=60):
     raw.unlink(missing_ok=True)
     includes = [f'.include "{header}"', f'.include "{netlist}"'] if header else [f'.include "{netlist}"']
     deck = "\n".join([f"* {name}", *includes, body.strip(), ".control", "set num_threads=1", "set filetype=binary",
-                      "run", "rusage totcputime", f"write {raw.name} {' '.join(vectors)}", ".endc", ".end", ""])
+                      "run", f"write {raw.name} {' '.join(vectors)}", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
@@ -67,8 +69,9 @@ def run(folder, name, body, header, netlist, vectors, minutes=60):
     if done.returncode != 0 or bad or not raw.exists():
         reason = bad[0] if bad else f"exit code {done.returncode}" if done.returncode else "no raw file written"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
-    cpu = re.search(r"(?i)total cpu time[^=:]*[=:]\s*([\d.eE+-]+)", log)
-    return read_raw(raw), log, float(cpu[1]) if cpu else float("nan")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return read_raw(raw), log, cpu
 
 
 def crossings(time, signal, rising=True, level=0.0):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lanecalc import align, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
+from lanecalc import align, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
 from spice import SimulationError, crossings, prbs7, read_raw  # noqa: E402
 
 UI = 100e-12
@@ -148,3 +148,10 @@ def test_read_raw_refuses_a_cut_file(tmp_path):
     path.write_text("Title: nothing\n")
     with pytest.raises(SimulationError):
         read_raw(path)
+
+
+def test_integral_of_a_ramp_and_a_sine():
+    t = np.linspace(0, 2.0, 2001)
+    assert integral(t, 3 * t) == pytest.approx(6.0)
+    assert integral(t, np.sin(np.pi * t)) == pytest.approx(0.0, abs=1e-9)
+    assert integral(t[::-1], 3 * t[::-1]) == pytest.approx(-6.0)
