@@ -2,6 +2,7 @@
 """The transistor lane: block sweep at the corner, code choice, then the whole receiver in two passes."""
 import argparse
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -22,13 +23,23 @@ F_TARGET = 5e9
 IREF = 50e-6
 VREF_CODE = 3
 TRIM_MID = 16
-PASS1_STOP = 8e-9
-PASS2_STOP = 36e-9
-CHECK_FROM = 16e-9             # words captured from here on are all compared
+PASS1_STOP = 7e-9
+PASS2_STOP = 29.5e-9
+PD_RELEASE = 0.1e-9
+CHECK_FROM = 12e-9             # words captured from here on are all compared
 HIER = ["sampler", "div2", "demux14", "rx_top"]
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
-DAC_BITS = 10
+
+
+def _dac_bits():
+    """The fine-tuning DAC's width, from the idac cell's ports."""
+    text = (ROOT / "circuits" / "idac.sp").read_text()
+    ports = re.search(r"(?im)^\.subckt\s+idac\s+(.*)", text)[1].split()
+    return sum(bool(re.fullmatch(r"d\d+", port)) for port in ports)
+
+
+DAC_BITS = _dac_bits()
 
 
 class Lane:
@@ -36,6 +47,7 @@ class Lane:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vcc, self.vdd, self.corner = vcc, vdd, corner
         self.cpu = {}
+        self.delays = {}
         self.includes = "\n".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"' for name in HIER)
         self.includes += f'\n.include "{ROOT / "channel" / "channel.sp"}"'
 
@@ -45,9 +57,13 @@ class Lane:
         return data
 
     # BENCH PIECES
+    def power_up(self):
+        """pd high at the operating point, released at 0.1 ns: the receiver starts as from idle, with the .ic kept."""
+        return f"vpd pd0 0 pwl(0 {self.vdd} {PD_RELEASE} {self.vdd} {PD_RELEASE + 50e-12} 0)\nrpd pd0 pd 1k"
+
     def supplies(self):
         return "\n".join([
-            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", "vpd pd 0 0",
+            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
             f"xbias iref pd {BIAS_LINES} vtt vcc vdd 0 bias"])
 
     def bits(self, names, values):
@@ -95,8 +111,7 @@ class Lane:
 
     # BLOCK SWEEP
     def vco_frequency(self, band, dac):
-        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), self.clock_loads(),
-                          ".tran 1p 4n", ".options method=gear maxstep=2p"])
+        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), ".tran 2p 3n", ".options method=gear rshunt=1e9"])
         data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"])
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
@@ -178,7 +193,7 @@ class Lane:
                 "xbb bbp bbn ap an ib_bbi vcc 0 bbamp",
                 "xbbq bqp bqn bp bn ib_bbq vcc 0 bbamp",
                 "xcomb ap an bp bn dp dn sp sn combiner",
-                ".tran 1p 8n", ".options method=gear maxstep=2p"])
+                ".tran 2p 8n", ".options method=gear rshunt=1e9"])
             data = self.sim(f"mixer_{label}", body, ["v(ap)", "v(an)", "v(rfp)", "v(rfn)", "v(lop)", "v(lon)"])
             t = data["time"]
             window = t > 5e-9
@@ -194,23 +209,49 @@ class Lane:
         # one bit flips the sign of both a and b, so the delay is known mod one UI
         return wrap((measured - ideal) / omega, period / 2), results
 
-    def pi_table(self, band, dac, ui):
-        """CK's rising crossing after LO I's, and LO Q's after LO I's, for each interpolator code."""
+    def ck_delay(self, band, dac, pick, ui):
+        """CK's rising crossing after LO I's (mod 2 ui), and LO Q's after LO I's, at one interpolator code."""
+        if (band, dac, pick) in self.delays:
+            return self.delays[band, dac, pick]
+        body = "\n".join([self.supplies(), self.clock_path(band, dac, pick), self.clock_loads(),
+                          ".tran 2p 2.5n", ".options method=gear rshunt=1e9"])
+        data = self.sim(f"pi_c{pick:02d}", body, ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)"])
+        t = data["time"]
+        lo_i = crossings(t, data["v(loip)"] - data["v(loin)"])
+        lo_q = crossings(t, data["v(loqp)"] - data["v(loqn)"])
+        ck = crossings(t, data["v(ckp)"] - data["v(ckn)"])
+        lo_i, lo_q, ck = lo_i[lo_i > 1.5e-9], lo_q[lo_q > 1.5e-9], ck[ck > 1.5e-9]
+        if min(len(lo_i), len(lo_q), len(ck)) < 2:
+            raise SimulationError(f"no clock at interpolator code {pick}")
+        reference = lo_i[0]
+        self.delays[band, dac, pick] = float((ck[0] - reference) % (2 * ui)), float((lo_q[0] - reference) % (2 * ui))
+        return self.delays[band, dac, pick]
+
+    def pick_pi(self, band, dac, ui, target):
+        """The code whose CK crossing lies nearest target after LO I (mod one UI, both CK edges sample).
+
+        The delay is monotonic in the code over less than a UI: four codes are simulated,
+        the code is interpolated, and its neighbours are simulated to choose.
+        """
         table = {}
-        for pick in range(16):
-            body = "\n".join([self.supplies(), self.clock_path(band, dac, pick), self.clock_loads(),
-                              ".tran 1p 3n", ".options method=gear maxstep=2p"])
-            data = self.sim(f"pi_c{pick:02d}", body, ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)"])
-            t = data["time"]
-            lo_i = crossings(t, data["v(loip)"] - data["v(loin)"])
-            lo_q = crossings(t, data["v(loqp)"] - data["v(loqn)"])
-            ck = crossings(t, data["v(ckp)"] - data["v(ckn)"])
-            lo_i, lo_q, ck = lo_i[lo_i > 1.5e-9], lo_q[lo_q > 1.5e-9], ck[ck > 1.5e-9]
-            if min(len(lo_i), len(lo_q), len(ck)) < 2:
-                raise SimulationError(f"no clock at interpolator code {pick}")
-            reference = lo_i[0]
-            table[pick] = (float((ck[0] - reference) % (2 * ui)), float((lo_q[0] - reference) % (2 * ui)))
-        return table
+
+        def delay(pick):
+            if pick not in table:
+                table[pick] = self.ck_delay(band, dac, pick, ui)
+            return table[pick][0] % ui
+
+        anchors = [0, 5, 10, 15]
+        values = [delay(anchors[0])]
+        for pick in anchors[1:]:
+            value = delay(pick)
+            values.append(value + ui * round((values[-1] - value) / ui))
+        goal = target + ui * round((np.mean(values) - target) / ui)
+        order = np.argsort(values)
+        guess = float(np.interp(goal, np.array(values)[order], np.array(anchors, dtype=float)[order]))
+        for pick in {int(np.floor(guess)), int(np.ceil(guess))}:
+            delay(min(max(pick, 0), 15))
+        best = min(table, key=lambda pick: abs(wrap(table[pick][0] - target, ui)))
+        return best, table
 
     def aperture(self, ui):
         """Sampling instant of each sampler half against CK's crossing, by bisection on a data edge."""
@@ -219,8 +260,8 @@ class Lane:
         # CK rises at 0.25 period + n period; the latch clock inputs are AC-coupled, so let them settle 2 ns
         for half, output, edge_at, read in (("rise", ("s0p", "s0n"), 2.05e-9, 2.2e-9),
                                             ("fall", ("s1p", "s1n"), 2.15e-9, 2.4e-9)):
-            early, late = -30e-12, 30e-12
-            for _ in range(7):
+            early, late = -24e-12, 24e-12
+            for _ in range(5):
                 shift = (early + late) / 2
                 body = "\n".join([
                     self.supplies(),
@@ -234,7 +275,7 @@ class Lane:
                     "rdp dp0 dp 50", "rdn dn0 dn 50",
                     "xsampler dp dn ckp ckn s0p s0n s1p s1n ib_smp vcc 0 sampler",
                     "xdiv1 ckn ckp c2p c2n ib_div vcc 0 div2",
-                    ".tran 1p 2.6n", ".options method=gear maxstep=2p"])
+                    ".tran 2p 2.6n", ".options method=gear rshunt=1e9"])
                 data = self.sim(f"aperture_{half}", body, ["v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)", "v(ckp)", "v(ckn)"])
                 t = data["time"]
                 decided = np.interp(read, t, data[f"v({output[0]})"] - data[f"v({output[1]})"]) > 0
@@ -257,8 +298,8 @@ class Lane:
         values = self.code(codes["boost"], 3) + [0] + self.code(codes["band"], 4) + self.code(codes["dac"], DAC_BITS)
         values += self.code(codes["pi"], 4) + self.code(VREF_CODE, 3) + self.code(TRIM_MID, 5) * 6
         lines = [
-            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", "vpd pd 0 0",
-            f"vrst rst0 0 pwl(0 0 1n 0 1.05n {self.vdd})", "rrst rst0 rstn 1k",
+            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
+            f"vrst rst0 0 pwl(0 0 3.5n 0 3.55n {self.vdd})", "rrst rst0 rstn 1k",
             self.bits(names, values),
             data_source,
             "rfp fp chp 50", "rfn fn chn 50",
@@ -316,6 +357,8 @@ def main():
         vcc, vdd = float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         fail(f"{missing} is not set: run the lane through signoff (make lane)")
+    if corner != "tt":
+        fail(f"not run at {corner}: the lane's other corners are not built yet (signoff/pending)")
     started = clock.time()
     lane = Lane(header, netlist, folder, vcc, vdd, corner)
     try:
@@ -338,14 +381,13 @@ def measure(lane, plot):
           ", ".join(f"{b}: {r[3] * SWING * 1e3:.0f} mV" for b, r in responses.items()))
     mixer_delay, _ = lane.mixer_delay()
     print(f"mixer_delay_ps = {mixer_delay * 1e12:.2f}")
-    table = lane.pi_table(band, dac, ui)
     aperture = lane.aperture(ui)
     print(f"aperture_rise_ps = {aperture['rise'] * 1e12:.2f}")
     print(f"aperture_fall_ps = {aperture['fall'] * 1e12:.2f}")
+    lo_q_delay = lane.ck_delay(band, dac, 0, ui)[1]
 
     # lock relation with sinusoidal LO at the measured crossings, LO I rising at 0
     omega = np.pi / ui
-    lo_q_delay = np.median([entry[1] for entry in table.values()])
 
     def lo_i(t):
         return np.sin(omega * np.asarray(t))
@@ -357,16 +399,17 @@ def measure(lane, plot):
     if not taus:
         raise ValueError("the lock-phase relation has no solution")
     tau = taus[0]
-    errors = {pick: abs(wrap(entry[0] + aperture["rise"] - tau - centre, ui)) for pick, entry in table.items()}
-    pick = min(errors, key=errors.get)
-    print(f"lane: interpolator code {pick} (sampling {errors[pick] * 1e12:.1f} ps from the pulse centre)")
+    pick, table = lane.pick_pi(band, dac, ui, tau + centre - aperture["rise"])
+    print("lane: CK after LO I per code: " + ", ".join(f"{c}: {v[0] * 1e12:.1f} ps" for c, v in sorted(table.items())))
+    print(f"lane: interpolator code {pick} "
+          f"(sampling {wrap(table[pick][0] + aperture['rise'] - tau - centre, ui) * 1e12:.1f} ps from the pulse centre)")
     codes = {"band": band, "dac": dac, "boost": boost, "pi": pick}
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
     # PASS 1: CK from a fixed asymmetric start, no data
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
-    body = lane.receiver(codes, idle) + f"\n.tran 1p {PASS1_STOP}\n.options method=gear maxstep=2p"
+    body = lane.receiver(codes, idle) + f"\n.tran 2p {PASS1_STOP}\n.options method=gear rshunt=1e9"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
     first = lane.sim("pass1", body, vectors)
     t = first["time"]
@@ -395,7 +438,7 @@ def measure(lane, plot):
     # PASS 2: PRBS7 at that rate and lock phase
     count = int((PASS2_STOP - start) / ui) + 2
     sent = prbs7(count)
-    body = lane.receiver(codes, lane.far_end(start, ui, sent)) + f"\n.tran 1p {PASS2_STOP}\n.options method=gear maxstep=2p"
+    body = lane.receiver(codes, lane.far_end(start, ui, sent)) + f"\n.tran 2p {PASS2_STOP}\n.options method=gear rshunt=1e9"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]

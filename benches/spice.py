@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Lines of an ngspice log that void its results
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"warning from checkvalid|no such vector|unable to open|could not find|undefined parameter|"
-                   r"too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed")
+                   r"too (few|many) parameters|operating point could not be simulated|transient op failed")
 
 
 class SimulationError(RuntimeError):

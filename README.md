@@ -1,0 +1,77 @@
+# ALFIQ
+
+ALFIQ is a 10 Gb/s NRZ receiver slice in IHP SG13G2 for accelerator chips linked over a
+board trace or a short cable. It takes the signal from the pads to an 80-bit word at
+125 MHz. The data path is HBT current-mode logic at 2.5 V; bias, control and logic are
+CMOS at 1.2 V, from -40 to 105 C. Its clock is recovered from the cyclostationarity of
+the received signal before any equaliser decides: the CTLE output is mixed with I and Q
+at 5 GHz, low-passed, and six latched comparators give the signs from which a phase
+detector with a dead zone and a frequency detector steer a quadrature ring VCO.
+
+## Block diagram
+
+```
+far end (PRBS7, 800 mVppd, 30 ps edges, 50 ohm a side)
+  -> channel (own coupled RLGC ladder, 14 dB at 5 GHz)
+  -> term (pads, ESD, 2 x 50 ohm to vtt)
+  -> ctle (2 HBT stages, boost[2:0], squelch) --------------------------+
+  -> sampler (rise and fall flip-flops, retime latch)                   |
+  -> demux14 (1:2 on CK/2, 1:2 on CK/4) -> cml2cmos x9                   |
+  -> demux15 (CMOS 1:5, /5) -> 40 bits + clk250 -> logic (not built)     |
+                                                                         |
+  vco (2-stage CML ring, 16 bands) <- idac (12 bits)                     |
+  -> clkbuf -> pi (LO I, code 0) -> mixer I -> bbamp -> a  <-------------+
+            -> pi (LO Q, code 0) -> mixer Q -> bbamp -> b  <-------------+
+            -> pi (CK, code k) -> sampler, div2 (on CK fall) -> div2
+  a, b -> combiner (a - b, a + b), vrefgen (+-VREF) -> cmp x6 at clk250
+  bias (tail lines, vtt, power-down), lsh (1.2 V to 2.5 V control bits)
+```
+
+## Results
+
+Every figure names the run that made it and says what it comes from. The block benches
+are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane with
+`make lane`. Nothing here comes from a model or an extracted layout yet.
+
+| figure | value | run | from |
+|---|---|---|---|
+| PRBS7 bit errors, bits checked (tt) | LANE_ERRORS | lane, tt | schematic (transistors) |
+| inner eye at the sampler input (tt) | LANE_EYE | lane, tt | schematic |
+| energy per bit, both supplies, bias included (tt) | LANE_ENERGY | lane, tt | schematic |
+| CPU seconds per simulated bit (a benchmark, not a timed test) | LANE_CPU | lane, tt, pass 2 | schematic |
+| return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner | schematic |
+| VCO range over bands and DAC: tt | 3.59 to 7.12 GHz | vco, tt | schematic |
+| VCO range: ss_hot / ff_cold / ss_cold | 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner | schematic |
+| VCO I/Q error (tt) | 0.23 deg | vco, tt | schematic |
+| CI wall time | CI_WALL | `bash .ci/run` on a clean clone | - |
+
+The lane sends 127 bits and more, so it proves the slice works at the typical corner; it
+proves no low error rate. The rows of the specification that are not met yet, and every
+part not built yet, are listed in signoff/pending.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make lane` | runs the typical transistor lane through sign-off, prints its figures and writes docs/eye_tt.png |
+| `make test` | what CI runs: rebuilds the generated files and checks them unchanged, runs the unit tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make lane-behavioural` | the lane on behavioural stand-ins (never in CI); `TRANSISTOR="ctle vco"` swaps blocks in |
+| `make tables`, `make channel` | regenerate the gm/ID and fT tables and the channel ladder |
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
+numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
+that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE; sampler, div2, demux14 and rx_top only instantiate leaves |
+| benches/ | block benches (plain ngspice decks), the lane (lane.py) and the behavioural stand-ins |
+| channel/ | the channel's generator and the generated ladder |
+| tables/ | gm/ID and fT tables of the kit's devices, with their generator |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| docs/ | design notes, the review table, plots |
+| doc/ | the second design review's cases |
+| tests/ | unit tests of the project's own measurements and of the channel |
