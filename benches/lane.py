@@ -25,7 +25,6 @@ VREF_CODE = 3
 TRIM_MID = 16
 PASS1_STOP = 7e-9
 PASS2_STOP = 29.5e-9
-PD_RELEASE = 0.1e-9
 CHECK_FROM = 12e-9             # words captured from here on are all compared
 HIER = ["sampler", "div2", "demux14", "rx_top"]
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
@@ -40,6 +39,7 @@ def _dac_bits():
 
 
 DAC_BITS = _dac_bits()
+SHIFTED = ["b0", "b1", "b2", "sq", "s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3"]
 
 
 class Lane:
@@ -58,8 +58,8 @@ class Lane:
 
     # BENCH PIECES
     def power_up(self):
-        """pd high at the operating point, released at 0.1 ns: the receiver starts as from idle, with the .ic kept."""
-        return f"vpd pd0 0 pwl(0 {self.vdd} {PD_RELEASE} {self.vdd} {PD_RELEASE + 50e-12} 0)\nrpd pd0 pd 1k"
+        """pd held low through a 1 kOhm source: the receiver is awake."""
+        return "vpd pd0 0 0\nrpd pd0 pd 1k"
 
     def supplies(self):
         return "\n".join([
@@ -77,7 +77,37 @@ class Lane:
         """2.5 V control bits through the real level shifters."""
         lines = [self.bits(names, values)]
         lines += [f"xlsh_{name} {name} {name}h vcc vdd 0 lsh" for name in names]
+        lines.append(".nodeset " + " ".join(self.shifter_guess(name, value) for name, value in zip(names, values)))
         return "\n".join(lines)
+
+    def shifter_guess(self, name, value, prefix=""):
+        """Starting guess of a level shifter's latch, so that the operating point need not find it."""
+        high, low = (self.vcc, 0.0) if value else (0.0, self.vcc)
+        return (f"v({prefix}{name}h)={high} v({prefix}xlsh_{name}.outb)={low} "
+                f"v({prefix}xlsh_{name}.inb)={0.0 if value else self.vdd}")
+
+    def latch_guess(self):
+        """Starting guess of every CML latch of the receiver: each one latched with its p output high.
+
+        Their clock inputs are AC-coupled, so at DC every latch is half tracking, half holding,
+        and the operating point of the whole receiver has many near-balanced solutions.
+        """
+        text = (ROOT / "circuits" / "rx_top.sp").read_text().replace("\n+", " ")
+        guesses = {}
+        for line in text.split("\n"):
+            words = line.split()
+            if not words or words[-1] not in ("sampler", "div2", "demux14"):
+                continue
+            cell = (ROOT / "circuits" / f"{words[-1]}.sp").read_text().replace("\n+", " ")
+            ports = re.search(rf"(?im)^\.subckt\s+{words[-1]}\s+(.*)", cell)[1].split()
+            nets = dict(zip(ports, words[1:-1]))
+            for inner in cell.split("\n"):
+                parts = inner.split()
+                if parts and parts[-1] in ("slatch", "dlatch"):
+                    for port, level in ((parts[5], self.vcc - 0.05), (parts[6], self.vcc - 0.35)):
+                        node = f"xdut.{nets[port]}" if port in nets else f"xdut.{words[0]}.{port}"
+                        guesses.setdefault(node, level)
+        return ".nodeset " + " ".join(f"v({node})={level:.3f}" for node, level in guesses.items())
 
     @staticmethod
     def code(value, width):
@@ -309,7 +339,9 @@ class Lane:
             *[f"cq{k} q{k} 0 5f" for k in range(40)],
             "cclk clk250 0 20f",
             f".ic v(xdut.vip)={self.vcc - 0.05} v(xdut.vin)={self.vcc - 0.35} v(xdut.vqp)={self.vcc - 0.2} v(xdut.vqn)={self.vcc - 0.2}",
-            f".ic v(xdut.c2p)={self.vcc - 0.05} v(xdut.c2n)={self.vcc - 0.35} v(xdut.c4p)={self.vcc - 0.05} v(xdut.c4n)={self.vcc - 0.35}",
+            ".nodeset " + " ".join(self.shifter_guess(name, value, "xdut.") for name, value in zip(names, values)
+                                   if name in SHIFTED),
+            self.latch_guess(),
         ]
         return "\n".join(lines)
 
@@ -411,7 +443,7 @@ def measure(lane, plot):
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
     body = lane.receiver(codes, idle) + f"\n.tran 2p {PASS1_STOP}\n.options method=gear rshunt=1e9"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors)
+    first = lane.sim("pass1", body, vectors, minutes=10)
     t = first["time"]
     ck = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     ck = ck[ck > 3e-9]

@@ -35,18 +35,18 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 
 | figure | value | run | from |
 |---|---|---|---|
-| PRBS7 bit errors, bits checked (tt) | LANE_ERRORS | lane, tt | schematic (transistors) |
-| inner eye at the sampler input (tt) | LANE_EYE | lane, tt | schematic |
-| energy per bit, both supplies, bias included (tt) | LANE_ENERGY | lane, tt | schematic |
-| CPU seconds per simulated bit (a benchmark, not a timed test) | LANE_CPU | lane, tt, pass 2 | schematic |
+| PRBS7 bit errors, bits checked (tt) | not yet: the whole receiver's operating point does not converge, so no transistor pass runs (signoff/pending) | lane, tt | schematic (transistors) |
+| PRBS7 bit errors, bits checked, behavioural stand-ins (tt) | 0 errors in 200 bits | `make lane-behavioural` | behavioural stand-ins, not the IP |
+| energy per bit, both supplies, bias included (tt) | about 9.8 pJ/bit, the sum of the block benches' currents (38 mA at 2.5 V, 1.6 mA at 1.2 V); no lane figure yet | block benches, tt | schematic |
+| CPU seconds per simulated bit (a benchmark, not a timed test) | not yet (no transistor pass); the behavioural lane's pass 2 took about 1.7 s a bit, the channel ladder alone about 0.3 s | lane | - |
 | return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner | schematic |
 | VCO range over bands and DAC: tt | 3.59 to 7.12 GHz | vco, tt | schematic |
 | VCO range: ss_hot / ff_cold / ss_cold | 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner | schematic |
 | VCO I/Q error (tt) | 0.23 deg | vco, tt | schematic |
 | CI wall time | CI_WALL | `bash .ci/run` on a clean clone | - |
 
-The lane sends 127 bits and more, so it proves the slice works at the typical corner; it
-proves no low error rate. The rows of the specification that are not met yet, and every
+The lane sends 127 bits and more, so once it runs on transistors it shows that the slice
+works at the typical corner; it proves no low error rate. The rows of the specification that are not met yet, and every
 part not built yet, are listed in signoff/pending.
 
 ## Use
