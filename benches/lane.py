@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lanecalc import align, integral, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
+from lanecalc import align, conversion_delay, integral, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
 from spice import ROOT, SimulationError, crossings, fail, prbs7, run  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -233,11 +233,10 @@ class Lane:
             lo = lo - lo.mean()
             results[label] = (np.mean((data["v(ap)"] - data["v(an)"])[window]), np.mean(rf * lo))
         offset = results["off"][0]
-        measured = np.arctan2(results["sin"][0] - offset, results["cos"][0] - offset)
-        ideal = np.arctan2(results["sin"][1], results["cos"][1])
-        omega = 2 * np.pi * F_TARGET
-        # one bit flips the sign of both a and b, so the delay is known mod one UI
-        return wrap((measured - ideal) / omega, period / 2), results
+        # "sin" is the RF at phase 0, "cos" at phase 90 deg
+        measured = (results["sin"][0] - offset, results["cos"][0] - offset)
+        ideal = (results["sin"][1], results["cos"][1])
+        return conversion_delay(measured, ideal, F_TARGET), results
 
     def ck_delay(self, band, dac, pick, ui):
         """CK's rising crossing after LO I's (mod 2 ui), and LO Q's after LO I's, at one interpolator code."""

@@ -101,3 +101,16 @@ def integral(time, signal):
     """Trapezoidal integral over the given samples."""
     time, signal = np.asarray(time), np.asarray(signal)
     return float(np.sum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time)))
+
+
+def conversion_delay(measured, ideal, frequency):
+    """Net RF-path delay of a mixer from its DC output at RF phases 0 and 90 deg.
+
+    measured and ideal are pairs (a at phase 0, a at phase 90 deg) of the real output and
+    of the ideal product of the waveforms at its pins; a(phi) = K cos(phi - theta), and a
+    delay tau adds omega tau to theta. A sign flip of the output is one UI, so the delay
+    is given mod half an LO period.
+    """
+    omega = 2 * np.pi * frequency
+    theta = np.arctan2(measured[1], measured[0]) - np.arctan2(ideal[1], ideal[0])
+    return wrap(theta / omega, 0.5 / frequency)

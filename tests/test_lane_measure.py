@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lanecalc import align, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
+from lanecalc import align, conversion_delay, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
 from spice import SimulationError, crossings, prbs7, read_raw  # noqa: E402
 
 UI = 100e-12
@@ -155,3 +155,24 @@ def test_integral_of_a_ramp_and_a_sine():
     assert integral(t, 3 * t) == pytest.approx(6.0)
     assert integral(t, np.sin(np.pi * t)) == pytest.approx(0.0, abs=1e-9)
     assert integral(t[::-1], 3 * t[::-1]) == pytest.approx(-6.0)
+
+
+def _product(phase, delay, lo_delay=0.0, gain=1.0):
+    """DC of sin(w (t - delay) + phase) times a square LO delayed by lo_delay, over whole periods."""
+    f = 5e9
+    t = np.linspace(0, 10 / f, 200001)[:-1]
+    lo = np.sign(np.sin(2 * np.pi * f * (t - lo_delay)))
+    return gain * np.mean(np.sin(2 * np.pi * f * (t - delay) + phase) * lo)
+
+
+def test_conversion_delay_sign_and_size():
+    ideal = (_product(0, 0), _product(np.pi / 2, 0))
+    for delay in (13e-12, -7e-12, 31e-12):
+        measured = (_product(0, delay), _product(np.pi / 2, delay))
+        assert conversion_delay(measured, ideal, 5e9) == pytest.approx(delay, abs=0.05e-12)
+    # an inverted output is one UI away, the same mod half an LO period
+    inverted = (_product(0, 13e-12, gain=-3), _product(np.pi / 2, 13e-12, gain=-3))
+    assert conversion_delay(inverted, ideal, 5e9) == pytest.approx(13e-12, abs=0.05e-12)
+    # a late LO looks like an early RF
+    late_lo = (_product(0, 0, lo_delay=9e-12), _product(np.pi / 2, 0, lo_delay=9e-12))
+    assert conversion_delay(late_lo, ideal, 5e9) == pytest.approx(-9e-12, abs=0.05e-12)

@@ -93,8 +93,24 @@ from the schematic unless stated.
 - A divider at an exactly symmetric operating point never starts in a noiseless
   simulation. Both passes start from the same fixed asymmetric .ic on the VCO and divider
   outputs.
-- The whole receiver's operating point did not converge (gmin, source stepping and the
-  transient fallback all failed). See the review table, F5.
-- ngspice's timestep was forced to 1 ps by `.tran 1p`; a first full-receiver run cost about
-  2.8 ms a device iteration of the bias cell's hv MOS and HBTs, so the lane is the longest
-  run of CI.
+- The whole receiver's operating point does not converge: gmin stepping, source stepping
+  and the transient fallback all fail, while the clock group (bias, shifters, VCO, DAC,
+  clkbuf, interpolators), the front and baseband group, and cml2cmos with demux15 each
+  converge in seconds. Cause found so far: the level shifters' latches with the CML
+  latches, whose AC-coupled clocks leave each latch half tracking and half holding at DC.
+  Fix so far: .nodeset guesses for every shifter and latch; the sampler, dividers and
+  demux14 then converge, but not yet the data path with cml2cmos and demux15 on the
+  divided clocks. Three attempts that did not help: pd high at the operating point,
+  rshunt of 1e12 and 1e9 ohm, larger gmin and step counts. A power-up from zero with
+  uic and ramped supplies runs, but the bias cell's gate line (about 2.9 pF of pMOS gates
+  charged by 25 uA) needs about 100 ns to settle, so no asymmetric start is reached in a
+  lane's length.
+- ngspice's timestep was forced to 1 ps by `.tran 1p`; it is now 2 ps. Each MOS or HBT
+  costs about 15 to 20 us an iteration (PSP and VBIC with self-heating), and the receiver
+  holds about 2,300 devices (demux15 alone 1,008 MOS), so a lane pass of 30 ns is expected
+  to take tens of minutes of CPU.
+- The lane's mixer conversion delay came out with the wrong sign (-13.8 ps where the
+  mixbb bench gives +13.0 ps): the two RF phases were swapped in the arctangent, which a
+  delay of zero in the behavioural stand-ins could not show. The arithmetic is now a
+  function of its own with a test of a known delay in both signs, an inverted output and
+  a late LO.

@@ -28,7 +28,7 @@ the lane (`make lane`).
 | F2 | Tail collectors kick the shared bias lines, and the bias cell's helper follower only sources current, so the lines pump up (tail current +25 %). | A 1 kOhm + 216 fF filter on each latch's tail base. | bench `sampler` at ss_cold |
 | F3 | A DAC range of 10 bits at 60 ppm (6.1 %) does not cover 1.3 band steps plus the drift with temperature at fixed codes (the second review's case 2). | 12-bit DAC (port change below), 16 to 19 % range a band at tt. | bench `vco`; the drift table in the notes |
 | F4 | demux14's q0-q3 close on the CK/4 fall, q4-q7 on its rise; sampling all on one edge catches q0-q3 as they change. | demux15 samples d0-d3 on the ck fall and retimes them. | bench `demux15`, 0 errors at all four corners |
-| F5 | The whole receiver's operating point does not converge with every block on (gmin and source stepping fail). | The lane starts from idle: pd high at the operating point, released at 0.1 ns, with the VCO and dividers given a fixed asymmetric .ic; `rshunt` ties the dynamic nodes of demux15 at DC. | every lane run |
+| F5 | The whole receiver's operating point does not converge (gmin stepping, source stepping and ngspice's transient fallback fail), though every block group converges alone. Level shifters (bistable) with the latches, whose AC-coupled clocks leave every latch half tracking and half holding at DC, were one cause: the data path converges once the shifters get a starting guess. | The lane gives .nodeset guesses for every level shifter (from its code bit) and every CML latch, a fixed asymmetric .ic on the VCO, and `rshunt` for demux15's dynamic nodes. Still open: the whole receiver with cml2cmos and demux15 on the divided clocks. | lane pass 1 (stops within 10 minutes with a message when the operating point fails) |
 
 ## Port changes
 
