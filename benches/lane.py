@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lanecalc import align, conversion_delay, integral, eye_centre, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
 from spice import ROOT, SimulationError, crossings, fail, prbs7, run  # noqa: E402
+from start import compose  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from channel import gen_channel  # noqa: E402,F401  (the channel must exist)
@@ -23,6 +24,7 @@ F_TARGET = 5e9
 IREF = 50e-6
 VREF_CODE = 3
 TRIM_MID = 16
+STEP = "10p"                   # output grid; the truncation-error control sets the step under it
 PASS1_STOP = 7e-9
 PASS2_STOP = 29.5e-9
 CHECK_FROM = 12e-9             # words captured from here on are all compared
@@ -48,11 +50,15 @@ class Lane:
         self.vcc, self.vdd, self.corner = vcc, vdd, corner
         self.cpu = {}
         self.delays = {}
-        self.includes = "\n".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"' for name in HIER)
-        self.includes += f'\n.include "{ROOT / "channel" / "channel.sp"}"'
 
-    def sim(self, name, body, vectors, minutes=60):
-        data, log, cpu = run(self.folder, name, self.includes + "\n" + body, self.header, self.netlist, vectors, minutes)
+    def includes(self, top=None):
+        files = [ROOT / "circuits" / (name + ".sp") for name in HIER[:-1]]
+        files += [top or ROOT / "circuits" / "rx_top.sp", ROOT / "channel" / "channel.sp"]
+        return "\n".join(f'.include "{path}"' for path in files)
+
+    def sim(self, name, body, vectors, minutes=60, top=None):
+        data, log, cpu = run(self.folder, name, self.includes(top) + "\n" + body, self.header, self.netlist, vectors,
+                             minutes)
         self.cpu[name] = cpu
         return data
 
@@ -77,20 +83,20 @@ class Lane:
         """2.5 V control bits through the real level shifters."""
         lines = [self.bits(names, values)]
         lines += [f"xlsh_{name} {name} {name}h vcc vdd 0 lsh" for name in names]
-        lines.append(".nodeset " + " ".join(self.shifter_guess(name, value) for name, value in zip(names, values)))
+        lines.append(".nodeset " + " ".join(self.shifter_state(name, value) for name, value in zip(names, values)))
         return "\n".join(lines)
 
-    def shifter_guess(self, name, value, prefix=""):
-        """Starting guess of a level shifter's latch, so that the operating point need not find it."""
+    def shifter_state(self, name, value, prefix=""):
+        """A level shifter's latch held at the state its input sets, so that the operating point need not find it."""
         high, low = (self.vcc, 0.0) if value else (0.0, self.vcc)
         return (f"v({prefix}{name}h)={high} v({prefix}xlsh_{name}.outb)={low} "
                 f"v({prefix}xlsh_{name}.inb)={0.0 if value else self.vdd}")
 
-    def latch_guess(self):
-        """Starting guess of every CML latch of the receiver: each one latched with its p output high.
+    def latch_state(self):
+        """Every CML latch of the receiver held latched with its p output high, the fixed start of both passes.
 
         Their clock inputs are AC-coupled, so at DC every latch is half tracking, half holding,
-        and the operating point of the whole receiver has many near-balanced solutions.
+        and a free operating point has many near-balanced solutions.
         """
         text = (ROOT / "circuits" / "rx_top.sp").read_text().replace("\n+", " ")
         guesses = {}
@@ -107,7 +113,7 @@ class Lane:
                     for port, level in ((parts[5], self.vcc - 0.05), (parts[6], self.vcc - 0.35)):
                         node = f"xdut.{nets[port]}" if port in nets else f"xdut.{words[0]}.{port}"
                         guesses.setdefault(node, level)
-        return ".nodeset " + " ".join(f"v({node})={level:.3f}" for node, level in guesses.items())
+        return ".ic " + " ".join(f"v({node})={level:.3f}" for node, level in guesses.items())
 
     @staticmethod
     def code(value, width):
@@ -318,7 +324,8 @@ class Lane:
         return found
 
     # THE WHOLE RECEIVER
-    def receiver(self, codes, data_source):
+    def receiver(self, codes, data_source, held=None):
+        """The whole receiver's bench; held: .ic lines that hold every node (start.compose), else the forced states."""
         q = " ".join(f"q{k}" for k in range(40))
         trims = " ".join(f"t{name}{k}" for name in ("ah", "al", "bh", "bl", "d", "s") for k in range(5))
         dac = " ".join(f"d{k}" for k in range(DAC_BITS))
@@ -333,15 +340,20 @@ class Lane:
             data_source,
             "rfp fp chp 50", "rfn fn chn 50",
             "xch chp chn padp padn 0 channel",
-            f"xdut padp padn iref pd rstn b0 b1 b2 sq s0 s1 s2 s3 {dac} c0 c1 c2 c3 v0 v1 v2 {trims}",
-            f"+ {q} clk250 cah cal cbh cbl cd cs vcc vdd 0 rx_top",
+            f"xdut vcc vdd 0 padp padn iref pd rstn b0 b1 b2 sq s0 s1 s2 s3 {dac} c0 c1 c2 c3 v0 v1 v2 {trims}",
+            f"+ {q} clk250 cah cal cbh cbl cd cs rx_top",
             *[f"cq{k} q{k} 0 5f" for k in range(40)],
             "cclk clk250 0 20f",
-            f".ic v(xdut.vip)={self.vcc - 0.05} v(xdut.vin)={self.vcc - 0.35} v(xdut.vqp)={self.vcc - 0.2} v(xdut.vqn)={self.vcc - 0.2}",
-            ".nodeset " + " ".join(self.shifter_guess(name, value, "xdut.") for name, value in zip(names, values)
-                                   if name in SHIFTED),
-            self.latch_guess(),
         ]
+        if held:
+            lines.append(held)
+        else:
+            lines += [
+                f".ic v(xdut.vip)={self.vcc - 0.05} v(xdut.vin)={self.vcc - 0.35} v(xdut.vqp)={self.vcc - 0.2} "
+                f"v(xdut.vqn)={self.vcc - 0.2}",
+                ".ic " + " ".join(self.shifter_state(name, value, "xdut.") for name, value in zip(names, values)
+                                  if name in SHIFTED),
+                self.latch_state()]
         return "\n".join(lines)
 
     def far_end(self, start, ui, bits):
@@ -438,11 +450,16 @@ def measure(lane, plot):
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
-    # PASS 1: CK from a fixed asymmetric start, no data
+    # START: every node held at the composed operating points of the receiver's groups
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
-    body = lane.receiver(codes, idle) + f"\n.tran 2p {PASS1_STOP}\n.options method=gear rshunt=1e9"
+    held = compose(lane, lane.receiver(codes, idle))
+    start_cpu = sum(cpu for name, cpu in lane.cpu.items() if name.startswith("start_"))
+    print(f"start_cpu_s = {start_cpu:.0f}")
+
+    # PASS 1: CK from the fixed start, no data
+    body = lane.receiver(codes, idle, held) + f"\n.tran {STEP} {PASS1_STOP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=10)
+    first = lane.sim("pass1", body, vectors, minutes=20)
     t = first["time"]
     ck = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     ck = ck[ck > 3e-9]
@@ -469,11 +486,11 @@ def measure(lane, plot):
     # PASS 2: PRBS7 at that rate and lock phase
     count = int((PASS2_STOP - start) / ui) + 2
     sent = prbs7(count)
-    body = lane.receiver(codes, lane.far_end(start, ui, sent)) + f"\n.tran 2p {PASS2_STOP}\n.options method=gear rshunt=1e9"
+    body = lane.receiver(codes, lane.far_end(start, ui, sent), held) + f"\n.tran {STEP} {PASS2_STOP}\n.options method=gear"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]
-    second = lane.sim("pass2", body, vectors, minutes=80)
+    second = lane.sim("pass2", body, vectors, minutes=30)
     t = second["time"]
 
     # CK DRIFT (R7)

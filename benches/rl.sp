@@ -37,6 +37,10 @@ xsmp outp outn ckp ckn q0p q0n q1p q1n ib_smp vcc 0 sampler
 xmixi outp outn ckp ckn bbip bbin ib_mixi vcc 0 mixer
 xmixq outp outn ckn ckp bbqp bbqn ib_mixq vcc 0 mixer
 
+* The latched sampler loading the CTLE has several near-balanced DC solutions, and
+* dynamic gmin stepping with the default factor of 10 fails to find one at tt.
+.options gminfactor=3
+
 .control
 set num_threads=1
 * lowest and highest boost: the input capacitance grows with the code

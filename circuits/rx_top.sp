@@ -1,7 +1,7 @@
 * rx_top: the receiver slice
-.subckt rx_top padp padn iref pd rstn b0 b1 b2 sq s0 s1 s2 s3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 c0 c1 c2 c3 v0 v1 v2
+.subckt rx_top vcc vdd gnd padp padn iref pd rstn b0 b1 b2 sq s0 s1 s2 s3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 c0 c1 c2 c3 v0 v1 v2
 + tah0 tah1 tah2 tah3 tah4 tal0 tal1 tal2 tal3 tal4 tbh0 tbh1 tbh2 tbh3 tbh4 tbl0 tbl1 tbl2 tbl3 tbl4 td0 td1 td2 td3 td4 ts0 ts1 ts2 ts3 ts4
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 clk250 cah cal cbh cbl cd cs vcc vdd gnd
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 clk250 cah cal cbh cbl cd cs
 
 * BIAS
 xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf

@@ -1,0 +1,103 @@
+"""Starting state of the whole receiver, composed from the operating points of its groups.
+
+ngspice finds no operating point for the whole receiver: dynamic and true gmin stepping,
+source stepping and the transient fallback all fail, while every group of blocks below
+converges on its own. The lane therefore computes each group's operating point in the
+receiver's own hierarchy (rx_top with the other instances left out, the nets that they
+drive held at the values found before), and starts the whole receiver with every one of
+its nodes held at those values through .ic. The nodes are released at t = 0 and the
+transient settles what the composition left out. No circuit is changed.
+"""
+import fnmatch
+import re
+
+from spice import ROOT, SimulationError
+
+CLOCK = ["xbias", "xlsh_*", "xidac", "xvco", "xclkbuf", "xpii", "xpiq", "xpick"]
+
+# name, instances kept, nets held: {earlier group: [nets]}
+GROUPS = [
+    ("front", CLOCK + ["xterm", "xctle"], {}),
+    ("sampler", CLOCK + ["xsampler"], {"front": ["yp", "yn"]}),
+    ("dividers", CLOCK + ["xdiv1", "xdiv2", "xdemux14"], {"sampler": ["s0p", "s0n", "s1p", "s1n"]}),
+    ("deserialiser", ["xbias", "xc2c*", "xdemux15"],
+     {"dividers": [f"m{k}{side}" for k in range(8) for side in "pn"] + ["c4p", "c4n"]}),
+    ("recovery", CLOCK + ["xmix*", "xbb*", "xcomb", "xvref", "xcmp_*"],
+     {"front": ["yp", "yn"], "deserialiser": ["clk250"]}),
+]
+
+# top-level outputs that float in a group without their driver
+OUTPUTS = [f"q{k}" for k in range(40)] + ["clk250", "cah", "cal", "cbh", "cbl", "cd", "cs"]
+
+# the whole receiver's operating point with every node held
+WHOLE_OPTIONS = ".options noopiter gminfactor=3 rshunt=1e9 klu"
+
+
+def instances(text):
+    """rx_top's text with continuation lines joined: (header lines, instance lines, footer lines)."""
+    lines = text.replace("\n+", " ").split("\n")
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt rx_top"))
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return lines[:start + 1], lines[start + 1:end], lines[end:]
+
+
+def group_top(keep, held):
+    """rx_top with only the instances matching keep, held nets on sources and floating outputs on 1 MOhm."""
+    head, body, tail = instances((ROOT / "circuits" / "rx_top.sp").read_text())
+    kept = []
+    for line in body:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and not any(fnmatch.fnmatch(words[0], p) for p in keep):
+            continue
+        kept.append(line)
+    added = [f"vhold_{net} {net} gnd {value:.9f}" for net, value in held.items()]
+    added += [f"rfloat_{net} {net} gnd 1meg" for net in OUTPUTS]
+    return "\n".join(head + kept + added + tail) + "\n"
+
+
+def node_voltages(data):
+    """Every plain node in an operating-point result, device-internal nodes left out: {name: volts}."""
+    found = {}
+    for name, values in data.items():
+        match = re.fullmatch(r"v\(([^#()]+)\)", name) or re.fullmatch(r"([^#()]+)", name)
+        if match and name != "time" and not match[1].startswith(("n.", "q.")):
+            found[match[1]] = float(values[0].real)
+    return found
+
+
+def value(result, net):
+    """A net's voltage in a group's result: nets inside rx_top carry its instance name, its ports do not."""
+    for name in (f"xdut.{net}", net):
+        if name in result:
+            return result[name]
+    return None
+
+
+def compose(lane, body):
+    """The held values for every receiver node, from one operating point per group.
+
+    body: the receiver's bench (supplies, bits, far end at rest, forced latch and VCO
+    states). Returns the .ic lines that hold the whole receiver at the composed state.
+    """
+    results = {}
+    for name, keep, sources in GROUPS:
+        held = {}
+        for group, nets in sources.items():
+            for net in nets:
+                held[net] = value(results[group], net)
+                if held[net] is None:
+                    raise SimulationError(f"group {name}: net {net} missing from group {group}")
+        top = lane.folder / f"rx_top_{name}.sp"
+        top.write_text(group_top(keep, held))
+        deck = body + "\n.options rshunt=1e9\n.tran 1p 1p"
+        data = lane.sim(f"start_{name}", deck, ["all"], top=top)
+        results[name] = node_voltages(data)
+        if not results[name]:
+            raise SimulationError(f"group {name}: no node voltages in its result")
+    held = {}
+    for name, _, _ in GROUPS:
+        for node, volts in results[name].items():
+            if node.startswith("xdut."):
+                held.setdefault(node, volts)
+    items = [f"v({node})={volts:.9g}" for node, volts in held.items()]
+    return "\n".join(".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)) + "\n" + WHOLE_OPTIONS

@@ -1,0 +1,60 @@
+"""The composed start of the whole receiver: group netlists and the node values taken from a result."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import start  # noqa: E402
+
+
+def test_group_keeps_only_its_instances_and_holds_its_inputs():
+    text = start.group_top(["xbias", "xsampler"], {"yp": 2.3, "yn": 2.25})
+    lines = [line.split()[0] for line in text.split("\n") if line.startswith("x")]
+    assert lines == ["xbias", "xsampler"]
+    assert "vhold_yp yp gnd 2.300000000" in text
+    assert "vhold_yn yn gnd 2.250000000" in text
+    assert text.rstrip().endswith(".ends rx_top")
+
+
+def test_group_patterns_match_every_copy():
+    text = start.group_top(["xbias", "xc2c*"], {})
+    names = [line.split()[0] for line in text.split("\n") if line.startswith("x")]
+    assert names.count("xbias") == 1
+    assert sorted(n for n in names if n.startswith("xc2c")) == sorted([f"xc2c{k}" for k in range(8)] + ["xc2cck"])
+
+
+def test_every_group_output_is_loaded_when_its_driver_is_left_out():
+    text = start.group_top(["xbias"], {})
+    for net in ["q0", "q39", "clk250", "cs"]:
+        assert f"rfloat_{net} {net} gnd 1meg" in text
+
+
+def test_node_values_leave_out_device_internal_nodes():
+    data = {"time": np.array([0.0, 1e-12]), "v(xdut.yp)": np.array([2.3, 2.31]),
+            "xdut.xbias.pg": np.array([1.4, 1.5]), "q.xdut.xvco.xq1.qnpn13g2#collci": np.array([2.0, 2.0]),
+            "n.xdut.xbias.xmn0.nsg13_hv_nmos#di": np.array([0.1, 0.1]), "v(clk250)": np.array([1.2, 1.2]),
+            "i(vvcc)": np.array([-0.04, -0.04])}
+    found = start.node_voltages(data)
+    assert found == {"xdut.yp": 2.3, "xdut.xbias.pg": 1.4, "clk250": 1.2}
+
+
+def test_a_net_is_found_inside_rx_top_or_as_its_port():
+    result = {"xdut.yp": 2.3, "clk250": 1.2}
+    assert start.value(result, "yp") == 2.3
+    assert start.value(result, "clk250") == 1.2
+    assert start.value(result, "s0p") is None
+
+
+def test_a_missing_held_net_fails():
+    class Lane:
+        folder = Path("/nonexistent")
+
+    start_groups = start.GROUPS
+    try:
+        start.GROUPS = [("second", ["xbias"], {"first": ["yp"]})]
+        with pytest.raises(KeyError):
+            start.compose(Lane(), "")
+    finally:
+        start.GROUPS = start_groups

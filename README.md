@@ -35,12 +35,11 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 
 | figure | value | run | from |
 |---|---|---|---|
-| PRBS7 bit errors, bits checked (tt) | not yet: the whole receiver's operating point does not converge, so no transistor pass runs (signoff/pending) | lane, tt | schematic (transistors) |
+| PRBS7 bit errors, bits checked (tt) | not yet: the whole receiver's operating point, started from its groups' operating points, runs past its bound, and the CK/4 converter does not toggle on its real drive (signoff/pending) | lane, tt | schematic (transistors) |
 | PRBS7 bit errors, bits checked, behavioural stand-ins (tt) | 0 errors in 200 bits | `make lane-behavioural` | behavioural stand-ins, not the IP |
 | energy per bit, both supplies, bias included (tt) | about 9.8 pJ/bit, the sum of the block benches' currents (38 mA at 2.5 V, 1.6 mA at 1.2 V); no lane figure yet | block benches, tt | schematic |
 | CPU seconds per simulated bit (a benchmark, not a timed test) | not yet (no transistor pass); the behavioural lane's pass 2 took about 1.7 s a bit, the channel ladder alone about 0.3 s | lane | - |
-| return loss, DC to 5 GHz: ss_hot / ff_cold / ss_cold | 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
-| return loss at tt | 15.5 dB in a run before the latches' last edit; in CI the bench's operating point now fails at tt (signoff/pending) | rl, tt | schematic |
+| return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
 | VCO range over bands and DAC: tt | 3.59 to 7.12 GHz | vco, tt | schematic |
 | VCO range: ss_hot / ff_cold / ss_cold | 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner | schematic |
 | VCO I/Q error (tt) | 0.23 deg | vco, tt | schematic |

@@ -93,19 +93,55 @@ from the schematic unless stated.
 - A divider at an exactly symmetric operating point never starts in a noiseless
   simulation. Both passes start from the same fixed asymmetric .ic on the VCO and divider
   outputs.
-- The whole receiver's operating point does not converge: gmin stepping, source stepping
-  and the transient fallback all fail, while the clock group (bias, shifters, VCO, DAC,
-  clkbuf, interpolators), the front and baseband group, and cml2cmos with demux15 each
-  converge in seconds. Cause found so far: the level shifters' latches with the CML
-  latches, whose AC-coupled clocks leave each latch half tracking and half holding at DC.
-  Fix so far: .nodeset guesses for every shifter and latch; the sampler, dividers and
-  demux14 then converge, but not yet the data path with cml2cmos and demux15 on the
-  divided clocks. Three attempts that did not help: pd high at the operating point,
-  rshunt of 1e12 and 1e9 ohm, larger gmin and step counts. A power-up from zero with
-  uic and ramped supplies runs, but the bias cell's gate line (about 2.9 pF of pMOS gates
-  charged by 25 uA) needs about 100 ns to settle, so no asymmetric start is reached in a
-  lane's length.
-- ngspice's timestep was forced to 1 ps by `.tran 1p`; it is now 2 ps. Each MOS or HBT
+- ngspice dropped rx_top's vdd port (the 111th of 112 ports, and signoff's header defines
+  a parameter of the same name), so every earlier whole-receiver run had the 1.2 V domain
+  on a floating node named {vdd}. The supply ports now come first (vcc vdd gnd), and the
+  expanded listing holds no {vdd} node.
+- The whole receiver's operating point does not converge even with the 1.2 V domain
+  connected: dynamic and true gmin stepping, source stepping and the transient fallback
+  fail, while each group (clock path with the front end, the sampler, the dividers with
+  demux14, cml2cmos with demux15, the clock recovery front end) converges alone in 20 to
+  70 CPU s. The npn13G2 self-heating is one cause: the VBIC temperature limiter takes NaN
+  from wild Newton iterates, and a scratch copy of the kit with selft=0 (a diagnosis only)
+  let the dividers and sampler group converge in 22 s where it fails with the kit as it
+  is. The bistable latches and demux15's dynamic nodes are the other. Attempts that did
+  not get the whole receiver through (each a scratch run at tt, 5 to 25 CPU minutes):
+  .nodeset on every latch and shifter; .ic on every CML latch output; .ic on every
+  demux15 flip-flop node, then on every demux15 node; demux15 with static flip-flops;
+  demux15 on an unpowered supply at DC; no reset at DC; rshunt of 1e7, 1e8 and 1e9 ohm;
+  gminfactor 1.5 and 3; itl1 and itl2 of 300 and 500; noopiter; KLU; every thermal node
+  held at 0 K; ngspice's transient operating point with a supply ramp.
+- The lane now composes the receiver's starting state from the groups' operating points,
+  each computed in rx_top's own hierarchy with the nets it does not drive held at the
+  values found before, and holds every node of the receiver at that state through .ic
+  (benches/start.py), with noopiter, gminfactor=3 and KLU. In one scratch run at tt the
+  whole receiver's operating point then took about 6 CPU minutes and the transient about
+  12 CPU s a ns (12 ns simulated, CK and both dividers running). In the lane itself, with
+  a changed cml2cmos, the same start ran past its 30-minute bound; with the committed
+  cml2cmos, variants without noopiter, or with source stepping alone, also failed or ran
+  past 30 minutes. Still open: a start that converges every time.
+- A ramped power-up needs no operating point, but the bias gate line (about 100 ns), the
+  termination divider (62 ns), the DAC's 26 pF gate line (about 300 ns) and the mixers' RF
+  bias (95 ns) settle slowly, and the dividers do not leave their symmetric state in a
+  noiseless run. It was not pursued.
+- In that 12 ns run the CK/4 cml2cmos never toggled. Its drive in the receiver (CK/4 from
+  div2, loaded by demux14) swings 0.18 V around vcc - 0.15 V, against the 0.32 V of the
+  demux15 bench. Its set and reset inverters compare nl and nr each with a fixed threshold
+  of about 0.5 V, while the balance point of nl and nr moves with the input's common mode
+  (0.43 V at the replica's vcc - 0.16 V, 0.53 V in the receiver), so both sit at the
+  threshold and the set-reset latch never flips. A scratch bench from a 552 ohm CML
+  source shows the same: the converter stops at 0.2 mA of drive (0.08 V swing near vcc)
+  at tt and at 0.33 mA at ss_cold. A candidate with two comparators (nl against nr, nr
+  against nl) driving the set-reset latch toggled from 0.14 V of swing at tt and ss_cold
+  with equal rise and fall delays (0.58 and 0.68 ns), but bench demux15 then counted 173
+  and 169 bit errors at ss_hot and ss_cold (0 at tt and ff_cold). The delay is then close
+  to one CK/4 period, and the bench's word mapping takes the converter delay as the
+  first internal clock edge after a CK/4 edge, so it may slip a word. Not yet resolved,
+  and the candidate is not in the circuit (pending c2c-drive).
+- The rl bench's operating point failed at tt with dynamic gmin stepping at its default
+  factor of 10; gminfactor=3 converges at all four corners.
+- ngspice's timestep was forced to 1 ps by `.tran 1p`, then 2 ps. The passes now give a
+  10 ps output grid and leave the step under it to the truncation-error control. Each MOS or HBT
   costs about 15 to 20 us an iteration (PSP and VBIC with self-heating), and the receiver
   holds about 2,300 devices (demux15 alone 1,008 MOS), so a lane pass of 30 ns is expected
   to take tens of minutes of CPU.

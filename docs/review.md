@@ -28,11 +28,13 @@ the lane (`make lane`).
 | F2 | Tail collectors kick the shared bias lines, and the bias cell's helper follower only sources current, so the lines pump up (tail current +25 %). | A 1 kOhm + 216 fF filter on each latch's tail base. | bench `sampler` at ss_cold |
 | F3 | A DAC range of 10 bits at 60 ppm (6.1 %) does not cover 1.3 band steps plus the drift with temperature at fixed codes (the second review's case 2). | 12-bit DAC (port change below), 16 to 19 % range a band at tt. | bench `vco`; the drift table in the notes |
 | F4 | demux14's q0-q3 close on the CK/4 fall, q4-q7 on its rise; sampling all on one edge catches q0-q3 as they change. | demux15 samples d0-d3 on the ck fall and retimes them. | bench `demux15`, 0 errors at all four corners |
-| F5 | The whole receiver's operating point does not converge (gmin stepping, source stepping and ngspice's transient fallback fail), though every block group converges alone. Level shifters (bistable) with the latches, whose AC-coupled clocks leave every latch half tracking and half holding at DC, were one cause: the data path converges once the shifters get a starting guess. | The lane gives .nodeset guesses for every level shifter (from its code bit) and every CML latch, a fixed asymmetric .ic on the VCO, and `rshunt` for demux15's dynamic nodes. Still open: the whole receiver with cml2cmos and demux15 on the divided clocks. | lane pass 1 (stops within 10 minutes with a message when the operating point fails) |
+| F5 | The whole receiver's operating point does not converge (gmin stepping, source stepping and ngspice's transient fallback fail), though every group of blocks converges alone. The npn13G2 self-heating (NaN in the VBIC temperature limiter from wild iterates), the bistable latches and demux15's dynamic nodes make the homotopies fail. | The lane computes the operating point of each group in rx_top's hierarchy, then holds every node of the receiver at the composed state through .ic (noopiter, gminfactor=3, KLU) and releases it at t = 0. | lane: the groups converge at tt (about 3 CPU minutes); the whole receiver's held operating point converged once in a scratch run (about 6 CPU minutes) and runs past its bound in the lane (open, pending lane-start) |
+| F6 | The CK/4 cml2cmos compares nl and nr each with a fixed inverter threshold, while their balance point moves with the input's common mode; on its real drive in the receiver (0.18 V around vcc - 0.15 V) it never toggles. | Not yet: a candidate with two comparators (nl against nr, nr against nl) into the set-reset latch works in a scratch bench at tt and ss_cold, but bench demux15 counts errors at ss_hot and ss_cold with it. | scratch whole-receiver run at tt (12 ns); scratch converter bench from a 552 ohm CML source; bench `demux15` (open, pending c2c-drive) |
+| F7 | The rl bench's operating point failed at tt (dynamic gmin stepping at its default factor of 10). | `gminfactor=3` in the bench. | bench `rl` at every corner in CI: 15.5 / 14.6 / 15.9 / 14.9 dB at tt / ss_hot / ff_cold / ss_cold |
 
 ## Port changes
 
 | block | architecture's ports | ports now | reason |
 |---|---|---|---|
 | idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
-| rx_top | not given | padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs, vcc vdd gnd | the logic's view of the slice |
+| rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
