@@ -43,7 +43,7 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 | VCO range over bands and DAC: tt | 3.59 to 7.12 GHz | vco, tt | schematic |
 | VCO range: ss_hot / ff_cold / ss_cold | 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner | schematic |
 | VCO I/Q error (tt) | 0.23 deg | vco, tt | schematic |
-| CI wall time | 1422 s (24 minutes), SIGNOFF OPEN | `bash .ci/run` on a clean clone, empty HOME | - |
+| CI wall time | 2213 s (37 minutes), SIGNOFF OPEN; the lane's pass 1 stops at its 20-minute bound | `bash .ci/run` on a clean clone, empty HOME | - |
 
 The lane sends 127 bits and more, so once it runs on transistors it shows that the slice
 works at the typical corner; it proves no low error rate. The rows of the specification that are not met yet, and every

@@ -116,10 +116,13 @@ from the schematic unless stated.
   values found before, and holds every node of the receiver at that state through .ic
   (benches/start.py), with noopiter, gminfactor=3 and KLU. In one scratch run at tt the
   whole receiver's operating point then took about 6 CPU minutes and the transient about
-  12 CPU s a ns (12 ns simulated, CK and both dividers running). In the lane itself, with
-  a changed cml2cmos, the same start ran past its 30-minute bound; with the committed
-  cml2cmos, variants without noopiter, or with source stepping alone, also failed or ran
-  past 30 minutes. Still open: a start that converges every time.
+  12 CPU s a ns (12 ns simulated, CK and both dividers running). In the lane itself the
+  same start ran past its bound twice at tt: past 30 minutes with the candidate converter
+  below (and so did variants without noopiter, or with source stepping alone, which
+  failed after 9 minutes), and past 20 minutes with the committed converter. The held
+  rows take every node out of the Newton update, so what is left is device-internal, yet
+  dynamic gmin stepping still takes minutes or fails. Still open: a start that converges
+  every time.
 - A ramped power-up needs no operating point, but the bias gate line (about 100 ns), the
   termination divider (62 ns), the DAC's 26 pF gate line (about 300 ns) and the mixers' RF
   bias (95 ns) settle slowly, and the dividers do not leave their symmetric state in a
