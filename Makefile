@@ -17,7 +17,7 @@ unit:
 
 # the typical transistor lane, with its figures and the eye plot
 lane:
-	LANE_PLOT=$(CURDIR)/docs/eye_tt.png signoff sim $(CONFIG) lane --corner tt
+	LANE_PLOT=$(CURDIR)/doc/eye_tt.png signoff sim $(CONFIG) lane --corner tt
 
 # the lane on behavioural stand-ins (never in CI); TRANSISTOR="ctle vco" swaps blocks in
 lane-behavioural:

@@ -87,7 +87,7 @@ class Lane:
         return "\n".join(lines)
 
     def shifter_state(self, name, value, prefix=""):
-        """A level shifter's latch held at the state its input sets, so that the operating point need not find it."""
+        """A level shifter's latch at the state its input sets, as a guess (.nodeset) or held (.ic)."""
         high, low = (self.vcc, 0.0) if value else (0.0, self.vcc)
         return (f"v({prefix}{name}h)={high} v({prefix}xlsh_{name}.outb)={low} "
                 f"v({prefix}xlsh_{name}.inb)={0.0 if value else self.vdd}")
@@ -459,7 +459,7 @@ def measure(lane, plot):
     # PASS 1: CK from the fixed start, no data
     body = lane.receiver(codes, idle, held) + f"\n.tran {STEP} {PASS1_STOP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=20)
+    first = lane.sim("pass1", body, vectors, minutes=10)
     t = first["time"]
     ck = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     ck = ck[ck > 3e-9]

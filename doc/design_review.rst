@@ -1,42 +1,221 @@
-Design review: second round
-===========================
+Design review
+=============
 
-The second review of the plan worked two cases through it by reading the plan and the
-specification; nothing was simulated for them. Both held for the plan. The first round's
-findings and the test or run that answers each are in the project's review table.
+One table for every finding: R1 to R11 from the review of the plan, R12 to R19 from the
+review of the first lane, F1 to F7 found while building, and S1 and S2 from the second
+review of the plan, which worked two cases through by reading and simulated nothing.
+Figures are from the schematic at the typical corner unless a corner is named. The runs
+are the block benches (`signoff sim signoff/alfiq.toml BENCH --corner CORNER`), the
+lane (`make lane`) and CI's `signoff run`.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 30 10 28 28
 
-   * - case
+   * - id
      - failing case
      - severity
      - fix, or the reason for none
-     - test or run
-   * - 1
-     - The dead zone drops a sample when either |a| or |b| is under VREF. Woken from idle
-       with the kept integrator within 2 ppm and u at 0 or 90 degrees (45 degrees from lock),
-       b or a sits near zero, so nearly every sample is dropped, the FD sees no quadrant
-       change, and the phase drifts only 3.6 degrees a microsecond: re-lock misses 2 us.
-       About 11 % of starting phases lie within 5 degrees of such a spot, and a re-lock
-       bench that starts from a few phases passes.
-     - binding row (re-lock)
-     - For the PD, drop a sample only when both |a| and |b| are under VREF; the FD keeps the
-       stricter rule. The lane's PD balance already follows the PD rule. The decoder and the
-       model that apply it are not built yet.
-     - Re-lock row taken as the worst over starting phases spanning 180 degrees, on the
-       model (pending: relock-phases).
-   * - 2
-     - Bands 4 % apart and ten DAC bits at 60 ppm or less leave at most 1.1 % between a lock
-       made mid-overlap at 27 C and the end of the DAC. Warming to 105 C slows the
-       resistor-loaded ring by about as much as rppd rises, the DAC runs out and lock is
-       lost; kept codes fail the same way after idle. Every row runs at one temperature.
+     - test or run, and its state
+   * - R1
+     - demux14 captured one sampler stream on its transitions
+     - binding rows (PRBS)
+     - sampler's fifth (retime) latch makes q1 change on CK rise; first div2 on CK fall (rx_top
+       wiring); bench `demux` prints the clock-to-data margin on both sides of each 1:2 stage
+       and checks the bits
+     - tt: stage 1 120 / 78 ps, stage 2 148 / 173 ps, 0 errors in 136 bits; other corners not
+       yet run
+   * - R2
+     - mixer outputs near 2 V went into 1.2 V comparators
+     - binding rows (lock)
+     - bbamp shifts a, b to 0.6 V; vrefgen is a replica of that shift; bench `mixbb` prints
+       comparator-input common modes, decisions at +-VREF and the largest lv device voltage
+     - tt: 0.60 V, 0 errors, 1.25 V on lv; ss_cold: 0.50 V with 2 comparator errors at 3 mV
+       (open, see the notes)
+   * - R3
+     - three levels and followers inside stacks do not fit 2.375 V
+     - binding rows (PRBS, eye)
+     - at most two switching levels; clocks of the two-level latches AC-coupled inside the
+       latch (see F1); every CML bench prints its least and largest VCE
+     - tt met except a few devices carrying no current; ss_cold misses of 0.6 V: sampler 0.555
+       V, pi 0.517 V, vco 0.597 V (open, listed as pending); lane at ss_cold not yet
+   * - R4
+     - VCO span too narrow for the rppd corners
+     - binding rows (VCO range)
+     - 16 bands, 12-bit DAC; bench `vco` prints f_low, f_high, overlap and per-band ranges
+     - met at all four corners on the schematic (3.59-7.12 GHz at tt); the drawn VCO not yet
+   * - R5
+     - band search could clock the logic at 8.4 GHz
+     - binding rows (slack)
+     - dividers run at 6.7 and 8.4 GHz in bench `demux` (`div_fmax_ok`)
+     - tt scratch run divides at both; the logic's upward band search not yet (logic)
+   * - R6
+     - interpolator and mixer delays moved the sampling point
+     - binding rows (eye)
+     - LO through identical pi cells at code 0; bench `pi` prints the delay per code and the
+       clkbuf skew; `mixbb` prints the conversion delay; the lane measures them again at its
+       corner and prints the PD balance and the implied phase error at the applied phase
+     - lane figures in the README; code-0 CK lags LO I by 11 ps because CK's load is heavier
+       (carried by the lane's own sweep)
+   * - R7
+     - open-loop lane had no phase reference; unlike eyes compared
+     - binding rows (PRBS, model eye)
+     - two-pass lane: pass 1 from a fixed asymmetric start measures CK, pass 2 sends PRBS7 at
+       that rate and lock phase and prints `ck_drift_ps`
+     - lane figures in the README; model and AMI eyes not yet (model)
+   * - R8
+     - clk250 and clk_word left demux15 with untimed skew
+     - binding rows (slack)
+     - only clk250 leaves demux15; outputs launch on the clk250 fall; bench `demux15` prints
+       clock-to-output
+     - tco 42-110 ps tt, 70-161 ps ss_hot, 25-79 ps ff_cold, 67-158 ps ss_cold; the flow's SDC
+       not yet
+   * - R9
+     - one baseband pole left 10-13 mV of 5 GHz ripple
+     - binding row (cold lock)
+     - two poles at about 200 MHz (mixer load MIM, bbamp rppd + cmim) and a third near 600 MHz;
+       bench `mixbb` prints the ripple
+     - 0.48 mV tt, 0.38 mV ss_cold (under 1 mV); other corners not yet
+   * - R10
+     - single-instance pairs: offsets of 11 mV and 1.5-4 VREF
+     - binding rows (offsets)
+     - sampler, bbamp and mixer RF and quad pairs are four instance lines each; 5-bit trim per
+       comparator (range +52 to -49 mV, about 2.4 mV a step)
+     - offset bench and trim search not yet (pending `offset`)
+   * - R11
+     - frequency search and lock took 17-26 us
+     - binding row (cold lock)
+     - FD pull-in, search stop at +-3000 ppm, CK/4 counting
+     - not yet (logic and model)
+   * - R12
+     - The whole receiver has no operating point; ngspice dropped rx_top's vdd port, so the 1.2
+       V domain floated; group runs pointed at cml2cmos.
+     - binding rows (PRBS, energy, every lane row)
+     - Supply ports first in rx_top (done, no {vdd} node in the expanded listing). The
+       operating point: see F5. A faster bias for a ramped power-up: not yet.
+     - lane pass 1 at tt: runs past its 10-minute bound in CI (open, pending prbs_tt and lane-start);
+       the bias bench's settling time: not yet
+   * - R13
+     - Bias helper followers at VCE 1.64 V (tt) and 1.71 V (ff_cold); mixer follower tail near
+       1.6 V with signal.
+     - reliability (BVCEO)
+     - Not yet: a collector drop for the helpers and the mixer follower tail.
+     - large-signal bench at ff_cold: not built (pending r3-ss-cold)
+   * - R14
+     - At ss_cold the latches' clock pair and tail share about 1.13 V: VCE 0.559 V against 0.6
+       V; pi 0.517 V, vco 0.597 V.
+     - binding rows at ss_cold (PRBS)
+     - Not yet: rebalance the clock-pair bias against the tail's drop.
+     - block benches at ss_cold (pending r3-ss-cold)
+   * - R15
+     - demux14, cml2cmos and demux15 never simulated with their real neighbours.
+     - binding rows (PRBS)
+     - Not yet in the benches. The whole-receiver scratch run met the case: the CK/4 cml2cmos
+       does not toggle on its real drive (F6).
+     - scratch whole-receiver run at tt; benches demux and demux15 chained: not yet (pending
+       c2c-drive)
+   * - R16
+     - The rl bench's operating point failed at tt, so return_loss failed in every CI run.
+     - binding row (return loss)
+     - gminfactor=3 in the bench (F7).
+     - bench rl at every corner in CI: met, 14.6 dB the least (ss_hot)
+   * - R17
+     - The lane costs about 6 CPU s a bit at a forced 2 ps step; four corners about 2 CPU
+       hours.
+     - CI time
+     - The passes give a 10 ps output grid and leave the step under it to the truncation-error
+       control.
+     - CPU s a bit of a lane pass: not yet (no pass runs to the end); CI wall time in the
+       README
+   * - R18
+     - Two document folders and a split review table; unrolled control blocks.
+     - records
+     - One doc/ folder and this one table. Loops in the benches' control blocks: not yet.
+     - read at the next review
+   * - R19
+     - The CK duty shift at interpolator codes 0 and 15 is not explained by the sampler's CK
+       load; rx_top and the mixbb bench wire the sign comparators differently.
+     - binding rows (eye)
+     - Not yet.
+     - bench pi prints CK duty per code: not yet
+   * - F1
+     - A divider's output must drive both an upper (data) input of the other latch and a lower
+       (clock) input of the next stage. With one CML level and no follower inside a stack, no
+       common mode serves both at ss_cold.
+     - binding rows (PRBS)
+     - Clock inputs of slatch and dlatch are AC-coupled inside the latch (cap_cmim into the
+       clock-pair bases, biased at about 0.65 vcc), so every CML signal between blocks is at
+       the upper level.
+     - bench `demux` (dividers and demux14 at tt), bench `sampler`
+   * - F2
+     - Tail collectors kick the shared bias lines, and the bias cell's helper follower only
+       sources current, so the lines pump up (tail current +25 %).
+     - binding rows (PRBS)
+     - A 1 kOhm + 216 fF filter on each latch's tail base.
+     - bench `sampler` at ss_cold
+   * - F3
+     - A DAC range of 10 bits at 60 ppm (6.1 %) does not cover 1.3 band steps plus the drift
+       with temperature at fixed codes (the second review's case 2).
      - binding rows (lock, PRBS)
-     - The DAC now has 12 bits: each band's range (16 to 19 % at tt) covers 1.3 band steps
-       plus the measured drift at fixed codes from 27 C to 105 C and to -40 C (up to -4.7 %
-       and +3.5 % in the top band) and 0.4 % of supply, with LSB at most 52 ppm. The logic's
-       choice of the most centred band and a model run that drifts while locked are not
-       built yet.
-     - Bench ``vco`` (range per band, LSB, overlap at four corners, schematic); the drift
-       run while locked on the model (pending: drift-lock).
+     - 12-bit DAC (port change below), 16 to 19 % range a band at tt.
+     - bench `vco`; the drift table in the notes
+   * - F4
+     - demux14's q0-q3 close on the CK/4 fall, q4-q7 on its rise; sampling all on one edge
+       catches q0-q3 as they change.
+     - binding rows (PRBS)
+     - demux15 samples d0-d3 on the ck fall and retimes them.
+     - bench `demux15`, 0 errors at all four corners
+   * - F5
+     - The whole receiver's operating point does not converge (gmin stepping, source stepping
+       and ngspice's transient fallback fail), though every group of blocks converges alone.
+       The npn13G2 self-heating (NaN in the VBIC temperature limiter from wild iterates), the
+       bistable latches and demux15's dynamic nodes make the homotopies fail.
+     - binding rows (PRBS, energy, every lane row)
+     - The lane computes the operating point of each group in rx_top's hierarchy, then holds
+       every node of the receiver at the composed state through .ic (noopiter, gminfactor=3,
+       KLU) and releases it at t = 0.
+     - lane: the groups converge at tt (about 3 CPU minutes); the whole receiver's held
+       operating point converged once in a scratch run (about 6 CPU minutes) and runs past its
+       bound in the lane (open, pending lane-start)
+   * - F6
+     - The CK/4 cml2cmos compares nl and nr each with a fixed inverter threshold, while their
+       balance point moves with the input's common mode; on its real drive in the receiver
+       (0.18 V around vcc - 0.15 V) it never toggles.
+     - binding rows (PRBS)
+     - Not yet: a candidate with two comparators (nl against nr, nr against nl) into the set-
+       reset latch works in a scratch bench at tt and ss_cold, but bench demux15 counts errors
+       at ss_hot and ss_cold with it.
+     - scratch whole-receiver run at tt (12 ns); scratch converter bench from a 552 ohm CML
+       source; bench `demux15` (open, pending c2c-drive)
+   * - F7
+     - The rl bench's operating point failed at tt (dynamic gmin stepping at its default factor
+       of 10).
+     - binding row (return loss)
+     - `gminfactor=3` in the bench.
+     - bench `rl` at every corner in CI: 15.5 / 14.6 / 15.9 / 14.9 dB at tt / ss_hot / ff_cold
+       / ss_cold
+   * - S1
+     - The dead zone drops a sample when either \|a\| or \|b\| is under VREF. Woken from idle
+       with the kept integrator within 2 ppm and u at 0 or 90 degrees (45 degrees from lock), b
+       or a sits near zero, so nearly every sample is dropped, the FD sees no quadrant change,
+       and the phase drifts only 3.6 degrees a microsecond: re-lock misses 2 us. About 11 % of
+       starting phases lie within 5 degrees of such a spot, and a re-lock bench that starts
+       from a few phases passes.
+     - binding row (re-lock)
+     - For the PD, drop a sample only when both \|a\| and \|b\| are under VREF; the FD keeps
+       the stricter rule. The lane's PD balance already follows the PD rule. The decoder and
+       the model that apply it are not built yet.
+     - Re-lock row taken as the worst over starting phases spanning 180 degrees, on the model
+       (pending: relock-phases).
+   * - S2
+     - Bands 4 % apart and ten DAC bits at 60 ppm or less leave at most 1.1 % between a lock
+       made mid-overlap at 27 C and the end of the DAC. Warming to 105 C slows the resistor-loaded
+       ring by about as much as rppd rises, the DAC runs out and lock is lost; kept
+       codes fail the same way after idle. Every row runs at one temperature.
+     - binding rows (lock, PRBS)
+     - The DAC now has 12 bits: each band's range (16 to 19 % at tt) covers 1.3 band steps plus
+       the measured drift at fixed codes from 27 C to 105 C and to -40 C (up to -4.7 % and +3.5 %
+       in the top band) and 0.4 % of supply, with LSB at most 52 ppm. The logic's choice of
+       the most centred band and a model run that drifts while locked are not built yet.
+     - Bench ``vco`` (range per band, LSB, overlap at four corners, schematic); the drift run
+       while locked on the model (pending: drift-lock).

@@ -47,14 +47,17 @@ def test_a_net_is_found_inside_rx_top_or_as_its_port():
     assert start.value(result, "s0p") is None
 
 
-def test_a_missing_held_net_fails():
+def test_a_net_missing_from_an_earlier_group_fails(tmp_path):
     class Lane:
-        folder = Path("/nonexistent")
+        folder = tmp_path
 
-    start_groups = start.GROUPS
+        def sim(self, name, body, vectors, top=None):
+            return {"time": np.array([0.0]), "v(xdut.ya)": np.array([2.3])}
+
+    groups = start.GROUPS
     try:
-        start.GROUPS = [("second", ["xbias"], {"first": ["yp"]})]
-        with pytest.raises(KeyError):
+        start.GROUPS = [("first", ["xbias"], {}), ("second", ["xbias"], {"first": ["yp"]})]
+        with pytest.raises(start.SimulationError, match="net yp missing from group first"):
             start.compose(Lane(), "")
     finally:
-        start.GROUPS = start_groups
+        start.GROUPS = groups

@@ -38,11 +38,10 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 | PRBS7 bit errors, bits checked (tt) | not yet: the whole receiver's operating point, started from its groups' operating points, runs past its bound, and the CK/4 converter does not toggle on its real drive (signoff/pending) | lane, tt | schematic (transistors) |
 | PRBS7 bit errors, bits checked, behavioural stand-ins (tt) | 0 errors in 200 bits | `make lane-behavioural` | behavioural stand-ins, not the IP |
 | energy per bit, both supplies, bias included (tt) | about 9.8 pJ/bit, the sum of the block benches' currents (38 mA at 2.5 V, 1.6 mA at 1.2 V); no lane figure yet | block benches, tt | schematic |
-| CPU seconds per simulated bit (a benchmark, not a timed test) | not yet (no transistor pass); the behavioural lane's pass 2 took about 1.7 s a bit, the channel ladder alone about 0.3 s | lane | - |
+| CPU seconds per simulated bit (a benchmark, not a timed test) | not yet (no transistor pass runs to the end); the behavioural lane's pass 2 took about 1.7 s a bit, the channel ladder alone about 0.3 s | `make lane-behavioural` | behavioural stand-ins, not the IP |
 | return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
-| VCO range over bands and DAC: tt | 3.59 to 7.12 GHz | vco, tt | schematic |
-| VCO range: ss_hot / ff_cold / ss_cold | 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner | schematic |
-| VCO I/Q error (tt) | 0.23 deg | vco, tt | schematic |
+| VCO range over bands and DAC: tt / ss_hot / ff_cold / ss_cold | 3.59-7.12 / 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner, in CI | schematic |
+| VCO I/Q error: tt / ss_hot / ff_cold / ss_cold | 0.23 / 0.38 / 0.24 / 0.20 deg | vco, each corner, in CI | schematic |
 | CI wall time | 2213 s (37 minutes), SIGNOFF OPEN; the lane's pass 1 stops at its 20-minute bound | `bash .ci/run` on a clean clone, empty HOME | - |
 
 The lane sends 127 bits and more, so once it runs on transistors it shows that the slice
@@ -53,7 +52,7 @@ part not built yet, are listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the typical transistor lane through sign-off, prints its figures and writes docs/eye_tt.png |
+| `make lane` | runs the typical transistor lane through sign-off, prints its figures and writes doc/eye_tt.png |
 | `make test` | what CI runs: rebuilds the generated files and checks them unchanged, runs the unit tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make lane-behavioural` | the lane on behavioural stand-ins (never in CI); `TRANSISTOR="ctle vco"` swaps blocks in |
 | `make tables`, `make channel` | regenerate the gm/ID and fT tables and the channel ladder |
@@ -72,6 +71,5 @@ that failed is on the pending list.
 | channel/ | the channel's generator and the generated ladder |
 | tables/ | gm/ID and fT tables of the kit's devices, with their generator |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| docs/ | design notes, the review table, plots |
-| doc/ | the second design review's cases |
+| doc/ | design notes, the review table (every finding), plots |
 | tests/ | unit tests of the project's own measurements and of the channel |

@@ -153,3 +153,10 @@ from the schematic unless stated.
   delay of zero in the behavioural stand-ins could not show. The arithmetic is now a
   function of its own with a test of a known delay in both signs, an inverted output and
   a late LO.
+
+## Port changes
+
+| block | architecture's ports | ports now | reason |
+|---|---|---|---|
+| idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
+| rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
