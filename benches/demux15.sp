@@ -329,10 +329,18 @@ let tzero = 2n
 let tstop = 36n
 
 * CK/4 TO INTERNAL CLOCK DELAY
+* Measured in steady state at the 30th CK/4 rise, then taken to the whole period that
+* the first rise from rest gives: near one CK/4 period of delay (slow corners), the
+* first internal rise after a CK/4 rise can belong to the rise before it.
 let vmid = mean(v(ckp))
 meas tran tcml when v(ckp)=$&vmid rise=30
 meas tran tin when v(xdut.ckin)=0.6 rise=1 td=$&tcml
+meas tran tcml1 when v(ckp)=$&vmid rise=1
+meas tran tin1 when v(xdut.ckin)=0.6 rise=1 td=$&tcml1
+let dck1 = tin1 - tcml1
 let dck = tin - tcml
+let dck = dck + tper * floor((dck1 - dck) / tper + 0.5)
+let dck_ps = dck * 1e12
 
 * WORDS
 * The word launched before a clk250 fall holds, as its last bit, the sample of the
@@ -521,6 +529,7 @@ echo "tco_max_ps = $&tco_max_ps"
 echo "clk250_duty_pct = $&clk250_duty_pct"
 echo "clk250_period_ns = $&clk250_period_ns"
 echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck_delay_ps = $&dck_ps"
 echo "demux15_ma = $&demux15_ma"
 echo "cml2cmos_ma = $&cml2cmos_ma"
 echo "cml2cmos_vdd_ma = $&cml2cmos_vdd_ma"

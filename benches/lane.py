@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,10 +26,12 @@ IREF = 50e-6
 VREF_CODE = 3
 TRIM_MID = 16
 STEP = "10p"                   # output grid; the truncation-error control sets the step under it
+MAX_STEP = "5p"                # whole receiver: at 10 ps steps pass 2 stopped on a NaN (notes, Lane)
 PASS1_STOP = 7e-9
 PASS2_STOP = 29.5e-9
 CHECK_FROM = 12e-9             # words captured from here on are all compared
 HIER = ["sampler", "div2", "demux14", "rx_top"]
+SWEEP_RUNS = 4                 # block-sweep decks run side by side, one ngspice thread each
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
 
@@ -276,6 +279,8 @@ class Lane:
             return table[pick][0] % ui
 
         anchors = [0, 5, 10, 15]
+        with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
+            list(pool.map(delay, anchors))
         values = [delay(anchors[0])]
         for pick in anchors[1:]:
             value = delay(pick)
@@ -283,8 +288,8 @@ class Lane:
         goal = target + ui * round((np.mean(values) - target) / ui)
         order = np.argsort(values)
         guess = float(np.interp(goal, np.array(values)[order], np.array(anchors, dtype=float)[order]))
-        for pick in {int(np.floor(guess)), int(np.ceil(guess))}:
-            delay(min(max(pick, 0), 15))
+        with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
+            list(pool.map(delay, {min(max(pick, 0), 15) for pick in (int(np.floor(guess)), int(np.ceil(guess)))}))
         best = min(table, key=lambda pick: abs(wrap(table[pick][0] - target, ui)))
         return best, table
 
@@ -325,7 +330,7 @@ class Lane:
 
     # THE WHOLE RECEIVER
     def receiver(self, codes, data_source, held=None):
-        """The whole receiver's bench; held: .ic lines that hold every node (start.compose), else the forced states."""
+        """The whole receiver's bench; held: the ties of every node to its start (start.compose), else the forced states."""
         q = " ".join(f"q{k}" for k in range(40))
         trims = " ".join(f"t{name}{k}" for name in ("ah", "al", "bh", "bl", "d", "s") for k in range(5))
         dac = " ".join(f"d{k}" for k in range(DAC_BITS))
@@ -414,17 +419,17 @@ def main():
 
 
 def measure(lane, plot):
-    # BLOCK SWEEP AND CODES
-    band, dac, vco_notes = lane.pick_vco()
-    print(f"lane: band {band}, dac {dac}; mid-code frequencies {({b: round(f / 1e9, 4) for b, f in vco_notes['bands_mid_dac'].items()})} GHz")
+    # BLOCK SWEEP AND CODES: the VCO search, CTLE, mixer and sampler benches are independent
     ui = UI_NOMINAL
-    boost, responses = lane.pick_boost(ui)
+    with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
+        jobs = [pool.submit(lane.pick_vco), pool.submit(lane.pick_boost, ui), pool.submit(lane.mixer_delay),
+                pool.submit(lane.aperture, ui)]
+        (band, dac, vco_notes), (boost, responses), (mixer_delay, _), aperture = [job.result() for job in jobs]
+    print(f"lane: band {band}, dac {dac}; mid-code frequencies {({b: round(f / 1e9, 4) for b, f in vco_notes['bands_mid_dac'].items()})} GHz")
     pulse_time, pulse, centre, _ = responses[boost]
     print(f"lane: boost {boost}; pulse-response inner eye per boost " +
           ", ".join(f"{b}: {r[3] * SWING * 1e3:.0f} mV" for b, r in responses.items()))
-    mixer_delay, _ = lane.mixer_delay()
     print(f"mixer_delay_ps = {mixer_delay * 1e12:.2f}")
-    aperture = lane.aperture(ui)
     print(f"aperture_rise_ps = {aperture['rise'] * 1e12:.2f}")
     print(f"aperture_fall_ps = {aperture['fall'] * 1e12:.2f}")
     lo_q_delay = lane.ck_delay(band, dac, 0, ui)[1]
@@ -450,16 +455,16 @@ def measure(lane, plot):
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
-    # START: every node held at the composed operating points of the receiver's groups
+    # START: every node tied to the composed operating points of the receiver's groups
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
     held = compose(lane, lane.receiver(codes, idle))
     start_cpu = sum(cpu for name, cpu in lane.cpu.items() if name.startswith("start_"))
     print(f"start_cpu_s = {start_cpu:.0f}")
 
     # PASS 1: CK from the fixed start, no data
-    body = lane.receiver(codes, idle, held) + f"\n.tran {STEP} {PASS1_STOP}\n.options method=gear"
+    body = lane.receiver(codes, idle, held) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=10)
+    first = lane.sim("pass1", body, vectors, minutes=15)
     t = first["time"]
     ck = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     ck = ck[ck > 3e-9]
@@ -486,11 +491,11 @@ def measure(lane, plot):
     # PASS 2: PRBS7 at that rate and lock phase
     count = int((PASS2_STOP - start) / ui) + 2
     sent = prbs7(count)
-    body = lane.receiver(codes, lane.far_end(start, ui, sent), held) + f"\n.tran {STEP} {PASS2_STOP}\n.options method=gear"
+    body = lane.receiver(codes, lane.far_end(start, ui, sent), held) + f"\n.tran {STEP} {PASS2_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]
-    second = lane.sim("pass2", body, vectors, minutes=30)
+    second = lane.sim("pass2", body, vectors, minutes=40)
     t = second["time"]
 
     # CK DRIFT (R7)
@@ -580,6 +585,8 @@ def plot_eye(path, t, signal, ck, aperture, ui, corner):
     axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(path)
+    from PIL import Image                   # matplotlib's own dependency
+    Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)   # a small committed plot
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 """ngspice runs for the project's command benches: decks in, vectors out, any failure fatal."""
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -57,20 +57,33 @@ def run(folder, name, body, header, netlist, vectors, minutes=60):
     deck = "\n".join([f"* {name}", *includes, body.strip(), ".control", "set num_threads=1", "set filetype=binary",
                       "run", f"write {raw.name} {' '.join(vectors)}", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    timed_out = threading.Event()
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+
+        def stop():
+            timed_out.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            # this run's own CPU time, also when other runs go on beside it
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    if timed_out.is_set():
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    log = log_path.read_text(errors="replace")
     bad = [line.strip() for line in log.split("\n") if FATAL.search(line)]
-    if done.returncode != 0 or bad or not raw.exists():
-        reason = bad[0] if bad else f"exit code {done.returncode}" if done.returncode else "no raw file written"
-        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if code != 0 or bad or not raw.exists():
+        reason = bad[0] if bad else f"exit code {code}" if code else "no raw file written"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {log_path}")
+    cpu = usage.ru_utime + usage.ru_stime
     return read_raw(raw), log, cpu
 
 

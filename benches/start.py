@@ -5,8 +5,14 @@ source stepping and the transient fallback all fail, while every group of blocks
 converges on its own. The lane therefore computes each group's operating point in the
 receiver's own hierarchy (rx_top with the other instances left out, the nets that they
 drive held at the values found before), and starts the whole receiver with every one of
-its nodes held at those values through .ic. The nodes are released at t = 0 and the
-transient settles what the composition left out. No circuit is changed.
+its nodes tied to those values through 1 ohm. With the nodes tied, the operating point
+converges in about 100 iterations; the ties open over 1 ps from 1 ps on and the transient
+settles what the composition left out. No circuit is changed.
+
+The ties are bench elements, not .ic: ngspice holds an .ic node by zeroing its matrix row
+against every node of the circuit at every iteration, about 70 million element searches
+an iteration for the 2,900 nodes of the receiver, so a held operating point ran for 6 to
+over 30 minutes. Open, a tie is 1 Tohm to its source, under the 1 Gohm of rshunt.
 """
 import fnmatch
 import re
@@ -29,8 +35,11 @@ GROUPS = [
 # top-level outputs that float in a group without their driver
 OUTPUTS = [f"q{k}" for k in range(40)] + ["clk250", "cah", "cal", "cbh", "cbl", "cd", "cs"]
 
-# the whole receiver's operating point with every node held
-WHOLE_OPTIONS = ".options noopiter gminfactor=3 rshunt=1e9 klu"
+# the whole receiver's operating point with every node tied
+WHOLE_OPTIONS = ".options gminfactor=3 rshunt=1e9 klu"
+TIE_OHM = 1                    # closed: the node follows its source within the composition's errors
+TIE_OPEN_OHM = 1e12            # open: under the 1 Gohm of rshunt on every node
+TIE_RELEASE = ("1p", "2p")     # the ties open on a 1 ps ramp of their control
 
 
 def instances(text):
@@ -77,7 +86,7 @@ def compose(lane, body):
     """The held values for every receiver node, from one operating point per group.
 
     body: the receiver's bench (supplies, bits, far end at rest, forced latch and VCO
-    states). Returns the .ic lines that hold the whole receiver at the composed state.
+    states). Returns the bench lines that tie the whole receiver to the composed state.
     """
     results = {}
     for name, keep, sources in GROUPS:
@@ -99,5 +108,17 @@ def compose(lane, body):
         for node, volts in results[name].items():
             if node.startswith("xdut."):
                 held.setdefault(node, volts)
-    items = [f"v({node})={volts:.9g}" for node, volts in held.items()]
-    return "\n".join(".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)) + "\n" + WHOLE_OPTIONS
+    return ties(held) + "\n" + WHOLE_OPTIONS
+
+
+def ties(held):
+    """Bench lines that tie every node to its value through TIE_OHM until TIE_RELEASE."""
+    lines = ["* START TIES",
+             "* Each receiver node is tied to its composed value for the operating point, and",
+             "* released over 1 ps from 1 ps on. Not .ic: ngspice searches every node's matrix",
+             "* column for each held node at each iteration, minutes for the whole receiver.",
+             f".model tie sw vt=0.5 vh=0 ron={TIE_OHM} roff={TIE_OPEN_OHM:g}",
+             f"vtie_ctl tie_ctl 0 pwl(0 1 {TIE_RELEASE[0]} 1 {TIE_RELEASE[1]} 0)"]
+    for k, (node, volts) in enumerate(held.items()):
+        lines += [f"vtie{k} tie{k} 0 {volts:.9g}", f"stie{k} {node} tie{k} tie_ctl 0 tie"]
+    return "\n".join(lines)

@@ -1,7 +1,9 @@
 * cml2cmos: upper-level CML to 1.2 V CMOS
 .subckt cml2cmos inp inn out ib vcc vdd gnd
-* The clock instance draws about 0.19 mA, 27 % over the architecture's table, because
-* its output toggles at 1.25 GHz. Data lanes draw about 0.14 mA.
+* Draws about 0.31 mA at tt (0.20 mA of it from vdd), twice the architecture's
+* 0.15 mA: the two comparators that keep both crossings independent of the input's
+* common mode take 60 uA each and their bias 50 uA. At 40 uA each the clock came up to
+* 0.68 ns late (ss_cold), close to a whole CK/4 period.
 
 * GATE BIAS REPLICA
 * A CML load's common mode through a pMOS diode: the input pMOS then carry a
@@ -14,21 +16,41 @@ xcgate gate gnd cap_cmim w=5u l=5u
 
 * COMMON-GATE INPUTS
 * The input nodes drive the sources, so about 25 uA a side is taken from the
-* driver's load (16 mV on 635 ohm).
+* driver's load (14 mV on 552 ohm).
 xmsp nl gate inp vcc sg13_hv_pmos w=10u l=0.45u ; half the replica
 xmsn nr gate inn vcc sg13_hv_pmos w=10u l=0.45u
-xrnl nl gnd gnd rppd w=0.5u l=33u ; 17 kohm, 1 V at the full 60 uA
-xrnr nr gnd gnd rppd w=0.5u l=33u
+xrnl nl gnd gnd rppd w=0.5u l=11.5u ; 6 kohm, 0.15 V at the balance current
+xrnr nr gnd gnd rppd w=0.5u l=11.5u
 cwnl nl gnd 2f ; wire est
 cwnr nr gnd 2f ; wire est
+
+* COMPARATORS
+* Set when nl passes nr, reset when nr passes nl. Each compares the two sides, so
+* a shift of the input common mode moves neither crossing (single-ended inverters
+* on nl and nr never toggled on CK/4 from div2 loaded by demux14 in the lane), and
+* both edges take the same path to the set-reset latch.
+xrpb pb gnd gnd rppd w=0.5u l=23u ; 12 kohm, about 50 uA
+xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ; gm/ID 8 in the sg13_lv pMOS table
+xmts ts pb vdd vdd sg13_lv_pmos w=12u l=0.5u ; 60 uA: sa slews 0.6 V into 10 fF in 0.1 ns
+xmsa das nl ts vdd sg13_lv_pmos w=3u l=0.13u ; 30 uA a side, gm/ID about 11
+xmsb sa nr ts vdd sg13_lv_pmos w=3u l=0.13u
+xmsd das das gnd gnd sg13_lv_nmos w=2u l=0.5u ; mirror, long for matching
+xmsm sa das gnd gnd sg13_lv_nmos w=2u l=0.5u
+xmtr tr pb vdd vdd sg13_lv_pmos w=12u l=0.5u
+xmra dar nr tr vdd sg13_lv_pmos w=3u l=0.13u
+xmrb ra nl tr vdd sg13_lv_pmos w=3u l=0.13u
+xmrd dar dar gnd gnd sg13_lv_nmos w=2u l=0.5u
+xmrm ra dar gnd gnd sg13_lv_nmos w=2u l=0.5u
+cwsa sa gnd 2f ; wire est
+cwra ra gnd 2f ; wire est
 
 * SET-RESET LATCH
 * Each edge starts on a rising input node, so the clock keeps its duty cycle.
 * The reset inverter is skewed late to match the extra gate of the set path.
-xmns sn nl gnd gnd sg13_lv_nmos w=1u l=0.13u ; threshold about 0.5 V
-xmps sn nl vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmnr rn nr gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xmpr rn nr vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmns sn sa gnd gnd sg13_lv_nmos w=1u l=0.13u ; threshold about 0.5 V
+xmps sn sa vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnr rn ra gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xmpr rn ra vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmq1 q sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmq2 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmq3 q sn nq gnd sg13_lv_nmos w=0.6u l=0.13u

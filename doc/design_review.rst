@@ -55,14 +55,18 @@ lane (`make lane`) and CI's `signoff run`.
      - LO through identical pi cells at code 0; bench `pi` prints the delay per code and the
        clkbuf skew; `mixbb` prints the conversion delay; the lane measures them again at its
        corner and prints the PD balance and the implied phase error at the applied phase
-     - lane figures in the README; code-0 CK lags LO I by 11 ps because CK's load is heavier
-       (carried by the lane's own sweep)
+     - lane at tt: PD balance -0.75 at the applied phase (the baseband vector 8 ps from the
+       a = b line), so the lock relation of the lane script and the PD's own balance point
+       differ; the logic on the model closes it (next issue). Code-0 CK lags LO I by 11 ps
+       because CK's load is heavier (carried by the lane's own sweep)
    * - R7
      - open-loop lane had no phase reference; unlike eyes compared
      - binding rows (PRBS, model eye)
      - two-pass lane: pass 1 from a fixed asymmetric start measures CK, pass 2 sends PRBS7 at
        that rate and lock phase and prints `ck_drift_ps`
-     - lane figures in the README; model and AMI eyes not yet (model)
+     - lane at tt: CK drifts 1.2 ps over pass 2 once both passes share the 5 ps step limit
+       (at 10 ps against 5 ps the VCO ran 0.85 % apart, notes); model and AMI eyes not yet
+       (model)
    * - R8
      - clk250 and clk_word left demux15 with untimed skew
      - binding rows (slack)
@@ -93,8 +97,7 @@ lane (`make lane`) and CI's `signoff run`.
      - binding rows (PRBS, energy, every lane row)
      - Supply ports first in rx_top (done, no {vdd} node in the expanded listing). The
        operating point: see F5. A faster bias for a ramped power-up: not yet.
-     - lane pass 1 at tt: runs past its 10-minute bound in CI (open, pending prbs_tt and lane-start);
-       the bias bench's settling time: not yet
+     - lane at tt: both passes run to their end (F5); the bias bench's settling time: not yet
    * - R13
      - Bias helper followers at VCE 1.64 V (tt) and 1.71 V (ff_cold); mixer follower tail near
        1.6 V with signal.
@@ -110,10 +113,11 @@ lane (`make lane`) and CI's `signoff run`.
    * - R15
      - demux14, cml2cmos and demux15 never simulated with their real neighbours.
      - binding rows (PRBS)
-     - Not yet in the benches. The whole-receiver scratch run met the case: the CK/4 cml2cmos
-       does not toggle on its real drive (F6).
-     - scratch whole-receiver run at tt; benches demux and demux15 chained: not yet (pending
-       c2c-drive)
+     - The lane runs them together in the whole receiver. It met the case: the CK/4
+       cml2cmos did not toggle on its real drive (F6).
+     - lane at tt: demux14's and the converters' outputs carry the sampler's bits with no
+       error of their own (scratch pass 2 with every stream traced); bits at demux15 in the
+       lane (rows prbs_tt, bits_tt)
    * - R16
      - The rl bench's operating point failed at tt, so return_loss failed in every CI run.
      - binding row (return loss)
@@ -169,24 +173,27 @@ lane (`make lane`) and CI's `signoff run`.
      - The whole receiver's operating point does not converge (gmin stepping, source stepping
        and ngspice's transient fallback fail), though every group of blocks converges alone.
        The npn13G2 self-heating (NaN in the VBIC temperature limiter from wild iterates), the
-       bistable latches and demux15's dynamic nodes make the homotopies fail.
+       bistable latches and demux15's dynamic nodes make the homotopies fail. Holding every
+       node through .ic costs ngspice a search of every node's column for each held node at
+       every iteration (about 2 s an iteration for the receiver).
      - binding rows (PRBS, energy, every lane row)
-     - The lane computes the operating point of each group in rx_top's hierarchy, then holds
-       every node of the receiver at the composed state through .ic (noopiter, gminfactor=3,
-       KLU) and releases it at t = 0.
-     - lane: the groups converge at tt (about 3 CPU minutes); the whole receiver's held
-       operating point converged once in a scratch run (about 6 CPU minutes) and runs past its
-       bound in the lane (open, pending lane-start)
+     - The lane computes the operating point of each group in rx_top's hierarchy, then ties
+       every node of the receiver to the composed state through a 1 ohm switch that opens over
+       1 ps from 1 ps on (1 Tohm open). Both passes at a 5 ps step limit: at 10 ps, pass 2
+       stopped twice on a NaN at the same instant.
+     - lane: the groups converge at tt (about 3.5 CPU minutes), the tied operating point in
+       about 110 iterations, pass 1 (7 ns) and pass 2 (29.5 ns) run to the end at tt
    * - F6
-     - The CK/4 cml2cmos compares nl and nr each with a fixed inverter threshold, while their
+     - The CK/4 cml2cmos compared nl and nr each with a fixed inverter threshold, while their
        balance point moves with the input's common mode; on its real drive in the receiver
-       (0.18 V around vcc - 0.15 V) it never toggles.
+       (0.18 V a side around vcc - 0.15 V) it never toggled, and the lane's clk250 stayed
+       still.
      - binding rows (PRBS)
-     - Not yet: a candidate with two comparators (nl against nr, nr against nl) into the set-
-       reset latch works in a scratch bench at tt and ss_cold, but bench demux15 counts errors
-       at ss_hot and ss_cold with it.
-     - scratch whole-receiver run at tt (12 ns); scratch converter bench from a 552 ohm CML
-       source; bench `demux15` (open, pending c2c-drive)
+     - Two comparators (nl against nr, nr against nl, 60 uA each, 6 kohm loads) drive the
+       set-reset latch, so the common mode moves neither crossing.
+     - lane at tt (ck4 toggles every CK/4 period, rows prbs_tt and bits_tt); bench `demux15`
+       at the four corners, outside CI (notes); margin at the lane's other corners: pending
+       c2c-margin
    * - F7
      - The rl bench's operating point failed at tt (dynamic gmin stepping at its default factor
        of 10).

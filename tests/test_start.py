@@ -61,3 +61,13 @@ def test_a_net_missing_from_an_earlier_group_fails(tmp_path):
             start.compose(Lane(), "")
     finally:
         start.GROUPS = groups
+
+
+def test_every_node_is_tied_to_its_value_until_the_ties_open():
+    text = start.ties({"xdut.yp": 2.3, "xdut.xbias.pg": 1.4})
+    lines = text.split("\n")
+    assert "vtie0 tie0 0 2.3" in lines and "stie0 xdut.yp tie0 tie_ctl 0 tie" in lines
+    assert "vtie1 tie1 0 1.4" in lines and "stie1 xdut.xbias.pg tie1 tie_ctl 0 tie" in lines
+    assert ".model tie sw vt=0.5 vh=0 ron=1 roff=1e+12" in lines
+    assert "vtie_ctl tie_ctl 0 pwl(0 1 1p 1 2p 0)" in lines
+    assert not any(line.startswith(".ic") for line in lines)

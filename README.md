@@ -35,17 +35,19 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 
 | figure | value | run | from |
 |---|---|---|---|
-| PRBS7 bit errors, bits checked (tt) | not yet: the whole receiver's operating point, started from its groups' operating points, runs past its bound, and the CK/4 converter does not toggle on its real drive (signoff/pending) | lane, tt | schematic (transistors) |
+| PRBS7 bit errors, bits checked (tt) | 0 errors in 200 bits (5 words of 40 at demux15, after an alignment search over 127 starts: next best 94 errors); PRBS7 from the far end at 800 mVppd through the channel and pads, at the rate and lock phase that the lane script computes (the logic does not run yet) | `make lane` (signoff sim lane, tt, 2026-12-20) and CI | schematic (transistors) |
+| inner eye at the sampler input, at the sampling instants (tt) | 166 mV (doc/eye_tt.png; the instants sit about 25 ps before the widest opening) | `make lane`, tt | schematic |
+| energy per bit, both supplies, bias included (tt) | 9.98 pJ/bit (100.0 mW over the compared words) | `make lane`, tt | schematic |
+| PD balance at the applied phase (R6), CK drift over pass 2 (R7) | -0.75 (mean PD sign over 860 samples outside the dead zone: seven in eight on one side; the baseband vector sits 8 ps from the a = b line), 1.2 ps; no row judges either yet | `make lane`, tt | schematic |
+| CPU seconds per simulated bit (a benchmark, not a timed test) | 3.5 s (pass 2: 295 bits, 29.5 ns, 5 ps step limit); the whole lane 2,087 CPU s, 1,865 s wall with four block-sweep runs side by side | `make lane`, tt | schematic |
 | PRBS7 bit errors, bits checked, behavioural stand-ins (tt) | 0 errors in 200 bits | `make lane-behavioural` | behavioural stand-ins, not the IP |
-| energy per bit, both supplies, bias included (tt) | about 9.8 pJ/bit, the sum of the block benches' currents (38 mA at 2.5 V, 1.6 mA at 1.2 V); no lane figure yet | block benches, tt | schematic |
-| CPU seconds per simulated bit (a benchmark, not a timed test) | not yet (no transistor pass runs to the end); the behavioural lane's pass 2 took about 1.7 s a bit, the channel ladder alone about 0.3 s | `make lane-behavioural` | behavioural stand-ins, not the IP |
 | return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
 | VCO range over bands and DAC: tt / ss_hot / ff_cold / ss_cold | 3.59-7.12 / 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner, in CI | schematic |
 | VCO I/Q error: tt / ss_hot / ff_cold / ss_cold | 0.23 / 0.38 / 0.24 / 0.20 deg | vco, each corner, in CI | schematic |
 | CI wall time | 2213 s (37 minutes), SIGNOFF OPEN; the lane's pass 1 stops at its 20-minute bound | `bash .ci/run` on a clean clone, empty HOME | - |
 
-The lane sends 127 bits and more, so once it runs on transistors it shows that the slice
-works at the typical corner; it proves no low error rate. The rows of the specification that are not met yet, and every
+The lane compares 200 bits: it shows that the slice works at the typical corner on
+transistors; it proves no low error rate. The rows of the specification that are not met yet, and every
 part not built yet, are listed in signoff/pending.
 
 ## Use

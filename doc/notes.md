@@ -58,7 +58,7 @@ from the schematic unless stated.
   the sources of common-gate hv pMOS. lv nMOS diode loads left the output mid-rail; 17 kOhm
   rppd loads fix it. A cross-coupled restorer never flipped; a NAND set-reset latch does.
   The set path one gate longer than reset gave 43.5 % duty; a slower reset inverter gives
-  49 % at tt. Still open: 43.3 % at ss_cold.
+  49 % at tt. Still open: 44.3 % at ss_cold (with the comparators of F6 in the review table).
 - The demux15 bench's operating point failed at -40 C, where leakage no longer ties down the
   flip-flops' dynamic nodes. `rshunt=1e12` is set in the benches that hold demux15.
 
@@ -111,36 +111,69 @@ from the schematic unless stated.
   demux15 on an unpowered supply at DC; no reset at DC; rshunt of 1e7, 1e8 and 1e9 ohm;
   gminfactor 1.5 and 3; itl1 and itl2 of 300 and 500; noopiter; KLU; every thermal node
   held at 0 K; ngspice's transient operating point with a supply ramp.
-- The lane now composes the receiver's starting state from the groups' operating points,
+- The lane composes the receiver's starting state from the groups' operating points,
   each computed in rx_top's own hierarchy with the nets it does not drive held at the
-  values found before, and holds every node of the receiver at that state through .ic
-  (benches/start.py), with noopiter, gminfactor=3 and KLU. In one scratch run at tt the
-  whole receiver's operating point then took about 6 CPU minutes and the transient about
-  12 CPU s a ns (12 ns simulated, CK and both dividers running). In the lane itself the
-  same start ran past its bound twice at tt: past 30 minutes with the candidate converter
-  below (and so did variants without noopiter, or with source stepping alone, which
-  failed after 9 minutes), and past 20 minutes with the committed converter. The held
-  rows take every node out of the Newton update, so what is left is device-internal, yet
-  dynamic gmin stepping still takes minutes or fails. Still open: a start that converges
-  every time.
+  values found before (benches/start.py). Holding every node of the receiver at that state
+  through .ic converged once in a scratch run (about 6 CPU minutes) and ran past 20 and 30
+  minutes in the lane. Cause, found by profiling one group held at its own operating
+  point (perf, 80 % of the time in one loop): ngspice holds an .ic node by zeroing its
+  matrix row, searching the column of every node of the circuit for it, at every
+  iteration. With 2,939 held nodes and 24,260 equations that is about 71 million searches
+  an iteration, about 2 s, against about 50 ms for the devices. The held group took 30 s
+  for 91 iterations where its transient iterations cost 5 ms each.
+- Fix: each node is tied to its composed value through a 1 ohm switch (ngspice sw) that
+  opens over 1 ps from 1 ps on and is 1 Tohm open, under the 1 Gohm rshunt on every
+  node. The whole receiver's operating point then converges in about 110 iterations
+  (under 10 CPU s; scratch run at tt), and CK, both dividers and the CK/4 converter run
+  from the first nanoseconds (12 ns scratch run with the converter of two comparators
+  below: CK 4.97 GHz, CK/2 403 ps, CK/4 805 ps, ck4 toggling every period).
+- `.tran ... uic` from the same state fails even for one npn13G2: the VBIC internal nodes
+  start at 0 V and the first time point does not converge.
+- Two lane pass-2 runs at tt stopped with "timestep too small" at the same instant
+  (2.755 ns, gear, at the 10 ps output step; also with the Sparse solver), and one run with
+  trap stopped at 11.0 ns. Each time the VBIC temperature limiter reported NaN first.
+  No accepted time point holds a NaN (every node written out up to the stop); a
+  floating-point trap from the start stops in the PSP model's own evaluation (a square
+  root of a negative number) during the first iteration, so PSP makes NaNs routinely;
+  enabled at 80 s, the trap saw no new invalid operation before the stop. A NaN from a
+  failed Newton iterate is likely kept in a device's state for the next try, so every
+  smaller step fails too. Not fully understood. See the lane's step limit below.
+- The whole receiver's pass 2 at a 5 ps step limit ran to its end (29.5 ns, 15 to 16 CPU
+  minutes; scratch runs at tt with the converter below, gear and trap alike), but the sampler decided about one bit
+  in ten wrongly (9 of 84 and 8 of 84 on its two outputs; demux14's and cml2cmos's outputs
+  carried those bits on with no error of their own). The eye at the sampler input was
+  open (about 150 mV inner eye at its centre, as in the front end alone with the same
+  PRBS7), but the sampling instants crossed it at 1.6 ps a CK period: pass 1 had run at
+  the 10 ps step and measured CK at 201.3 ps, pass 2 at 5 ps ran CK at 199.6 ps. The
+  simulated VCO frequency depends on the step limit; both passes now run at the same
+  limit (5 ps), so the data rate that pass 2 sends is the rate its CK runs at.
 - A ramped power-up needs no operating point, but the bias gate line (about 100 ns), the
   termination divider (62 ns), the DAC's 26 pF gate line (about 300 ns) and the mixers' RF
   bias (95 ns) settle slowly, and the dividers do not leave their symmetric state in a
   noiseless run. It was not pursued.
-- In that 12 ns run the CK/4 cml2cmos never toggled. Its drive in the receiver (CK/4 from
-  div2, loaded by demux14) swings 0.18 V around vcc - 0.15 V, against the 0.32 V of the
-  demux15 bench. Its set and reset inverters compare nl and nr each with a fixed threshold
-  of about 0.5 V, while the balance point of nl and nr moves with the input's common mode
-  (0.43 V at the replica's vcc - 0.16 V, 0.53 V in the receiver), so both sit at the
-  threshold and the set-reset latch never flips. A scratch bench from a 552 ohm CML
-  source shows the same: the converter stops at 0.2 mA of drive (0.08 V swing near vcc)
-  at tt and at 0.33 mA at ss_cold. A candidate with two comparators (nl against nr, nr
-  against nl) driving the set-reset latch toggled from 0.14 V of swing at tt and ss_cold
-  with equal rise and fall delays (0.58 and 0.68 ns), but bench demux15 then counted 173
-  and 169 bit errors at ss_hot and ss_cold (0 at tt and ff_cold). The delay is then close
-  to one CK/4 period, and the bench's word mapping takes the converter delay as the
-  first internal clock edge after a CK/4 edge, so it may slip a word. Not yet resolved,
-  and the candidate is not in the circuit (pending c2c-drive).
+- In a 12 ns scratch run of the whole receiver the CK/4 cml2cmos never toggled. Its drive
+  there (CK/4 from div2, loaded by demux14) swings 0.18 V a side around vcc - 0.15 V,
+  against the 0.32 V of the demux15 bench. Its set and reset inverters compared nl and nr
+  each with a fixed threshold of about 0.5 V, while the balance point of nl and nr moves
+  with the input's common mode (0.43 V at the replica's vcc - 0.16 V, 0.53 V in the
+  receiver), so both sat at the threshold and the set-reset latch never flipped. The lane
+  through signoff with that converter confirmed it: pass 2 ran to its end and clk250 never
+  toggled (0 word clocks).
+- Fix: two comparators, nl against nr and nr against nl, drive the set-reset latch, so
+  the common mode moves neither crossing. A first version (8 kohm loads, 40 uA
+  comparators) delayed the clock by 0.58 to 0.68 ns and bench demux15 counted 173 and 169
+  errors at ss_hot and ss_cold; the version in the circuit has 6 kohm loads and 60 uA
+  comparators. In the whole receiver at tt it toggles every CK/4 period (805 ps at the
+  10 ps step) with about 51 % duty and about 0.22 ns from the CK/4 crossing; nl and nr
+  reach 0.29 V.
+- Bench demux15 then still counted 173 and 169 errors at ss_hot and ss_cold: a bench
+  error. It took the converter's delay as the first internal clock rise after a CK/4 rise,
+  and at the slow corners the delay from CK/4 to demux15's internal clock passes one CK/4
+  period, so the word mapping slipped by one period. The bench now measures the delay in
+  steady state and takes it to the period that the first rise from rest gives. With the
+  converter of two comparators, bench demux15 (signoff sim, all four corners): 0 errors
+  at tt, ss_hot, ff_cold and ss_cold; delay 736 / 932 / 592 / 898 ps; clock duty 47.7 /
+  45.4 / 49.2 / 44.3 %; 0.31 / 0.27 / 0.36 / 0.27 mA an instance.
 - The rl bench's operating point failed at tt with dynamic gmin stepping at its default
   factor of 10; gminfactor=3 converges at all four corners.
 - ngspice's timestep was forced to 1 ps by `.tran 1p`, then 2 ps. The passes now give a
