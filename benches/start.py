@@ -6,7 +6,7 @@ converges on its own. The lane therefore computes each group's operating point i
 receiver's own hierarchy (rx_top with the other instances left out, the nets that they
 drive held at the values found before), and starts the whole receiver with every one of
 its nodes tied to those values through 1 ohm. With the nodes tied, the operating point
-converges in about 100 iterations; the ties open over 1 ps from 1 ps on and the transient
+converges in about 110 iterations; the ties open over 1 ps from 1 ps on and the transient
 settles what the composition left out. No circuit is changed.
 
 The ties are bench elements, not .ic: ngspice holds an .ic node by zeroing its matrix row
@@ -115,8 +115,8 @@ def ties(held):
     """Bench lines that tie every node to its value through TIE_OHM until TIE_RELEASE."""
     lines = ["* START TIES",
              "* Each receiver node is tied to its composed value for the operating point, and",
-             "* released over 1 ps from 1 ps on. Not .ic: ngspice searches every node's matrix",
-             "* column for each held node at each iteration, minutes for the whole receiver.",
+             f"* released from {TIE_RELEASE[0]} to {TIE_RELEASE[1]}. Not .ic: ngspice searches every node's",
+             "* matrix column for each held node at each iteration, minutes for the whole receiver.",
              f".model tie sw vt=0.5 vh=0 ron={TIE_OHM} roff={TIE_OPEN_OHM:g}",
              f"vtie_ctl tie_ctl 0 pwl(0 1 {TIE_RELEASE[0]} 1 {TIE_RELEASE[1]} 0)"]
     for k, (node, volts) in enumerate(held.items()):

@@ -128,9 +128,9 @@ lane (`make lane`) and CI's `signoff run`.
        hours.
      - CI time
      - The passes give a 10 ps output grid and leave the step under it to the truncation-error
-       control.
-     - CPU s a bit of a lane pass: not yet (no pass runs to the end); CI wall time in the
-       README
+       control, within a 5 ps limit (F5); the block sweep runs four decks side by side.
+     - lane at tt: pass 2 about 3.5 CPU s a bit, the lane 1,974 s wall in CI; CI wall time in
+       the README; the lane's corners not yet
    * - R18
      - Two document folders and a split review table; unrolled control blocks.
      - records

@@ -91,8 +91,8 @@ from the schematic unless stated.
   the parameter vdd and made a node "{vdd}" (singular matrix). The stand-ins use the typical
   levels as numbers; they serve the behavioural lane at tt only.
 - A divider at an exactly symmetric operating point never starts in a noiseless
-  simulation. Both passes start from the same fixed asymmetric .ic on the VCO and divider
-  outputs.
+  simulation. The groups' operating points are found with a fixed asymmetric .ic on the
+  VCO and latch outputs, and both passes start from the state composed of them.
 - ngspice dropped rx_top's vdd port (the 111th of 112 ports, and signoff's header defines
   a parameter of the same name), so every earlier whole-receiver run had the 1.2 V domain
   on a floating node named {vdd}. The supply ports now come first (vcc vdd gnd), and the
