@@ -44,7 +44,7 @@ are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane wi
 | return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
 | VCO range over bands and DAC: tt / ss_hot / ff_cold / ss_cold | 3.59-7.12 / 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner, in CI | schematic |
 | VCO I/Q error: tt / ss_hot / ff_cold / ss_cold | 0.23 / 0.38 / 0.24 / 0.20 deg | vco, each corner, in CI | schematic |
-| CI wall time | 2012 s (34 minutes) on 8 cores, green, SIGNOFF OPEN with prbs_tt, bits_tt and energy met; the lane is the long pole (1,974 s wall, 2,276 CPU s, about 1,570 of them in one serial chain: groups, pass 1, pass 2). On 2 cores: estimated 45 to 60 minutes, not measured | `bash .ci/run` on a clean clone of 70eba8e, empty HOME, 2026-12-20 | - |
+| CI wall time | 1829 s (31 minutes) on 8 cores, green, SIGNOFF OPEN with prbs_tt, bits_tt and energy met (an earlier run of 70eba8e took 2012 s); the lane is the long pole (1,799 s wall, about 1,570 CPU s of it in one serial chain: groups, pass 1, pass 2). On 2 cores: estimated 45 to 60 minutes, not measured | `bash .ci/run` on a clean clone of 4623313, empty HOME, 2026-12-20 | - |
 
 The lane compares 200 bits: it shows that the slice works at the typical corner on
 transistors; it proves no low error rate. The rows of the specification that are not met yet, and every
