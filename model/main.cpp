@@ -1,0 +1,357 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "eye.h"
+#include "parameters.h"
+#include "session.h"
+
+namespace {
+
+// OPTIONS
+struct Options {
+    std::string run, parameters, trace, bits;
+    std::set<std::string> given;
+    std::map<std::string, double> value = {
+        {"ppm", 300},       {"reference-ppm", 0},  {"jitter-fs", 100},   {"noise-mv", 1},
+        {"seed", 1},        {"timeout-us", 60},    {"hold-us", 2},       {"phases", 9},
+        {"idle-us", 1},     {"ppm-per-kelvin", -596}, {"kelvin-per-us", 0.1}, {"kelvin", 78},
+        {"ck-period", 0},   {"lock-phase", 0},     {"boost", 0},         {"bit-count", 254},
+    };
+};
+
+const char *USAGE =
+    "usage: alfiq_model RUN --params FILE [--name value ...]\n"
+    "  cold    cold lock at +ppm and -ppm          (--ppm 300 --timeout-us 60 --hold-us 2 --trace FILE)\n"
+    "  relock  re-lock from idle over phases        (--ppm 300 --phases 9 --idle-us 1 --trace FILE)\n"
+    "  drift   temperature drift while locked       (--ppm-per-kelvin -596 --kelvin-per-us 0.1 --kelvin 78)\n"
+    "  train   codes and lock phase after training  (--ppm 0)\n"
+    "  eye     open-loop noiseless eye              (--ck-period S --lock-phase S --boost N\n"
+    "                                               --bits FILE | --bit-count N)\n"
+    "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+Options parse(int argc, char **argv) {
+    Options options;
+    if (argc < 2) throw UsageError("no run given");
+    options.run = argv[1];
+    for (int i = 2; i < argc; i += 2) {
+        std::string name = argv[i];
+        if (name.rfind("--", 0) != 0 || i + 1 >= argc) throw UsageError("bad option " + name);
+        name = name.substr(2);
+        std::string text = argv[i + 1];
+        if (name == "params") {
+            options.parameters = text;
+        } else if (name == "trace") {
+            options.trace = text;
+        } else if (name == "bits") {
+            options.bits = text;
+        } else if (options.value.count(name)) {
+            char *end = nullptr;
+            options.value[name] = std::strtod(text.c_str(), &end);
+            options.given.insert(name);
+            if (*end != '\0') throw UsageError("option --" + name + " needs a number");
+        } else {
+            throw UsageError("unknown option --" + name);
+        }
+    }
+    if (options.parameters.empty()) throw UsageError("--params FILE is required");
+    return options;
+}
+
+LinkSettings settings_from(const Options &options, double ppm) {
+    LinkSettings settings;
+    settings.data_ppm = ppm;
+    settings.reference_ppm = options.value.at("reference-ppm");
+    settings.jitter = options.value.at("jitter-fs") * 1e-15;
+    settings.decision_noise = options.value.at("noise-mv") * 1e-3;
+    settings.seed = static_cast<uint64_t>(options.value.at("seed"));
+    return settings;
+}
+
+void assumptions(const Options &options, const Parameters &parameters) {
+    std::printf("model: parameters from %s (corner %s)\n", parameters.source().c_str(), parameters.corner().c_str());
+    if (options.run == "eye") {
+        std::printf("model: assumes no noise and no jitter (open-loop eye)\n");
+        return;
+    }
+    std::printf("model: assumes VCO white period jitter %.0f fs rms, comparator and sampler input noise %.2f mV rms,"
+                " no far-end jitter, no channel noise; seed %.0f\n",
+                options.value.at("jitter-fs"), options.value.at("noise-mv"), options.value.at("seed"));
+}
+
+void figure(const std::string &name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+void write_trace(const std::string &path, const Link &link, double origin) {
+    if (path.empty()) return;
+    std::ofstream file(path);
+    if (!file) throw std::runtime_error("cannot write " + path);
+    file << "time_us,error_ppm,phase_ps,band,dac,locked\n";
+    for (const auto &row : link.trace())
+        file << (row.time - origin) * 1e6 << "," << row.error_ppm << "," << row.phase * 1e12 << "," << row.band << ","
+             << row.dac << "," << row.locked << "\n";
+}
+
+// lock reached when locked rises and stays over the hold time; returns the rise time or -1
+double lock_and_hold(Session &session, double until, double hold) {
+    Link &link = session.link();
+    while (link.time() < until) {
+        int step = session.wait_for(mask(STEP_FAILED), until, true);
+        if (step == STEP_FAILED || !link.locked()) return -1.0;
+        int falls = link.lock_falls();
+        double rise = link.lock_rise();
+        session.wait_for(mask(STEP_FAILED), link.time() + hold);
+        if (link.locked() && link.lock_falls() == falls) return rise;
+    }
+    return -1.0;
+}
+
+// the boost and pi sweep after the first lock
+constexpr double SWEEP_TIMEOUT = 200e-6;
+
+std::string ppm_tag(double ppm) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%s%.0f", ppm < 0 ? "m" : "p", std::abs(ppm));
+    return text;
+}
+
+// RUNS
+int cold(const Options &options, const Parameters &parameters) {
+    double ppm = std::abs(options.value.at("ppm"));
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    double worst = 0.0, highest = 0.0;
+    std::vector<double> offsets = {ppm, -ppm};
+    if (ppm == 0) offsets.pop_back();
+    for (double signed_ppm : offsets) {
+        LinkSettings settings = settings_from(options, signed_ppm);
+        if (signed_ppm > 0 && !options.trace.empty()) settings.trace_interval = 10e-9;
+        Session session(parameters, settings);
+        Link &link = session.link();
+        double begin = session.start();
+        link.clear_vco_max();
+        session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
+        double search_max = link.vco_max();
+        double rise = lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6);
+        std::string tag = ppm_tag(signed_ppm);
+        double lock_time = rise < 0 ? timeout : rise - begin;
+        if (rise < 0) {
+            Status status = session.status();
+            std::printf("model: cold lock at %+.0f ppm not reached in %.0f us (step %s, status calibration %d search %d"
+                        " time-out %d in step %s); the time-out is printed as the figure\n",
+                        signed_ppm, timeout * 1e6, step_name(status.step), status.failed_calibration,
+                        status.failed_search, status.timed_out, step_name(status.timeout_step));
+        }
+        figure("cold_lock_" + tag + "_us", lock_time * 1e6);
+        for (int step : {STEP_CALIBRATION, STEP_BAND, STEP_DAC, STEP_FREQUENCY, STEP_PHASE})
+            figure(std::string("cold_lock_phase_") + step_name(step) + "_" + tag + "_us", session.spent(step) * 1e6);
+        figure("search_f_max_" + tag + "_ghz", search_max * 1e-9);
+        worst = std::max(worst, lock_time);
+        highest = std::max(highest, search_max);
+        if (signed_ppm > 0) write_trace(options.trace, link, begin);
+    }
+    figure("cold_lock_us", worst * 1e6);
+    figure("search_f_max_ghz", highest * 1e-9);
+    return 0;
+}
+
+int relock(const Options &options, const Parameters &parameters) {
+    double ppm = options.value.at("ppm");
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    double hold = options.value.at("hold-us") * 1e-6;
+    int phases = static_cast<int>(options.value.at("phases"));
+    if (phases < 2) throw UsageError("--phases needs 2 or more");
+    LinkSettings settings = settings_from(options, ppm);
+    if (!options.trace.empty()) settings.trace_interval = 10e-9;
+    Session session(parameters, settings);
+    Link &link = session.link();
+    double begin = session.start();
+    if (lock_and_hold(session, begin + timeout, hold) < 0 ||
+        session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) != STEP_RUN) {
+        std::printf("model: first lock and training at %+.0f ppm not reached; the time-out is printed as the figure\n",
+                    ppm);
+        figure("relock_us", timeout * 1e6);
+        return 0;
+    }
+    double worst = 0.0;
+    for (int index = 0; index < phases; ++index) {
+        double degrees = 180.0 * index / (phases - 1);
+        link.start_measurement();
+        link.run_for(0.5e-6);
+        // the logic takes idle in run only; a loss of lock in run before it is a failure of the lock
+        int before_idle = session.status().step;
+        link.write_register(registers::CONTROL, registers::IDLE);
+        if (session.wait_for(mask(STEP_IDLE), link.time() + 2e-6) != STEP_IDLE || link.locked()) {
+            std::printf("model: the logic did not go idle at %.1f deg (idle written in step %s, %d falls of locked"
+                        " so far); the time-out is printed as the figure\n",
+                        degrees, step_name(before_idle), link.lock_falls());
+            worst = timeout;
+            break;
+        }
+        link.run_for(options.value.at("idle-us") * 1e-6);
+        link.arm_phase_shift(degrees / 360.0);
+        link.write_register(registers::CONTROL, registers::WAKE);
+        double wake = link.time();
+        double rise = lock_and_hold(session, wake + timeout, hold);
+        double time = rise < 0 ? timeout : rise - wake;
+        if (rise < 0)
+            std::printf("model: re-lock at %.1f deg not reached in %.0f us; the time-out is printed as the figure\n",
+                        degrees, timeout * 1e6);
+        char name[64];
+        std::snprintf(name, sizeof name, "relock_%03.0fdeg_us", degrees);
+        figure(name, time * 1e6);
+        worst = std::max(worst, time);
+        if (rise < 0) break;
+    }
+    figure("relock_us", worst * 1e6);
+    write_trace(options.trace, link, begin);
+    return 0;
+}
+
+int drift(const Options &options, const Parameters &parameters) {
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
+    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
+    std::printf("model: VCO drift %.0f ppm/K at fixed codes (the vco bench's band 15 moves -4.65 %% from 27 to 105 C"
+                " and +3.49 %% from 27 to -40 C), %.2f K/us over %+.0f K: %.0f ppm/us for %.1f us\n",
+                options.value.at("ppm-per-kelvin"), options.value.at("kelvin-per-us"), options.value.at("kelvin"), rate,
+                span * 1e6);
+    if (span <= 0) throw UsageError("drift needs --kelvin and --kelvin-per-us of the same sign");
+    LinkSettings settings = settings_from(options, 0.0);
+    if (!options.trace.empty()) settings.trace_interval = 10e-9;
+    Session session(parameters, settings);
+    Link &link = session.link();
+    double begin = session.start();
+    if (lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6) < 0 ||
+        session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) != STEP_RUN) {
+        std::printf("model: lock and training before the drift not reached\n");
+        figure("drift_lock_held", 0);
+        return 0;
+    }
+    int falls = link.lock_falls();
+    link.start_measurement();
+    double start = link.time();
+    double held_for = -1.0;
+    while (link.time() < start + span) {
+        link.run_for(10e-9);
+        link.set_vco_drift(rate * 1e-6 * (link.time() - start) * 1e6);
+        if (held_for < 0 && !link.locked()) held_for = link.time() - start;
+    }
+    if (held_for < 0) held_for = span;
+    Status status = session.status();
+    bool held = link.locked() && link.lock_falls() == falls && status.step == STEP_RUN;
+    if (!held)
+        std::printf("model: lock lost during the drift (%d falls of locked; step %s, time-out %d in step %s,"
+                    " DAC %d to %d)\n",
+                    link.lock_falls() - falls, step_name(status.step), status.timed_out,
+                    step_name(status.timeout_step), link.dac_low(), link.dac_high());
+    figure("drift_lock_held", held ? 1 : 0);
+    figure("drift_ppm_per_us", rate);
+    figure("drift_total_ppm", rate * span * 1e6);
+    figure("drift_dac_low", link.dac_low());
+    figure("drift_dac_high", link.dac_high());
+    figure("drift_band", link.pins().band);
+    figure("drift_held_kelvin", held_for * 1e6 * options.value.at("kelvin-per-us"));
+    write_trace(options.trace, link, begin);
+    return 0;
+}
+
+int train(const Options &options, const Parameters &parameters) {
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    double ppm = options.given.count("ppm") ? options.value.at("ppm") : 0.0;
+    Session session(parameters, settings_from(options, ppm));
+    Link &link = session.link();
+    double begin = session.start();
+    if (lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6) < 0 ||
+        session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) != STEP_RUN) {
+        std::printf("model: lock and training at %+.0f ppm not reached in %.0f us: no codes; the time-out is printed"
+                    " as the figure\n", ppm, (timeout + SWEEP_TIMEOUT) * 1e6);
+        figure("train_us", (timeout + SWEEP_TIMEOUT) * 1e6);
+        return 0;
+    }
+    figure("train_us", (link.time() - begin) * 1e6);
+    link.start_measurement();
+    link.run_for(2e-6);
+    const LogicPins &pins = link.pins();
+    double two_bits = 2.0 / link.data_rate();
+    double delay = link.sampling_delay();
+    figure("code_band", pins.band);
+    figure("code_dac", std::round(link.dac_mean()));
+    figure("code_boost", pins.boost);
+    figure("code_pi", pins.pi_code);
+    figure("code_vref", pins.vref_code);
+    const char *comparator_names[COMPARATORS] = {"ah", "al", "bh", "bl", "d", "s"};
+    for (int k = 0; k < COMPARATORS; ++k)
+        figure(std::string("code_trim_") + comparator_names[k], pins.trim[k]);
+    figure("lock_phase_ps", (delay - two_bits * std::floor(delay / two_bits)) * 1e12);
+    figure("lock_delay_ps", delay * 1e12);
+    figure("f_ck_hz", link.ck_frequency());
+    figure("baseband_angle_deg", link.baseband_angle() * 180.0 / M_PI);
+    link.word_checker().restart();
+    link.run_for(2e-6);
+    figure("word_bits_checked", link.word_checker().checked);
+    figure("word_bit_errors", link.word_checker().errors);
+    return 0;
+}
+
+int eye(const Options &options, const Parameters &parameters) {
+    double period = options.value.at("ck-period");
+    if (period <= 0) throw UsageError("eye needs --ck-period");
+    std::vector<int> bits;
+    if (!options.bits.empty()) {
+        std::ifstream file(options.bits);
+        if (!file) throw std::runtime_error("cannot read " + options.bits);
+        char c;
+        while (file.get(c)) {
+            if (c == '0' || c == '1')
+                bits.push_back(c - '0');
+            else if (!std::isspace(static_cast<unsigned char>(c)))
+                throw std::runtime_error(options.bits + ": only 0, 1 and white space allowed");
+        }
+    } else {
+        FarEnd far(period / 2, 0.0);
+        int count = static_cast<int>(options.value.at("bit-count"));
+        far.advance_to((count - 1) * period / 2);
+        for (int k = 0; k < count; ++k) bits.push_back(far.bit(k));
+    }
+    FrontEnd front(parameters);
+    Sampler sampler(parameters, 0.0, 1);
+    EyeResult result = open_loop_eye(front, sampler, period, options.value.at("lock-phase"), bits,
+                                     static_cast<int>(options.value.at("boost")));
+    if (result.ones == 0 || result.zeros == 0) {
+        std::printf("model: no instant with every contributing bit inside the %zu given bits\n", bits.size());
+        return 1;
+    }
+    figure("model_eye_mv", result.inner * 1e3);
+    figure("eye_instants", result.ones + result.zeros);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    try {
+        Options options = parse(argc, argv);
+        Parameters parameters(options.parameters);
+        assumptions(options, parameters);
+        if (options.run == "cold") return cold(options, parameters);
+        if (options.run == "relock") return relock(options, parameters);
+        if (options.run == "drift") return drift(options, parameters);
+        if (options.run == "train") return train(options, parameters);
+        if (options.run == "eye") return eye(options, parameters);
+        throw UsageError("unknown run " + options.run);
+    } catch (const UsageError &error) {
+        std::fprintf(stderr, "alfiq_model: %s\n%s", error.what(), USAGE);
+        return 2;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "alfiq_model: %s\n", error.what());
+        return 2;
+    }
+}

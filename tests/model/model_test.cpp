@@ -1,0 +1,380 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "demux.h"
+#include "divider.h"
+#include "eye.h"
+#include "far_end.h"
+#include "front_end.h"
+#include "interpolator.h"
+#include "link.h"
+#include "mixer.h"
+#include "parameters.h"
+#include "prbs_checker.h"
+#include "vco.h"
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+
+void check(bool pass, const std::string &name) {
+    ++checks;
+    if (!pass) ++failures;
+    std::printf("%s %s\n", pass ? "pass" : "FAIL", name.c_str());
+}
+
+bool near(double value, double expected, double tolerance) { return std::abs(value - expected) <= tolerance; }
+
+bool throws(const std::function<void()> &action) {
+    try {
+        action();
+    } catch (const std::exception &) {
+        return true;
+    }
+    return false;
+}
+
+std::string directory;
+
+std::string write_file(const std::string &name, const std::string &text) {
+    std::string path = directory + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+// the typical file with its pulse lines replaced
+std::string with_pulse(const std::string &typical, const std::string &pulse_line) {
+    std::ifstream input(typical);
+    std::string line, text;
+    while (std::getline(input, line))
+        if (line.rfind("pulse_b", 0) != 0) text += line + "\n";
+    for (int boost = 0; boost < 8; ++boost) text += "pulse_b" + std::to_string(boost) + " " + pulse_line + "\n";
+    return text;
+}
+
+// LOGIC STAND-IN
+// a bang-bang PD with a proportional and an integral path, at band 7; or open loop at a fixed dac
+class StandIn : public Logic {
+public:
+    bool closed = true;
+    int fixed_dac = 2048;
+    long square_sum = 0;
+    int integral = 0;
+
+    void eval(LogicPins &pins) override {
+        pins.pd = !pins.rst_n;
+        pins.rx_rstn = pins.rst_n;
+        pins.band = 7;
+        pins.vref_code = 3;
+        pins.pi_code = 8;
+        pins.trim.fill(16);
+        if (previous_clock && !pins.clk250) decide(pins.comparator);
+        previous_clock = pins.clk250;
+        int proportional = closed ? 6 * error : 0;
+        pins.dac = closed ? fixed_dac + (integral >> 3) + proportional : fixed_dac;
+    }
+
+private:
+    void decide(const std::array<bool, COMPARATORS> &c) {
+        bool a_big = c[AH] || c[AL], b_big = c[BH] || c[BL];
+        error = (a_big || b_big) ? ((c[D] == c[S]) ? 1 : -1) : 0;
+        integral += error;
+        if (a_big && b_big) {
+            // u^2: real part from sgn(a - b) sgn(a + b), imaginary from sgn(a) sgn(b)
+            bool real = c[D] == c[S], imaginary = c[AH] == c[BH];
+            int square = real ? (imaginary ? 0 : 3) : (imaginary ? 1 : 2);
+            if (last_square >= 0) {
+                int step = (square - last_square + 4) % 4;
+                square_sum += step == 1 ? 1 : step == 3 ? -1 : 0;
+            }
+            last_square = square;
+        }
+    }
+
+    bool previous_clock = true;
+    int error = 0;
+    int last_square = -1;
+};
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: model_test PARAMS_TT WORK_DIRECTORY\n");
+        return 2;
+    }
+    const std::string typical = argv[1];
+    directory = argv[2];
+    Parameters parameters(typical);
+
+    // PARAMETER FILE
+    check(throws([] { Parameters("/nonexistent/params.txt"); }), "a missing file fails");
+    check(throws([&] { Parameters(write_file("garbled.txt", "corner tt\nui 1e-10x\n")); }), "a garbled value fails");
+    check(throws([&] { Parameters(write_file("short.txt", "corner tt\nui 1e-10\n")).value("mixer_gain"); }),
+          "a missing key fails");
+    check(throws([&] { Parameters(write_file("twice.txt", "corner tt\nui 1e-10\nui 2e-10\n")); }),
+          "a key given twice fails");
+    check(throws([&] { Parameters(typical).values("vref", 7); }), "a wrong count fails");
+
+    // FAR END
+    {
+        FarEnd far(100e-12, 0.0);
+        far.advance_to(300 * 100e-12);
+        const int first[14] = {1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1};
+        bool same = true;
+        int ones = 0;
+        for (int k = 0; k < 14; ++k) same &= far.bit(k) == first[k];
+        for (int k = 0; k < 127; ++k) {
+            ones += far.bit(k);
+            same &= far.bit(k) == far.bit(k + 127);
+        }
+        check(same && ones == 64, "PRBS7 starts with seven ones, 64 ones in 127, period 127");
+        FarEnd fast(100e-12, 300.0);
+        check(near(fast.launch(10000) * 1e9, 1000.0 / 1.0003 * 1e-0, 1e-6), "bit 10000 at +300 ppm launched at 999.7 ns");
+    }
+
+    // FRONT END
+    {
+        // 0.1 V from 0 to 100 ps at 3.125 ps a sample, ramps at both ends
+        std::string pulse = "0";
+        for (int i = 1; i <= 32; ++i) pulse += " 0.1";
+        pulse += " 0 0 0";
+        Parameters square(write_file("square.txt", with_pulse(typical, pulse)));
+        FrontEnd front(square);
+        FarEnd far(100e-12, 0.0);
+        far.use_pattern({1, 0, 0, 1});
+        far.advance_to(1e-9);
+        check(near(front.output(50e-12, far), 0.1, 1e-12), "bit 0 (one) at +100 mV mid bit");
+        check(near(front.output(150e-12, far), -0.1, 1e-12), "bit 1 (zero) at -100 mV mid bit");
+        check(near(front.output(1.5625e-12, far), 0.05, 1e-12), "half way up the first sample: 50 mV");
+        front.set(0, true);
+        check(front.output(50e-12, far) == 0.0, "squelch gives 0");
+    }
+
+    // MIXER
+    {
+        double dt = 3.125e-12, f = 5e9, amplitude = 0.02;
+        Mixer mixer(parameters, dt);
+        for (int n = 0; n < 64000; ++n) {
+            double t = n * dt, phi = 2 * M_PI * f * t;
+            mixer.step(amplitude * std::sin(phi), std::sin(phi), std::sin(phi - 2 * M_PI * f * 50e-12));
+        }
+        double gain = parameters.value("mixer_gain");
+        check(near(mixer.a(), gain * amplitude / 2, 0.01 * gain * amplitude / 2), "in phase: a = G A / 2");
+        check(near(mixer.b(), 0.0, 0.01 * gain * amplitude / 2), "in phase: b = 0");
+        Mixer late(parameters, dt);
+        for (int n = 0; n < 64000; ++n) {
+            double t = n * dt, phi = 2 * M_PI * f * t;
+            late.step(amplitude * std::sin(phi - M_PI / 2), std::sin(phi), std::sin(phi - M_PI / 2));
+        }
+        check(near(late.b(), gain * amplitude / 2, 0.01 * gain * amplitude / 2) && near(late.a(), 0.0, 1e-3),
+              "a quarter period late: b = G A / 2, a = 0");
+        Mixer pole(parameters, dt);
+        int n = 0;
+        while (pole.a() < gain * (1 - 3 * std::exp(-2.0)) && n < 100000) {
+            pole.step(1.0, 1.0, 0.0);
+            ++n;
+        }
+        // two poles at 200 MHz: step response 1 - (1 + x) exp(-x), x = 2 pi p t, reaches 1 - 3 exp(-2) at x = 2
+        check(near(n * dt, 2.0 / (2 * M_PI * 200e6), 0.02e-9), "two 200 MHz poles: step response time");
+    }
+
+    // COMPARATORS
+    {
+        Comparators comparators(parameters, 0.0, 1);
+        std::array<int, COMPARATORS> centre;
+        centre.fill(16);
+        double vref = parameters.values("vref")[3];
+        auto high = comparators.decide(vref + 1e-3, 0.0, 3, centre);
+        auto trimmed = centre;
+        trimmed[AH] = 15;
+        auto low = comparators.decide(vref + 1e-3, 0.0, 3, trimmed);
+        check(high[AH] && !low[AH], "ah: a trim code lower raises the threshold by 2.4 mV");
+        auto negative = comparators.decide(-vref - 1e-3, 0.0, 3, centre);
+        check(negative[AL] && !negative[AH] && !negative[D] && !negative[S], "al on -a, d and s signs");
+        auto quadrant = comparators.decide(0.01, -0.03, 3, centre);
+        check(quadrant[D] && !quadrant[S] && quadrant[BL] && !quadrant[AH], "d = a - b > 0, s = a + b > 0");
+        trimmed = centre;
+        trimmed[D] = 18;
+        check(comparators.decide(-4e-3, 0.0, 3, trimmed)[D] && !comparators.decide(-5e-3, 0.0, 3, trimmed)[D],
+              "d trimmed two codes up toggles at -4.8 mV");
+    }
+
+    // VCO
+    {
+        Vco vco(parameters, 3.125e-12, 0.0, 1);
+        check(near(vco.frequency(7, 2334), 5.0106e9, 1.0), "band 7 at dac 2334: measured point");
+        check(near(vco.frequency(7, 2191), (4.9568e9 + 5.0106e9) / 2, 2e5), "band 7 at dac 2191: half way");
+        check(near(vco.frequency(3, 2048), 3.9583e9 * std::pow(4.9568 / 3.9583, 3.0 / 7), 1.0), "band 3: ln f linear");
+        check(near(vco.frequency(8, 0), 5.1382e9 * 4.79 / 4.9568, 1.0), "band 8 takes band 7's relative curve");
+        check(near(vco.frequency(10, 2048), std::sqrt(5.322e9 * 5.7272e9), 1.0), "band 10 between 9 and 11");
+        double start = vco.phase();
+        for (int n = 0; n < 320; ++n) vco.step(7, 2048);
+        check(near(vco.phase() - start, 2 * M_PI * 4.9568e9 * 1e-9, 1e-9), "phase over 1 ns, no jitter");
+        Vco noisy(parameters, 3.125e-12, 100e-15, 5);
+        std::vector<double> periods;
+        double last = 0.0, previous_phase = noisy.phase();
+        for (int n = 1; n < 3200000; ++n) {
+            noisy.step(7, 2048);
+            if (std::floor(noisy.phase() / (2 * M_PI)) > std::floor(previous_phase / (2 * M_PI))) {
+                double crossing = (n - 1 + (2 * M_PI * std::floor(noisy.phase() / (2 * M_PI)) - previous_phase) /
+                                               (noisy.phase() - previous_phase)) * 3.125e-12;
+                if (last > 0) periods.push_back(crossing - last);
+                last = crossing;
+            }
+            previous_phase = noisy.phase();
+        }
+        double mean = 0, square = 0;
+        for (double p : periods) mean += p;
+        mean /= periods.size();
+        for (double p : periods) square += (p - mean) * (p - mean);
+        double rms = std::sqrt(square / periods.size());
+        check(near(rms, 100e-15, 10e-15), "period jitter 100 fs rms: " + std::to_string(rms * 1e15) + " fs");
+    }
+
+    // INTERPOLATOR
+    {
+        Interpolator interpolator(parameters);
+        check(near(interpolator.delay(5), -9.4e-12, 1e-15) && near(interpolator.delay(15), -43.3e-12, 1e-15),
+              "pi delays unwrapped: code 5 at -9.4 ps, code 15 at -43.3 ps");
+        check(near(interpolator.delay(2), 0.5e-12 + 0.4 * -9.9e-12, 1e-15), "pi code 2 between codes 0 and 5");
+    }
+
+    // DEMUX AND DIVIDER
+    {
+        Demux demux(6);
+        for (int64_t n = 1; n <= 40; ++n) {
+            demux.decision(n, false, (2 * n) % 3 == 0);
+            demux.decision(n, true, (2 * n + 1) % 3 == 0);
+        }
+        uint64_t q = demux.word(6 + 20 + 1);
+        bool order = true;
+        for (int bit = 0; bit < 40; ++bit) order &= Demux::serial_bit(q, bit) == ((2 + bit) % 3 == 0);
+        check(order, "word at rise 27 with latency 6: serial bits of periods 1 to 20");
+        check(((q >> 5) & 1) == ((2 + 1) % 3 == 0) && ((q >> 1) & 1) == ((2 + 8) % 3 == 0),
+              "q[5] holds serial bit 1, q[1] serial bit 8");
+        Divider divider;
+        int toggles = 0;
+        for (int n = 0; n < 100; ++n) toggles += divider.rise(true);
+        check(toggles == 10 && divider.clock(), "clk250 toggles every tenth CK rise");
+        divider.rise(false);
+        check(divider.clock(), "clk250 held high in reset");
+    }
+
+    // PRBS CHECKER
+    {
+        FarEnd far(100e-12, 0.0);
+        far.advance_to(500e-9);
+        PrbsChecker clean, hit;
+        for (int k = 3; k < 4000; ++k) {
+            clean.bit(far.bit(k));
+            hit.bit(k == 2000 ? !far.bit(k) : far.bit(k));
+        }
+        check(clean.errors == 0 && clean.checked == 3990, "clean PRBS7: 0 errors in 3990");
+        check(hit.errors == 3, "one flipped bit: 3 errors");
+    }
+
+    // OPEN-LOOP EYE
+    {
+        // 100 mV main cursor over one bit, 20 mV on the next
+        std::string pulse = "0";
+        for (int i = 1; i <= 32; ++i) pulse += " 0.1";
+        for (int i = 1; i <= 32; ++i) pulse += " 0.02";
+        pulse += " 0 0";
+        Parameters tail(write_file("tail.txt", with_pulse(typical, pulse)));
+        FrontEnd front(tail);
+        Sampler sampler(tail, 0.0, 1);
+        std::vector<int> bits;
+        FarEnd source(100e-12, 0.0);
+        source.advance_to(200 * 100e-12);
+        for (int k = 0; k < 200; ++k) bits.push_back(source.bit(k));
+        // aperture -14.03 and -6.36 ps: CK rise 60 ps after a launch samples at 46 ps, the fall at 153.6 ps
+        EyeResult eye = open_loop_eye(front, sampler, 200e-12, 60e-12, bits, 0);
+        check(near(eye.inner, 2 * (0.1 - 0.02), 1e-9) && eye.ones > 90 && eye.zeros > 90,
+              "eye of a 100 mV cursor with 20 mV post-cursor: 160 mV");
+        // the rise samples at 100.78125 ps: 80 mV of its own bit, 15 mV from the one before and 25 mV from
+        // the next one's first ramp
+        EyeResult late = open_loop_eye(front, sampler, 200e-12, 100.78125e-12 + 14.03e-12, bits, 0);
+        check(near(late.inner, 2 * (0.08 - 0.015 - 0.025), 1e-9), "late rise on the pulse's falling ramp: 80 mV");
+    }
+
+    // SAMPLING DELAY
+    {
+        // a VCO at exactly 5 GHz from the release of reset at 20 ns, CK on LO I: rises at 20 ns + m 200 ps
+        std::ifstream input(typical);
+        std::string line, text;
+        while (std::getline(input, line))
+            if (line.rfind("vco ", 0) != 0 && line.rfind("pi ", 0) != 0) text += line + "\n";
+        text += "vco 0 0 5e9\nvco 0 4095 5e9\nvco 7 0 5e9\nvco 7 4095 5e9\npi 0 0\npi 15 0\n";
+        Parameters exact(write_file("exact.txt", text));
+        StandIn logic;
+        logic.closed = false;
+        LinkSettings settings;
+        settings.jitter = 0.0;
+        settings.decision_noise = 0.0;
+        Link link(exact, logic, settings);
+        link.set_reset(true);
+        link.run_until(20e-9 - 1e-15);
+        link.set_reset(false);
+        link.run_for(1e-6);
+        link.start_measurement();
+        link.run_for(1e-6);
+        double aperture = exact.values("aperture")[0];
+        double expected = -100e-12 * std::round((aperture - link.cursor()) / 100e-12);
+        check(near(link.sampling_delay(), expected, 0.01e-12),
+              "sampling delay: the cursor bit's launch to the CK rise, " + std::to_string(expected * 1e12) + " ps");
+        check(near(link.ck_frequency(), 5e9, 1e3), "CK frequency measured at 5 GHz");
+    }
+
+    // CLOSED LOOP ON THE STAND-IN
+    {
+        // open loop at a fixed dac: u turns counter-clockwise when the VCO runs fast
+        for (int sign : {1, -1}) {
+            StandIn logic;
+            logic.closed = false;
+            LinkSettings settings;
+            settings.data_ppm = 0.0;
+            Link link(parameters, logic, settings);
+            double target = 5e9;
+            int dac = 2048;
+            while (dac < 4095 && link.data_rate() > 0 &&
+                   Vco(parameters, 3.125e-12, 0, 1).frequency(7, dac) < target * (1 + sign * 2e-3))
+                ++dac;
+            logic.fixed_dac = dac;
+            link.set_reset(true);
+            link.run_for(20e-9);
+            link.set_reset(false);
+            link.run_for(5e-6);
+            // u's own sign flips hide its turn, so the turn is read from u^2
+            bool right = sign > 0 ? logic.square_sum > 200 : logic.square_sum < -200;
+            check(right, std::string("VCO ") + (sign > 0 ? "fast" : "slow") + " by 2000 ppm: u^2 turns " +
+                             (sign > 0 ? "counter-clockwise" : "clockwise") + " (" +
+                             std::to_string(logic.square_sum) + " quadrant steps)");
+        }
+        // closed loop from 300 ppm: PD lock puts u at 45 deg
+        StandIn logic;
+        logic.fixed_dac = 2270;
+        LinkSettings settings;
+        settings.data_ppm = 300.0;
+        Link link(parameters, logic, settings);
+        link.set_reset(true);
+        link.run_for(20e-9);
+        link.set_reset(false);
+        link.run_for(10e-6);
+        link.start_measurement();
+        link.run_for(4e-6);
+        double angle = link.baseband_angle() * 180 / M_PI;
+        std::printf("stand-in lock: angle %.1f deg, error %.1f ppm, sampling delay %.2f ps\n", angle,
+                    (link.ck_frequency() * 2 / link.data_rate() - 1) * 1e6, link.sampling_delay() * 1e12);
+        check(near(angle, 45.0, 10.0), "PD lock at u = 45 deg (mod 180)");
+        check(near((link.ck_frequency() * 2 / link.data_rate() - 1) * 1e6, 0.0, 30.0), "locked CK at the data rate");
+    }
+
+    std::printf("model_test: %d checks, %d failures\n", checks, failures);
+    return failures ? 1 : 0;
+}

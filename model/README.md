@@ -1,0 +1,122 @@
+# Link model
+
+The link model is a bit-by-bit simulator of the slice at 32 time steps a UI (3.125 ps at
+10 Gb/s). Each block is one C++ class with its equation beside it, and the Verilated
+`alfiq_logic` runs inside the loop unchanged. It is clocked by the model's clk250 and by a
+125 MHz clk_ref, and its codes reach the blocks on the next time step. The model is a
+time-stepped loop with closed-form blocks, not a circuit simulator. Every figure it prints
+comes from the model and says so in its run's first lines.
+
+## Blocks
+
+| block | class | equation |
+|---|---|---|
+| far end | `FarEnd` | PRBS7 (x^7 + x^6 + 1, first bit the register's top bit), bit k launched at t_k = k T, T = UI / (1 + ppm 1e-6), s_k = +-1 |
+| channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch |
+| mixers and bbamp | `Mixer` | a = G LPF2[y(t - tau) LO_I] + o_a, b alike with LO_Q; LPF2 = two real poles p1, p2; LO_I = sin(phi), LO_Q = sin(phi - 2 pi f t_q) |
+| comparators | `Comparators` | ah: a > V(vref) - s (t_ah - 16) + o_ah + n; al on -a, bh and bl on b alike; d: a - b > -s (t_d - 16) + o_d + n; s: a + b > -s (t_s - 16) + o_s + n |
+| VCO | `Vco` | f(band, dac) from the measured points (below); phi += 2 pi f (1 + drift) dt + 2 pi f sigma_T sqrt(f dt) n |
+| interpolator | `Interpolator` | CK phase = phi - 2 pi f d(pi), d measured per code (unwrapped), linear between measured codes |
+| divider | `Divider` | clk250 toggles on every tenth CK rise (CK/4, then /5); held high while rx_rstn is low |
+| sampler | `Sampler` | on CK rise y(t + t_ap,rise) > o + n; on CK fall y(t + t_ap,fall) > o + n |
+| demultiplexer | `Demux` | the word launched on the clk250 fall at CK rise m holds the bits of CK periods m - L - 20 to m - L - 1; q[5i + j] = serial bit 8j + i |
+| loop | `Link` | the time step, the clock edges in time order, the logic's evaluation |
+
+The VCO table is linear in the DAC code between a band's measured points. A band measured at
+one code takes the relative curve of the nearest band measured at two codes or more, and
+between measured bands ln f is linear in the band. The mixer poles are stepped exactly for an
+input held over the step. The comparators decide at the clk250 rise and are presented to the
+logic while clk250 is high; they read zero while it is low. demux15 launches the word at the
+clk250 fall. clk250 stops while pd is high (the VCO is off), and the VCO restarts from the
+phase it stopped at.
+
+## Noise and jitter
+
+| source | value | seed |
+|---|---|---|
+| VCO white period jitter | 100 fs rms (a ring at -90 dBc/Hz at 1 MHz from 5 GHz) | `--seed` x 7 + 2 |
+| comparator input noise, each decision | 1 mV rms | `--seed` x 7 + 1 |
+| sampler input noise, each decision | 1 mV rms | `--seed` x 7 + 3 |
+| far-end jitter, channel noise | none | |
+
+The eye run is noiseless. `--jitter-fs` and `--noise-mv` change the first three.
+
+## Parameters
+
+One key a line, SI units, `#` comments; `vco` and `pi` repeat. A missing key, a garbled value
+or a wrong count of values stops the run with exit code 2. `tests/cases/params_tt.txt` is a
+hand-made typical file for tests (its pulses are a stand-in, written by
+`tests/cases/make_params_tt.py`). The measured file comes from the block benches at the
+corner.
+
+| key | values | measured by |
+|---|---|---|
+| `corner` | name | |
+| `ui`, `pulse_step` | s | |
+| `pulse_b0` .. `pulse_b7` | differential CTLE output, V, for a one-UI pulse of +0.4 V at the far end, every `pulse_step` from its launch | channel, term and CTLE per boost |
+| `mixer_gain` | V at the comparator input per V of y x LO | mixer and bbamp |
+| `mixer_delay` | s, RF path conversion delay | mixer |
+| `mixer_poles` | p1 p2, Hz | mixer and bbamp |
+| `mixer_offset` | o_a o_b, V at the comparator inputs | mixer and bbamp |
+| `lo_q_delay` | s, LO Q after LO I | clkbuf and the LO interpolators |
+| `vref` | 8 values, V | vrefgen |
+| `trim_step` | V a trim code | comparator |
+| `cmp_offset` | ah al bh bl d s, V | comparator (0 without mismatch) |
+| `vco` | band, dac, Hz; one line a point, at least one band at two codes | VCO and idac |
+| `pi` | code, s from LO I's rise to CK's rise (modulo the LO period) | interpolator |
+| `aperture` | rise fall, s after CK's crossing | sampler |
+| `sampler_offset` | V | sampler |
+| `demux_latency` | CK periods from the sampler's decision to demux15's launch | demux14, demux15 |
+
+## Runs
+
+`model/alfiq_model RUN --params FILE [--name value ...]`, built by `make model`
+(C++17, -O2, the standard library and Verilator's runtime). Every run prints its parameter
+file and the noise it assumes on its first lines, then figures as `name = number`. A lock
+that is never reached is printed as its time-out with a line saying so. Exit code 2 means the
+run could not complete (a missing parameter, an unreadable file, a bad option).
+
+| run | what it does | figures | CPU (tt, one core) |
+|---|---|---|---|
+| `cold` | reset, start, cold lock at +ppm and -ppm (`--ppm 300`), CTLE at boost 0 as the logic leaves it; locked must rise and stay high over `--hold-us 2`; `--trace FILE` writes the +ppm run | `cold_lock_us` (worst), `cold_lock_p300_us`, `cold_lock_m300_us`, `cold_lock_phase_<step>_<p300,m300>_us` for calibration, band, dac, fd and phase, `search_f_max_ghz` (highest VCO frequency up to the end of the DAC search) | 4 s |
+| `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 14 s |
+| `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 90 s |
+| `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `word_bit_errors` in `word_bits_checked` | 11 s |
+| `eye` | open-loop, noiseless: bits at `--ck-period` / 2, CK rises at `--lock-phase` + j P and falls half a period later, instants at the apertures, `--boost`; `--bits FILE` (0 and 1) or PRBS7 of `--bit-count 254` | `model_eye_mv`, `eye_instants` | under 0.1 s |
+
+The drift of -596 ppm/K is the vco bench's band 15 at fixed codes between 27 and 105 C
+(-4.65 %); from 27 to -40 C it moved +3.49 % (`--kelvin -67 --kelvin-per-us -0.1
+--ppm-per-kelvin -521`). The slew of 0.1 K/us is far faster than a die heats. At 0.2 K/us the
+logic declared lock lost with the DAC in mid range (the loop's tracking), so the default slew
+keeps the run a test of the DAC range.
+
+CPU times are from runs with a logic that locks (a scratch copy of the logic with the
+frequency detector of the notes); a run that never locks takes up to its time-out, about
+8 s for `cold`.
+
+### Lock phase
+
+Bit k of the far end is launched at t_k = k T (its pulse starts there). A CK rise samples the
+bit whose pulse has its middle (the middle of the span over half its peak) nearest the
+sampling instant, the rise plus the rise aperture. `lock_delay_ps` is the mean time from that
+bit's launch to the CK rise, and `lock_phase_ps` is the same modulo 2 UI: the lane launches
+bit k at t_rise - lock_phase_ps - 2 UI m for a whole m of its choice. The CK fall after that
+rise samples bit k + 1.
+
+## Tests and benches
+
+| command | what it runs |
+|---|---|
+| `make model-test` | the blocks and the measurements on signals with known answers, with a small stand-in PD loop in the test alone (tests/model/model_test.cpp) |
+| `make logic-bench` | the logic's self-checking bench (tb/logic_bench.cpp) on the model, from `build/params_tt.txt` when it is there |
+| `bash tb/logic.sh` | sign-off bench `logic`: builds the model and the bench with Verilator, runs the bench on `tests/cases/params_tt.txt`, then `make reset-test`; prints `failures`, `cases`, `reset_unknowns` |
+| `make lock` | `cold` and `relock` at tt, and doc/training_tt.png of the +300 ppm cold lock |
+
+The logic bench's cases are cold lock at +300 and -300 ppm (locked within 20 us, no failure
+status, u held at 45 degrees, CK at the data rate, the sweep ending in run, trims and DAC off
+their ends, the logic's PRBS count and the word output error-free over 3 us), re-lock from
+idle at 0, 90 and 180 degrees (within 2 us, no calibration, search or sweep, codes kept), a
+comparator offset of 60 mV past the trim's reach (calibration failed with ah alone, within
+its time-out, stopped with pd high), a reference at 187.5 MHz out of every band's reach
+(search failed, highest band 15, stopped), and register writes out of range (refused,
+unchanged, refused bit set and cleared). A check that fails is counted in `failures`.
