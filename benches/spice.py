@@ -21,7 +21,7 @@ class SimulationError(RuntimeError):
 
 
 def fail(message):
-    print(f"lane: {message}", file=sys.stderr)
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
