@@ -1,10 +1,12 @@
-bias bench: line voltages, mirrored tails, vtt, supply current, power-down
+bias bench: line voltages, mirrored tails, vtt, device VCE, power-down, settling from power-up
 .param pdon=0
+.param ramp=0
 
 * SUPPLIES
-vvcc vcc 0 {vcc}
+* ramp=1 raises both supplies from 0 in 0.5 ns, as the lane's power-up does
+vvcc vcc 0 pwl(0 {vcc*(1-ramp)} 0.5n {vcc})
 vcell vcc vccbias 0
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 {vdd*(1-ramp)} 0.5n {vdd})
 vcellv vdd vddbias 0
 iref vcc iref 50u
 vpd pdsrc 0 {vdd*pdon}
@@ -27,26 +29,29 @@ vtail vtail 0 1.2
 
 .control
 set num_threads=1
+set lines = ( ctle mixi mixq bbi bbq vref vco dac clkbuf pii piq pick smp div dmx c2c )
+
+* OPERATING POINT
 op
 let lines = vector(16)
-let lines[0] = v(ib_ctle)
-let lines[1] = v(ib_mixi)
-let lines[2] = v(ib_mixq)
-let lines[3] = v(ib_bbi)
-let lines[4] = v(ib_bbq)
-let lines[5] = v(ib_vref)
-let lines[6] = v(ib_vco)
-let lines[7] = v(ib_dac)
-let lines[8] = v(ib_clkbuf)
-let lines[9] = v(ib_pii)
-let lines[10] = v(ib_piq)
-let lines[11] = v(ib_pick)
-let lines[12] = v(ib_smp)
-let lines[13] = v(ib_div)
-let lines[14] = v(ib_dmx)
-let lines[15] = v(ib_c2c)
+let helper = vector(16)
+let reference = vector(16)
+let n = 0
+set final = ( )
+foreach line $lines
+  let lines[n] = v(ib_$line)
+  let x = v(ib_$line)
+  set final = ( $final $&x )
+  let helper[n] = v(vcc) - v(ib_$line)
+  let reference[n] = v(xdut.c_$line) - v(xdut.e_$line)
+  let n = n + 1
+end
 let ib_min_v = vecmin(lines)
 let ib_max_v = vecmax(lines)
+let vce_max_helper = vecmax(helper)
+let vce_min_helper = vecmin(helper)
+let vce_max_reference = vecmax(reference)
+let vce_min_reference = vecmin(reference)
 let vtt_v = v(vtt)
 let vtt_offset_v = v(vcc) - v(vtt)
 let tail_ma = abs(1000*i(vct))
@@ -55,6 +60,10 @@ let unit_ua = abs(1e6*i(vcu))
 let bias_ma = abs(1000*i(vcell)) + abs(1000*i(vcellv))
 echo ib_min_v = $&ib_min_v
 echo ib_max_v = $&ib_max_v
+echo vce_max_helper = $&vce_max_helper
+echo vce_min_helper = $&vce_min_helper
+echo vce_max_reference = $&vce_max_reference
+echo vce_min_reference = $&vce_min_reference
 echo vtt_v = $&vtt_v
 echo vtt_offset_v = $&vtt_offset_v
 echo tail_ma = $&tail_ma
@@ -64,6 +73,29 @@ echo bias_ma = $&bias_ma
 set tailon = "$&tail_ma"
 set uniton = "$&unit_ua"
 
+* SETTLING FROM POWER-UP
+* Settled is the last instant a line lies 1 % or more from its operating point;
+* the run is long enough that a line still moving at its end reads its length.
+alterparam ramp=1
+reset
+tran 0.1n 200n
+let settle = 0
+let n = 1
+foreach line $lines
+  set k = "$&n"
+  let away = abs(v(ib_$line)/$final[$k] - 1) ge 0.01
+  let last = vecmax(away*time)
+  let settle = (last gt settle)*last + (last le settle)*settle
+  let n = n + 1
+end
+let bias_settle_ns = 1e9*settle
+let away = abs(abs(i(vct))/(1e-3*$tailon) - 1) ge 0.01
+let tail_settle_ns = 1e9*vecmax(away*time)
+echo bias_settle_ns = $&bias_settle_ns
+echo tail_settle_ns = $&tail_settle_ns
+
+* POWER-DOWN
+alterparam ramp=0
 alterparam pdon=1
 reset
 op

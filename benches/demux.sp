@@ -1,4 +1,4 @@
-demux bench: sampler, two dividers and demux14 on PRBS7 at 10 Gb/s
+demux bench: sampler, two dividers, demux14 and its nine cml2cmos on PRBS7 at 10 Gb/s
 .include ../circuits/sampler.sp
 .include ../circuits/div2.sp
 .include ../circuits/demux14.sp
@@ -13,6 +13,8 @@ vccsmp vccsmp 0 {vcc}
 vccdiv1 vccdiv1 0 {vcc}
 vccdiv2 vccdiv2 0 {vcc}
 vccdmx vccdmx 0 {vcc}
+vccc2c vccc2c 0 {vcc}
+vddc2c vddc2c 0 {vdd}
 
 * BIAS
 iref vcc iref 50u
@@ -91,26 +93,38 @@ xdiv2 c2p c2n c4p c4n ib_div vccdiv2 0 div2
 xdmx s0p s0n s1p s1n c2p c2n c4p c4n o0p o0n o1p o1n o2p o2n o3p o3n
 + o4p o4n o5p o5n o6p o6n o7p o7n ib_dmx vccdmx 0 demux14
 
+* CONVERTERS
+xc2c0 o0p o0n dd0 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c1 o1p o1n dd1 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c2 o2p o2n dd2 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c3 o3p o3n dd3 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c4 o4p o4n dd4 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c5 o5p o5n dd5 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c6 o6p o6n dd6 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2c7 o7p o7n dd7 ib_c2c vccc2c vddc2c 0 cml2cmos
+xc2cck c4p c4n ck4 ib_c2c vccc2c vddc2c 0 cml2cmos
+
 * LOADS
-* cml2cmos inputs, estimated as 10 fF a side
-cl0p o0p 0 10f
-cl0n o0n 0 10f
-cl1p o1p 0 10f
-cl1n o1n 0 10f
-cl2p o2p 0 10f
-cl2n o2n 0 10f
-cl3p o3p 0 10f
-cl3n o3n 0 10f
-cl4p o4p 0 10f
-cl4n o4n 0 10f
-cl5p o5p 0 10f
-cl5n o5n 0 10f
-cl6p o6p 0 10f
-cl6n o6n 0 10f
-cl7p o7p 0 10f
-cl7n o7n 0 10f
-cl8p c4p 0 10f
-cl8n c4n 0 10f
+* demux15's inputs: the first flip-flop's data gates, and the CK buffer's first inverter
+xld0n ld0 dd0 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld0p ld0 dd0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld1n ld1 dd1 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld1p ld1 dd1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld2n ld2 dd2 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld2p ld2 dd2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld3n ld3 dd3 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld3p ld3 dd3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld4n ld4 dd4 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld4p ld4 dd4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld5n ld5 dd5 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld5p ld5 dd5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld6n ld6 dd6 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld6p ld6 dd6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xld7n ld7 dd7 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xld7p ld7 dd7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xldckn ldck ck4 0 0 sg13_lv_nmos w=2u l=0.13u
+xldckp ldck ck4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+cldck ldck 0 5f
 
 .control
 set num_threads=1
@@ -120,10 +134,12 @@ define most(a, b) ((a gt b)*a+(a le b)*b)
 define gate(a, b) (1-(a gt 0.05)*(b gt 0.05))
 
 * TEN GB/S RUN
-tran 1p 17.2n 1.5n
+* 5 ps largest step, crossings found on a 2 ps grid
+tran 2p 17.2n 1.5n 5p
 let smp_ma = -1000*mean(i(vccsmp))
 let div_ma = -500*(mean(i(vccdiv1))+mean(i(vccdiv2)))
 let dmx_ma = -1000*mean(i(vccdmx))
+let c2c_ma = -1000*(mean(i(vccc2c))+mean(i(vddc2c)))/9
 
 * HEADROOM
 let vce_lo = 9
@@ -503,13 +519,15 @@ let vce_tail_min = tail_lo
 let sampler_ma = smp_ma
 let div2_ma = div_ma
 let demux14_ma = dmx_ma
-print vce_min vce_max vce_tail_min sampler_ma div2_ma demux14_ma
+* the converters' input current is in demux14_ma and div2_ma
+let cml2cmos_ma = c2c_ma
+print vce_min vce_max vce_tail_min sampler_ma div2_ma demux14_ma cml2cmos_ma
 
 * MARGINS AND BITS
 linearize v(s0p) v(s0n) v(s1p) v(s1n) v(c2p) v(c2n) v(c4p) v(c4n) v(xdmx.a0p) v(xdmx.a0n)
 + v(xdmx.a1p) v(xdmx.a1n) v(xdmx.b0p) v(xdmx.b0n) v(xdmx.b1p) v(xdmx.b1n) v(xdmx.r0p)
 + v(xdmx.r0n) v(xdmx.r1p) v(xdmx.r1n) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p)
-+ v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n)
++ v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n) v(ck4)
 let npts = length(time)
 * crossings of ck2
 let x = v(c2p)-v(c2n)
@@ -854,13 +872,293 @@ let bits_checked = checked
 print margin_s1_setup_ps margin_s1_hold_ps margin_s2_setup_ps margin_s2_hold_ps
 print margin_retime_setup_ps margin_retime_hold_ps bit_errors bits_checked
 
+* CK/4 CONVERTER: DUTY AND DELAY
+* crossings of k4
+let x = v(ck4)-0.6
+let tk4 = vector(400)*0
+let sk4 = vector(400)*0
+let n_tk4 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tk4[n_tk4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sk4[n_tk4] = x[k] ge 0
+    let n_tk4 = n_tk4+1
+  end
+  let k = k+1
+end
+let duty_sum = 0
+let duty_n = 0
+let c2c_delay = 0
+let k = 0
+while k < n_tk4-2
+  if (sk4[k] gt 0)*(tk4[k] gt 3n)*(tk4[k+2] lt 16.8n)
+    let duty_sum = duty_sum+(tk4[k+1]-tk4[k])/(tk4[k+2]-tk4[k])
+    let duty_n = duty_n+1
+    let j = 0
+    let tlast = 0
+    while j < n_tc4
+      if (sc4[j] gt 0)*(tc4[j] lt tk4[k])
+        let tlast = tc4[j]
+      end
+      let j = j+1
+    end
+    let c2c_delay = most(c2c_delay, tk4[k]-tlast)
+  end
+  let k = k+1
+end
+let ck_duty_pct = 100*duty_sum/most(duty_n, 1)
+let c2c_delay_ps = 1e12*c2c_delay
+print ck_duty_pct c2c_delay_ps
+
+* SECOND STAGE CLOCK TO OUTPUT
+* From the ck4 edge that opens a latch to its output's crossing, where the output
+* moves within 150 ps of the edge (a bit that waited for the opening).
+let tco_min = 1
+let tco_max = 0
+* crossings of q0
+let x = v(o0p)-v(o0n)
+let tq0 = vector(400)*0
+let sq0 = vector(400)*0
+let n_tq0 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq0[n_tq0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq0[n_tq0] = x[k] ge 0
+    let n_tq0 = n_tq0+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
+    let j = 0
+    while j < n_tq0
+      let dt = tq0[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q1
+let x = v(o1p)-v(o1n)
+let tq1 = vector(400)*0
+let sq1 = vector(400)*0
+let n_tq1 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq1[n_tq1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq1[n_tq1] = x[k] ge 0
+    let n_tq1 = n_tq1+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
+    let j = 0
+    while j < n_tq1
+      let dt = tq1[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q2
+let x = v(o2p)-v(o2n)
+let tq2 = vector(400)*0
+let sq2 = vector(400)*0
+let n_tq2 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq2[n_tq2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq2[n_tq2] = x[k] ge 0
+    let n_tq2 = n_tq2+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
+    let j = 0
+    while j < n_tq2
+      let dt = tq2[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q3
+let x = v(o3p)-v(o3n)
+let tq3 = vector(400)*0
+let sq3 = vector(400)*0
+let n_tq3 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq3[n_tq3] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq3[n_tq3] = x[k] ge 0
+    let n_tq3 = n_tq3+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
+    let j = 0
+    while j < n_tq3
+      let dt = tq3[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q4
+let x = v(o4p)-v(o4n)
+let tq4 = vector(400)*0
+let sq4 = vector(400)*0
+let n_tq4 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq4[n_tq4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq4[n_tq4] = x[k] ge 0
+    let n_tq4 = n_tq4+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
+    let j = 0
+    while j < n_tq4
+      let dt = tq4[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q5
+let x = v(o5p)-v(o5n)
+let tq5 = vector(400)*0
+let sq5 = vector(400)*0
+let n_tq5 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq5[n_tq5] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq5[n_tq5] = x[k] ge 0
+    let n_tq5 = n_tq5+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
+    let j = 0
+    while j < n_tq5
+      let dt = tq5[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q6
+let x = v(o6p)-v(o6n)
+let tq6 = vector(400)*0
+let sq6 = vector(400)*0
+let n_tq6 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq6[n_tq6] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq6[n_tq6] = x[k] ge 0
+    let n_tq6 = n_tq6+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
+    let j = 0
+    while j < n_tq6
+      let dt = tq6[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* crossings of q7
+let x = v(o7p)-v(o7n)
+let tq7 = vector(400)*0
+let sq7 = vector(400)*0
+let n_tq7 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tq7[n_tq7] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sq7[n_tq7] = x[k] ge 0
+    let n_tq7 = n_tq7+1
+  end
+  let k = k+1
+end
+let k = 0
+while k < n_tc4
+  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
+    let j = 0
+    while j < n_tq7
+      let dt = tq7[j]-tc4[k]
+      if (dt gt 0)*(dt lt 150p)
+        let tco_min = least(tco_min, dt)
+        let tco_max = most(tco_max, dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+let tco_min_ps = 1e12*tco_min
+let tco_max_ps = 1e12*tco_max
+print tco_min_ps tco_max_ps
+
 * DIVIDERS AT THE TOP BAND
 * Every crossing of ck2 must follow one ck period after the last, and of ck4 two.
 set divides = 1
 foreach per 149.25p 119.05p
   alterparam ckper = $per
   reset
-  tran 1p 3n 1.2n
+  tran 2p 3n 1.2n 5p
   linearize v(c2p) v(c2n) v(c4p) v(c4n)
   let npts = length(time)
 * crossings of ck2
@@ -891,7 +1189,9 @@ while k < npts
   end
   let k = k+1
 end
-  let div_ok = $divides
+* a run that fails leaves the first product unset, so div_ok stays 0
+  let div_ok = 0
+  let div_ok = $divides*(n_tc4 ge 3)*(vecmax(v(c4p)-v(c4n)) gt 0.1)
   let k = 1
   while k < n_tc2
     let dt = (tc2[k]-tc2[k-1])/$per
@@ -904,7 +1204,6 @@ end
     let div_ok = div_ok*(dt gt 1.6)*(dt lt 2.4)
     let k = k+1
   end
-  let div_ok = div_ok*(n_tc4 ge 3)*(vecmax(v(c4p)-v(c4n)) gt 0.1)
   set divides = "$&div_ok"
 end
 let div_fmax_ok = $divides

@@ -1,9 +1,10 @@
-demux15 bench: nine cml2cmos, demux15 and two lsh
+demux15 bench: demux14's last stage and a divider latch, nine cml2cmos, demux15 and two lsh
 
 * SUPPLIES
 * Separate sources so that each block's current is read alone
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
+vvccl vccl 0 {vcc}
 vvccc vccc 0 {vcc}
 vvddc vddc 0 {vdd}
 vvddd vddd 0 {vdd}
@@ -14,235 +15,192 @@ vpd pd 0 0
 xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
 + ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib vtt vcc vdd 0 bias
 
-* CK/4, UPPER LEVEL, 50 OHM PER SIDE
-* Rising crossings at 2 ns + n x 800 ps
-vckp sckp 0 pulse({vcc-0.36} {vcc-0.04} 1.98n 40p 40p 360p 800p)
-vckn sckn 0 pulse({vcc-0.04} {vcc-0.36} 1.98n 40p 40p 360p 800p)
-rckp sckp ckp 50
-rckn sckn ckn 50
+* CK/2, UPPER LEVEL, 50 OHM PER SIDE
+* Rising crossings at 1.97 ns + n x 400 ps, a latch delay before each CK/4 edge; it starts
+* high, so the slave latch is transparent at the operating point.
+vck2p sck2p 0 pulse({vcc} {vcc-0.3} 1.755n 30p 30p 170p 400p)
+vck2n sck2n 0 pulse({vcc-0.3} {vcc} 1.755n 30p 30p 170p 400p)
+rck2p sck2p ck2p 50
+rck2n sck2n ck2n 50
+
+* CK/4 FROM A DIVIDER'S SLAVE LATCH
+* div2's slave, its master's output taken from a source (upper level, 50 ohm a side,
+* changing 30 ps after each CK/2 fall), and the master kept as a load on CK/4. A whole
+* div2 has no phase of its own and rests at its metastable point at the operating
+* point; this one starts transparent with CK/4 low, and CK/4 rises on 2 ns + n x 800 ps.
+vmsp smsp 0 pulse({vcc-0.3} {vcc} 1.785n 30p 30p 370p 800p)
+vmsn smsn 0 pulse({vcc} {vcc-0.3} 1.785n 30p 30p 370p 800p)
+rmsp smsp msp 50
+rmsn smsn msn 50
+xslave msp msn ck2p ck2n ckp ckn ib_div vccl 0 dlatch
+xmaster ckn ckp ck2n ck2p mlp mln ib_div vccl 0 dlatch
 xc2cck ckp ckn ck4 ib vccc vddc 0 cml2cmos
 
-* DATA LANES, UPPER LEVEL, 50 OHM PER SIDE
-* As from demux14: bit n of d4 to d7 is centred on the n-th CK/4 rising edge and
-* bit n of d0 to d3 half a period earlier, on the fall before it. 20 alternating
-* bits, so that every output toggles at every launch, then PRBS7 per lane.
-vd0p sd0p 0 pwl(0n {vcc-0.36} 1.98n {vcc-0.36} 2.02n {vcc-0.04} 2.78n {vcc-0.04} 2.82n {vcc-0.36}
-+ 3.58n {vcc-0.36} 3.62n {vcc-0.04} 4.38n {vcc-0.04} 4.42n {vcc-0.36} 5.18n {vcc-0.36}
-+ 5.22n {vcc-0.04} 5.98n {vcc-0.04} 6.02n {vcc-0.36} 6.78n {vcc-0.36} 6.82n {vcc-0.04}
-+ 7.58n {vcc-0.04} 7.62n {vcc-0.36} 8.38n {vcc-0.36} 8.42n {vcc-0.04} 9.18n {vcc-0.04}
-+ 9.22n {vcc-0.36} 9.98n {vcc-0.36} 10.02n {vcc-0.04} 10.78n {vcc-0.04} 10.82n {vcc-0.36}
-+ 11.58n {vcc-0.36} 11.62n {vcc-0.04} 12.38n {vcc-0.04} 12.42n {vcc-0.36} 13.18n {vcc-0.36}
-+ 13.22n {vcc-0.04} 13.98n {vcc-0.04} 14.02n {vcc-0.36} 14.78n {vcc-0.36} 14.82n {vcc-0.04}
-+ 15.58n {vcc-0.04} 15.62n {vcc-0.36} 16.38n {vcc-0.36} 16.42n {vcc-0.04} 18.78n {vcc-0.04}
-+ 18.82n {vcc-0.36} 19.58n {vcc-0.36} 19.62n {vcc-0.04} 20.38n {vcc-0.04} 20.42n {vcc-0.36}
-+ 21.18n {vcc-0.36} 21.22n {vcc-0.04} 21.98n {vcc-0.04} 22.02n {vcc-0.36} 23.58n {vcc-0.36}
-+ 23.62n {vcc-0.04} 27.58n {vcc-0.04} 27.62n {vcc-0.36} 28.38n {vcc-0.36} 28.42n {vcc-0.04}
-+ 29.18n {vcc-0.04} 29.22n {vcc-0.36} 32.38n {vcc-0.36} 32.42n {vcc-0.04})
-vd0n sd0n 0 pwl(0n {vcc-0.04} 1.98n {vcc-0.04} 2.02n {vcc-0.36} 2.78n {vcc-0.36} 2.82n {vcc-0.04}
-+ 3.58n {vcc-0.04} 3.62n {vcc-0.36} 4.38n {vcc-0.36} 4.42n {vcc-0.04} 5.18n {vcc-0.04}
-+ 5.22n {vcc-0.36} 5.98n {vcc-0.36} 6.02n {vcc-0.04} 6.78n {vcc-0.04} 6.82n {vcc-0.36}
-+ 7.58n {vcc-0.36} 7.62n {vcc-0.04} 8.38n {vcc-0.04} 8.42n {vcc-0.36} 9.18n {vcc-0.36}
-+ 9.22n {vcc-0.04} 9.98n {vcc-0.04} 10.02n {vcc-0.36} 10.78n {vcc-0.36} 10.82n {vcc-0.04}
-+ 11.58n {vcc-0.04} 11.62n {vcc-0.36} 12.38n {vcc-0.36} 12.42n {vcc-0.04} 13.18n {vcc-0.04}
-+ 13.22n {vcc-0.36} 13.98n {vcc-0.36} 14.02n {vcc-0.04} 14.78n {vcc-0.04} 14.82n {vcc-0.36}
-+ 15.58n {vcc-0.36} 15.62n {vcc-0.04} 16.38n {vcc-0.04} 16.42n {vcc-0.36} 18.78n {vcc-0.36}
-+ 18.82n {vcc-0.04} 19.58n {vcc-0.04} 19.62n {vcc-0.36} 20.38n {vcc-0.36} 20.42n {vcc-0.04}
-+ 21.18n {vcc-0.04} 21.22n {vcc-0.36} 21.98n {vcc-0.36} 22.02n {vcc-0.04} 23.58n {vcc-0.04}
-+ 23.62n {vcc-0.36} 27.58n {vcc-0.36} 27.62n {vcc-0.04} 28.38n {vcc-0.04} 28.42n {vcc-0.36}
-+ 29.18n {vcc-0.36} 29.22n {vcc-0.04} 32.38n {vcc-0.04} 32.42n {vcc-0.36})
-vd1p sd1p 0 pwl(0n {vcc-0.04} 1.98n {vcc-0.04} 2.02n {vcc-0.36} 2.78n {vcc-0.36} 2.82n {vcc-0.04}
-+ 3.58n {vcc-0.04} 3.62n {vcc-0.36} 4.38n {vcc-0.36} 4.42n {vcc-0.04} 5.18n {vcc-0.04}
-+ 5.22n {vcc-0.36} 5.98n {vcc-0.36} 6.02n {vcc-0.04} 6.78n {vcc-0.04} 6.82n {vcc-0.36}
-+ 7.58n {vcc-0.36} 7.62n {vcc-0.04} 8.38n {vcc-0.04} 8.42n {vcc-0.36} 9.18n {vcc-0.36}
-+ 9.22n {vcc-0.04} 9.98n {vcc-0.04} 10.02n {vcc-0.36} 10.78n {vcc-0.36} 10.82n {vcc-0.04}
-+ 11.58n {vcc-0.04} 11.62n {vcc-0.36} 12.38n {vcc-0.36} 12.42n {vcc-0.04} 13.18n {vcc-0.04}
-+ 13.22n {vcc-0.36} 13.98n {vcc-0.36} 14.02n {vcc-0.04} 14.78n {vcc-0.04} 14.82n {vcc-0.36}
-+ 15.58n {vcc-0.36} 15.62n {vcc-0.04} 16.38n {vcc-0.04} 16.42n {vcc-0.36} 17.18n {vcc-0.36}
-+ 17.22n {vcc-0.04} 17.98n {vcc-0.04} 18.02n {vcc-0.36} 18.78n {vcc-0.36} 18.82n {vcc-0.04}
-+ 19.58n {vcc-0.04} 19.62n {vcc-0.36} 21.18n {vcc-0.36} 21.22n {vcc-0.04} 25.18n {vcc-0.04}
-+ 25.22n {vcc-0.36} 25.98n {vcc-0.36} 26.02n {vcc-0.04} 26.78n {vcc-0.04} 26.82n {vcc-0.36}
-+ 29.98n {vcc-0.36} 30.02n {vcc-0.04} 32.38n {vcc-0.04} 32.42n {vcc-0.36})
-vd1n sd1n 0 pwl(0n {vcc-0.36} 1.98n {vcc-0.36} 2.02n {vcc-0.04} 2.78n {vcc-0.04} 2.82n {vcc-0.36}
-+ 3.58n {vcc-0.36} 3.62n {vcc-0.04} 4.38n {vcc-0.04} 4.42n {vcc-0.36} 5.18n {vcc-0.36}
-+ 5.22n {vcc-0.04} 5.98n {vcc-0.04} 6.02n {vcc-0.36} 6.78n {vcc-0.36} 6.82n {vcc-0.04}
-+ 7.58n {vcc-0.04} 7.62n {vcc-0.36} 8.38n {vcc-0.36} 8.42n {vcc-0.04} 9.18n {vcc-0.04}
-+ 9.22n {vcc-0.36} 9.98n {vcc-0.36} 10.02n {vcc-0.04} 10.78n {vcc-0.04} 10.82n {vcc-0.36}
-+ 11.58n {vcc-0.36} 11.62n {vcc-0.04} 12.38n {vcc-0.04} 12.42n {vcc-0.36} 13.18n {vcc-0.36}
-+ 13.22n {vcc-0.04} 13.98n {vcc-0.04} 14.02n {vcc-0.36} 14.78n {vcc-0.36} 14.82n {vcc-0.04}
-+ 15.58n {vcc-0.04} 15.62n {vcc-0.36} 16.38n {vcc-0.36} 16.42n {vcc-0.04} 17.18n {vcc-0.04}
-+ 17.22n {vcc-0.36} 17.98n {vcc-0.36} 18.02n {vcc-0.04} 18.78n {vcc-0.04} 18.82n {vcc-0.36}
-+ 19.58n {vcc-0.36} 19.62n {vcc-0.04} 21.18n {vcc-0.04} 21.22n {vcc-0.36} 25.18n {vcc-0.36}
-+ 25.22n {vcc-0.04} 25.98n {vcc-0.04} 26.02n {vcc-0.36} 26.78n {vcc-0.36} 26.82n {vcc-0.04}
-+ 29.98n {vcc-0.04} 30.02n {vcc-0.36} 32.38n {vcc-0.36} 32.42n {vcc-0.04})
-vd2p sd2p 0 pwl(0n {vcc-0.36} 1.98n {vcc-0.36} 2.02n {vcc-0.04} 2.78n {vcc-0.04} 2.82n {vcc-0.36}
-+ 3.58n {vcc-0.36} 3.62n {vcc-0.04} 4.38n {vcc-0.04} 4.42n {vcc-0.36} 5.18n {vcc-0.36}
-+ 5.22n {vcc-0.04} 5.98n {vcc-0.04} 6.02n {vcc-0.36} 6.78n {vcc-0.36} 6.82n {vcc-0.04}
-+ 7.58n {vcc-0.04} 7.62n {vcc-0.36} 8.38n {vcc-0.36} 8.42n {vcc-0.04} 9.18n {vcc-0.04}
-+ 9.22n {vcc-0.36} 9.98n {vcc-0.36} 10.02n {vcc-0.04} 10.78n {vcc-0.04} 10.82n {vcc-0.36}
-+ 11.58n {vcc-0.36} 11.62n {vcc-0.04} 12.38n {vcc-0.04} 12.42n {vcc-0.36} 13.18n {vcc-0.36}
-+ 13.22n {vcc-0.04} 13.98n {vcc-0.04} 14.02n {vcc-0.36} 14.78n {vcc-0.36} 14.82n {vcc-0.04}
-+ 15.58n {vcc-0.04} 15.62n {vcc-0.36} 16.38n {vcc-0.36} 16.42n {vcc-0.04} 17.18n {vcc-0.04}
-+ 17.22n {vcc-0.36} 21.98n {vcc-0.36} 22.02n {vcc-0.04} 22.78n {vcc-0.04} 22.82n {vcc-0.36}
-+ 26.78n {vcc-0.36} 26.82n {vcc-0.04} 28.38n {vcc-0.04} 28.42n {vcc-0.36} 31.58n {vcc-0.36}
-+ 31.62n {vcc-0.04} 32.38n {vcc-0.04} 32.42n {vcc-0.36} 33.18n {vcc-0.36} 33.22n {vcc-0.04}
-+ 33.98n {vcc-0.04} 34.02n {vcc-0.36})
-vd2n sd2n 0 pwl(0n {vcc-0.04} 1.98n {vcc-0.04} 2.02n {vcc-0.36} 2.78n {vcc-0.36} 2.82n {vcc-0.04}
-+ 3.58n {vcc-0.04} 3.62n {vcc-0.36} 4.38n {vcc-0.36} 4.42n {vcc-0.04} 5.18n {vcc-0.04}
-+ 5.22n {vcc-0.36} 5.98n {vcc-0.36} 6.02n {vcc-0.04} 6.78n {vcc-0.04} 6.82n {vcc-0.36}
-+ 7.58n {vcc-0.36} 7.62n {vcc-0.04} 8.38n {vcc-0.04} 8.42n {vcc-0.36} 9.18n {vcc-0.36}
-+ 9.22n {vcc-0.04} 9.98n {vcc-0.04} 10.02n {vcc-0.36} 10.78n {vcc-0.36} 10.82n {vcc-0.04}
-+ 11.58n {vcc-0.04} 11.62n {vcc-0.36} 12.38n {vcc-0.36} 12.42n {vcc-0.04} 13.18n {vcc-0.04}
-+ 13.22n {vcc-0.36} 13.98n {vcc-0.36} 14.02n {vcc-0.04} 14.78n {vcc-0.04} 14.82n {vcc-0.36}
-+ 15.58n {vcc-0.36} 15.62n {vcc-0.04} 16.38n {vcc-0.04} 16.42n {vcc-0.36} 17.18n {vcc-0.36}
-+ 17.22n {vcc-0.04} 21.98n {vcc-0.04} 22.02n {vcc-0.36} 22.78n {vcc-0.36} 22.82n {vcc-0.04}
-+ 26.78n {vcc-0.04} 26.82n {vcc-0.36} 28.38n {vcc-0.36} 28.42n {vcc-0.04} 31.58n {vcc-0.04}
-+ 31.62n {vcc-0.36} 32.38n {vcc-0.36} 32.42n {vcc-0.04} 33.18n {vcc-0.04} 33.22n {vcc-0.36}
-+ 33.98n {vcc-0.36} 34.02n {vcc-0.04})
-vd3p sd3p 0 pwl(0n {vcc-0.04} 1.98n {vcc-0.04} 2.02n {vcc-0.36} 2.78n {vcc-0.36} 2.82n {vcc-0.04}
-+ 3.58n {vcc-0.04} 3.62n {vcc-0.36} 4.38n {vcc-0.36} 4.42n {vcc-0.04} 5.18n {vcc-0.04}
-+ 5.22n {vcc-0.36} 5.98n {vcc-0.36} 6.02n {vcc-0.04} 6.78n {vcc-0.04} 6.82n {vcc-0.36}
-+ 7.58n {vcc-0.36} 7.62n {vcc-0.04} 8.38n {vcc-0.04} 8.42n {vcc-0.36} 9.18n {vcc-0.36}
-+ 9.22n {vcc-0.04} 9.98n {vcc-0.04} 10.02n {vcc-0.36} 10.78n {vcc-0.36} 10.82n {vcc-0.04}
-+ 11.58n {vcc-0.04} 11.62n {vcc-0.36} 12.38n {vcc-0.36} 12.42n {vcc-0.04} 13.18n {vcc-0.04}
-+ 13.22n {vcc-0.36} 13.98n {vcc-0.36} 14.02n {vcc-0.04} 14.78n {vcc-0.04} 14.82n {vcc-0.36}
-+ 15.58n {vcc-0.36} 15.62n {vcc-0.04} 16.38n {vcc-0.04} 16.42n {vcc-0.36} 17.98n {vcc-0.36}
-+ 18.02n {vcc-0.04} 19.58n {vcc-0.04} 19.62n {vcc-0.36} 20.38n {vcc-0.36} 20.42n {vcc-0.04}
-+ 21.18n {vcc-0.04} 21.22n {vcc-0.36} 22.78n {vcc-0.36} 22.82n {vcc-0.04} 23.58n {vcc-0.04}
-+ 23.62n {vcc-0.36} 24.38n {vcc-0.36} 24.42n {vcc-0.04} 26.78n {vcc-0.04} 26.82n {vcc-0.36}
-+ 27.58n {vcc-0.36} 27.62n {vcc-0.04} 29.98n {vcc-0.04} 30.02n {vcc-0.36} 31.58n {vcc-0.36}
-+ 31.62n {vcc-0.04} 33.18n {vcc-0.04} 33.22n {vcc-0.36})
-vd3n sd3n 0 pwl(0n {vcc-0.36} 1.98n {vcc-0.36} 2.02n {vcc-0.04} 2.78n {vcc-0.04} 2.82n {vcc-0.36}
-+ 3.58n {vcc-0.36} 3.62n {vcc-0.04} 4.38n {vcc-0.04} 4.42n {vcc-0.36} 5.18n {vcc-0.36}
-+ 5.22n {vcc-0.04} 5.98n {vcc-0.04} 6.02n {vcc-0.36} 6.78n {vcc-0.36} 6.82n {vcc-0.04}
-+ 7.58n {vcc-0.04} 7.62n {vcc-0.36} 8.38n {vcc-0.36} 8.42n {vcc-0.04} 9.18n {vcc-0.04}
-+ 9.22n {vcc-0.36} 9.98n {vcc-0.36} 10.02n {vcc-0.04} 10.78n {vcc-0.04} 10.82n {vcc-0.36}
-+ 11.58n {vcc-0.36} 11.62n {vcc-0.04} 12.38n {vcc-0.04} 12.42n {vcc-0.36} 13.18n {vcc-0.36}
-+ 13.22n {vcc-0.04} 13.98n {vcc-0.04} 14.02n {vcc-0.36} 14.78n {vcc-0.36} 14.82n {vcc-0.04}
-+ 15.58n {vcc-0.04} 15.62n {vcc-0.36} 16.38n {vcc-0.36} 16.42n {vcc-0.04} 17.98n {vcc-0.04}
-+ 18.02n {vcc-0.36} 19.58n {vcc-0.36} 19.62n {vcc-0.04} 20.38n {vcc-0.04} 20.42n {vcc-0.36}
-+ 21.18n {vcc-0.36} 21.22n {vcc-0.04} 22.78n {vcc-0.04} 22.82n {vcc-0.36} 23.58n {vcc-0.36}
-+ 23.62n {vcc-0.04} 24.38n {vcc-0.04} 24.42n {vcc-0.36} 26.78n {vcc-0.36} 26.82n {vcc-0.04}
-+ 27.58n {vcc-0.04} 27.62n {vcc-0.36} 29.98n {vcc-0.36} 30.02n {vcc-0.04} 31.58n {vcc-0.04}
-+ 31.62n {vcc-0.36} 33.18n {vcc-0.36} 33.22n {vcc-0.04})
-vd4p sd4p 0 pwl(0n {vcc-0.36} 2.38n {vcc-0.36} 2.42n {vcc-0.04} 3.18n {vcc-0.04} 3.22n {vcc-0.36}
-+ 3.98n {vcc-0.36} 4.02n {vcc-0.04} 4.78n {vcc-0.04} 4.82n {vcc-0.36} 5.58n {vcc-0.36}
-+ 5.62n {vcc-0.04} 6.38n {vcc-0.04} 6.42n {vcc-0.36} 7.18n {vcc-0.36} 7.22n {vcc-0.04}
-+ 7.98n {vcc-0.04} 8.02n {vcc-0.36} 8.78n {vcc-0.36} 8.82n {vcc-0.04} 9.58n {vcc-0.04}
-+ 9.62n {vcc-0.36} 10.38n {vcc-0.36} 10.42n {vcc-0.04} 11.18n {vcc-0.04} 11.22n {vcc-0.36}
-+ 11.98n {vcc-0.36} 12.02n {vcc-0.04} 12.78n {vcc-0.04} 12.82n {vcc-0.36} 13.58n {vcc-0.36}
-+ 13.62n {vcc-0.04} 14.38n {vcc-0.04} 14.42n {vcc-0.36} 15.18n {vcc-0.36} 15.22n {vcc-0.04}
-+ 15.98n {vcc-0.04} 16.02n {vcc-0.36} 16.78n {vcc-0.36} 16.82n {vcc-0.04} 17.58n {vcc-0.04}
-+ 17.62n {vcc-0.36} 18.38n {vcc-0.36} 18.42n {vcc-0.04} 19.18n {vcc-0.04} 19.22n {vcc-0.36}
-+ 20.78n {vcc-0.36} 20.82n {vcc-0.04} 24.78n {vcc-0.04} 24.82n {vcc-0.36} 25.58n {vcc-0.36}
-+ 25.62n {vcc-0.04} 26.38n {vcc-0.04} 26.42n {vcc-0.36} 29.58n {vcc-0.36} 29.62n {vcc-0.04}
-+ 31.98n {vcc-0.04} 32.02n {vcc-0.36} 34.38n {vcc-0.36} 34.42n {vcc-0.04})
-vd4n sd4n 0 pwl(0n {vcc-0.04} 2.38n {vcc-0.04} 2.42n {vcc-0.36} 3.18n {vcc-0.36} 3.22n {vcc-0.04}
-+ 3.98n {vcc-0.04} 4.02n {vcc-0.36} 4.78n {vcc-0.36} 4.82n {vcc-0.04} 5.58n {vcc-0.04}
-+ 5.62n {vcc-0.36} 6.38n {vcc-0.36} 6.42n {vcc-0.04} 7.18n {vcc-0.04} 7.22n {vcc-0.36}
-+ 7.98n {vcc-0.36} 8.02n {vcc-0.04} 8.78n {vcc-0.04} 8.82n {vcc-0.36} 9.58n {vcc-0.36}
-+ 9.62n {vcc-0.04} 10.38n {vcc-0.04} 10.42n {vcc-0.36} 11.18n {vcc-0.36} 11.22n {vcc-0.04}
-+ 11.98n {vcc-0.04} 12.02n {vcc-0.36} 12.78n {vcc-0.36} 12.82n {vcc-0.04} 13.58n {vcc-0.04}
-+ 13.62n {vcc-0.36} 14.38n {vcc-0.36} 14.42n {vcc-0.04} 15.18n {vcc-0.04} 15.22n {vcc-0.36}
-+ 15.98n {vcc-0.36} 16.02n {vcc-0.04} 16.78n {vcc-0.04} 16.82n {vcc-0.36} 17.58n {vcc-0.36}
-+ 17.62n {vcc-0.04} 18.38n {vcc-0.04} 18.42n {vcc-0.36} 19.18n {vcc-0.36} 19.22n {vcc-0.04}
-+ 20.78n {vcc-0.04} 20.82n {vcc-0.36} 24.78n {vcc-0.36} 24.82n {vcc-0.04} 25.58n {vcc-0.04}
-+ 25.62n {vcc-0.36} 26.38n {vcc-0.36} 26.42n {vcc-0.04} 29.58n {vcc-0.04} 29.62n {vcc-0.36}
-+ 31.98n {vcc-0.36} 32.02n {vcc-0.04} 34.38n {vcc-0.04} 34.42n {vcc-0.36})
-vd5p sd5p 0 pwl(0n {vcc-0.04} 2.38n {vcc-0.04} 2.42n {vcc-0.36} 3.18n {vcc-0.36} 3.22n {vcc-0.04}
-+ 3.98n {vcc-0.04} 4.02n {vcc-0.36} 4.78n {vcc-0.36} 4.82n {vcc-0.04} 5.58n {vcc-0.04}
-+ 5.62n {vcc-0.36} 6.38n {vcc-0.36} 6.42n {vcc-0.04} 7.18n {vcc-0.04} 7.22n {vcc-0.36}
-+ 7.98n {vcc-0.36} 8.02n {vcc-0.04} 8.78n {vcc-0.04} 8.82n {vcc-0.36} 9.58n {vcc-0.36}
-+ 9.62n {vcc-0.04} 10.38n {vcc-0.04} 10.42n {vcc-0.36} 11.18n {vcc-0.36} 11.22n {vcc-0.04}
-+ 11.98n {vcc-0.04} 12.02n {vcc-0.36} 12.78n {vcc-0.36} 12.82n {vcc-0.04} 13.58n {vcc-0.04}
-+ 13.62n {vcc-0.36} 14.38n {vcc-0.36} 14.42n {vcc-0.04} 15.18n {vcc-0.04} 15.22n {vcc-0.36}
-+ 15.98n {vcc-0.36} 16.02n {vcc-0.04} 16.78n {vcc-0.04} 16.82n {vcc-0.36} 20.78n {vcc-0.36}
-+ 20.82n {vcc-0.04} 22.38n {vcc-0.04} 22.42n {vcc-0.36} 25.58n {vcc-0.36} 25.62n {vcc-0.04}
-+ 26.38n {vcc-0.04} 26.42n {vcc-0.36} 27.18n {vcc-0.36} 27.22n {vcc-0.04} 27.98n {vcc-0.04}
-+ 28.02n {vcc-0.36} 30.38n {vcc-0.36} 30.42n {vcc-0.04} 33.58n {vcc-0.04} 33.62n {vcc-0.36})
-vd5n sd5n 0 pwl(0n {vcc-0.36} 2.38n {vcc-0.36} 2.42n {vcc-0.04} 3.18n {vcc-0.04} 3.22n {vcc-0.36}
-+ 3.98n {vcc-0.36} 4.02n {vcc-0.04} 4.78n {vcc-0.04} 4.82n {vcc-0.36} 5.58n {vcc-0.36}
-+ 5.62n {vcc-0.04} 6.38n {vcc-0.04} 6.42n {vcc-0.36} 7.18n {vcc-0.36} 7.22n {vcc-0.04}
-+ 7.98n {vcc-0.04} 8.02n {vcc-0.36} 8.78n {vcc-0.36} 8.82n {vcc-0.04} 9.58n {vcc-0.04}
-+ 9.62n {vcc-0.36} 10.38n {vcc-0.36} 10.42n {vcc-0.04} 11.18n {vcc-0.04} 11.22n {vcc-0.36}
-+ 11.98n {vcc-0.36} 12.02n {vcc-0.04} 12.78n {vcc-0.04} 12.82n {vcc-0.36} 13.58n {vcc-0.36}
-+ 13.62n {vcc-0.04} 14.38n {vcc-0.04} 14.42n {vcc-0.36} 15.18n {vcc-0.36} 15.22n {vcc-0.04}
-+ 15.98n {vcc-0.04} 16.02n {vcc-0.36} 16.78n {vcc-0.36} 16.82n {vcc-0.04} 20.78n {vcc-0.04}
-+ 20.82n {vcc-0.36} 22.38n {vcc-0.36} 22.42n {vcc-0.04} 25.58n {vcc-0.04} 25.62n {vcc-0.36}
-+ 26.38n {vcc-0.36} 26.42n {vcc-0.04} 27.18n {vcc-0.04} 27.22n {vcc-0.36} 27.98n {vcc-0.36}
-+ 28.02n {vcc-0.04} 30.38n {vcc-0.04} 30.42n {vcc-0.36} 33.58n {vcc-0.36} 33.62n {vcc-0.04})
-vd6p sd6p 0 pwl(0n {vcc-0.36} 2.38n {vcc-0.36} 2.42n {vcc-0.04} 3.18n {vcc-0.04} 3.22n {vcc-0.36}
-+ 3.98n {vcc-0.36} 4.02n {vcc-0.04} 4.78n {vcc-0.04} 4.82n {vcc-0.36} 5.58n {vcc-0.36}
-+ 5.62n {vcc-0.04} 6.38n {vcc-0.04} 6.42n {vcc-0.36} 7.18n {vcc-0.36} 7.22n {vcc-0.04}
-+ 7.98n {vcc-0.04} 8.02n {vcc-0.36} 8.78n {vcc-0.36} 8.82n {vcc-0.04} 9.58n {vcc-0.04}
-+ 9.62n {vcc-0.36} 10.38n {vcc-0.36} 10.42n {vcc-0.04} 11.18n {vcc-0.04} 11.22n {vcc-0.36}
-+ 11.98n {vcc-0.36} 12.02n {vcc-0.04} 12.78n {vcc-0.04} 12.82n {vcc-0.36} 13.58n {vcc-0.36}
-+ 13.62n {vcc-0.04} 14.38n {vcc-0.04} 14.42n {vcc-0.36} 15.18n {vcc-0.36} 15.22n {vcc-0.04}
-+ 15.98n {vcc-0.04} 16.02n {vcc-0.36} 16.78n {vcc-0.36} 16.82n {vcc-0.04} 18.38n {vcc-0.04}
-+ 18.42n {vcc-0.36} 19.18n {vcc-0.36} 19.22n {vcc-0.04} 19.98n {vcc-0.04} 20.02n {vcc-0.36}
-+ 20.78n {vcc-0.36} 20.82n {vcc-0.04} 21.58n {vcc-0.04} 21.62n {vcc-0.36} 23.18n {vcc-0.36}
-+ 23.22n {vcc-0.04} 27.18n {vcc-0.04} 27.22n {vcc-0.36} 27.98n {vcc-0.36} 28.02n {vcc-0.04}
-+ 28.78n {vcc-0.04} 28.82n {vcc-0.36} 31.98n {vcc-0.36} 32.02n {vcc-0.04} 34.38n {vcc-0.04}
-+ 34.42n {vcc-0.36})
-vd6n sd6n 0 pwl(0n {vcc-0.04} 2.38n {vcc-0.04} 2.42n {vcc-0.36} 3.18n {vcc-0.36} 3.22n {vcc-0.04}
-+ 3.98n {vcc-0.04} 4.02n {vcc-0.36} 4.78n {vcc-0.36} 4.82n {vcc-0.04} 5.58n {vcc-0.04}
-+ 5.62n {vcc-0.36} 6.38n {vcc-0.36} 6.42n {vcc-0.04} 7.18n {vcc-0.04} 7.22n {vcc-0.36}
-+ 7.98n {vcc-0.36} 8.02n {vcc-0.04} 8.78n {vcc-0.04} 8.82n {vcc-0.36} 9.58n {vcc-0.36}
-+ 9.62n {vcc-0.04} 10.38n {vcc-0.04} 10.42n {vcc-0.36} 11.18n {vcc-0.36} 11.22n {vcc-0.04}
-+ 11.98n {vcc-0.04} 12.02n {vcc-0.36} 12.78n {vcc-0.36} 12.82n {vcc-0.04} 13.58n {vcc-0.04}
-+ 13.62n {vcc-0.36} 14.38n {vcc-0.36} 14.42n {vcc-0.04} 15.18n {vcc-0.04} 15.22n {vcc-0.36}
-+ 15.98n {vcc-0.36} 16.02n {vcc-0.04} 16.78n {vcc-0.04} 16.82n {vcc-0.36} 18.38n {vcc-0.36}
-+ 18.42n {vcc-0.04} 19.18n {vcc-0.04} 19.22n {vcc-0.36} 19.98n {vcc-0.36} 20.02n {vcc-0.04}
-+ 20.78n {vcc-0.04} 20.82n {vcc-0.36} 21.58n {vcc-0.36} 21.62n {vcc-0.04} 23.18n {vcc-0.04}
-+ 23.22n {vcc-0.36} 27.18n {vcc-0.36} 27.22n {vcc-0.04} 27.98n {vcc-0.04} 28.02n {vcc-0.36}
-+ 28.78n {vcc-0.36} 28.82n {vcc-0.04} 31.98n {vcc-0.04} 32.02n {vcc-0.36} 34.38n {vcc-0.36}
-+ 34.42n {vcc-0.04})
-vd7p sd7p 0 pwl(0n {vcc-0.04} 2.38n {vcc-0.04} 2.42n {vcc-0.36} 3.18n {vcc-0.36} 3.22n {vcc-0.04}
-+ 3.98n {vcc-0.04} 4.02n {vcc-0.36} 4.78n {vcc-0.36} 4.82n {vcc-0.04} 5.58n {vcc-0.04}
-+ 5.62n {vcc-0.36} 6.38n {vcc-0.36} 6.42n {vcc-0.04} 7.18n {vcc-0.04} 7.22n {vcc-0.36}
-+ 7.98n {vcc-0.36} 8.02n {vcc-0.04} 8.78n {vcc-0.04} 8.82n {vcc-0.36} 9.58n {vcc-0.36}
-+ 9.62n {vcc-0.04} 10.38n {vcc-0.04} 10.42n {vcc-0.36} 11.18n {vcc-0.36} 11.22n {vcc-0.04}
-+ 11.98n {vcc-0.04} 12.02n {vcc-0.36} 12.78n {vcc-0.36} 12.82n {vcc-0.04} 13.58n {vcc-0.04}
-+ 13.62n {vcc-0.36} 14.38n {vcc-0.36} 14.42n {vcc-0.04} 15.18n {vcc-0.04} 15.22n {vcc-0.36}
-+ 15.98n {vcc-0.36} 16.02n {vcc-0.04} 16.78n {vcc-0.04} 16.82n {vcc-0.36} 17.58n {vcc-0.36}
-+ 17.62n {vcc-0.04} 19.18n {vcc-0.04} 19.22n {vcc-0.36} 22.38n {vcc-0.36} 22.42n {vcc-0.04}
-+ 23.18n {vcc-0.04} 23.22n {vcc-0.36} 23.98n {vcc-0.36} 24.02n {vcc-0.04} 24.78n {vcc-0.04}
-+ 24.82n {vcc-0.36} 27.18n {vcc-0.36} 27.22n {vcc-0.04} 30.38n {vcc-0.04} 30.42n {vcc-0.36}
-+ 31.98n {vcc-0.36} 32.02n {vcc-0.04} 32.78n {vcc-0.04} 32.82n {vcc-0.36})
-vd7n sd7n 0 pwl(0n {vcc-0.36} 2.38n {vcc-0.36} 2.42n {vcc-0.04} 3.18n {vcc-0.04} 3.22n {vcc-0.36}
-+ 3.98n {vcc-0.36} 4.02n {vcc-0.04} 4.78n {vcc-0.04} 4.82n {vcc-0.36} 5.58n {vcc-0.36}
-+ 5.62n {vcc-0.04} 6.38n {vcc-0.04} 6.42n {vcc-0.36} 7.18n {vcc-0.36} 7.22n {vcc-0.04}
-+ 7.98n {vcc-0.04} 8.02n {vcc-0.36} 8.78n {vcc-0.36} 8.82n {vcc-0.04} 9.58n {vcc-0.04}
-+ 9.62n {vcc-0.36} 10.38n {vcc-0.36} 10.42n {vcc-0.04} 11.18n {vcc-0.04} 11.22n {vcc-0.36}
-+ 11.98n {vcc-0.36} 12.02n {vcc-0.04} 12.78n {vcc-0.04} 12.82n {vcc-0.36} 13.58n {vcc-0.36}
-+ 13.62n {vcc-0.04} 14.38n {vcc-0.04} 14.42n {vcc-0.36} 15.18n {vcc-0.36} 15.22n {vcc-0.04}
-+ 15.98n {vcc-0.04} 16.02n {vcc-0.36} 16.78n {vcc-0.36} 16.82n {vcc-0.04} 17.58n {vcc-0.04}
-+ 17.62n {vcc-0.36} 19.18n {vcc-0.36} 19.22n {vcc-0.04} 22.38n {vcc-0.04} 22.42n {vcc-0.36}
-+ 23.18n {vcc-0.36} 23.22n {vcc-0.04} 23.98n {vcc-0.04} 24.02n {vcc-0.36} 24.78n {vcc-0.36}
-+ 24.82n {vcc-0.04} 27.18n {vcc-0.04} 27.22n {vcc-0.36} 30.38n {vcc-0.36} 30.42n {vcc-0.04}
-+ 31.98n {vcc-0.04} 32.02n {vcc-0.36} 32.78n {vcc-0.36} 32.82n {vcc-0.04})
-rd0p sd0p d0p 50
-rd0n sd0n d0n 50
+* DEMUX14 STREAMS, UPPER LEVEL, 50 OHM PER SIDE
+* Stream i, as from demux14's first stage, carries lane i's bit n on the CK/4 fall before
+* the n-th rise and lane i+4's bit n on that rise, 400 ps a bit: lane i's bit n is centred
+* on 1.6 ns + n x 800 ps, lane i+4's on 2 ns + n x 800 ps. 20 alternating bits a lane,
+* so that every output toggles at every launch, then PRBS7 a lane.
+vs0p s0ps 0 pwl(0n {vcc-0.3} 2.185n {vcc-0.3} 2.215n {vcc} 2.985n {vcc} 3.015n {vcc-0.3}
++ 3.785n {vcc-0.3} 3.815n {vcc} 4.585n {vcc} 4.615n {vcc-0.3} 5.385n {vcc-0.3}
++ 5.415n {vcc} 6.185n {vcc} 6.215n {vcc-0.3} 6.985n {vcc-0.3} 7.015n {vcc} 7.785n {vcc}
++ 7.815n {vcc-0.3} 8.585n {vcc-0.3} 8.615n {vcc} 9.385n {vcc} 9.415n {vcc-0.3}
++ 10.185n {vcc-0.3} 10.215n {vcc} 10.985n {vcc} 11.015n {vcc-0.3} 11.785n {vcc-0.3}
++ 11.815n {vcc} 12.585n {vcc} 12.615n {vcc-0.3} 13.385n {vcc-0.3} 13.415n {vcc}
++ 14.185n {vcc} 14.215n {vcc-0.3} 14.985n {vcc-0.3} 15.015n {vcc} 15.785n {vcc}
++ 15.815n {vcc-0.3} 16.585n {vcc-0.3} 16.615n {vcc} 17.785n {vcc} 17.815n {vcc-0.3}
++ 18.185n {vcc-0.3} 18.215n {vcc} 18.985n {vcc} 19.015n {vcc-0.3} 19.785n {vcc-0.3}
++ 19.815n {vcc} 20.185n {vcc} 20.215n {vcc-0.3} 20.985n {vcc-0.3} 21.015n {vcc}
++ 22.185n {vcc} 22.215n {vcc-0.3} 22.585n {vcc-0.3} 22.615n {vcc} 22.985n {vcc}
++ 23.015n {vcc-0.3} 23.385n {vcc-0.3} 23.415n {vcc} 24.985n {vcc} 25.015n {vcc-0.3}
++ 25.385n {vcc-0.3} 25.415n {vcc} 26.585n {vcc} 26.615n {vcc-0.3} 26.985n {vcc-0.3}
++ 27.015n {vcc} 27.385n {vcc} 27.415n {vcc-0.3} 28.585n {vcc-0.3} 28.615n {vcc}
++ 28.985n {vcc} 29.015n {vcc-0.3} 29.785n {vcc-0.3} 29.815n {vcc} 30.185n {vcc}
++ 30.215n {vcc-0.3} 30.585n {vcc-0.3} 30.615n {vcc} 30.985n {vcc} 31.015n {vcc-0.3}
++ 31.385n {vcc-0.3} 31.415n {vcc} 31.785n {vcc} 31.815n {vcc-0.3} 32.585n {vcc-0.3}
++ 32.615n {vcc} 32.985n {vcc} 33.015n {vcc-0.3} 33.385n {vcc-0.3} 33.415n {vcc}
++ 33.785n {vcc} 33.815n {vcc-0.3} 34.185n {vcc-0.3} 34.215n {vcc})
+vs0n s0ns 0 pwl(0n {vcc} 2.185n {vcc} 2.215n {vcc-0.3} 2.985n {vcc-0.3} 3.015n {vcc} 3.785n {vcc}
++ 3.815n {vcc-0.3} 4.585n {vcc-0.3} 4.615n {vcc} 5.385n {vcc} 5.415n {vcc-0.3}
++ 6.185n {vcc-0.3} 6.215n {vcc} 6.985n {vcc} 7.015n {vcc-0.3} 7.785n {vcc-0.3}
++ 7.815n {vcc} 8.585n {vcc} 8.615n {vcc-0.3} 9.385n {vcc-0.3} 9.415n {vcc} 10.185n {vcc}
++ 10.215n {vcc-0.3} 10.985n {vcc-0.3} 11.015n {vcc} 11.785n {vcc} 11.815n {vcc-0.3}
++ 12.585n {vcc-0.3} 12.615n {vcc} 13.385n {vcc} 13.415n {vcc-0.3} 14.185n {vcc-0.3}
++ 14.215n {vcc} 14.985n {vcc} 15.015n {vcc-0.3} 15.785n {vcc-0.3} 15.815n {vcc}
++ 16.585n {vcc} 16.615n {vcc-0.3} 17.785n {vcc-0.3} 17.815n {vcc} 18.185n {vcc}
++ 18.215n {vcc-0.3} 18.985n {vcc-0.3} 19.015n {vcc} 19.785n {vcc} 19.815n {vcc-0.3}
++ 20.185n {vcc-0.3} 20.215n {vcc} 20.985n {vcc} 21.015n {vcc-0.3} 22.185n {vcc-0.3}
++ 22.215n {vcc} 22.585n {vcc} 22.615n {vcc-0.3} 22.985n {vcc-0.3} 23.015n {vcc}
++ 23.385n {vcc} 23.415n {vcc-0.3} 24.985n {vcc-0.3} 25.015n {vcc} 25.385n {vcc}
++ 25.415n {vcc-0.3} 26.585n {vcc-0.3} 26.615n {vcc} 26.985n {vcc} 27.015n {vcc-0.3}
++ 27.385n {vcc-0.3} 27.415n {vcc} 28.585n {vcc} 28.615n {vcc-0.3} 28.985n {vcc-0.3}
++ 29.015n {vcc} 29.785n {vcc} 29.815n {vcc-0.3} 30.185n {vcc-0.3} 30.215n {vcc}
++ 30.585n {vcc} 30.615n {vcc-0.3} 30.985n {vcc-0.3} 31.015n {vcc} 31.385n {vcc}
++ 31.415n {vcc-0.3} 31.785n {vcc-0.3} 31.815n {vcc} 32.585n {vcc} 32.615n {vcc-0.3}
++ 32.985n {vcc-0.3} 33.015n {vcc} 33.385n {vcc} 33.415n {vcc-0.3} 33.785n {vcc-0.3}
++ 33.815n {vcc} 34.185n {vcc} 34.215n {vcc-0.3})
+vs1p s1ps 0 pwl(0n {vcc} 2.185n {vcc} 2.215n {vcc-0.3} 2.985n {vcc-0.3} 3.015n {vcc} 3.785n {vcc}
++ 3.815n {vcc-0.3} 4.585n {vcc-0.3} 4.615n {vcc} 5.385n {vcc} 5.415n {vcc-0.3}
++ 6.185n {vcc-0.3} 6.215n {vcc} 6.985n {vcc} 7.015n {vcc-0.3} 7.785n {vcc-0.3}
++ 7.815n {vcc} 8.585n {vcc} 8.615n {vcc-0.3} 9.385n {vcc-0.3} 9.415n {vcc} 10.185n {vcc}
++ 10.215n {vcc-0.3} 10.985n {vcc-0.3} 11.015n {vcc} 11.785n {vcc} 11.815n {vcc-0.3}
++ 12.585n {vcc-0.3} 12.615n {vcc} 13.385n {vcc} 13.415n {vcc-0.3} 14.185n {vcc-0.3}
++ 14.215n {vcc} 14.985n {vcc} 15.015n {vcc-0.3} 15.785n {vcc-0.3} 15.815n {vcc}
++ 16.585n {vcc} 16.615n {vcc-0.3} 17.385n {vcc-0.3} 17.415n {vcc} 17.785n {vcc}
++ 17.815n {vcc-0.3} 18.985n {vcc-0.3} 19.015n {vcc} 19.385n {vcc} 19.415n {vcc-0.3}
++ 20.985n {vcc-0.3} 21.015n {vcc} 22.585n {vcc} 22.615n {vcc-0.3} 22.985n {vcc-0.3}
++ 23.015n {vcc} 23.385n {vcc} 23.415n {vcc-0.3} 23.785n {vcc-0.3} 23.815n {vcc}
++ 24.185n {vcc} 24.215n {vcc-0.3} 24.585n {vcc-0.3} 24.615n {vcc} 24.985n {vcc}
++ 25.015n {vcc-0.3} 25.785n {vcc-0.3} 25.815n {vcc} 26.585n {vcc} 26.615n {vcc-0.3}
++ 27.385n {vcc-0.3} 27.415n {vcc} 27.785n {vcc} 27.815n {vcc-0.3} 30.185n {vcc-0.3}
++ 30.215n {vcc} 32.585n {vcc} 32.615n {vcc-0.3} 32.985n {vcc-0.3} 33.015n {vcc}
++ 33.385n {vcc} 33.415n {vcc-0.3})
+vs1n s1ns 0 pwl(0n {vcc-0.3} 2.185n {vcc-0.3} 2.215n {vcc} 2.985n {vcc} 3.015n {vcc-0.3}
++ 3.785n {vcc-0.3} 3.815n {vcc} 4.585n {vcc} 4.615n {vcc-0.3} 5.385n {vcc-0.3}
++ 5.415n {vcc} 6.185n {vcc} 6.215n {vcc-0.3} 6.985n {vcc-0.3} 7.015n {vcc} 7.785n {vcc}
++ 7.815n {vcc-0.3} 8.585n {vcc-0.3} 8.615n {vcc} 9.385n {vcc} 9.415n {vcc-0.3}
++ 10.185n {vcc-0.3} 10.215n {vcc} 10.985n {vcc} 11.015n {vcc-0.3} 11.785n {vcc-0.3}
++ 11.815n {vcc} 12.585n {vcc} 12.615n {vcc-0.3} 13.385n {vcc-0.3} 13.415n {vcc}
++ 14.185n {vcc} 14.215n {vcc-0.3} 14.985n {vcc-0.3} 15.015n {vcc} 15.785n {vcc}
++ 15.815n {vcc-0.3} 16.585n {vcc-0.3} 16.615n {vcc} 17.385n {vcc} 17.415n {vcc-0.3}
++ 17.785n {vcc-0.3} 17.815n {vcc} 18.985n {vcc} 19.015n {vcc-0.3} 19.385n {vcc-0.3}
++ 19.415n {vcc} 20.985n {vcc} 21.015n {vcc-0.3} 22.585n {vcc-0.3} 22.615n {vcc}
++ 22.985n {vcc} 23.015n {vcc-0.3} 23.385n {vcc-0.3} 23.415n {vcc} 23.785n {vcc}
++ 23.815n {vcc-0.3} 24.185n {vcc-0.3} 24.215n {vcc} 24.585n {vcc} 24.615n {vcc-0.3}
++ 24.985n {vcc-0.3} 25.015n {vcc} 25.785n {vcc} 25.815n {vcc-0.3} 26.585n {vcc-0.3}
++ 26.615n {vcc} 27.385n {vcc} 27.415n {vcc-0.3} 27.785n {vcc-0.3} 27.815n {vcc}
++ 30.185n {vcc} 30.215n {vcc-0.3} 32.585n {vcc-0.3} 32.615n {vcc} 32.985n {vcc}
++ 33.015n {vcc-0.3} 33.385n {vcc-0.3} 33.415n {vcc})
+vs2p s2ps 0 pwl(0n {vcc-0.3} 2.185n {vcc-0.3} 2.215n {vcc} 2.985n {vcc} 3.015n {vcc-0.3}
++ 3.785n {vcc-0.3} 3.815n {vcc} 4.585n {vcc} 4.615n {vcc-0.3} 5.385n {vcc-0.3}
++ 5.415n {vcc} 6.185n {vcc} 6.215n {vcc-0.3} 6.985n {vcc-0.3} 7.015n {vcc} 7.785n {vcc}
++ 7.815n {vcc-0.3} 8.585n {vcc-0.3} 8.615n {vcc} 9.385n {vcc} 9.415n {vcc-0.3}
++ 10.185n {vcc-0.3} 10.215n {vcc} 10.985n {vcc} 11.015n {vcc-0.3} 11.785n {vcc-0.3}
++ 11.815n {vcc} 12.585n {vcc} 12.615n {vcc-0.3} 13.385n {vcc-0.3} 13.415n {vcc}
++ 14.185n {vcc} 14.215n {vcc-0.3} 14.985n {vcc-0.3} 15.015n {vcc} 15.785n {vcc}
++ 15.815n {vcc-0.3} 16.585n {vcc-0.3} 16.615n {vcc} 17.385n {vcc} 17.415n {vcc-0.3}
++ 17.785n {vcc-0.3} 17.815n {vcc} 18.185n {vcc} 18.215n {vcc-0.3} 19.385n {vcc-0.3}
++ 19.415n {vcc} 19.785n {vcc} 19.815n {vcc-0.3} 20.985n {vcc-0.3} 21.015n {vcc}
++ 21.385n {vcc} 21.415n {vcc-0.3} 22.185n {vcc-0.3} 22.215n {vcc} 22.585n {vcc}
++ 22.615n {vcc-0.3} 23.385n {vcc-0.3} 23.415n {vcc} 23.785n {vcc} 23.815n {vcc-0.3}
++ 24.185n {vcc-0.3} 24.215n {vcc} 24.585n {vcc} 24.615n {vcc-0.3} 24.985n {vcc-0.3}
++ 25.015n {vcc} 25.385n {vcc} 25.415n {vcc-0.3} 25.785n {vcc-0.3} 25.815n {vcc}
++ 26.185n {vcc} 26.215n {vcc-0.3} 26.585n {vcc-0.3} 26.615n {vcc} 27.385n {vcc}
++ 27.415n {vcc-0.3} 27.785n {vcc-0.3} 27.815n {vcc} 28.585n {vcc} 28.615n {vcc-0.3}
++ 31.785n {vcc-0.3} 31.815n {vcc} 32.585n {vcc} 32.615n {vcc-0.3} 32.985n {vcc-0.3}
++ 33.015n {vcc} 34.185n {vcc} 34.215n {vcc-0.3})
+vs2n s2ns 0 pwl(0n {vcc} 2.185n {vcc} 2.215n {vcc-0.3} 2.985n {vcc-0.3} 3.015n {vcc} 3.785n {vcc}
++ 3.815n {vcc-0.3} 4.585n {vcc-0.3} 4.615n {vcc} 5.385n {vcc} 5.415n {vcc-0.3}
++ 6.185n {vcc-0.3} 6.215n {vcc} 6.985n {vcc} 7.015n {vcc-0.3} 7.785n {vcc-0.3}
++ 7.815n {vcc} 8.585n {vcc} 8.615n {vcc-0.3} 9.385n {vcc-0.3} 9.415n {vcc} 10.185n {vcc}
++ 10.215n {vcc-0.3} 10.985n {vcc-0.3} 11.015n {vcc} 11.785n {vcc} 11.815n {vcc-0.3}
++ 12.585n {vcc-0.3} 12.615n {vcc} 13.385n {vcc} 13.415n {vcc-0.3} 14.185n {vcc-0.3}
++ 14.215n {vcc} 14.985n {vcc} 15.015n {vcc-0.3} 15.785n {vcc-0.3} 15.815n {vcc}
++ 16.585n {vcc} 16.615n {vcc-0.3} 17.385n {vcc-0.3} 17.415n {vcc} 17.785n {vcc}
++ 17.815n {vcc-0.3} 18.185n {vcc-0.3} 18.215n {vcc} 19.385n {vcc} 19.415n {vcc-0.3}
++ 19.785n {vcc-0.3} 19.815n {vcc} 20.985n {vcc} 21.015n {vcc-0.3} 21.385n {vcc-0.3}
++ 21.415n {vcc} 22.185n {vcc} 22.215n {vcc-0.3} 22.585n {vcc-0.3} 22.615n {vcc}
++ 23.385n {vcc} 23.415n {vcc-0.3} 23.785n {vcc-0.3} 23.815n {vcc} 24.185n {vcc}
++ 24.215n {vcc-0.3} 24.585n {vcc-0.3} 24.615n {vcc} 24.985n {vcc} 25.015n {vcc-0.3}
++ 25.385n {vcc-0.3} 25.415n {vcc} 25.785n {vcc} 25.815n {vcc-0.3} 26.185n {vcc-0.3}
++ 26.215n {vcc} 26.585n {vcc} 26.615n {vcc-0.3} 27.385n {vcc-0.3} 27.415n {vcc}
++ 27.785n {vcc} 27.815n {vcc-0.3} 28.585n {vcc-0.3} 28.615n {vcc} 31.785n {vcc}
++ 31.815n {vcc-0.3} 32.585n {vcc-0.3} 32.615n {vcc} 32.985n {vcc} 33.015n {vcc-0.3}
++ 34.185n {vcc-0.3} 34.215n {vcc})
+vs3p s3ps 0 pwl(0n {vcc} 2.185n {vcc} 2.215n {vcc-0.3} 2.985n {vcc-0.3} 3.015n {vcc} 3.785n {vcc}
++ 3.815n {vcc-0.3} 4.585n {vcc-0.3} 4.615n {vcc} 5.385n {vcc} 5.415n {vcc-0.3}
++ 6.185n {vcc-0.3} 6.215n {vcc} 6.985n {vcc} 7.015n {vcc-0.3} 7.785n {vcc-0.3}
++ 7.815n {vcc} 8.585n {vcc} 8.615n {vcc-0.3} 9.385n {vcc-0.3} 9.415n {vcc} 10.185n {vcc}
++ 10.215n {vcc-0.3} 10.985n {vcc-0.3} 11.015n {vcc} 11.785n {vcc} 11.815n {vcc-0.3}
++ 12.585n {vcc-0.3} 12.615n {vcc} 13.385n {vcc} 13.415n {vcc-0.3} 14.185n {vcc-0.3}
++ 14.215n {vcc} 14.985n {vcc} 15.015n {vcc-0.3} 15.785n {vcc-0.3} 15.815n {vcc}
++ 16.585n {vcc} 16.615n {vcc-0.3} 17.785n {vcc-0.3} 17.815n {vcc} 19.385n {vcc}
++ 19.415n {vcc-0.3} 20.585n {vcc-0.3} 20.615n {vcc} 20.985n {vcc} 21.015n {vcc-0.3}
++ 22.585n {vcc-0.3} 22.615n {vcc} 23.385n {vcc} 23.415n {vcc-0.3} 24.185n {vcc-0.3}
++ 24.215n {vcc} 24.985n {vcc} 25.015n {vcc-0.3} 25.385n {vcc-0.3} 25.415n {vcc}
++ 25.785n {vcc} 25.815n {vcc-0.3} 26.185n {vcc-0.3} 26.215n {vcc} 26.585n {vcc}
++ 26.615n {vcc-0.3} 27.385n {vcc-0.3} 27.415n {vcc} 30.185n {vcc} 30.215n {vcc-0.3}
++ 31.785n {vcc-0.3} 31.815n {vcc} 32.985n {vcc} 33.015n {vcc-0.3})
+vs3n s3ns 0 pwl(0n {vcc-0.3} 2.185n {vcc-0.3} 2.215n {vcc} 2.985n {vcc} 3.015n {vcc-0.3}
++ 3.785n {vcc-0.3} 3.815n {vcc} 4.585n {vcc} 4.615n {vcc-0.3} 5.385n {vcc-0.3}
++ 5.415n {vcc} 6.185n {vcc} 6.215n {vcc-0.3} 6.985n {vcc-0.3} 7.015n {vcc} 7.785n {vcc}
++ 7.815n {vcc-0.3} 8.585n {vcc-0.3} 8.615n {vcc} 9.385n {vcc} 9.415n {vcc-0.3}
++ 10.185n {vcc-0.3} 10.215n {vcc} 10.985n {vcc} 11.015n {vcc-0.3} 11.785n {vcc-0.3}
++ 11.815n {vcc} 12.585n {vcc} 12.615n {vcc-0.3} 13.385n {vcc-0.3} 13.415n {vcc}
++ 14.185n {vcc} 14.215n {vcc-0.3} 14.985n {vcc-0.3} 15.015n {vcc} 15.785n {vcc}
++ 15.815n {vcc-0.3} 16.585n {vcc-0.3} 16.615n {vcc} 17.785n {vcc} 17.815n {vcc-0.3}
++ 19.385n {vcc-0.3} 19.415n {vcc} 20.585n {vcc} 20.615n {vcc-0.3} 20.985n {vcc-0.3}
++ 21.015n {vcc} 22.585n {vcc} 22.615n {vcc-0.3} 23.385n {vcc-0.3} 23.415n {vcc}
++ 24.185n {vcc} 24.215n {vcc-0.3} 24.985n {vcc-0.3} 25.015n {vcc} 25.385n {vcc}
++ 25.415n {vcc-0.3} 25.785n {vcc-0.3} 25.815n {vcc} 26.185n {vcc} 26.215n {vcc-0.3}
++ 26.585n {vcc-0.3} 26.615n {vcc} 27.385n {vcc} 27.415n {vcc-0.3} 30.185n {vcc-0.3}
++ 30.215n {vcc} 31.785n {vcc} 31.815n {vcc-0.3} 32.985n {vcc-0.3} 33.015n {vcc})
+rs0p s0ps s0p 50
+rs0n s0ns s0n 50
+rs1p s1ps s1p 50
+rs1n s1ns s1n 50
+rs2p s2ps s2p 50
+rs2n s2ns s2n 50
+rs3p s3ps s3p 50
+rs3n s3ns s3n 50
+
+* DEMUX14 SECOND STAGE
+* d0 to d3 close on the fall of CK/4, d4 to d7 on its rise, each into its converter.
+xh0 s0p s0n ckp ckn d0p d0n ib_dmx vccl 0 dlatch
+xh1 s1p s1n ckp ckn d1p d1n ib_dmx vccl 0 dlatch
+xh2 s2p s2n ckp ckn d2p d2n ib_dmx vccl 0 dlatch
+xh3 s3p s3n ckp ckn d3p d3n ib_dmx vccl 0 dlatch
+xl4 s0p s0n ckn ckp d4p d4n ib_dmx vccl 0 dlatch
+xl5 s1p s1n ckn ckp d5p d5n ib_dmx vccl 0 dlatch
+xl6 s2p s2n ckn ckp d6p d6n ib_dmx vccl 0 dlatch
+xl7 s3p s3n ckn ckp d7p d7n ib_dmx vccl 0 dlatch
 xc2c0 d0p d0n dd0 ib vccc vddc 0 cml2cmos
-rd1p sd1p d1p 50
-rd1n sd1n d1n 50
 xc2c1 d1p d1n dd1 ib vccc vddc 0 cml2cmos
-rd2p sd2p d2p 50
-rd2n sd2n d2n 50
 xc2c2 d2p d2n dd2 ib vccc vddc 0 cml2cmos
-rd3p sd3p d3p 50
-rd3n sd3n d3n 50
 xc2c3 d3p d3n dd3 ib vccc vddc 0 cml2cmos
-rd4p sd4p d4p 50
-rd4n sd4n d4n 50
 xc2c4 d4p d4n dd4 ib vccc vddc 0 cml2cmos
-rd5p sd5p d5p 50
-rd5n sd5n d5n 50
 xc2c5 d5p d5n dd5 ib vccc vddc 0 cml2cmos
-rd6p sd6p d6p 50
-rd6n sd6n d6n 50
 xc2c6 d6p d6n dd6 ib vccc vddc 0 cml2cmos
-rd7p sd7p d7p 50
-rd7n sd7n d7n 50
 xc2c7 d7p d7n dd7 ib vccc vddc 0 cml2cmos
 
 * DEVICE UNDER TEST
@@ -313,6 +271,7 @@ clshhi outhi 0 10f
 
 .control
 set num_threads=1
+define least(a, b) ((a lt b)*a+(a ge b)*b)
 tran 10p 36n
 
 * PATTERNS
@@ -329,17 +288,15 @@ let tzero = 2n
 let tstop = 36n
 
 * CK/4 TO INTERNAL CLOCK DELAY
-* Measured in steady state at the 30th CK/4 rise, then taken to the whole period that
-* the first rise from rest gives: near one CK/4 period of delay (slow corners), the
-* first internal rise after a CK/4 rise can belong to the rise before it.
+* Measured in steady state at the 30th CK/4 rise, in two pieces that are each shorter
+* than a CK/4 period: the converter (0.5 to 0.65 ns) and the CK buffer. The whole
+* passes one period at the slow corners, and the converter's set-reset latch starts
+* from its metastable point, so a first rise from rest can be missed.
 let vmid = mean(v(ckp))
 meas tran tcml when v(ckp)=$&vmid rise=30
-meas tran tin when v(xdut.ckin)=0.6 rise=1 td=$&tcml
-meas tran tcml1 when v(ckp)=$&vmid rise=1
-meas tran tin1 when v(xdut.ckin)=0.6 rise=1 td=$&tcml1
-let dck1 = tin1 - tcml1
+meas tran tk4 when v(ck4)=0.6 rise=1 td=$&tcml
+meas tran tin when v(xdut.ckin)=0.6 rise=1 td=$&tk4
 let dck = tin - tcml
-let dck = dck + tper * floor((dck1 - dck) / tper + 0.5)
 let dck_ps = dck * 1e12
 
 * WORDS
@@ -350,7 +307,7 @@ let words_checked = 0
 let tco_min_ps = 1e6
 let tco_max_ps = 0
 let m = 1
-while m <= 8
+while m <= 7
   meas tran tf when v(clk250)=0.6 fall=$&m
   let ts = tf + 1.5n
   meas tran tl when v(xdut.launch)=0.6 rise=LAST from=0 to=$&tf
@@ -430,17 +387,15 @@ meas tran tc3 when v(ck4)=0.6 rise=31
 let ck_duty_pct = (tc2 - tc1) / (tc3 - tc1) * 100
 
 * CURRENTS
+* The converters' input current comes from the latches' loads, so it is in latch_ma.
 meas tran idemux avg i(vvddd) from=8n to=32n
 meas tran ic2cvcc avg i(vvccc) from=8n to=32n
 meas tran ic2cvdd avg i(vvddc) from=8n to=32n
-let iin = 0
-foreach src vckp vckn vd0p vd0n vd1p vd1n vd2p vd2n vd3p vd3n vd4p vd4n vd5p vd5n vd6p vd6n vd7p vd7n
-  meas tran isrc avg i($src) from=8n to=32n
-  let iin = iin + isrc
-end
+meas tran ilatch avg i(vvccl) from=8n to=32n
 let demux15_ma = -idemux * 1e3
-let cml2cmos_ma = -(ic2cvcc + ic2cvdd + iin) / 9 * 1e3
+let cml2cmos_ma = -(ic2cvcc + ic2cvdd) / 9 * 1e3
 let cml2cmos_vdd_ma = -ic2cvdd / 9 * 1e3
+let latch_ma = -ilatch * 1e3
 
 * LV DEVICE VOLTAGES
 * the converters' input resistors are the only lv gates fed from the 2.5 V side
@@ -533,8 +488,297 @@ echo "ck_delay_ps = $&dck_ps"
 echo "demux15_ma = $&demux15_ma"
 echo "cml2cmos_ma = $&cml2cmos_ma"
 echo "cml2cmos_vdd_ma = $&cml2cmos_vdd_ma"
+echo "latch_ma = $&latch_ma"
 echo "lv_vmax = $&lv_vmax"
 echo "lsh_high_v = $&lsh_high_v"
 echo "lsh_low_v = $&lsh_low_v"
+
+* INPUT MARGINS
+* Each first flip-flop against its clock: d0 to d3 are taken on the rise of ckinb, d4 to
+* d7 on the rise of ckin, from the release of reset to the end.
+linearize v(xdut.ckin) v(xdut.ckinb) v(dd0) v(dd1) v(dd2) v(dd3) v(dd4) v(dd5) v(dd6) v(dd7)
+let npts = length(time)
+* crossings of cki
+let x = v(xdut.ckin)-0.6
+let tcki = vector(200)*0
+let scki = vector(200)*0
+let n_cki = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tcki[n_cki] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let scki[n_cki] = x[k] ge 0
+    let n_cki = n_cki+1
+  end
+  let k = k+1
+end
+* crossings of ckb
+let x = v(xdut.ckinb)-0.6
+let tckb = vector(200)*0
+let sckb = vector(200)*0
+let n_ckb = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tckb[n_ckb] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sckb[n_ckb] = x[k] ge 0
+    let n_ckb = n_ckb+1
+  end
+  let k = k+1
+end
+* crossings of dd0
+let x = v(dd0)-0.6
+let tdd0 = vector(200)*0
+let sdd0 = vector(200)*0
+let n_dd0 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd0[n_dd0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd0[n_dd0] = x[k] ge 0
+    let n_dd0 = n_dd0+1
+  end
+  let k = k+1
+end
+* crossings of dd1
+let x = v(dd1)-0.6
+let tdd1 = vector(200)*0
+let sdd1 = vector(200)*0
+let n_dd1 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd1[n_dd1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd1[n_dd1] = x[k] ge 0
+    let n_dd1 = n_dd1+1
+  end
+  let k = k+1
+end
+* crossings of dd2
+let x = v(dd2)-0.6
+let tdd2 = vector(200)*0
+let sdd2 = vector(200)*0
+let n_dd2 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd2[n_dd2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd2[n_dd2] = x[k] ge 0
+    let n_dd2 = n_dd2+1
+  end
+  let k = k+1
+end
+* crossings of dd3
+let x = v(dd3)-0.6
+let tdd3 = vector(200)*0
+let sdd3 = vector(200)*0
+let n_dd3 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd3[n_dd3] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd3[n_dd3] = x[k] ge 0
+    let n_dd3 = n_dd3+1
+  end
+  let k = k+1
+end
+* crossings of dd4
+let x = v(dd4)-0.6
+let tdd4 = vector(200)*0
+let sdd4 = vector(200)*0
+let n_dd4 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd4[n_dd4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd4[n_dd4] = x[k] ge 0
+    let n_dd4 = n_dd4+1
+  end
+  let k = k+1
+end
+* crossings of dd5
+let x = v(dd5)-0.6
+let tdd5 = vector(200)*0
+let sdd5 = vector(200)*0
+let n_dd5 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd5[n_dd5] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd5[n_dd5] = x[k] ge 0
+    let n_dd5 = n_dd5+1
+  end
+  let k = k+1
+end
+* crossings of dd6
+let x = v(dd6)-0.6
+let tdd6 = vector(200)*0
+let sdd6 = vector(200)*0
+let n_dd6 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd6[n_dd6] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd6[n_dd6] = x[k] ge 0
+    let n_dd6 = n_dd6+1
+  end
+  let k = k+1
+end
+* crossings of dd7
+let x = v(dd7)-0.6
+let tdd7 = vector(200)*0
+let sdd7 = vector(200)*0
+let n_dd7 = 0
+let k = 1
+while k < npts
+  if (x[k-1] lt 0) ne (x[k] lt 0)
+    let tdd7[n_dd7] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
+    let sdd7[n_dd7] = x[k] ge 0
+    let n_dd7 = n_dd7+1
+  end
+  let k = k+1
+end
+let in_setup = 1
+let in_hold = 1
+* ckb rises against dd0
+let k = 0
+while k < n_ckb
+  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
+    let j = 0
+    while j < n_dd0
+      let dt = tckb[k]-tdd0[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* ckb rises against dd1
+let k = 0
+while k < n_ckb
+  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
+    let j = 0
+    while j < n_dd1
+      let dt = tckb[k]-tdd1[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* ckb rises against dd2
+let k = 0
+while k < n_ckb
+  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
+    let j = 0
+    while j < n_dd2
+      let dt = tckb[k]-tdd2[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* ckb rises against dd3
+let k = 0
+while k < n_ckb
+  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
+    let j = 0
+    while j < n_dd3
+      let dt = tckb[k]-tdd3[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* cki rises against dd4
+let k = 0
+while k < n_cki
+  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
+    let j = 0
+    while j < n_dd4
+      let dt = tcki[k]-tdd4[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* cki rises against dd5
+let k = 0
+while k < n_cki
+  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
+    let j = 0
+    while j < n_dd5
+      let dt = tcki[k]-tdd5[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* cki rises against dd6
+let k = 0
+while k < n_cki
+  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
+    let j = 0
+    while j < n_dd6
+      let dt = tcki[k]-tdd6[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+* cki rises against dd7
+let k = 0
+while k < n_cki
+  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
+    let j = 0
+    while j < n_dd7
+      let dt = tcki[k]-tdd7[j]
+      if dt ge 0
+        let in_setup = least(in_setup, dt)
+      else
+        let in_hold = least(in_hold, -dt)
+      end
+      let j = j+1
+    end
+  end
+  let k = k+1
+end
+let margin_in_setup_ps = 1e12*in_setup
+let margin_in_hold_ps = 1e12*in_hold
+echo "margin_in_setup_ps = $&margin_in_setup_ps"
+echo "margin_in_hold_ps = $&margin_in_hold_ps"
 .endc
 .end

@@ -65,8 +65,8 @@ xvref c0 c1 c2 thp thn ib_vref vcc_vref vdd 0 vrefgen
 
 * COMPARATORS
 * Trim at mid code 16. clk250 from a 1.2 V source with 100 ps edges through 100 Ohm,
-* rising at 3 ns + k x 4 ns. The sign comparators tie their threshold inputs together,
-* one on thp and one on thn, so both lines carry six gates and equal kickback.
+* rising at 3 ns + k x 4 ns. The sign comparators tie both threshold inputs to thn,
+* as in the receiver.
 vtlo tlo 0 0
 vthi thi 0 {vdd}
 rt0 tlo t0 1k
@@ -80,7 +80,7 @@ xcap ap an thp thn t0 t1 t2 t3 t4 clk q_ap qb_ap vdd_cmp 0 cmp
 xcan an ap thp thn t0 t1 t2 t3 t4 clk q_an qb_an vdd 0 cmp
 xcbp bp bn thp thn t0 t1 t2 t3 t4 clk q_bp qb_bp vdd 0 cmp
 xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
-xcd dp dn thp thp t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
+xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
 xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
 .control

@@ -18,11 +18,13 @@ vmpick vcc vcc_pick dc 0
 
 * QUADRATURE SOURCE
 * 5 GHz, upper level (0.3 V single-ended around vcc - 0.2 V), 25 ps edges, 50 ohm a side;
-* Q lags I by a quarter period.
-vsip sip gnd pulse({vcc-0.35} {vcc-0.05} 0 25p 25p 75p 200p)
-vsin sin gnd pulse({vcc-0.05} {vcc-0.35} 0 25p 25p 75p 200p)
-vsqp sqp gnd pulse({vcc-0.35} {vcc-0.05} 50p 25p 25p 75p 200p)
-vsqn sqn gnd pulse({vcc-0.05} {vcc-0.35} 50p 25p 25p 75p 200p)
+* Q lags I by a quarter period. Every source starts at its mid level, so the operating point
+* leaves no charge on the AC couplings of the CK loads: from one level, their discharge
+* offset CK over the measuring window (44 % duty at code 0, 56 % at code 15).
+vsip sip gnd pwl(0 {vcc-0.2} 12.5p {vcc-0.2} 25p {vcc-0.05} 100p {vcc-0.05} 125p {vcc-0.35} 200p {vcc-0.35} 212.5p {vcc-0.2} r=12.5p)
+vsin sin gnd pwl(0 {vcc-0.2} 12.5p {vcc-0.2} 25p {vcc-0.35} 100p {vcc-0.35} 125p {vcc-0.05} 200p {vcc-0.05} 212.5p {vcc-0.2} r=12.5p)
+vsqp sqp gnd pwl(0 {vcc-0.2} 62.5p {vcc-0.2} 75p {vcc-0.05} 150p {vcc-0.05} 175p {vcc-0.35} 250p {vcc-0.35} 262.5p {vcc-0.2} r=62.5p)
+vsqn sqn gnd pwl(0 {vcc-0.2} 62.5p {vcc-0.2} 75p {vcc-0.35} 150p {vcc-0.35} 175p {vcc-0.05} 250p {vcc-0.05} 262.5p {vcc-0.2} r=62.5p)
 rsip sip vip 50
 rsin sin vin 50
 rsqp sqp vqp 50
@@ -95,10 +97,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tloq when dloq=0 rise=1 td=$&tloi
   let dly = (tck - tloi)*1e12
   let iq = (tloq - tloi)*1e12
+  meas tran tfall when dck=0 fall=1 td=$&tck
+  let duty = (tfall - tck)/200p*100
   if $code < 10
     echo "ck_delay_ps_c0$code = $&dly"
+    echo "ck_duty_pct_c0$code = $&duty"
   else
     echo "ck_delay_ps_c$code = $&dly"
+    echo "ck_duty_pct_c$code = $&duty"
   end
   if $code = 0
     echo "lo_iq_ps = $&iq"
@@ -143,6 +149,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tqi when dqi=0 rise=1 td=$tsettle
   meas tran tqo when dqo=0 rise=1 td=$&tqi
   let sk = ((tqo - tqi) - (tio - tii))*1e12
+  if $code = 0
+    meas tran tiof when dio=0 fall=1 td=$&tio
+    meas tran tqof when dqo=0 fall=1 td=$&tqo
+    meas tran tloif when dloi=0 fall=1 td=$&tloi
+    let duty = (tiof - tio)/200p*100
+    echo "clkbuf_duty_i_pct = $&duty"
+    let duty = (tqof - tqo)/200p*100
+    echo "clkbuf_duty_q_pct = $&duty"
+    let duty = (tloif - tloi)/200p*100
+    echo "lo_duty_i_pct = $&duty"
+  end
   if abs(sk) > abs($skew)
     set skew = "$&sk"
   end

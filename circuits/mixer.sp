@@ -6,10 +6,16 @@
 * stage shifting the CTLE's VCC - 0.2 V down to VCC - 0.7 V would itself run at 0.3 V VCE.
 xqfp vcc rfp efp gnd npn13G2 Nx=1
 xqfn vcc rfn efn gnd npn13G2 Nx=1
-xqtfp efp ib etfp gnd npn13G2 Nx=2 ; 100 uA follower tail
+* The tails take their collectors 0.3 V below the followers: at full swing cold the
+* tails otherwise reach 1.6 V VCE.
+xrdfp efp dfp gnd rppd w=0.5u l=5.8u ; 3 kOhm, 0.3 V at 100 uA
+xrdfn efn dfn gnd rppd w=0.5u l=5.8u
+xqtfp dfp ib etfp gnd npn13G2 Nx=2 ; 100 uA follower tail
 xretfp etfp gnd gnd rppd w=1u l=7u m=2
-xqtfn efn ib etfn gnd npn13G2 Nx=2
+xqtfn dfn ib etfn gnd npn13G2 Nx=2
 xretfn etfn gnd gnd rppd w=1u l=7u m=2
+cwdfp dfp gnd 2f ; wire est
+cwdfn dfn gnd 2f ; wire est
 cwefp efp gnd 3f ; wire est
 cwefn efn gnd 3f ; wire est
 

@@ -1,0 +1,284 @@
+vce bench: largest and least VCE of every stage at full channel swing, boost 0 then 7
+.include ../circuits/sampler.sp
+.include ../channel/channel.sp
+
+* SUPPLIES AND BIAS
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+iref vcc iref 50u
+vpd pd 0 0
+xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
++ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+
+* FAR END
+* The first 44 bits of PRBS7 (x^7 + x^6 + 1), repeated: its longest runs of ones and
+* zeros and its isolated bits. 10 Gb/s, 30 ps 10-90 % edges, 1.6 Vppd open circuit
+* behind 50 ohm a side: 800 mVppd into a matched load.
+vfcm fcm 0 {0.8*vcc}
+vfp fp fcm pwl(
++ 0p 0.4 700p 0.4 737.5p -0.4 1300p -0.4 1337.5p 0.4 1400p 0.4 1437.5p -0.4 1900p -0.4
++ 1937.5p 0.4 2100p 0.4 2137.5p -0.4 2500p -0.4 2537.5p 0.4 2600p 0.4 2637.5p -0.4 2700p -0.4
++ 2737.5p 0.4 2800p 0.4 2837.5p -0.4 3100p -0.4 3137.5p 0.4 3500p 0.4 3537.5p -0.4 3700p -0.4
++ 3737.5p 0.4 3800p 0.4 3837.5p -0.4 4100p -0.4 4137.5p 0.4 4200p 0.4 4237.5p -0.4 4300p -0.4
++ 4337.5p 0.4 4400p 0.4 r=0)
+vfn fn fcm pwl(
++ 0p -0.4 700p -0.4 737.5p 0.4 1300p 0.4 1337.5p -0.4 1400p -0.4 1437.5p 0.4 1900p 0.4
++ 1937.5p -0.4 2100p -0.4 2137.5p 0.4 2500p 0.4 2537.5p -0.4 2600p -0.4 2637.5p 0.4 2700p 0.4
++ 2737.5p -0.4 2800p -0.4 2837.5p 0.4 3100p 0.4 3137.5p -0.4 3500p -0.4 3537.5p 0.4 3700p 0.4
++ 3737.5p -0.4 3800p -0.4 3837.5p 0.4 4100p 0.4 4137.5p -0.4 4200p -0.4 4237.5p 0.4 4300p 0.4
++ 4337.5p -0.4 4400p -0.4 r=0)
+rfp fp chp 50
+rfn fn chn 50
+xch chp chn padp padn 0 channel
+xterm padp padn rxp rxn vtt vcc 0 term
+
+* BOOST
+* Code 0 up to 6 ns, code 7 after, each held over a whole pattern period
+vb bsrc 0 pwl(0 0 6n 0 6.1n {vcc})
+rb0 bsrc b0h 1k
+rb1 bsrc b1h 1k
+rb2 bsrc b2h 1k
+vsq sqh 0 0
+xctle rxp rxn yp yn b0h b1h b2h sqh ib_ctle vcc 0 ctle
+
+* SAMPLER
+* CK at 5 GHz, upper level, 25 ps edges through 50 ohm
+vckp ckps 0 pulse({vcc-0.35} {vcc-0.05} 0 25p 25p 75p 200p)
+vckn ckns 0 pulse({vcc-0.05} {vcc-0.35} 0 25p 25p 75p 200p)
+rckp ckps ckp 50
+rckn ckns ckn 50
+xsmp yp yn ckp ckn s0p s0n s1p s1n ib_smp vcc 0 sampler
+vck2p ck2p 0 {vcc}
+vck2n ck2n 0 {vcc-0.3}
+xa0 s0p s0n ck2n ck2p a0p a0n ib_dmx vcc 0 dlatch
+xb0 s0p s0n ck2p ck2n b0p b0n ib_dmx vcc 0 dlatch
+xa1 s1p s1n ck2n ck2p a1p a1n ib_dmx vcc 0 dlatch
+xb1 s1p s1n ck2p ck2n b1p b1n ib_dmx vcc 0 dlatch
+
+* MIXERS AND BASEBAND
+* LO I and Q at 5 GHz, Q 50 ps behind I, 25 ps edges through 50 ohm
+vloip loips 0 pulse({vcc-0.35} {vcc-0.05} 0 25p 25p 75p 200p)
+vloin loins 0 pulse({vcc-0.05} {vcc-0.35} 0 25p 25p 75p 200p)
+vloqp loqps 0 pulse({vcc-0.35} {vcc-0.05} 50p 25p 25p 75p 200p)
+vloqn loqns 0 pulse({vcc-0.05} {vcc-0.35} 50p 25p 25p 75p 200p)
+rloip loips loip 50
+rloin loins loin 50
+rloqp loqps loqp 50
+rloqn loqns loqn 50
+xmixi yp yn loip loin aip ain ib_mixi vcc 0 mixer
+xmixq yp yn loqp loqn bip bin ib_mixq vcc 0 mixer
+xbbi aip ain ap an ib_bbi vcc 0 bbamp
+xbbq bip bin bp bn ib_bbq vcc 0 bbamp
+xcomb ap an bp bn dp dn sp sn combiner
+
+* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench).
+.options gminfactor=3
+
+.control
+set num_threads=1
+define least(a, b) ((a lt b)*a+(a ge b)*b)
+define most(a, b) ((a gt b)*a+(a le b)*b)
+define gate(a, b) (1-(a gt 0.05)*(b gt 0.05))
+
+* DEVICES
+* stage, class (s switching, t tail, f follower, helper or dump), collector, emitter
+set devices = (
++ ctle1 s xctle.o1n xctle.e1p
++ ctle1 s xctle.o1p xctle.e1n
++ ctle1_tail t xctle.e1p xctle.t1p
++ ctle1_tail t xctle.e1n xctle.t1n
++ ctle_dump f vcc xctle.e1p
++ ctle_dump f vcc xctle.e1n
++ ctle2 s yn xctle.e2p
++ ctle2 s yp xctle.e2n
++ ctle2_tail t xctle.e2p xctle.t2p
++ ctle2_tail t xctle.e2n xctle.t2n
++ mix_follower f vcc xmixi.efp
++ mix_follower f vcc xmixi.efn
++ mix_follower f vcc xmixq.efp
++ mix_follower f vcc xmixq.efn
++ mix_follower_tail t xmixi.dfp xmixi.etfp
++ mix_follower_tail t xmixi.dfn xmixi.etfn
++ mix_follower_tail t xmixq.dfp xmixq.etfp
++ mix_follower_tail t xmixq.dfn xmixq.etfn
++ mix_rf s xmixi.ea xmixi.er1
++ mix_rf s xmixi.eb xmixi.er5
++ mix_rf s xmixq.ea xmixq.er1
++ mix_rf s xmixq.eb xmixq.er5
++ mix_tail t xmixi.tail xmixi.et1
++ mix_tail t xmixi.tail xmixi.et2
++ mix_tail t xmixi.tail xmixi.et3
++ mix_tail t xmixi.tail xmixi.et4
++ mix_tail t xmixq.tail xmixq.et1
++ mix_tail t xmixq.tail xmixq.et2
++ mix_tail t xmixq.tail xmixq.et3
++ mix_tail t xmixq.tail xmixq.et4
++ mix_quad s ain xmixi.ea
++ mix_quad s aip xmixi.ea
++ mix_quad s aip xmixi.eb
++ mix_quad s ain xmixi.eb
++ mix_quad s bin xmixq.ea
++ mix_quad s bip xmixq.ea
++ mix_quad s bip xmixq.eb
++ mix_quad s bin xmixq.eb
++ bb s xbbi.cn xbbi.ei1
++ bb s xbbi.cp xbbi.ei5
++ bb s xbbq.cn xbbq.ei1
++ bb s xbbq.cp xbbq.ei5
++ bb_tail t xbbi.tail xbbi.et
++ bb_tail t xbbq.tail xbbq.et
++ bb_follower f vcc xbbi.efp
++ bb_follower f vcc xbbi.efn
++ bb_follower f vcc xbbq.efp
++ bb_follower f vcc xbbq.efn
++ smp_tail t xsmp.xmr.tail xsmp.xmr.et
++ smp_tail t xsmp.xsr.tail xsmp.xsr.et
++ smp_tail t xsmp.xmf.tail xsmp.xmf.et
++ smp_tail t xsmp.xsf.tail xsmp.xsf.et
++ smp_tail t xsmp.xrt.tail xsmp.xrt.et
++ bias_helper f vcc ib_ctle
++ bias_helper f vcc ib_mixi
++ bias_helper f vcc ib_mixq
++ bias_helper f vcc ib_bbi
++ bias_helper f vcc ib_bbq
++ bias_helper f vcc ib_vref
++ bias_helper f vcc ib_vco
++ bias_helper f vcc ib_dac
++ bias_helper f vcc ib_clkbuf
++ bias_helper f vcc ib_pii
++ bias_helper f vcc ib_piq
++ bias_helper f vcc ib_pick
++ bias_helper f vcc ib_smp
++ bias_helper f vcc ib_div
++ bias_helper f vcc ib_dmx
++ bias_helper f vcc ib_c2c
++ bias_reference f xbias.c_ctle xbias.e_ctle
++ bias_reference f xbias.c_mixi xbias.e_mixi
++ bias_reference f xbias.c_mixq xbias.e_mixq
++ bias_reference f xbias.c_bbi xbias.e_bbi
++ bias_reference f xbias.c_bbq xbias.e_bbq
++ bias_reference f xbias.c_vref xbias.e_vref
++ bias_reference f xbias.c_vco xbias.e_vco
++ bias_reference f xbias.c_dac xbias.e_dac
++ bias_reference f xbias.c_clkbuf xbias.e_clkbuf
++ bias_reference f xbias.c_pii xbias.e_pii
++ bias_reference f xbias.c_piq xbias.e_piq
++ bias_reference f xbias.c_pick xbias.e_pick
++ bias_reference f xbias.c_smp xbias.e_smp
++ bias_reference f xbias.c_div xbias.e_div
++ bias_reference f xbias.c_dmx xbias.e_dmx
++ bias_reference f xbias.c_c2c xbias.e_c2c )
+* latch, data inputs, outputs
+set latches = ( xmr yp yn xsmp.mrp xsmp.mrn xsr xsmp.mrp xsmp.mrn s0p s0n
++ xmf yp yn xsmp.mfp xsmp.mfn xsf xsmp.mfp xsmp.mfn xsmp.sfp xsmp.sfn
++ xrt xsmp.sfp xsmp.sfn s1p s1n )
+
+tran 5p 12n
+* windows: one whole pattern period at each boost, past the channel's delay
+let w = (time gt 1.3n)*(time lt 6n) + (time gt 7.3n)
+let hide = 9*(1 - w)
+
+let vce_max = 0
+let vce_min_switch = 9
+let vce_min_tail = 9
+let vce_min_follower = 9
+let stage_max = 0
+let stage_min = 9
+set stage = $devices[1]
+let k = 1
+repeat $#devices
+  set n = "$&k"
+  let k = k + 1
+  set j = "$&k"
+  let k = k + 1
+  set c = "$&k"
+  let k = k + 1
+  set e = "$&k"
+  let k = k + 1
+  strcmp same $devices[$n] $stage
+  if $same ne 0
+    echo vce_max_$stage = $&stage_max
+    echo vce_min_$stage = $&stage_min
+    let stage_max = 0
+    let stage_min = 9
+    set stage = $devices[$n]
+  end
+  let vce = v($devices[$c]) - v($devices[$e])
+  let high = vecmax(vce*w)
+  let low = vecmin(vce + hide)
+  let stage_max = most(stage_max, high)
+  let stage_min = least(stage_min, low)
+  let vce_max = most(vce_max, high)
+  strcmp is_switch $devices[$j] s
+  strcmp is_tail $devices[$j] t
+  if $is_switch eq 0
+    let vce_min_switch = least(vce_min_switch, low)
+  end
+  if $is_tail eq 0
+    let vce_min_tail = least(vce_min_tail, low)
+  end
+  if $is_switch ne 0
+    if $is_tail ne 0
+      let vce_min_follower = least(vce_min_follower, low)
+    end
+  end
+  if k gt $#devices
+    break
+  end
+end
+echo vce_max_$stage = $&stage_max
+echo vce_min_$stage = $&stage_min
+
+* SAMPLER LATCHES
+* A switching device counts toward the least VCE while its own pair conducts
+let stage_max = 0
+let stage_min = 9
+let k = 1
+repeat 5
+  set n = "$&k"
+  set l = $latches[$n]
+  let k = k + 1
+  set n = "$&k"
+  set dp = $latches[$n]
+  let k = k + 1
+  set n = "$&k"
+  set dn = $latches[$n]
+  let k = k + 1
+  set n = "$&k"
+  set qp = $latches[$n]
+  let k = k + 1
+  set n = "$&k"
+  set qn = $latches[$n]
+  let k = k + 1
+  let ck = v(xsmp.{$l}.ckbp) - v(xsmp.{$l}.ckbn)
+  let dd = v($dp) - v($dn)
+  let hh = v($qp) - v($qn)
+  let sd = v(xsmp.{$l}.sd)
+  let sh = v(xsmp.{$l}.sh)
+  let tl = v(xsmp.{$l}.tail)
+  let low = vecmin(v($qn) - sd + 9*gate(ck, dd) + hide)
+  let low = least(low, vecmin(v($qp) - sd + 9*gate(ck, -dd) + hide))
+  let low = least(low, vecmin(v($qn) - sh + 9*gate(-ck, hh) + hide))
+  let low = least(low, vecmin(v($qp) - sh + 9*gate(-ck, -hh) + hide))
+  let low = least(low, vecmin(sd - tl + 9*gate(ck, 1) + hide))
+  let low = least(low, vecmin(sh - tl + 9*gate(-ck, 1) + hide))
+  let vce_min_switch = least(vce_min_switch, low)
+  let stage_min = least(stage_min, low)
+  let high = most(vecmax((v($qn) - sd)*w), vecmax((v($qp) - sd)*w))
+  let high = most(high, most(vecmax((v($qn) - sh)*w), vecmax((v($qp) - sh)*w)))
+  let high = most(high, most(vecmax((sd - tl)*w), vecmax((sh - tl)*w)))
+  let stage_max = most(stage_max, high)
+end
+let vce_max = most(vce_max, stage_max)
+echo vce_max_smp = $&stage_max
+echo vce_min_smp = $&stage_min
+
+let swing = v(yp) - v(yn)
+let ctle_swing_vppd = vecmax(swing*w) - vecmin(swing*w)
+echo ctle_swing_vppd = $&ctle_swing_vppd
+echo vce_max = $&vce_max
+echo vce_min_switch = $&vce_min_switch
+echo vce_min_tail = $&vce_min_tail
+echo vce_min_follower = $&vce_min_follower
+.endc
+.end
