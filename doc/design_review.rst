@@ -2,7 +2,7 @@ Design review
 =============
 
 One table for every finding: R1 to R11 from the review of the plan, R12 to R19 from the
-review of the first lane, F1 to F7 found while building, and S1 and S2 from the second
+review of the first lane, F1 to F12 found while building, and S1 and S2 from the second
 review of the plan, which worked two cases through by reading and simulated nothing.
 Figures are from the schematic at the typical corner unless a corner is named. The runs
 are the block benches (`signoff sim signoff/alfiq.toml BENCH --corner CORNER`), the
@@ -95,53 +95,74 @@ lane (`make lane`) and CI's `signoff run`.
      - The whole receiver has no operating point; ngspice dropped rx_top's vdd port, so the 1.2
        V domain floated; group runs pointed at cml2cmos.
      - binding rows (PRBS, energy, every lane row)
-     - Supply ports first in rx_top (done, no {vdd} node in the expanded listing). The
-       operating point: see F5. A faster bias for a ramped power-up: not yet.
-     - lane at tt: both passes run to their end (F5); the bias bench's settling time: not yet
+     - Supply ports first in rx_top (no {vdd} node in the expanded listing). The operating
+       point: see F5 (composed groups, every node tied, then released), so no ramped
+       power-up is needed. A faster bias (100 uA gate-line diode, a start-up released by a
+       mirror replica) settled in 7.7 to 13.5 ns but, with R13's collector drop, broke the
+       block decks' operating points (F10) and was taken back out.
+     - lane at all four corners: pass 1 reaches a running CK and dividers, supply currents
+       printed (energy); bench `bias` prints bias_settle_ns: 93 to 128 ns, row bias_settle
+       (10 ns) pending with three attempts
    * - R13
      - Bias helper followers at VCE 1.64 V (tt) and 1.71 V (ff_cold); mixer follower tail near
        1.6 V with signal.
      - reliability (BVCEO)
-     - Not yet: a collector drop for the helpers and the mixer follower tail.
-     - large-signal bench at ff_cold: not built (pending r3-ss-cold)
+     - Mixer RF follower tail: 3 kohm in series with its collector (1.35 V at ff_cold, full
+       swing). Helpers: a collector drop (a diode-connected npn13G2 under vcc) met the rule
+       but broke the block decks' operating points at ff_cold in three attempts (F10); the
+       cell is as before.
+     - bench `vce` (full channel swing through the channel into the CTLE and its loads, boost
+       0 and 7) with row vce_max at ff_cold: pending on the helpers (1.71 V)
    * - R14
      - At ss_cold the latches' clock pair and tail share about 1.13 V: VCE 0.559 V against 0.6
        V; pi 0.517 V, vco 0.597 V.
      - binding rows at ss_cold (PRBS)
-     - Not yet: rebalance the clock-pair bias against the tail's drop.
-     - block benches at ss_cold (pending r3-ss-cold)
+     - The sampler's least VCE is on its data pairs (0.551 V), not its clock pair (0.637 V or
+       more) or tail (0.464 V): VBE at 0.15 mA less the load drop, so the divider can't help.
+       Three attempts recorded in the notes (divider by analysis, 200 and 190 ohm loads: 0.585
+       and 0.598 V, the latter not applied as it cuts the swing by 15 %). pi and vco not
+       reworked. The lane carries PRBS7 at ss_cold without error all the same.
+     - bench `vce` at ss_cold: rows vce_min_switch (0.298 V on the baseband amplifier's input
+       pair at full swing, pending) and vce_min_tail (0.466 V, met); pending r3-ss-cold
    * - R15
      - demux14, cml2cmos and demux15 never simulated with their real neighbours.
      - binding rows (PRBS)
-     - The lane runs them together in the whole receiver. It met the case: the CK/4
-       cml2cmos did not toggle on its real drive (F6).
-     - lane at tt: demux14's and the converters' outputs carry the sampler's bits with no
-       error of their own (scratch pass 2 with every stream traced); bits at demux15 in the
-       lane (rows prbs_tt, bits_tt)
+     - Bench `demux` loads demux14 with the nine real cml2cmos into demux15's input gates;
+       bench `demux15` is driven from real dlatches (CK/4 from div2's slave latch). The lane
+       runs them together: it met the CK/4 converter's faults on its real drive (F6, F9).
+     - benches `demux` and `demux15` at every corner in CI with rows demux_s1_setup/hold (50
+       ps), demux_s2_setup/hold (100 ps), demux_ck_duty, demux15_setup/hold, demux15_ck_duty
+       (45 to 55 %); demux15_hold 65 ps at ss_cold (pending)
    * - R16
      - The rl bench's operating point failed at tt, so return_loss failed in every CI run.
      - binding row (return loss)
      - gminfactor=3 in the bench (F7).
-     - bench rl at every corner in CI: met, 14.6 dB the least (ss_hot)
+     - bench rl at every corner in CI: met
    * - R17
      - The lane costs about 6 CPU s a bit at a forced 2 ps step; four corners about 2 CPU
        hours.
      - CI time
      - The passes give a 10 ps output grid and leave the step under it to the truncation-error
-       control, within a 5 ps limit (F5); the block sweep runs four decks side by side.
-     - lane at tt: pass 2 about 3.5 CPU s a bit, the lane 1,974 s wall in CI; CI wall time in
-       the README; the lane's corners not yet
+       control, within a 5 ps limit (F5); pass 2 ends four words after the first (160 bits);
+       block decks run four side by side at the same limit.
+     - lane at four corners: CPU s a bit in the README (3.5 to 5.8); CI wall time and the
+       2-core estimate in the README
    * - R18
      - Two document folders and a split review table; unrolled control blocks.
      - records
-     - One doc/ folder and this one table. Loops in the benches' control blocks: not yet.
-     - read at the next review
+     - One doc/ folder and this one table.
+     - read at the next review; bench mixbb's VREF steps are still unrolled
    * - R19
      - The CK duty shift at interpolator codes 0 and 15 is not explained by the sampler's CK
        load; rx_top and the mixbb bench wire the sign comparators differently.
      - binding rows (eye)
-     - Not yet.
-     - bench pi prints CK duty per code: not yet
+     - The shift is a start-up transient of bench pi: its clock sources started at one level,
+       so the operating point charged every AC coupling of the CK loads, and their discharge
+       offset CK over the measuring window (odd about mid code, as CK is I at code 0 and -Q at
+       15). The sources now start at mid level. mixbb ties both sign comparators to thn, as
+       rx_top does.
+     - bench pi prints CK duty per code; bench mixbb at tt and ss_cold (VREF under clocking
+       14.7 / 11.6 mV, 0 / 1 comparator errors)
    * - F1
      - A divider's output must drive both an upper (data) input of the other latch and a lower
        (clock) input of the next stage. With one CML level and no follower inside a stack, no
@@ -201,6 +222,49 @@ lane (`make lane`) and CI's `signoff run`.
      - `gminfactor=3` in the bench.
      - bench `rl` at every corner in CI: 15.5 / 14.6 / 15.9 / 14.9 dB at tt / ss_hot / ff_cold
        / ss_cold
+   * - F8
+     - The frequency detector counted quadrant steps of u = a + jb. The data's random sign
+       turns u by half a turn at random, so steps of u follow the data: on the model, net
+       steps even had the wrong sign from 1000 to 4000 ppm, and cold lock never came.
+     - binding rows (cold lock, re-lock)
+     - The decoder counts quadrant steps of u squared (real part sgn(a - b) sgn(a + b),
+       imaginary part sgn(a) sgn(b), the octants of u), which the data's sign leaves alone.
+     - logic bench (cold lock at +-300 ppm, re-lock); decoder unit bench; model rows
+       cold_lock and relock at every corner
+   * - F9
+     - At ss_hot the CK/4 cml2cmos never toggled on its real drive: its comparator outputs
+       were slow ramps under a 0.78 V top, and the late-skewed reset inverter never flipped
+       the latch; with the drive scaled to 0.8 it failed at every corner.
+     - binding rows (PRBS at ss_hot)
+     - Faster mirrors (1u/0.13u), smaller input pMOS (a higher top), reset nMOS 0.7u with 4 fF
+       on its output for the duty.
+     - lane at ss_hot (word clock runs); bench demux15 at four corners (duty 45.7 to 49.8 %)
+   * - F10
+     - The bias rework of R12 and R13 (a self-heated diode as the only DC path into the
+       helpers' collector node, reference collector resistors, a start-up loop) left the
+       block decks that the model and the lane run at every corner without an operating
+       point (front-end decks first; with the diode's current bounded, every VCO deck at
+       ff_cold).
+     - CI (block runs of the model and the lane)
+     - Taken back out after three attempts (notes, Input and bias); R12's settling and R13's
+       helpers stay pending.
+     - the model bench's block decks at four corners in CI
+   * - F11
+     - The lock window also asked the FD's net steps to stay within 1 a window. At true lock
+       the measured CTLE output's spectrum makes u turn one way more than the other, so
+       re-lock came late (up to 4.1 us) and lock was lost in run, on the measured parameters.
+     - binding row (re-lock)
+     - The lock window checks the PD sum and the quadrant balance; the frequency window keeps
+       the FD.
+     - model rows relock and cold_lock; the model's drift run holds lock over 78 K at tt
+   * - F12
+     - The model's eye is linear in the pulse response, while the transistor front end is
+       not: at the transistor lane's own instants at tt the linear prediction gives 93 mV and
+       the transistor 131 mV.
+     - row model_eye
+     - Not yet: a memoryless compression fitted on a front-end transient gives 110 mV (16 %)
+       in a scratch analysis; the model does not carry it.
+     - row model_eye (pending)
    * - S1
      - The dead zone drops a sample when either \|a\| or \|b\| is under VREF. Woken from idle
        with the kept integrator within 2 ppm and u at 0 or 90 degrees (45 degrees from lock), b

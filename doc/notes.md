@@ -23,6 +23,35 @@ from the schematic unless stated.
   peak near 7 GHz. The first boost capacitors gave 20 dB at code 7; they are now 74, 150
   and 294 fF.
 
+- Bias helpers at VCE 1.64 V (tt) and 1.71 V (ff_cold), collectors on vcc with emitters on
+  the 0.86 to 0.94 V lines; references at 1.61 V (ff_cold); settling from a 0.5 ns supply
+  ramp 93 to 128 ns (the 25 uA diode slews about 1.5 pF of pMOS gates from vcc, then
+  approaches with C/gm of about 20 ns). A rework (R12, R13 in the review table) met the
+  VCE rule and settled in 7.7 to 13.5 ns, and was taken back out, because the block decks
+  that the model and the lane run at every corner lost their operating point with it:
+  - Attempt 1: one diode-connected npn13G2 under vcc feeding all sixteen helper collectors
+    (helper VCE 0.93 V at ff_cold), 4 kohm in each reference collector (1.43 V), a 100 uA
+    gate-line diode and a start-up pull-down released by a mirror replica at half current.
+    The front-end AC decks then failed gmin and source stepping and ran minutes of transient
+    op (6 s before): the diode is the only DC path into its node and its self-heating runs
+    away on Newton steps that meet no current limit (with self-heating off on that diode
+    alone, the deck converges).
+  - Attempt 2: 100 ohm in series with the diode and Nx=8 (half the self-heating). The
+    front-end decks converged at four corners and eight boosts in 6 to 12 CPU s, but every
+    VCO deck at ff_cold failed ("trouble with xbias.xqhd").
+  - Attempt 3 (scratch cells, VCO deck at ff_cold): an hv nMOS in place of the diode fails
+    on the reference HBT; so does that with the reference resistors shorted, and the rework
+    with the start-up, the reference resistors or the faster gate line taken out one at a
+    time. Only the cell as it was converges. A resistor drop alone can't serve either: its
+    drop grows from 26 uA (bias bench) to about 160 uA (whole receiver), so no value keeps
+    VCE under 1.6 V at light load and the helpers out of saturation at full load.
+  The cell is as before; rows vce_max (ff_cold) and bias_settle stay pending with these
+  attempts, and the rework is kept out of the product until it converges in every deck.
+- Power-down leaves 18 % of the tail current at ss_hot: the hv nMOS clamps with 1.14 V on
+  their gates can't hold the mirror nodes against the pMOS mirrors hot. Not mended.
+- Mixer RF follower tail at 1.62 V at ff_cold with full channel swing. Fix: 3 kohm in series
+  with the tail collector (1.35 V).
+
 ## Clock
 
 - With the latch tail larger than the input tail, the ring had a static latched state. The
@@ -61,6 +90,19 @@ from the schematic unless stated.
   49 % at tt. Still open: 44.3 % at ss_cold (with the comparators of F6 in the review table).
 - The demux15 bench's operating point failed at -40 C, where leakage no longer ties down the
   flip-flops' dynamic nodes. `rshunt=1e12` is set in the benches that hold demux15.
+
+- cml2cmos on CK/4 never toggled at ss_hot in the lane (clk250 flat, no word): its
+  comparator outputs sa and ra were slow ramps (a 30 fF mirror gate against 0.25 mS, a pole
+  near 120 ps) that the next input crossing turned back before they reached their top, the
+  top itself held to about 0.78 V (the tail node sits one VSG over nl and nr), and the reset
+  inverter, skewed late with a 0.5 um nMOS, only began to switch near that top, so rn dipped
+  to 0.2 V for 0.1 ns and the latch never flipped. The same deck with the drive scaled to 0.8
+  failed at every corner. Fix: mirrors 1u/0.13u (pole near 20 ps), input pMOS 1.5u (a larger
+  VSG lifts the top to 0.88 V at ss_hot), reset nMOS 0.7u and 4 fF on rn for the set path's
+  extra gate. Bench demux15: 0 errors, CK/4 duty 48.8 / 46.3 / 49.8 / 45.7 % and delay
+  631 / 818 / 500 / 789 ps at tt / ss_hot / ff_cold / ss_cold (was 47.7 / 45.4 / 49.2 /
+  44.3 % and 736 / 932 / 592 / 898 ps). Tried first: re-centred inverters (duty 36 to 44 %),
+  the comparator change alone (42.7 % at ss_cold), 6 fF on rn with the 0.5u inverter (65.5 %).
 
 ## Clock recovery baseband
 
@@ -186,6 +228,119 @@ from the schematic unless stated.
   delay of zero in the behavioural stand-ins could not show. The arithmetic is now a
   function of its own with a test of a known delay in both signs, an inverted output and
   a late LO.
+
+- The lane's corners, first run on the lane script's own codes (before the logic ran on the
+  model): ss_cold 0 errors in 160 bits, eye 165 mV, 5.4 CPU s a bit; ff_cold 0 errors in
+  200 bits, eye 153 mV, 5.8 CPU s a bit; ss_hot no word clock at all (the CK/4 converter,
+  see Sampler and demultiplexer). At ss_hot the interpolator's last code (15) was 8 ps short
+  of the pulse centre: the mixer's conversion delay runs from 3.4 ps (ff_cold) to 23.2 ps
+  (ss_hot), and the interpolator spans about 43 ps.
+- The block measurements moved out of the lane into their own file, so that the model
+  bench and the lane run the same ones at the corner. They now run at a 5 ps step limit, as
+  the passes do: the VCO's frequency moved 50 ppm against a 2 ps limit, and the VCO decks
+  cost a third less.
+- The comparator's threshold block run (a slow ramp across the trim's reach, read at every
+  clk250 edge) found no edge at ss_hot: with no mismatch the comparator sits about 27 mV
+  off zero there (trim step 5.0 mV a code against 3.5 mV at tt), outside the first ramp's
+  +-20 mV. The ramp spans +-60 mV, and the edge is the split with fewest disagreeing
+  decisions, so one early wrong decision does not move it. The model takes that offset at
+  every comparator's input: the combiner halves a - b and a + b at the sign comparators, so
+  their offset and trim step both double there and the trim codes come out the same. A first
+  version doubled the offset alone, and the model trimmed d and s five codes too far at
+  ss_hot (PD balance -0.97 in the lane).
+- Pass 2 compares four words (160 bits) after two settling words: at ss_hot the word after
+  the one that spans demux15's reset still held one error in its second bit, with the eye
+  open (121 mV). 30.5 ns in place of 29.5 ns.
+- At ss_hot the CK drifted 16.6 ps over pass 2 against pass 1's fit, steadily (the VCO slows
+  through the pass: residuals 0, 4, 11, 17, 24, 28 ps at 3, 8, 13, 18, 23 and 26 ns), 3.7 ps
+  at tt and 2.7 ps at ss_cold. Not explained yet; the thermal nodes of the self-heated HBTs
+  start from the composed operating point and are a first suspect.
+
+## Logic
+
+- Lock declared far from the data's rate. On the stand-in with the decoder's polarity
+  reversed, the first lock check (net FD steps and PD mean over a window) declared lock
+  with the VCO 5000 ppm below the data. Cause: the reversed FD drove the VCO to the alias
+  where u turns once every 10 decisions (clk250 / 10); the sampled u then repeats, the FD
+  sees only two-quadrant (ambiguous) steps and the PD averages to zero. Fix: the lock
+  window also requires the kept FD decisions in quadrants 1 and 3 to outnumber those in 2
+  and 4 (u sits at pi/4 mod pi at lock), which rejects a plain slip and a PD lock at
+  -pi/4. The alias case still passes that test, so the logic cannot tell it; the system
+  bench now checks the lock phase (mean sin(2 arg u) > 0.8) and the VCO's rate (within
+  100 ppm of the data) on the stand-in, and fails with the polarity reversed (7 misses).
+  With the right polarity the FD never drives there from the search's +-3000 ppm.
+- Calibration over its budget. The trim search takes 4.82 us on the stand-in against the
+  architecture's 1 us. Cause: 15 counts one after another (5 bits, three passes at VREF
+  codes 0, 2 and 3) of 32 decisions each at about 200 MHz (band 0), about 0.16 us of
+  counting and 0.1 us of settle and handshake each. No fix within the shared algorithm;
+  cold lock on the stand-in is still 14.8 to 15.1 us.
+- Trim accuracy of the threshold comparators. t0 - (t2 - t0) / 2 multiplies the half-code
+  quantisation of each search by 1.5, and each binary search ends at the last code with at
+  most half ones, half a code below the toggle point, so the final code sits within about
+  1.5 codes of the offset with a bias of half a code down (stand-in: al 13 for an exact
+  14.3). Not changed: the algorithm is shared with the model and the offset bench.
+- Band walk too slow. With the band window from 1/8 below the target, the walk measured
+  five bands with the long window (4.4 us). Fix: the long window from 1/16 below, 3.35 us.
+
+- Re-lock slow at some phases and lock lost in run on the measured tt blocks (model, params from
+  benches/blocks.py at tt). Re-lock 1.22 / 2.80 / 2.80 / 2.54 / 4.12 / 2.54 / 2.01 / 1.48 us at 0 to
+  158 deg; at 180 deg the idle command was written after locked had fallen in run (trace: fall at
+  115.18 us, idle at about 115.5 us), so the logic, which takes idle in run only, stayed in
+  re-acquisition: a loss of lock, not a run sequencing fault. The drift run lost lock after 4.9 K
+  (28 falls). Cause: the lock window required the net FD steps within 1 a window, and at lock the
+  FD counts the baseband's own turning: the measured CTLE output's spectrum falls across 5 GHz, so
+  u = LPF[y exp(-j w t)] turns one way more than the other even with the VCO on the data's rate.
+  Counted by a scratch tap on the comparator pins in run (0 ppm, 20 us, 78 windows of 64 decisions):
+  net FD steps -5:3 -4:4 -3:6 -2:14 -1:18 0:21 +1:11 +2:1 (mean -1.05, 36 % of windows past 1) on
+  the measured file against -1:20 0:38 +1:20 on the hand-made file; the PD sum (within 8) and the
+  quadrant balance (36 to 44 against 16) passed in every window on both. Two good windows in a row
+  (phase lock) then came late, and four bad in a row (loss in run) came every few tens of us.
+  Fix: the lock window (phase lock and run) checks the PD sum and the quadrant balance only; the
+  frequency window keeps the FD. Two PD-balanced windows in a row cannot hold a slip (the window
+  centre moves by the slip a window while the balance needs it within a fraction of it), and a
+  slip of 1 net step a window or less passed the old FD term anyway. After: re-lock 1.22 to
+  1.48 us at every phase on both files, drift held over 78 K on the measured file.
+- Drift from 27 towards -40 C on the hand-made file (52 ppm/us) still drops locked twice at
+  -39.5 K with the DAC at 501 to 1332, clear of its ends. Cause, counted with the same tap: band 7
+  below code 2048 is 16 ppm a code, so the bang-bang loop's integrator (1/8 code a word clock at
+  integral gain 4) needs about a fifth of the PD decisions one way to follow the ramp, and the PD
+  sum reached 16 to 27 a window against the phase threshold of 16 (four in a row fail). With
+  integral gain 5 written before the start the same probe held the whole -67 K with no fall (PD
+  sums mostly within 12); at gain 4 it fell at 395 and 404 us as the model run does. Not changed in the defaults: a gain change needs cold lock,
+  re-lock, drift, the logic bench and the units rerun. The measured file (39 to 42 ppm a code
+  on band 6 on both sides of 2048) is not affected.
+
+## Link model
+
+- The frequency detector of the shared algorithm (quadrant steps of u = a + jb) counts the wrong way
+  on the model. Cause: u = w exp(j theta) with w a baseband random process of random sign (the data
+  mixed down), so every sign change of w is a half turn of u, and a half turn plus the slow rotation
+  between kept decisions reads as a step the other way. Swept on the model with the logic replaced by
+  a counter (band 7, fixed DAC, PRBS7 at 10 Gb/s, a_rms 53 mV, VREF code 3, 8 us, no jitter): net
+  u steps +223 / +128 / -32 / -13 / 0 / -2 / +38 / -102 / -234 at -4000 / -2000 / -1000 / -300 / 0 /
+  +300 / +1000 / +2000 / +4000 ppm, against ideal -642 ... +639. Quadrant steps of u^2 (real part from
+  sgn(a - b) sgn(a + b), imaginary part from sgn(a) sgn(b), the same keep rule) are blind to w's sign:
+  -402 / -535 / -316 / -91 / 4 / 100 / 299 / 477 / 401. With quadrant steps of u, cold lock never
+  came (the FD step ended near -1500 ppm and the phase step timed out). Fix: the decoder counts
+  quadrant steps of u^2 (counter-clockwise when the VCO is fast, the polarity of u); cold lock in
+  14.9 us at +300 and -300 ppm on the hand-made parameters, and every case of the logic bench
+  passes.
+- With the hand-made pulse at 50 mV peak (boost 0), a_rms was 22 mV, so VREF code 3 (18.9 mV) sat at
+  0.85 a_rms instead of about 0.3, and few decisions passed the dead zone. The stand-in pulse now peaks
+  at 120 mV at boost 0 (a_rms 53 mV, as the lane's 55 mV) and 150 mV at boost 7 (a_rms 85 mV).
+- The mixer filter ran at half speed: the compiler packed I and Q into vector loads behind scalar
+  stores, a failed store forward on every time step. The two channels are now kept as pairs.
+- The re-lock run went idle while the boost and interpolator sweep was still running, and the logic
+  ignores idle there, so it measured nothing. The run now waits for the run step first.
+- The drift run at 1 K/us (561 ppm/us) lost lock: the loop's integrator slews at most 1/8 code a
+  word clock (15.6 codes/us, about 330 to 590 ppm/us on band 7), and at 0.2 K/us the logic declared
+  lock lost in mid range. At 0.1 K/us (60 ppm/us) the loop tracks, and the lock holds until the DAC
+  reaches 4095 after 64.6 K, at about 92 C (hand-made band 7 ends of 4.79 and 5.20 GHz: +4.0 % above the lock
+  point against the -4.65 % the VCO moves from 27 to 105 C).
+- The drift run from 27 towards -40 C (+3.49 %, 52 ppm/us) dropped locked twice at -39.5 K with the
+  DAC at 501, clear of its end (band 7 below code 2048 is 16 ppm a code against 38 above), and the
+  logic re-locked by itself with its codes kept. Not yet understood; the run-mode lock windows are the
+  first suspect.
 
 ## Port changes
 
