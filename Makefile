@@ -57,6 +57,7 @@ MODEL_PARAMS := $(if $(wildcard build/params_tt.txt),build/params_tt.txt,tests/c
 
 $(MODEL_LOGIC) &: $(wildcard rtl/*.sv)
 	rm -rf $(MODEL_BUILD)/logic
+	mkdir -p $(MODEL_BUILD)
 	verilator --cc -O3 --top-module alfiq_logic -Mdir $(MODEL_BUILD)/logic $(wildcard rtl/*.sv)
 	$(MAKE) -C $(MODEL_BUILD)/logic -f Valfiq_logic.mk OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2
 
