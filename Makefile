@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/alfiq.toml
 
-.PHONY: all test tables channel unit lane lane-behavioural signoff params
+.PHONY: all test tables channel unit lane lane-behavioural signoff params offset
 
 all: tables channel model
 
@@ -27,6 +27,11 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# the mismatch runs of rows sampler_offset and pd_offset: 16 samples at tt, each with the comparators'
+# trim search in the chain (an estimated 1.5 CPU hours a sample), too long for CI
+offset:
+	signoff sim benches/offset.toml offset --corner tt --samples 16 --out build/offset_run
 
 # the model's parameters at tt, measured by the model bench's block runs (about 10 minutes)
 params: build/params_tt.txt

@@ -24,7 +24,7 @@ FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = (\S+)\s*$")
 # analysis would carry both circuits at the smaller step, so each has its own.
 DECKS = {
     "sampler": {"includes": ["circuits/sampler.sp"], "minutes": 15},
-    "chain": {"includes": [], "minutes": 75},
+    "chain": {"includes": [], "minutes": 110},
 }
 SAMPLER_NAMES = [f"{edge}_from{state}_{item}" for edge in ("rise", "fall") for state in (0, 1)
                  for item in ("lo_mv", "hi_mv", "seen")]
