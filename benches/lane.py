@@ -156,8 +156,11 @@ def measure(lane, plot):
     # CODES AND LOCK PHASE: the logic trained on the model
     trained, text = model_run(path, "train")
     print(text, end="", flush=True)
-    codes = {name: int(trained[f"code_{name}"]) for name in ("band", "dac", "boost", "pi", "vref")}
-    codes.update({f"trim_{name}": int(trained[f"code_trim_{name}"]) for name in COMPARATORS})
+    names = [f"code_{name}" for name in ("band", "dac", "boost", "pi", "vref")] + [f"code_trim_{name}" for name in COMPARATORS]
+    missing = [name for name in names if name not in trained]
+    if missing:
+        raise SimulationError(f"the logic found no codes on the model at {lane.corner} (no {', '.join(missing)})")
+    codes = {name[len("code_"):]: int(trained[name]) for name in names}
     lock_phase = trained["lock_phase_ps"] * 1e-12
     boost = codes["boost"]
 

@@ -47,26 +47,29 @@ lane (`make lane`) and CI's `signoff run`.
    * - R5
      - band search could clock the logic at 8.4 GHz
      - binding rows (slack)
-     - dividers run at 6.7 and 8.4 GHz in bench `demux` (`div_fmax_ok`)
-     - tt scratch run divides at both; the logic's upward band search not yet (logic)
+     - dividers run at 6.7 and 8.4 GHz in bench `demux` (`div_fmax_ok`); the logic's band
+       search walks upward from band 0 and stops at the first band that reaches the target
+     - bench model prints the highest VCO frequency of the search: 5.16 / 5.01 / 5.19 / 5.16
+       GHz at tt / ss_hot / ff_cold / ss_cold (CI, model); the flow's slack at 3.5 ns not yet
    * - R6
      - interpolator and mixer delays moved the sampling point
      - binding rows (eye)
-     - LO through identical pi cells at code 0; bench `pi` prints the delay per code and the
-       clkbuf skew; `mixbb` prints the conversion delay; the lane measures them again at its
-       corner and prints the PD balance and the implied phase error at the applied phase
-     - lane at tt: PD balance -0.75 at the applied phase (the baseband vector 8 ps from the
-       a = b line), so the lock relation of the lane script and the PD's own balance point
-       differ; the logic on the model closes it (next issue). Code-0 CK lags LO I by 11 ps
-       because CK's load is heavier (carried by the lane's own sweep)
+     - LO through identical pi cells at code 0; the block runs at the corner measure the
+       mixer's conversion delay, the CK delay per interpolator code, the LO Q delay and the
+       sampler's aperture for the model, which trains the interpolator code; the lane applies
+       the model's lock phase and prints the transistor PD balance there
+     - lane at each corner: lock_phase_vs_relation_ps (the model's lock phase against the
+       relation computed on the transistor LO of pass 1: 5.6 ps at tt, 3.5 ps at ss_hot in
+       scratch runs) and pd_balance; at ss_hot the interpolator's range ends near the target
+       (pending pi-range-ss-hot)
    * - R7
-     - open-loop lane had no phase reference; unlike eyes compared
+     - open-loop lane had no phase or frequency reference; unlike eyes compared
      - binding rows (PRBS, model eye)
-     - two-pass lane: pass 1 from a fixed asymmetric start measures CK, pass 2 sends PRBS7 at
-       that rate and lock phase and prints `ck_drift_ps`
-     - lane at tt: CK drifts 1.2 ps over pass 2 once both passes share the 5 ps step limit
-       (at 10 ps against 5 ps the VCO ran 0.85 % apart, notes); model and AMI eyes not yet
-       (model)
+     - two-pass lane: pass 1 from the tied start measures CK, pass 2 sends PRBS7 at that rate
+       and the model's lock phase; the model's eye is computed open loop, noiseless, at the
+       same CK and on the same bits
+     - lane prints ck_drift_ps (3.7 ps at tt, 16.6 ps at ss_hot: pending ck-drift-ss-hot) and
+       model_eye_err_pct (33 % at tt, 26 % at ss_hot: row model_eye pending, F12)
    * - R8
      - clk250 and clk_word left demux15 with untimed skew
      - binding rows (slack)
@@ -84,13 +87,18 @@ lane (`make lane`) and CI's `signoff run`.
      - single-instance pairs: offsets of 11 mV and 1.5-4 VREF
      - binding rows (offsets)
      - sampler, bbamp and mixer RF and quad pairs are four instance lines each; 5-bit trim per
-       comparator (range +52 to -49 mV, about 2.4 mV a step)
-     - offset bench and trim search not yet (pending `offset`)
+       comparator, searched by the logic at wake-up (two VREF codes for the threshold
+       comparators, so the trim's slope cancels)
+     - bench offset (16 mismatch samples, the trim search in each): outside CI, `make offset`
+       (over an hour of CPU a sample); rows sampler_offset and pd_offset pending; the logic
+       bench's calibration case with an offset past the trim's reach passes
    * - R11
      - frequency search and lock took 17-26 us
      - binding row (cold lock)
-     - FD pull-in, search stop at +-3000 ppm, CK/4 counting
-     - not yet (logic and model)
+     - band search upward over short windows, DAC search with windows lengthening as the step
+       shrinks, stopping within +-3000 ppm; FD on u squared (F8)
+     - bench model prints each phase: cold lock 15.0 / 15.8 / 17.5 us at tt / ss_hot / ss_cold
+       (calibration 4.8 us of it); at ff_cold -300 ppm does not reach phase lock (pending)
    * - R12
      - The whole receiver has no operating point; ngspice dropped rx_top's vdd port, so the 1.2
        V domain floated; group runs pointed at cml2cmos.
@@ -273,20 +281,19 @@ lane (`make lane`) and CI's `signoff run`.
        starting phases lie within 5 degrees of such a spot, and a re-lock bench that starts
        from a few phases passes.
      - binding row (re-lock)
-     - For the PD, drop a sample only when both \|a\| and \|b\| are under VREF; the FD keeps
-       the stricter rule. The lane's PD balance already follows the PD rule. The decoder and
-       the model that apply it are not built yet.
-     - Re-lock row taken as the worst over starting phases spanning 180 degrees, on the model
-       (pending: relock-phases).
+     - The PD drops a sample only when both \|a\| and \|b\| are under VREF; the FD keeps the
+       stricter rule (decoder in rtl/).
+     - Row relock taken as the worst over nine starting phases spanning 180 degrees, on the
+       model: 1.74 / 1.74 / 1.48 / 1.48 us at tt / ss_hot / ff_cold / ss_cold (CI)
    * - S2
      - Bands 4 % apart and ten DAC bits at 60 ppm or less leave at most 1.1 % between a lock
        made mid-overlap at 27 C and the end of the DAC. Warming to 105 C slows the resistor-loaded
        ring by about as much as rppd rises, the DAC runs out and lock is lost; kept
        codes fail the same way after idle. Every row runs at one temperature.
      - binding rows (lock, PRBS)
-     - The DAC now has 12 bits: each band's range (16 to 19 % at tt) covers 1.3 band steps plus
-       the measured drift at fixed codes from 27 C to 105 C and to -40 C (up to -4.7 % and +3.5 %
-       in the top band) and 0.4 % of supply, with LSB at most 52 ppm. The logic's choice of
-       the most centred band and a model run that drifts while locked are not built yet.
-     - Bench ``vco`` (range per band, LSB, overlap at four corners, schematic); the drift run
-       while locked on the model (pending: drift-lock).
+     - The DAC has 12 bits: each band's range (16 to 19 % at tt) covers 1.3 band steps plus the
+       measured drift at fixed codes from 27 C to 105 C and to -40 C (up to -4.7 % and +3.5 %)
+       and 0.4 % of supply, with LSB at most 52 ppm. The logic prefers the most centred band.
+     - Bench ``vco``; the model's drift run (0.1 K/us over 78 K while locked): held at tt
+       (DAC 2219 to 3500); drifting towards -40 C on the hand-made file drops lock twice
+       (pending drift-lock)

@@ -29,38 +29,59 @@ far end (PRBS7, 800 mVppd, 30 ps edges, 50 ohm a side)
 
 ## Results
 
-Every figure names the run that made it and says what it comes from. The block benches
-are run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`; the lane with
-`make lane`. Nothing here comes from a model or an extracted layout yet.
+Every figure names the run that made it and says what it comes from: the schematic
+(transistors, with estimated wire loads), the link model (C++, on parameters measured from
+the schematic blocks at the same corner), or the logic's RTL. Nothing comes from an extracted
+layout yet. CI is `bash .ci/run` on a clean clone (ada208c, 2026-12-20); block benches are
+run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`.
 
-| figure | value | run | from |
-|---|---|---|---|
-| PRBS7 bit errors, bits checked (tt) | 0 errors in 200 bits (5 words of 40 at demux15, after an alignment search over 127 starts: next best 94 errors); PRBS7 from the far end at 800 mVppd through the channel and pads, at the rate and lock phase that the lane script computes (the logic does not run yet) | `make lane` (signoff sim lane, tt, 2026-12-20) and CI | schematic (transistors) |
-| inner eye at the sampler input, at the sampling instants (tt) | 166 mV (doc/eye_tt.png; the instants sit about 25 ps before the widest opening) | `make lane`, tt | schematic |
-| energy per bit, both supplies, bias included (tt) | 9.98 pJ/bit (100.0 mW over the compared words) | `make lane`, tt | schematic |
-| PD balance at the applied phase (R6), CK drift over pass 2 (R7) | -0.75 (mean PD sign over 860 samples outside the dead zone: seven in eight on one side; the baseband vector sits 8 ps from the a = b line), 1.2 ps; no row judges either yet | `make lane`, tt | schematic |
-| CPU seconds per simulated bit (a benchmark, not a timed test) | 3.5 s (pass 2: 295 bits, 29.5 ns, 5 ps step limit); the whole lane 2,087 CPU s, 1,865 s wall with four block-sweep runs side by side | `make lane`, tt | schematic |
-| PRBS7 bit errors, bits checked, behavioural stand-ins (tt) | 0 errors in 200 bits | `make lane-behavioural` | behavioural stand-ins, not the IP |
-| return loss, DC to 5 GHz: tt / ss_hot / ff_cold / ss_cold | 15.5 / 14.6 / 15.9 / 14.9 dB | rl, each corner, in CI | schematic |
-| VCO range over bands and DAC: tt / ss_hot / ff_cold / ss_cold | 3.59-7.12 / 3.03-5.71 / 4.30-8.99 / 3.00-6.24 GHz | vco, each corner, in CI | schematic |
-| VCO I/Q error: tt / ss_hot / ff_cold / ss_cold | 0.23 / 0.38 / 0.24 / 0.20 deg | vco, each corner, in CI | schematic |
-| CI wall time | 1829 s (31 minutes) on 8 cores, green, SIGNOFF OPEN with prbs_tt, bits_tt and energy met (an earlier run of 70eba8e took 2012 s); the lane is the long pole (1,799 s wall, about 1,570 CPU s of it in one serial chain: groups, pass 1, pass 2). On 2 cores: estimated 45 to 60 minutes, not measured | `bash .ci/run` on a clean clone of 4623313, empty HOME, 2026-12-20 | - |
+| figure | tt | ss_hot | ff_cold | ss_cold | run | from |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors in bits compared (rows prbs_tt, bits_tt, prbs, bits) | 0 in 160 | 0 in 160 | no codes | 0 in 160 | lane on the model's codes, CI | schematic |
+| codes the logic found on the model: band, dac, boost, pi | 7, 2245, 2, 9 | 13, 1977, 3, 10 | no codes | 11, 2307, 2, 7 | lane (model's training at the corner), CI | model on schematic blocks |
+| inner eye at the sampler input, at the sampling instants (row eye_height at ss_hot) | 80 mV | 107 mV | no codes | 105 mV | lane, CI | schematic |
+| the model's open-loop eye on the same bits and CK, and its error (row model_eye) | 66 mV, 17 % | 84 mV, 22 % | no codes | 76 mV, 28 % | lane, CI | model |
+| energy per bit, both supplies, bias included (row energy at tt) | 10.03 pJ/bit | 9.12 pJ/bit | no codes | 9.23 pJ/bit | lane, CI | schematic |
+| CK drift over pass 2 (R7), PD balance at the applied phase (R6) | 6.8 ps, -0.74 | 18.7 ps, -0.97 | no codes | 9.8 ps, -0.61 | lane, CI | schematic |
+| CPU s per simulated bit in pass 2 (a benchmark, not a timed test), lane CPU s | 4.5 s, 2638 s | 3.7 s, 2720 s | no codes | 4.9 s, 2904 s | lane, CI | schematic |
+| cold lock, worst of +300 and -300 ppm, CTLE at lowest boost (row cold_lock) | 15.0 us | 15.8 us | 60 us (time-out: -300 ppm never reaches phase lock; +300 ppm 15.3 us) | 17.5 us | bench model, CI | model |
+| re-lock from idle, worst of nine phases over 180 degrees (row relock) | 1.74 us | 1.74 us | 1.48 us | 1.48 us | bench model, CI | model |
+| highest VCO frequency in the band search (R5) | 5.16 GHz | 5.01 GHz | 5.19 GHz | 5.16 GHz | bench model, CI | model |
+| lock held while the VCO drifts 0.1 K/us over 78 K (second review, case 2) | held | held | no training | held | bench model, CI | model |
+| logic bench around the model: failures, cases; reset test unknown bits | 0 failures in 6 cases; 0 unknown bits | | | | bench logic, CI (no corner) | RTL, model |
+| return loss, DC to 5 GHz (row return_loss) | 15.5 dB | 14.6 dB | 15.9 dB | 14.9 dB | rl, CI | schematic |
+| VCO range over bands and DAC (vco_low, vco_high on the schematic VCO) | 3.59-7.12 GHz | 3.03-5.71 GHz | 4.30-8.99 GHz | 3.00-6.24 GHz | vco, CI | schematic |
+| VCO I/Q error | 0.23 deg | 0.38 deg | 0.24 deg | 0.20 deg | vco, CI | schematic |
+| largest VCE at full channel swing (row vce_max at ff_cold) | | | 1.73 V (bias helpers) | 1.68 V | vce, CI | schematic |
+| least VCE at full swing: switching, tail (rows at ss_cold) | | | 0.37 V, 0.74 V | 0.31 V, 0.47 V | vce, CI | schematic |
+| bias settling from a 0.5 ns supply ramp (row bias_settle) | 109 ns | 128 ns | 93 ns | 102 ns | bias, CI | schematic |
+| demux14 margins: stage 1 setup / hold, stage 2 setup / hold; CK/4 duty | 117 / 79 / 142 / 175 ps, 49.8 % | 119 / 76 / 148 / 173 ps, 47.8 % | 117 / 82 / 137 / 179 ps, 50.7 % | 119 / 76 / 146 / 174 ps, 46.2 % | demux, CI | schematic |
+| demux15 input margins setup / hold; CK/4 duty; 0 errors | no figure: the bench stops at 5.77 ns on a bias reference HBT (timestep too small) | | | 448 / 64 ps, 46.1 %, 0 errors | demux15, CI | schematic |
+| CI wall time | about 66 minutes on 8 cores (signoff run 3,781 s), with other simulations on the machine, so an upper figure; that run ended SIGNOFF FAIL only because signoff/pending then lacked prbs, bits and cold_lock at ff_cold and the demux15 rows, added since; on 2 cores an estimated 140 minutes (about 17,000 CPU s), over the 120-minute limit (pending ci-2core) | | | | `bash .ci/run` on a clean clone of ada208c, empty HOME | - |
 
-The lane compares 200 bits: it shows that the slice works at the typical corner on
-transistors; it proves no low error rate. The rows of the specification that are not met yet, and every
-part not built yet, are listed in signoff/pending.
+The lane compares 160 bits a corner: it shows that the slice carries PRBS7 on transistors at
+tt, ss_hot and ss_cold on the codes and lock phase that the logic found on the model (at
+ff_cold the logic finds none yet); it proves no low error rate. The model's runs state the noise and jitter they assume (100 fs rms VCO period
+jitter, 1 mV rms comparator and sampler noise, fixed seeds); lock times from the model are
+estimates under those assumptions. The rows of the specification that are not met yet, and
+every part not built yet, are listed in signoff/pending.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the typical transistor lane through sign-off, prints its figures and writes doc/eye_tt.png |
-| `make test` | what CI runs: rebuilds the generated files and checks them unchanged, runs the unit tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make test` | what CI runs: rebuilds the generated files and the model and checks them, runs the unit tests, the model's and the logic's own tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make lane` | the typical transistor lane through sign-off (block runs, the logic on the model, the whole receiver), its figures and doc/eye_tt.png |
+| `make params`, `make lock` | the model's parameters measured at tt (about 10 minutes); cold lock and re-lock on the model at tt, and doc/training_tt.png |
+| `make logic-bench`, `make logic-units`, `make reset-test` | the logic's self-checking bench around the model; its unit benches in Icarus; the reset test |
+| `make rtl-synth`, `make rtl-lint` | Yosys synthesis (read_slang) and Verilator lint of the logic |
+| `make offset` | the mismatch runs of rows sampler_offset and pd_offset (16 samples at tt, hours of CPU: outside CI) |
 | `make lane-behavioural` | the lane on behavioural stand-ins (never in CI); `TRANSISTOR="ctle vco"` swaps blocks in |
 | `make tables`, `make channel` | regenerate the gm/ID and fT tables and the channel ladder |
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
-numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a
+numpy, matplotlib and pytest, Verilator 5, Icarus Verilog, Yosys, a C++17 compiler, and
+`signoff`, the project's sign-off command. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
 that failed is on the pending list.
 
@@ -69,7 +90,10 @@ that failed is on the pending list.
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; sampler, div2, demux14 and rx_top only instantiate leaves |
-| benches/ | block benches (plain ngspice decks), the lane (lane.py) and the behavioural stand-ins |
+| benches/ | block benches (plain ngspice decks), the block measurements for the model (blocks.py), benches model and lane, the offset bench and the behavioural stand-ins |
+| rtl/ | the logic, synthesisable SystemVerilog, one module a file; its register map and sequence in rtl/README.md |
+| model/ | the C++ link model with the Verilated logic inside; its equations and assumptions in model/README.md |
+| tb/ | the logic's bench around the model, its Icarus reset test and unit benches |
 | channel/ | the channel's generator and the generated ladder |
 | tables/ | gm/ID and fT tables of the kit's devices, with their generator |
 | signoff/ | sign-off configuration, the locked limits, the pending list |

@@ -104,6 +104,20 @@ from the schematic unless stated.
   44.3 % and 736 / 932 / 592 / 898 ps). Tried first: re-centred inverters (duty 36 to 44 %),
   the comparator change alone (42.7 % at ss_cold), 6 fF on rn with the 0.5u inverter (65.5 %).
 
+- Benches demux and demux15 now run their blocks with their real neighbours (R15 in the review
+  table): demux14 loaded by the nine cml2cmos into demux15's input gates, and demux15 driven
+  from dlatches (CK/4 from div2's slave). Bench demux at a 5 ps step limit in place of 1 ps
+  moved its margins by under 1.1 ps (ff_cold) and halved its CPU; its headroom figures moved
+  more (vce_min 0.563 to 0.538 V) and carry no row. Bench demux15 stops at 5.77 ns at tt,
+  ss_hot and ff_cold with the bias cell as it is ("timestep too small" on a bias reference
+  HBT, CI); it ran with the bias rework that was taken out (setup 398 / 447 / 345 ps, hold
+  134 / 65 / 201 ps, duty 49.4 / 46.0 / 50.3 % at tt / ss_cold / ff_cold). Not mended.
+- Bench pi read CK's duty as 44 % at code 0 and 56 % at code 15: its clock sources started
+  at one level, so the operating point charged every AC coupling of the CK loads (216 fF into
+  5 kohm a latch), and their discharge offset CK over the measuring window, odd about mid
+  code because CK is I at code 0 and -Q at code 15. Run to 12 ns, or with the sources
+  starting at mid level, CK sits at 49.6 to 50.5 %. The sources now start at mid level.
+
 ## Clock recovery baseband
 
 - The comparator trim stepped 6 mV, past +-80 mV over its codes; a fixed 30 fF MIM on each
@@ -255,6 +269,51 @@ from the schematic unless stated.
   through the pass: residuals 0, 4, 11, 17, 24, 28 ps at 3, 8, 13, 18, 23 and 26 ns), 3.7 ps
   at tt and 2.7 ps at ss_cold. Not explained yet; the thermal nodes of the self-heated HBTs
   start from the composed operating point and are a first suspect.
+
+- At ff_cold the logic on the model reaches no lock at -300 ppm and no training at 0 ppm:
+  the phase-lock step times out (+300 ppm locks in 15.3 us). The lane therefore gets no
+  codes there and stops. Not yet understood; no attempt recorded.
+- Bench offset (16 mismatch samples, each with the comparators' trim search through mixers,
+  bbamps, combiner and comparators) costs an estimated 1.5 CPU hours a sample, the chain at a
+  20 ps step limit (2.8 CPU s a simulated ns) through 15 searches of 32 decisions at 4 ns:
+  too long for CI. It runs as `make offset` from its own configuration.
+
+## Offset bench
+
+- A single deck could not carry both parts. The sampler's latches stop the run on a NaN
+  ("timestep too small" in the sampler or the bias helpers) at the 20 ps step limit, and at
+  20 ps the chain already costs about 2.8 CPU s a ns; a 5 ps limit on the whole deck would
+  cost four times that. The bench is a command script with two decks: the sampler at a 5 ps
+  limit (about 110 CPU s), the chain at 20 ps.
+- ngspice's `stop` and `resume` with `alter` in between run one transient through the whole
+  trim search, so the chain settles once. A B-source clock for the sampler (tanh of a sine,
+  starting balanced) stopped at the first crossing; the sampler bench's trapezoid pulse,
+  starting low, runs.
+- The chain's LO sets the step: with free steps (trap or gear) a and b wander by 2 to 6 mV
+  between 2 ns windows; at a 20 ps limit they hold within 0.1 mV and sit within about 1 mV of
+  a 5 ps run (30 ps: stable but 2.5 mV off; 40 ps: 8 mV off).
+- The data sampler remembers its previous decision: with a DC input ramped slowly up and
+  down, both flip-flops switch at about +9 mV going up and -9 mV going down with no mismatch
+  at all (nominal models, 17.8 mV wide), and 13 to 26 mV wide in the mismatch samples. The
+  bench therefore searches each flip-flop's threshold after a preset 0 and after a preset 1
+  and takes the middle as its offset. Diagnosis (scratch copies, not the circuits): the
+  master alone is 4.5 mV wide; ideal buffers between master and slave leave 12.3 mV (sample
+  1, from 18.8); the rise flip-flop without the fall one 16.3 mV; slaves and retime latch
+  built as dlatch (one device a side) 13.2 mV nominal. The data source impedance (50 or
+  133 ohm, with or without 53 fF) moves it by under 1 mV. Cause: the latches around the
+  master switch at its sampling instant (the slave turns transparent and its outputs swing
+  back through the data pair's base-collector capacitance into the master's outputs; the
+  other flip-flop's master turns to track on the shared input), so the previous decision
+  pushes the next. Proposed fix, not made (the circuits are not this bench's): isolate the
+  masters, by a preamp in front of the sampler (gain 2 to 3, 4 to 8 instances a side, as the
+  architecture's Matching section lists) and light slaves; see the report.
+- The trim search leaves a one-sided residual: the binary search ends on the highest code
+  that reads at most half ones, so a sign comparator at its final code needs between 0 and
+  one trim step more input. On a + b and a - b the step counts double (the combiner halves
+  them at the sign comparators' inputs), about 5 to 8 mV, which is 0.3 to 0.5 VREF. Sample 1
+  (ndec 2, scratch run): s needs +7.6 mV on a + b, +0.48 VREF. Proposed fixes: half a trim
+  step of fixed offset in the comparator (one half unit on xa beside the centring unit), so
+  that the search's floor lands within half a step either way; or a finer trim for d and s.
 
 ## Logic
 
