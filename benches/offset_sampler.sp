@@ -22,7 +22,7 @@ rdn dns dn 133
 * SAMPLER CLOCK
 * As in the sampler bench: 5 GHz, vcc to vcc - 0.3 V a side through 50 Ohm, 25 ps edges,
 * rising crossings at 50 ps + k x 200 ps. The clock starts low, so that the latches leave
-* the operating point decided; the control block stops it after the search.
+* the operating point decided.
 vckp ckps 0 pulse({vcc-0.3} {vcc} 37.5p 25p 25p 75p 200p)
 vckn ckns 0 pulse({vcc} {vcc-0.3} 37.5p 25p 25p 75p 200p)
 rckp ckps ckp 50

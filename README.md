@@ -63,8 +63,10 @@ The lane compares 160 bits a corner: it shows that the slice carries PRBS7 on tr
 tt, ss_hot and ss_cold on the codes and lock phase that the logic found on the model (at
 ff_cold the logic finds none yet); it proves no low error rate. The model's runs state the noise and jitter they assume (100 fs rms VCO period
 jitter, 1 mV rms comparator and sampler noise, fixed seeds); lock times from the model are
-estimates under those assumptions. The rows of the specification that are not met yet, and
-every part not built yet, are listed in signoff/pending.
+estimates under those assumptions. doc/eye_tt.png and doc/training_tt.png are from `make
+lane` on an earlier commit (4623313, the lane script's own codes, boost 6) and from `make lock`
+on the measured tt parameters of the CI run above. The rows of the specification that are not
+met yet, and every part not built yet, are listed in signoff/pending.
 
 ## Use
 
