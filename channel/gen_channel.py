@@ -1,10 +1,13 @@
-"""Differential channel: a coupled RLGC ladder and the line it approximates.
+"""Differential channel: coupled RLGC ladders and the lines they approximate.
 
-Running this file writes channel/channel.sp; with --plot it also draws the
-ladder's SDD21 (from ngspice) over the analytic line's.
+Running this file writes channel/channel.sp (14 dB at 5 GHz) and
+channel/channel_18db.sp (the same line with 18 dB, its conductor loss raised);
+with --plot it also draws the first ladder's SDD21 (from ngspice) over the
+analytic line's.
 """
 
 import argparse
+import functools
 import math
 import os
 import shutil
@@ -15,6 +18,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 NETLIST = os.path.join(HERE, "channel.sp")
+
+
+def netlist_path(name):
+    return os.path.join(HERE, name + ".sp")
 
 # LINE
 C0 = 299792458.0
@@ -28,6 +35,10 @@ TAN_DELTA = 0.025                  # at 5 GHz
 R_DC = 20.0                        # ohm/m per line, 50 um x 18 um copper
 F_LOSS = 5.0e9
 LOSS_DB = -14.0                    # SDD21 at F_LOSS, sets the skin coefficient
+
+# every ladder: subcircuit (and file) name and its SDD21 at F_LOSS; the same line
+# otherwise, the loss set by the skin coefficient alone
+LADDERS = {"channel": LOSS_DB, "channel_18db": -18.0}
 
 # Djordjevic-Sarkar dielectric: Debye poles spread evenly in log f
 F_DIEL_LOW = 10.0e6
@@ -97,25 +108,27 @@ def _s21(a, b, c, d):
     return 2 / (a + b / Z_REF + c * Z_REF + d)
 
 
-def _solve_skin():
+@functools.lru_cache(maxsize=None)
+def skin_for(loss_db):
+    """Skin coefficient (ohm/m per sqrt(rad/s)) that gives loss_db at F_LOSS."""
     low, high = 0.0, 1.0
     for _ in range(80):
         mid = (low + high) / 2
         loss = 20 * np.log10(abs(_s21(*_abcd([F_LOSS], mid))[0]))
-        if loss > LOSS_DB:
+        if loss > loss_db:
             low = mid
         else:
             high = mid
     return (low + high) / 2
 
 
-SKIN = _solve_skin()               # ohm/m per sqrt(rad/s)
+SKIN = skin_for(LOSS_DB)           # ohm/m per sqrt(rad/s)
 
 
-def rlgc(freqs):
+def rlgc(freqs, loss_db=LOSS_DB):
     """Odd-mode (per line) R, L, G, C per metre; R includes the skin term."""
     omega = 2 * math.pi * np.asarray(freqs, dtype=float)
-    z = _odd_series(omega, SKIN)
+    z = _odd_series(omega, skin_for(loss_db))
     y = _odd_shunt(omega)
     with np.errstate(divide="ignore", invalid="ignore"):
         l_total = np.where(omega > 0, z.imag / omega, np.nan)
@@ -123,14 +136,14 @@ def rlgc(freqs):
     return z.real, l_total, y.real, c_total
 
 
-def abcd(freqs):
+def abcd(freqs, loss_db=LOSS_DB):
     """Differential ABCD matrix of the analytic line."""
-    return _abcd(freqs, SKIN)
+    return _abcd(freqs, skin_for(loss_db))
 
 
-def sdd21(freqs):
+def sdd21(freqs, loss_db=LOSS_DB):
     """Mixed-mode SDD21 of the analytic line, 100 ohm differential ports."""
-    return _s21(*abcd(freqs))
+    return _s21(*abcd(freqs, loss_db))
 
 
 # PULSE
@@ -212,21 +225,23 @@ def _has_lump(section):
     return section % LUMP == LUMP // 2 + 1 or LUMP == 1
 
 
-def _skin_blocks():
-    """R||L blocks (ohm/m, rad/s) whose series sum follows SKIN*sqrt(j w).
+@functools.lru_cache(maxsize=None)
+def _skin_blocks(loss_db=LOSS_DB):
+    """R||L blocks (ohm/m, rad/s) whose series sum follows the skin law of the line with loss_db.
 
     Each pass refits them to the skin law less the loss the whole ladder
     shows over the line (a discrete ladder loses slightly more than the line
     as f approaches its section and lump rates).
     """
     poles = 2 * math.pi * np.logspace(math.log10(SKIN_POLE_LOW), math.log10(SKIN_POLE_HIGH), SKIN_POLES)
+    skin = skin_for(loss_db)
     omega = 2 * math.pi * np.logspace(5, math.log10(1.3 * F_MAX), 300)
-    law = SKIN * np.sqrt(1j * omega)
+    law = skin * np.sqrt(1j * omega)
     basis = 1j * omega[:, None] / (1j * omega[:, None] + poles[None, :])
     weight = 1 / np.abs(R_DC + law)
     check = np.linspace(10e6, 1.3 * F_MAX, 200)
     excess = np.zeros_like(check)
-    line = sdd21(check)
+    line = sdd21(check, loss_db)
     for _ in range(SKIN_PASSES + 1):
         target = law * (1 - np.interp(omega, 2 * math.pi * check, excess))
         lhs = np.vstack([(basis * weight[:, None]).real, (basis * weight[:, None]).imag])
@@ -234,15 +249,15 @@ def _skin_blocks():
         resistances = np.linalg.lstsq(lhs, rhs, rcond=None)[0]
         ladder = _ladder_s21(check, resistances, poles)
         extra_r = 2 * Z_ODD * -np.log(np.abs(ladder / line)) / LENGTH
-        excess = excess + extra_r / (SKIN * np.sqrt(2 * math.pi * check / 2))
+        excess = excess + extra_r / (skin * np.sqrt(2 * math.pi * check / 2))
     if np.any(resistances <= 0):
         raise ValueError("skin fit gave a non-positive resistance")
     return resistances, poles
 
 
-def ladder_sdd21(freqs):
+def ladder_sdd21(freqs, loss_db=LOSS_DB):
     """SDD21 of the generated ladder by an odd-mode cascade (no ngspice)."""
-    return _ladder_s21(freqs, *_skin_blocks())
+    return _ladder_s21(freqs, *_skin_blocks(loss_db))
 
 
 # NETLIST
@@ -250,7 +265,9 @@ def _fmt(value):
     return "%.6g" % value
 
 
-def netlist_text():
+def netlist_text(name="channel"):
+    """The ladder of LADDERS[name] as subcircuit name."""
+    loss_db = LADDERS[name]
     if SECTIONS % LUMP:
         raise ValueError("SECTIONS must be a multiple of LUMP")
     dx = LENGTH / SECTIONS
@@ -262,26 +279,26 @@ def netlist_text():
     c_ground = TAU / Z_EVEN
     c_mutual = (TAU / Z_ODD - TAU / Z_EVEN) / 2
     inf_share = c_inf / c_odd
-    skin_r, skin_poles = _skin_blocks()
+    skin_r, skin_poles = _skin_blocks(loss_db)
     debye_poles, debye_c = _debye_branches()
     debye_share = debye_c / c_odd
 
-    r_1g, _, _, _ = rlgc([1e9])
-    r_5g, _, _, _ = rlgc([5e9])
+    r_1g, _, _, _ = rlgc([1e9], loss_db)
+    r_5g, _, _, _ = rlgc([5e9], loss_db)
     out = [
         "* channel: coupled differential RLGC ladder, FR4-like stripline",
         "* Generated by channel/gen_channel.py; do not edit by hand.",
         "* length %.1f mm, delay %.3f ns at 5 GHz, Zdiff %.0f ohm, Zcommon %.0f ohm, SDD21(5 GHz) %.1f dB"
-        % (LENGTH * 1e3, phase_delay(F_LOSS) * 1e9, 2 * Z_ODD, Z_EVEN / 2, LOSS_DB),
+        % (LENGTH * 1e3, phase_delay(F_LOSS, loss_db) * 1e9, 2 * Z_ODD, Z_EVEN / 2, loss_db),
         "* per line: L %.4g nH/m, k %.4f, Cg %.4g pF/m, Cm %.4g pF/m at 5 GHz"
         % (l_self * 1e9, coupling, c_ground * 1e12, c_mutual * 1e12),
         "* R %.4g ohm/m + %.4g ohm/m sqrt(j w): %.4g ohm/m at 1 GHz, %.4g at 5 GHz"
-        % (R_DC, SKIN, r_1g[0], r_5g[0]),
+        % (R_DC, skin_for(loss_db), r_1g[0], r_5g[0]),
         "* dielectric: eps %.2f, tan delta %.3f at 5 GHz, Djordjevic-Sarkar %g MHz to %g GHz"
         % (EPS_EFF, TAN_DELTA, F_DIEL_LOW / 1e6, F_DIEL_HIGH / 1e9),
         "* %d LC sections of %.3f mm, loss lumped every %d: %d R||L skin blocks, %d Debye branches"
         % (SECTIONS, dx * 1e3, LUMP, SKIN_POLES, len(debye_c)),
-        ".subckt channel inp inn outp outn gnd",
+        ".subckt %s inp inn outp outn gnd" % name,
     ]
 
     def series_loss(line, index):
@@ -320,13 +337,13 @@ def netlist_text():
     for line, port in (("p", "outp"), ("n", "outn")):
         out.append("l%s%d %s %s %s" % (line, SECTIONS + 1, prev[line], port, _fmt(l_self * dx / 2)))
     out.append("k%d lp%d ln%d %s" % (SECTIONS + 1, SECTIONS + 1, SECTIONS + 1, _fmt(coupling)))
-    out.append(".ends channel")
+    out.append(".ends %s" % name)
     return "\n".join(out) + "\n"
 
 
-def write_netlist(path=NETLIST):
+def write_netlist(path=NETLIST, name="channel"):
     with open(path, "w") as handle:
-        handle.write(netlist_text())
+        handle.write(netlist_text(name))
 
 
 # NGSPICE
@@ -376,19 +393,19 @@ _PORTS = """vsp sp 0 {source_p}
 vsn sn 0 {source_n}
 rsp sp inp 50
 rsn sn inn 50
-xchannel inp inn outp outn 0 channel
+xchannel inp inn outp outn 0 {subckt}
 rlp outp 0 50
 rln outn 0 50
 """
 
 
-def simulate_sdd21(netlist=NETLIST, f_step=50e6, f_stop=F_MAX):
+def simulate_sdd21(netlist=NETLIST, f_step=50e6, f_stop=F_MAX, subckt="channel"):
     """The ladder's SDD21 from an ngspice AC run, 50 ohm per side each end."""
     points = int(round(f_stop / f_step))
     with tempfile.TemporaryDirectory() as workdir:
         out = os.path.join(workdir, "sdd21.txt")
         deck = "channel sdd21\n.include %s\n" % os.path.abspath(netlist)
-        deck += _PORTS.format(source_p="dc 0 ac 0.5", source_n="dc 0 ac 0.5 180")
+        deck += _PORTS.format(source_p="dc 0 ac 0.5", source_n="dc 0 ac 0.5 180", subckt=subckt)
         deck += ".control\nset num_threads=1\nac lin %d %g %g\n" % (points, f_step, points * f_step)
         deck += "let sdd21 = 2*(v(outp)-v(outn))\nwrdata %s sdd21\n.endc\n.end\n" % out
         run_deck(deck, workdir)
@@ -397,7 +414,7 @@ def simulate_sdd21(netlist=NETLIST, f_step=50e6, f_stop=F_MAX):
 
 
 def simulate_pulse(netlist=NETLIST, ui=100e-12, edge=30e-12, amplitude=1.0, start=100e-12,
-                   stop=3.5e-9, step=1e-12):
+                   stop=3.5e-9, step=1e-12, subckt="channel"):
     """The ladder's far-end differential pulse from an ngspice transient run."""
     times = [0.0, start, start + edge, start + ui, start + ui + edge]
     levels = [0.0, 0.0, amplitude, amplitude, 0.0]
@@ -408,7 +425,7 @@ def simulate_pulse(netlist=NETLIST, ui=100e-12, edge=30e-12, amplitude=1.0, star
     with tempfile.TemporaryDirectory() as workdir:
         out = os.path.join(workdir, "pulse.txt")
         deck = "channel pulse\n.include %s\n" % os.path.abspath(netlist)
-        deck += _PORTS.format(source_p=pwl(1), source_n=pwl(-1))
+        deck += _PORTS.format(source_p=pwl(1), source_n=pwl(-1), subckt=subckt)
         deck += ".control\nset num_threads=1\ntran %g %g 0 %g\n" % (step, stop, step)
         deck += "let vout = v(outp)-v(outn)\nwrdata %s vout\n.endc\n.end\n" % out
         run_deck(deck, workdir)
@@ -441,11 +458,11 @@ def compare_pulse(times, measured, reference):
     return {"error": float(error[worst]), "error_at": float(times[worst]), "peak_shift": float(shift)}
 
 
-def check_sdd21(freqs, measured):
-    """Failures of a measured SDD21 against the analytic line (empty: pass)."""
+def check_sdd21(freqs, measured, loss_db=LOSS_DB):
+    """Failures of a measured SDD21 against the analytic line with loss_db at F_LOSS (empty: pass)."""
     failures = []
     freqs = np.asarray(freqs, dtype=float)
-    found = compare_sdd21(freqs, measured, sdd21(freqs))
+    found = compare_sdd21(freqs, measured, sdd21(freqs, loss_db))
     if abs(found["db"]) > TOL_DB:
         failures.append("magnitude off by %.3f dB at %.3g Hz" % (found["db"], found["db_at"]))
     if abs(found["deg"]) > TOL_DEG:
@@ -455,7 +472,7 @@ def check_sdd21(freqs, measured):
         failures.append("no point at %.3g Hz" % F_LOSS)
     else:
         loss = 20 * np.log10(np.abs(np.asarray(measured)[near][0]))
-        if abs(loss - LOSS_DB) > TOL_LOSS_DB:
+        if abs(loss - loss_db) > TOL_LOSS_DB:
             failures.append("SDD21 at %.3g Hz is %.3f dB" % (F_LOSS, loss))
     return failures
 
@@ -471,10 +488,10 @@ def check_pulse(times, measured, reference):
     return failures
 
 
-def phase_delay(freq):
+def phase_delay(freq, loss_db=LOSS_DB):
     """Phase delay of the analytic line at one frequency (s)."""
     grid = np.linspace(0.0, freq, 2001)[1:]
-    phase = np.unwrap(np.angle(sdd21(grid)))
+    phase = np.unwrap(np.angle(sdd21(grid, loss_db)))
     return -phase[-1] / (2 * math.pi * freq)
 
 
@@ -508,12 +525,12 @@ def plot(path, netlist=NETLIST):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--plot", help="also draw SDD21 to this PNG")
+    parser.add_argument("--plot", help="also draw the first ladder's SDD21 to this PNG")
     args = parser.parse_args()
-    write_netlist(args.netlist)
+    for name in LADDERS:
+        write_netlist(netlist_path(name), name)
     if args.plot:
-        plot(args.plot, args.netlist)
+        plot(args.plot, NETLIST)
 
 
 if __name__ == "__main__":

@@ -22,10 +22,10 @@ START = 100e-12
 _CACHE = {}
 
 
-def _ac():
-    if "ac" not in _CACHE:
-        _CACHE["ac"] = channel.simulate_sdd21()
-    return _CACHE["ac"]
+def _ac(name):
+    if name not in _CACHE:
+        _CACHE[name] = channel.simulate_sdd21(channel.netlist_path(name), subckt=name)
+    return _CACHE[name]
 
 
 def _expect_value_error(call):
@@ -36,17 +36,18 @@ def _expect_value_error(call):
     raise AssertionError("no ValueError")
 
 
-# GENERATED NETLIST
-def test_netlist_is_current():
-    with open(channel.NETLIST) as handle:
-        assert handle.read() == channel.netlist_text(), "channel.sp differs from its generator"
+# GENERATED NETLISTS
+# each check runs on every ladder of the generator (the 14 dB channel and the 18 dB one)
+def _netlist_is_current(name):
+    with open(channel.netlist_path(name)) as handle:
+        assert handle.read() == channel.netlist_text(name), "%s.sp differs from its generator" % name
 
 
-def test_netlist_holds_plain_rlck_only():
-    with open(channel.NETLIST) as handle:
+def _netlist_holds_plain_rlck_only(name):
+    with open(channel.netlist_path(name)) as handle:
         lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
-    assert lines[0] == [".subckt", "channel", "inp", "inn", "outp", "outn", "gnd"]
-    assert lines[-1] == [".ends", "channel"]
+    assert lines[0] == [".subckt", name, "inp", "inn", "outp", "outn", "gnd"]
+    assert lines[-1] == [".ends", name]
     kinds = {fields[0][0] for fields in lines[1:-1]}
     assert kinds <= set("rlck"), kinds
     for fields in lines[1:-1]:
@@ -67,39 +68,75 @@ def test_analytic_line_meets_its_targets():
     assert abs(dc - 100 / (100 + channel.R_DC * channel.LENGTH)) < 1e-4   # 2 x R l against 200 ohm
 
 
+def test_lossier_line_differs_in_its_conductor_loss_only():
+    assert set(channel.LADDERS) == {"channel", "channel_18db"}
+    loss = 20 * math.log10(abs(channel.sdd21([channel.F_LOSS], -18.0)[0]))
+    assert abs(loss + 18.0) < 0.01, loss
+    # skin loss in dB grows with the coefficient: 18 dB needs more than 14 dB's, less than twice it
+    assert 1.2 < channel.skin_for(-18.0) / channel.SKIN < 2.0
+    r14, l14, g14, c14 = channel.rlgc([1e9, 4e9])
+    r18, l18, g18, c18 = channel.rlgc([1e9, 4e9], -18.0)
+    assert np.all(r18 > r14) and np.allclose(g18, g14) and np.allclose(c18, c14)
+    assert abs(channel.sdd21([0.0], -18.0)[0] - channel.sdd21([0.0])[0]) < 1e-4      # same DC resistance
+    assert 0.95e-9 < channel.phase_delay(channel.F_LOSS, -18.0) < 1.1e-9
+
+
 # LADDER IN NGSPICE
-def test_ladder_follows_line_to_15ghz():
-    freqs, measured = _ac()
+def _ladder_follows_line_to_15ghz(name):
+    freqs, measured = _ac(name)
     assert freqs[0] <= 50e6 and freqs[-1] >= channel.F_MAX * 0.999
-    assert channel.check_sdd21(freqs, measured) == []
-    found = channel.compare_sdd21(freqs, measured, channel.sdd21(freqs))
-    print("sdd21 worst: %.3f dB at %.3g Hz, %.2f deg at %.3g Hz"
-          % (found["db"], found["db_at"], found["deg"], found["deg_at"]))
+    assert channel.check_sdd21(freqs, measured, channel.LADDERS[name]) == []
+    found = channel.compare_sdd21(freqs, measured, channel.sdd21(freqs, channel.LADDERS[name]))
+    print("%s sdd21 worst: %.3f dB at %.3g Hz, %.2f deg at %.3g Hz"
+          % (name, found["db"], found["db_at"], found["deg"], found["deg_at"]))
 
 
-def test_ladder_loss_at_5ghz():
-    freqs, measured = _ac()
+def _ladder_loss_at_5ghz(name):
+    freqs, measured = _ac(name)
     at = int(np.argmin(np.abs(freqs - channel.F_LOSS)))
     assert abs(freqs[at] - channel.F_LOSS) < 1.0
     loss = 20 * math.log10(abs(measured[at]))
-    print("sdd21_5ghz = %.3f" % loss)
-    assert abs(loss - channel.LOSS_DB) <= channel.TOL_LOSS_DB
+    print("%s sdd21_5ghz = %.3f" % (name, loss))
+    assert abs(loss - channel.LADDERS[name]) <= channel.TOL_LOSS_DB
 
 
-def test_ladder_matches_numpy_cascade():
-    freqs, measured = _ac()
-    found = channel.compare_sdd21(freqs, measured, channel.ladder_sdd21(freqs))
+def _ladder_matches_numpy_cascade(name):
+    freqs, measured = _ac(name)
+    found = channel.compare_sdd21(freqs, measured, channel.ladder_sdd21(freqs, channel.LADDERS[name]))
     assert abs(found["db"]) < 0.01 and abs(found["deg"]) < 0.1, found
 
 
-def test_ladder_pulse_matches_fft_of_line():
-    times, measured = channel.simulate_pulse(ui=UI, edge=EDGE, amplitude=1.0, start=START)
-    reference = channel.pulse_response(times, ui=UI, edge=EDGE, amplitude=1.0, start=START)
+def _ladder_pulse_matches_fft_of_line(name):
+    loss_db = channel.LADDERS[name]
+    times, measured = channel.simulate_pulse(channel.netlist_path(name), ui=UI, edge=EDGE, amplitude=1.0,
+                                             start=START, subckt=name)
+    reference = channel.pulse_response(times, ui=UI, edge=EDGE, amplitude=1.0, start=START,
+                                       transfer=lambda f: channel.sdd21(f, loss_db))
     found = channel.compare_pulse(times, measured, reference)
-    print("pulse worst: %.4f of peak at %.4g s, peak shift %.3g s"
-          % (found["error"], found["error_at"], found["peak_shift"]))
+    print("%s pulse worst: %.4f of peak at %.4g s, peak shift %.3g s"
+          % (name, found["error"], found["error_at"], found["peak_shift"]))
     assert channel.check_pulse(times, measured, reference) == []
-    assert 0.3 < measured.max() < 0.5
+    return measured.max()
+
+
+def test_ladder_pulses_match_fft_of_their_lines():
+    # a 1 V, 100 ps pulse: about 0.4 V through 14 dB, and lower through 18 dB
+    peaks = {name: _ladder_pulse_matches_fft_of_line(name) for name in channel.LADDERS}
+    assert 0.3 < peaks["channel"] < 0.5
+    assert 0.2 < peaks["channel_18db"] < 0.9 * peaks["channel"]
+
+
+def _per_ladder(check):
+    for name in channel.LADDERS:
+        def test(check=check, name=name):
+            return check(name)
+        test.__name__ = "test" + check.__name__ + "_" + name
+        globals()[test.__name__] = test
+
+
+for _check in (_netlist_is_current, _netlist_holds_plain_rlck_only, _ladder_follows_line_to_15ghz,
+               _ladder_loss_at_5ghz, _ladder_matches_numpy_cascade):
+    _per_ladder(_check)
 
 
 # MEASUREMENT CODE: KNOWN ANSWERS

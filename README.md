@@ -79,7 +79,7 @@ met yet, and every part not built yet, are listed in signoff/pending.
 | `make rtl-synth`, `make rtl-lint` | Yosys synthesis (read_slang) and Verilator lint of the logic |
 | `make offset` | the mismatch runs of rows sampler_offset and pd_offset (16 samples at tt, hours of CPU: outside CI) |
 | `make lane-behavioural` | the lane on behavioural stand-ins (never in CI); `TRANSISTOR="ctle vco"` swaps blocks in |
-| `make tables`, `make channel` | regenerate the gm/ID and fT tables and the channel ladder |
+| `make tables`, `make channel` | regenerate the gm/ID and fT tables and the channel ladders (14 dB, and 18 dB for the loss margin) |
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
 numpy, matplotlib and pytest, Verilator 5, Icarus Verilog, Yosys, a C++17 compiler, and
