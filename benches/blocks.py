@@ -126,13 +126,15 @@ class Blocks:
             "xmixq yp yn loqp loqn bip bin ib_mixq vcc 0 mixer",
         ])
 
-    def front_end(self, boost, analysis):
-        return "\n".join([
+    def front_end(self, boost, analysis, channel="channel"):
+        """channel: a ladder subcircuit of channel/, each in its own file of that name."""
+        extra = [] if channel == "channel" else [f'.include "{ROOT / "channel" / (channel + ".sp")}"']
+        return "\n".join(extra + [
             self.supplies(),
             self.shifted(["b0", "b1", "b2", "sq"], self.code(boost, 3) + [0]),
             f"vfp fp 0 dc {{0.8*vcc}} {analysis[0]}", f"vfn fn 0 dc {{0.8*vcc}} {analysis[1]}",
             "rfp fp chp 50", "rfn fn chn 50",
-            "xch chp chn padp padn 0 channel",
+            f"xch chp chn padp padn 0 {channel}",
             "xterm padp padn rxp rxn vtt vcc 0 term",
             "xctle rxp rxn yp yn b0h b1h b2h sqh ib_ctle vcc 0 ctle",
             "vckp ckp 0 {vcc-0.2}", "vckn ckn 0 {vcc-0.2}", "vlo lo 0 {vcc-0.2}",
@@ -174,11 +176,12 @@ class Blocks:
         return points
 
     # FRONT END
-    def pulses(self, ui):
+    def pulses(self, ui, channel="channel"):
         """Differential CTLE output for one far-end UI pulse of 0.8 V open circuit (0.4 V into the line), per boost."""
         def one(boost):
-            body = self.front_end(boost, ("ac 0.5", "ac -0.5")) + "\n.ac dec 40 1e7 40e9"
-            data = self.sim(f"ctle_b{boost}", body, ["v(yp)", "v(yn)"])
+            body = self.front_end(boost, ("ac 0.5", "ac -0.5"), channel) + "\n.ac dec 40 1e7 40e9"
+            name = f"ctle_b{boost}" if channel == "channel" else f"ctle_{channel}_b{boost}"
+            data = self.sim(name, body, ["v(yp)", "v(yn)"])
             return pulse_from_ac(data["frequency"].real, data["v(yp)"] - data["v(yn)"], ui, EDGE)
 
         grid = np.arange(0.0, PULSE_SPAN, ui / SAMPLES_PER_UI)
@@ -254,11 +257,14 @@ class Blocks:
         return [vref for vref, _ in levels], levels[0][1]
 
     def comparator(self, common):
-        """Threshold of one comparator at trim 16 and its shift per trim code (trims 16 and 20).
+        """Threshold of one comparator at trim 16, its shift per trim code (trims 16 and 20), and its clock-to-q.
 
-        A slow input ramp across +-60 mV about the given common mode is read at every clk250 edge;
-        at ss_hot the threshold sits about 30 mV off zero (no mismatch), so the ramp spans the trim's
-        whole reach. At 0.6 V the pMOS pair is off at ss_cold, where the baseband sits near 0.5 V.
+        A slow input ramp across +-60 mV about the given common mode is decided at every clk250 rise
+        and read just before the next rise, where the logic captures it (q settles up to about 2.5 ns
+        after the rise at the slow corners, past the fall); at ss_hot the threshold sits about 30 mV off
+        zero (no mismatch), so the ramp spans the trim's whole reach. At 0.6 V the pMOS pair is off at
+        ss_cold, where the baseband sits near 0.5 V. The clock-to-q is the slowest of both runs, from
+        decisions near the threshold among them.
         """
         span, count = 0.12, 60
         period = 4e-9
@@ -278,14 +284,14 @@ class Blocks:
                 f".tran 20p {count * period}", ".options method=gear rshunt=1e9"])
             data = self.sim(f"trim_{trim}", body, ["v(q)", "v(inp)", "v(inn)", "v(clk)"])
             t = data["time"]
-            falls = crossings(t, data["v(clk)"], rising=False, level=self.vdd / 2)
-            falls = falls[falls > period]
-            decided = np.interp(falls - 50e-12, t, data["v(q)"]) > self.vdd / 2
-            inputs = np.interp(falls - 50e-12, t, data["v(inp)"] - data["v(inn)"])
-            return step_edge(inputs, decided)
+            rises = crossings(t, data["v(clk)"], rising=True, level=self.vdd / 2)
+            rises = rises[rises > period]
+            decided = np.interp(rises[1:] - 50e-12, t, data["v(q)"]) > self.vdd / 2
+            inputs = np.interp(rises[:-1], t, data["v(inp)"] - data["v(inn)"])
+            return step_edge(inputs, decided), clock_to_q(t, data["v(clk)"], data["v(q)"], self.vdd / 2)
 
-        centre, high = self.parallel(threshold, (TRIM_MID, TRIM_MID + 4))
-        return centre, (centre - high) / 4
+        (centre, delay_centre), (high, delay_high) = self.parallel(threshold, (TRIM_MID, TRIM_MID + 4))
+        return centre, (centre - high) / 4, max(delay_centre, delay_high)
 
     # CLOCK PHASES
     def ck_delay(self, band, dac, pick, ui):
@@ -360,6 +366,20 @@ def step_edge(inputs, decided):
     return float((inputs[k - 1] + inputs[k]) / 2)
 
 
+def clock_to_q(time, clock, q, level):
+    """Largest delay from a clock rise to the next crossing of q, either way, both at level."""
+    rises = crossings(time, clock, rising=True, level=level)
+    edges = np.sort(np.concatenate([crossings(time, q, rising=True, level=level),
+                                    crossings(time, q, rising=False, level=level)]))
+    if len(rises) == 0:
+        raise SimulationError("no clock rise to time the comparator's output from")
+    edges = edges[edges > rises[0]]
+    if len(edges) == 0:
+        raise SimulationError("the comparator's output never changed after a clock rise")
+    before = rises[np.searchsorted(rises, edges) - 1]
+    return float(np.max(edges - before))
+
+
 def fit_two_poles(freqs, response, low=1e6):
     """Two real poles (p1 <= p2, Hz) fitting |H(f)| / |H(low)|, by a coarse then a fine search in log steps."""
     freqs, magnitude = np.asarray(freqs), np.abs(np.asarray(response))
@@ -388,7 +408,7 @@ def measure(blocks, log=print):
     mixer = blocks.mixer()
     poles = blocks.mixer_poles()
     vref, common = blocks.vref_table()
-    offset, trim = blocks.comparator(common)
+    offset, trim, clock_q = blocks.comparator(common)
     band = min(BANDS_MEASURED, key=lambda b: abs(vco[b, DAC_MID] - F_TARGET))
     pi, lo_q = blocks.pi_table(band, DAC_MID, ui)
     aperture = blocks.aperture(ui)
@@ -399,7 +419,7 @@ def measure(blocks, log=print):
         "corner": blocks.corner, "ui": ui, "pulse_step": ui / SAMPLES_PER_UI, "pulses": pulses,
         "mixer_gain": mixer["gain"], "mixer_delay": mixer["delay"], "mixer_poles": poles,
         "mixer_offset": mixer["offset"], "lo_q_delay": lo_q, "vref": vref, "trim_step": trim,
-        "cmp_offset": [offset] * 6, "vco": vco, "pi": pi, "aperture": (aperture["rise"], aperture["fall"]),
+        "cmp_offset": [offset] * 6, "cmp_clk_to_q": clock_q, "vco": vco, "pi": pi, "aperture": (aperture["rise"], aperture["fall"]),
         "sampler_offset": 0.0}
 
 
@@ -415,7 +435,8 @@ def write_params(params, path, note):
               f"lo_q_delay {params['lo_q_delay']:.6e}",
               "vref " + " ".join(f"{v:.6e}" for v in params["vref"]),
               f"trim_step {params['trim_step']:.6e}",
-              "cmp_offset " + " ".join(f"{v:.6e}" for v in params["cmp_offset"])]
+              "cmp_offset " + " ".join(f"{v:.6e}" for v in params["cmp_offset"]),
+              f"cmp_clk_to_q {params['cmp_clk_to_q']:.6e}"]
     lines += [f"vco {band} {dac} {f:.9e}" for (band, dac), f in sorted(params["vco"].items())]
     lines += [f"pi {code} {delay:.6e}" for code, delay in sorted(params["pi"].items())]
     lines += ["aperture " + " ".join(f"{v:.6e}" for v in params["aperture"]),

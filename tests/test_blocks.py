@@ -45,14 +45,15 @@ def test_parameter_file_keys(tmp_path):
               "pulses": {boost: np.linspace(0, 0.1 * (boost + 1), 5) for boost in range(8)},
               "mixer_gain": 6.5, "mixer_delay": 13.8e-12, "mixer_poles": (3.4e8, 3.5e8), "mixer_offset": (0.0, 0.0),
               "lo_q_delay": 48e-12, "vref": [4e-3 * (k + 1) for k in range(8)], "trim_step": 3.5e-3,
-              "cmp_offset": [0.0] * 6, "vco": {(7, 2048): 4.95e9, (7, 0): 4.7e9}, "pi": {0: 0.4e-12, 15: 152e-12},
+              "cmp_offset": [0.0] * 6, "cmp_clk_to_q": 1.3e-9, "vco": {(7, 2048): 4.95e9, (7, 0): 4.7e9}, "pi": {0: 0.4e-12, 15: 152e-12},
               "aperture": (-14e-12, -6.4e-12), "sampler_offset": 0.0}
     path = tmp_path / "params.txt"
     write_params(params, path, "test")
     lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     keys = [line[0] for line in lines]
     for key in ("corner", "ui", "pulse_step", "mixer_gain", "mixer_delay", "mixer_poles", "mixer_offset",
-                "lo_q_delay", "vref", "trim_step", "cmp_offset", "aperture", "sampler_offset", "demux_latency"):
+                "lo_q_delay", "vref", "trim_step", "cmp_offset", "cmp_clk_to_q", "aperture", "sampler_offset",
+                "demux_latency"):
         assert keys.count(key) == 1, key
     assert [line[0] for line in lines if line[0].startswith("pulse_b")] == [f"pulse_b{k}" for k in range(8)]
     vco = [line for line in lines if line[0] == "vco"]
@@ -74,3 +75,36 @@ def test_step_edge_without_a_step_fails():
     from spice import SimulationError
     with pytest.raises(SimulationError):
         step_edge(np.linspace(-0.06, 0.06, 61), np.zeros(61, dtype=bool))
+
+
+def clocked_output(delays, period=4e-9, step=5e-12):
+    """A 1.2 V clock rising at 2 ns + k period, and q toggling the given delays after rises 1, 2, ..."""
+    t = np.arange(0, (len(delays) + 2) * period + 2e-9, step)
+    clock = np.where(((t - 2e-9) % period) < period / 2, 1.2, 0.0) * (t >= 2e-9)
+    q = np.zeros_like(t)
+    level = 0.0
+    edges = [2e-9 + (k + 1) * period + d for k, d in enumerate(delays)]
+    for edge in edges:
+        level = 1.2 - level
+        q[t >= edge] = level
+    return t, clock, q
+
+
+def test_clock_to_q_takes_the_slowest_edge_either_way():
+    from blocks import clock_to_q
+    # the largest in either order and on either q edge; one edge past the fall (2.4 ns of a 4 ns period)
+    for delays in ([0.8e-9, 2.4e-9, 1.3e-9], [1.3e-9, 0.8e-9, 2.4e-9]):
+        t, clock, q = clocked_output(delays)
+        assert clock_to_q(t, clock, q, 0.6) == pytest.approx(2.4e-9, abs=10e-12)
+    t, clock, q = clocked_output([0.7e-9, 0.7e-9])
+    assert clock_to_q(t, clock, q, 0.6) == pytest.approx(0.7e-9, abs=10e-12)
+
+
+def test_clock_to_q_without_an_edge_fails():
+    from blocks import clock_to_q
+    from spice import SimulationError
+    t, clock, q = clocked_output([])
+    with pytest.raises(SimulationError):
+        clock_to_q(t, clock, q, 0.6)
+    with pytest.raises(SimulationError):
+        clock_to_q(t, np.zeros_like(t), q, 0.6)
