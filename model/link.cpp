@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
+#include <string>
 
 namespace {
 
@@ -72,6 +74,7 @@ void Link::start_measurement() {
     delay_sum = 0.0;
     delay_count = 0;
     angle_cos = angle_sin = 0.0;
+    statistics = BasebandStatistics();
     first_rise = last_rise = -1.0;
     rises_measured = 0;
     dac_min = 4096;
@@ -125,13 +128,14 @@ void Link::step() {
         last_edge = static_cast<int64_t>(std::floor(theta / M_PI));
         if (phase_shift_armed) apply_phase_shift();
     }
-    if (!pin.rx_rstn && !pin.clk250) clk250_edge(true);
+    if (!pin.rx_rstn && !pin.clk250) clk250_edge(true, now);
 
     far.advance_to(now + 1e-9 + std::max(0.0, -mixer.delay()));
     front.set(pin.boost, pin.squelch);
 
-    Event events[8];
+    Event events[9];
     int count = 0;
+    if (settles_at >= 0.0 && settles_at <= now) events[count++] = {settles_at, COMPARATORS_SETTLED};
     if (running) {
         vco_frequency = vco.step(pin.band, pin.dac);
         highest_frequency = std::max(highest_frequency, vco_frequency);
@@ -159,7 +163,7 @@ void Link::step() {
         dac_sum += pin.dac;
         ++dac_count;
     }
-    while (next_reference <= now && count < 8) {
+    while (next_reference <= now && count < 9) {
         events[count++] = {next_reference, REFERENCE};
         next_reference += reference_half_period;
     }
@@ -170,6 +174,7 @@ void Link::step() {
         case CK_RISE: ck_rise(events[i].time); break;
         case CK_FALL: ck_fall(events[i].time); break;
         case REFERENCE: reference_edge(); break;
+        case COMPARATORS_SETTLED: comparators_settled(); break;
         }
     }
 
@@ -195,7 +200,7 @@ void Link::ck_rise(double t) {
     ++rises_measured;
 
     bool before = divider.clock();
-    if (divider.rise(pin.rx_rstn) || divider.clock() != before) clk250_edge(divider.clock());
+    if (divider.rise(pin.rx_rstn) || divider.clock() != before) clk250_edge(divider.clock(), t);
 }
 
 void Link::ck_fall(double t) {
@@ -203,28 +208,47 @@ void Link::ck_fall(double t) {
     demux.decision(rise_count, true, sampler.decide(front.output(instant, far)));
 }
 
-// comparators decide while clk250 is high and reset while it is low; demux15 launches on the fall
-void Link::clk250_edge(bool rising) {
+// the comparators decide on a and b at the clk250 rise and their SR latches hold q from a clock-to-q delay
+// after it until the same delay after the next rise; the logic captures q at the rise, before it changes;
+// demux15 launches on the fall
+void Link::clk250_edge(bool rising, double t) {
     if (!pin.rx_rstn) divider.hold();
     if (rising) {
+        if (settles_at >= 0.0)
+            throw std::runtime_error("a comparator decision had not settled at the next clk250 rise (clock-to-q " +
+                                     std::to_string(comparators.clock_to_q() * 1e12) + " ps)");
         pin.clk250 = true;
         evaluate();
         double a = mixer.a(), b = mixer.b();
-        pin.comparator = comparators.decide(a, b, pin.vref_code, pin.trim);
+        settling = comparators.decide(a, b, pin.vref_code, pin.trim);
+        settles_at = t + comparators.clock_to_q();
         double level = comparators.threshold(pin.vref_code);
-        if (std::abs(a) > level || std::abs(b) > level) {
+        bool a_outside = std::abs(a) > level, b_outside = std::abs(b) > level;
+        if (a_outside || b_outside) {
             double angle = 2.0 * std::atan2(b, a);
             angle_cos += std::cos(angle);
             angle_sin += std::sin(angle);
         }
-        evaluate();
+        ++statistics.decisions;
+        statistics.either_outside += a_outside || b_outside;
+        statistics.both_outside += a_outside && b_outside;
+        statistics.sum_a += a;
+        statistics.sum_a2 += a * a;
+        statistics.sum_b += b;
+        statistics.sum_b2 += b * b;
+        statistics.vref = level;
     } else {
         pin.clk250 = false;
         evaluate();
-        pin.comparator = {};
         pin.rx_data = demux.word(rise_count);
         evaluate();
     }
+}
+
+void Link::comparators_settled() {
+    settles_at = -1.0;
+    pin.comparator = settling;
+    evaluate();
 }
 
 void Link::reference_edge() {

@@ -1,4 +1,6 @@
 #pragma once
+#include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <string>
@@ -24,6 +26,24 @@ struct LinkSettings {
     double decision_noise = 1e-3;      // comparator and sampler input noise, rms
     uint64_t seed = 1;
     double trace_interval = 0.0;       // 0: no trace
+};
+
+// a and b at the comparators' decisions since start_measurement
+struct BasebandStatistics {
+    int64_t decisions = 0, either_outside = 0, both_outside = 0;
+    double sum_a = 0.0, sum_a2 = 0.0, sum_b = 0.0, sum_b2 = 0.0, vref = 0.0;
+
+    // sqrt((var(a) + var(b)) / 2)
+    double rms() const {
+        if (decisions < 2) return 0.0;
+        double n = static_cast<double>(decisions);
+        double var_a = sum_a2 / n - (sum_a / n) * (sum_a / n);
+        double var_b = sum_b2 / n - (sum_b / n) * (sum_b / n);
+        return std::sqrt(std::max(0.0, (var_a + var_b) / 2.0));
+    }
+    // shares of decisions with |a| or |b| over VREF (the PD keeps them) and with both over it (the FD's)
+    double either_share() const { return decisions ? double(either_outside) / decisions : 0.0; }
+    double both_share() const { return decisions ? double(both_outside) / decisions : 0.0; }
 };
 
 // phase: sampling instant after the middle of the sampled bit's pulse
@@ -62,6 +82,7 @@ public:
     void start_measurement();
     double sampling_delay() const;    // mean time from a bit's launch to the CK rise that samples it
     double baseband_angle() const;    // mean angle of u = a + jb, mod pi, over decisions outside the dead zone
+    const BasebandStatistics &baseband() const { return statistics; }
     double ck_frequency() const;
     double data_rate() const { return 1.0 / far.period(); }
     double frequency_error_ppm() const { return (2.0 * vco_frequency / data_rate() - 1.0) * 1e6; }
@@ -78,7 +99,7 @@ public:
     double cursor() const { return front.cursor(); }
 
 private:
-    enum EventKind { CK_RISE, CK_FALL, REFERENCE };
+    enum EventKind { CK_RISE, CK_FALL, REFERENCE, COMPARATORS_SETTLED };
     struct Event {
         double time;
         EventKind kind;
@@ -88,7 +109,8 @@ private:
     void evaluate();
     void ck_rise(double t);
     void ck_fall(double t);
-    void clk250_edge(bool rising);
+    void clk250_edge(bool rising, double t);
+    void comparators_settled();
     void reference_edge();
     void apply_phase_shift();
     double ck_phase(double phi, double f) const;
@@ -123,6 +145,9 @@ private:
     bool phase_shift_armed = false;
     double phase_shift_share = 0.0, phase_shift_delay = 0.0;
     bool previous_clk_word = false;
+    // comparator decision taken at a clk250 rise, presented to the logic a clock-to-q delay later
+    std::array<bool, COMPARATORS> settling{};
+    double settles_at = -1.0;
     double last_lock_rise = -1.0;
     int lock_fall_count = 0;
     bool previous_locked = false;
@@ -131,6 +156,7 @@ private:
     double delay_sum = 0.0, delay_last = 0.0, offset_last = 0.0;
     int64_t delay_count = 0;
     double angle_cos = 0.0, angle_sin = 0.0;
+    BasebandStatistics statistics;
     double first_rise = -1.0, last_rise = -1.0;
     int64_t rises_measured = 0;
     double highest_frequency = 0.0;

@@ -31,9 +31,9 @@ module phase_frequency_decoder #(
   logic       counterclockwise;
   logic       clockwise;
 
-  // SAMPLE ON CLK250 FALL
-  // The comparators decide while clk250 is high and reset while it is low.
-  always_ff @(negedge clock_250 or negedge reset_n) begin
+  // CAPTURE ON THE NEXT CLK250 RISE
+  // Each comparator's q settles up to 2.5 ns after the rise that starts its decision (past the fall).
+  always_ff @(posedge clock_250 or negedge reset_n) begin
     if (!reset_n) decisions <= '0;
     else          decisions <= comparators;
   end

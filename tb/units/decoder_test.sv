@@ -14,6 +14,7 @@ module decoder_test;
   logic       antidiagonal [2];
   int         failures = 0;
   int         checks = 0;
+  real        settle_ns [2] = '{1.3, 2.4};
 
   phase_frequency_decoder #(.POLARITY(1'b0)) decoder_normal (
     .clock_250 (clock_250), .reset_n (reset_n), .comparators (comparators),
@@ -31,11 +32,13 @@ module decoder_test;
 
   always #2 clock_250 = ~clock_250;
 
-  // One decision: comparators change while clk250 is high, are sampled on its fall
-  // and decoded on the next rise.
+  // One decision: the comparators settle a clock-to-q delay after a rise (1.3 ns at tt), are
+  // captured on the next rise and decoded on the one after. Each value is held over two
+  // captures, so it is decoded twice.
   task automatic decide(input logic [5:0] value);
     @(posedge clock_250);
-    #0.5 comparators = value;
+    #1.3 comparators = value;
+    @(posedge clock_250);
     @(posedge clock_250);
     #0.5;
   endtask
@@ -146,6 +149,29 @@ module decoder_test;
     if (phase_up[0] !== 2'b11) begin
       failures++;
       $display("miss: decision pair %b", phase_up[0]);
+    end
+
+    // CAPTURE EDGE
+    // A decision is decoded two rises after the rise that starts it, whether the comparators
+    // settle before the fall (1.3 ns) or after it (2.4 ns, the slow corners).
+    foreach (settle_ns[k]) begin
+      decide(pack(1, 0, 0, 0, 0, 1));
+      @(posedge clock_250);
+      #(settle_ns[k]) comparators = pack(1, 0, 0, 0, 1, 1);
+      @(posedge clock_250);
+      #0.5;
+      checks++;
+      if (phase_up[0][1] !== 1'b0 || phase_down[0][1] !== 1'b1) begin
+        failures++;
+        $display("miss: decision settled %.1f ns after a rise decoded one rise later", settle_ns[k]);
+      end
+      @(posedge clock_250);
+      #0.5;
+      checks++;
+      if (phase_up[0][1] !== 1'b1) begin
+        failures++;
+        $display("miss: decision settled %.1f ns after a rise not decoded two rises later", settle_ns[k]);
+      end
     end
 
     $display("decoder_checks = %0d", checks);

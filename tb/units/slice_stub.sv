@@ -14,7 +14,8 @@ module slice_stub #(
   parameter real OFFSET_BH     = 0.0,
   parameter real OFFSET_BL     = 0.0,
   parameter real OFFSET_D      = 0.0,
-  parameter real OFFSET_S      = 0.0
+  parameter real OFFSET_S      = 0.0,
+  parameter real CLK_TO_Q      = 1.3      // ns, comparator q after the clk250 rise (schematic, tt)
 ) (
   input  logic        pd,
   input  logic        rx_rstn,
@@ -83,19 +84,20 @@ module slice_stub #(
   end
 
   // COMPARATORS
-  // Decided on the clk250 rise, held through the fall where the logic samples them.
+  // Decided on the clk250 rise; q settles a clock-to-q delay later and holds until the same
+  // delay after the next rise (the comparator's SR latch holds it through the reset half).
   always @(posedge clk250) begin
     angle = angle + 2.0 * PI * (frequency_ghz - 5.0 * (1.0 + DATA_PPM * 1.0e-6)) * ($realtime - last_edge);
     angle = angle - 2.0 * PI * $floor(angle / (2.0 * PI));
     last_edge = $realtime;
     a = squelch ? 0.0 : AMPLITUDE * $cos(angle);
     b = squelch ? 0.0 : AMPLITUDE * $sin(angle);
-    cmp_ah <= a + noise() > vref - TRIM_STEP * (real'(trim_ah) - 16.0) + OFFSET_AH;
-    cmp_al <= -a + noise() > vref - TRIM_STEP * (real'(trim_al) - 16.0) + OFFSET_AL;
-    cmp_bh <= b + noise() > vref - TRIM_STEP * (real'(trim_bh) - 16.0) + OFFSET_BH;
-    cmp_bl <= -b + noise() > vref - TRIM_STEP * (real'(trim_bl) - 16.0) + OFFSET_BL;
-    cmp_d  <= a - b + noise() > -TRIM_STEP * (real'(trim_d) - 16.0) + OFFSET_D;
-    cmp_s  <= a + b + noise() > -TRIM_STEP * (real'(trim_s) - 16.0) + OFFSET_S;
+    cmp_ah <= #(CLK_TO_Q) a + noise() > vref - TRIM_STEP * (real'(trim_ah) - 16.0) + OFFSET_AH;
+    cmp_al <= #(CLK_TO_Q) -a + noise() > vref - TRIM_STEP * (real'(trim_al) - 16.0) + OFFSET_AL;
+    cmp_bh <= #(CLK_TO_Q) b + noise() > vref - TRIM_STEP * (real'(trim_bh) - 16.0) + OFFSET_BH;
+    cmp_bl <= #(CLK_TO_Q) -b + noise() > vref - TRIM_STEP * (real'(trim_bl) - 16.0) + OFFSET_BL;
+    cmp_d  <= #(CLK_TO_Q) a - b + noise() > -TRIM_STEP * (real'(trim_d) - 16.0) + OFFSET_D;
+    cmp_s  <= #(CLK_TO_Q) a + b + noise() > -TRIM_STEP * (real'(trim_s) - 16.0) + OFFSET_S;
   end
 
   // DATA

@@ -27,6 +27,8 @@ lo_q_delay 50e-12
 vref 4.725e-3 9.45e-3 14.175e-3 18.9e-3 23.625e-3 28.35e-3 33.075e-3 37.8e-3
 trim_step 2.4e-3
 cmp_offset 0 0 0 0 0 0
+# q after the clk250 rise, slowest decision of a cmp run at tt (1.16 to 1.40 ns)
+cmp_clk_to_q 1.4e-9
 # band dac Hz; the band 7 ends are estimates until the measured file replaces them
 vco 0 2048 3.9583e9
 vco 7 0 4.79e9

@@ -15,6 +15,7 @@
 #include "mixer.h"
 #include "parameters.h"
 #include "prbs_checker.h"
+#include "comparators.h"
 #include "vco.h"
 
 namespace {
@@ -57,8 +58,19 @@ std::string with_pulse(const std::string &typical, const std::string &pulse_line
     return text;
 }
 
+// the typical file with one key's line replaced
+std::string with_key(const std::string &typical, const std::string &key_line) {
+    std::string key = key_line.substr(0, key_line.find(' '));
+    std::ifstream input(typical);
+    std::string line, text;
+    while (std::getline(input, line))
+        if (line.rfind(key + " ", 0) != 0) text += line + "\n";
+    return text + key_line + "\n";
+}
+
 // LOGIC STAND-IN
-// a bang-bang PD with a proportional and an integral path, at band 7; or open loop at a fixed dac
+// a bang-bang PD with a proportional and an integral path, at band 7; or open loop at a fixed dac; it takes the
+// comparators at the clk250 rise, as the logic does
 class StandIn : public Logic {
 public:
     bool closed = true;
@@ -73,7 +85,7 @@ public:
         pins.vref_code = 3;
         pins.pi_code = 8;
         pins.trim.fill(16);
-        if (previous_clock && !pins.clk250) decide(pins.comparator);
+        if (!previous_clock && pins.clk250) decide(pins.comparator);
         previous_clock = pins.clk250;
         int proportional = closed ? 6 * error : 0;
         pins.dac = closed ? fixed_dac + (integral >> 3) + proportional : fixed_dac;
@@ -203,6 +215,86 @@ int main(int argc, char **argv) {
         trimmed[D] = 18;
         check(comparators.decide(-4e-3, 0.0, 3, trimmed)[D] && !comparators.decide(-5e-3, 0.0, 3, trimmed)[D],
               "d trimmed two codes up toggles at -4.8 mV");
+    }
+
+    // BASEBAND STATISTICS
+    {
+        // a = 10 mV +- 3 mV, b = -4 mV +- 4 mV: var 9 and 16, rms sqrt(12.5); VREF 3.5 mV
+        for (bool swapped : {false, true}) {
+            BasebandStatistics stats;
+            for (int k = 0; k < 1000; ++k) {
+                double a = 10e-3 + (k % 2 ? 3e-3 : -3e-3), b = -4e-3 + (k % 4 < 2 ? 4e-3 : -4e-3);
+                if (swapped) std::swap(a, b);
+                ++stats.decisions;
+                stats.sum_a += a;
+                stats.sum_a2 += a * a;
+                stats.sum_b += b;
+                stats.sum_b2 += b * b;
+                stats.either_outside += std::abs(a) > 3.5e-3 || std::abs(b) > 3.5e-3;
+                stats.both_outside += std::abs(a) > 3.5e-3 && std::abs(b) > 3.5e-3;
+            }
+            check(near(stats.rms(), std::sqrt(12.5e-6), 1e-9),
+                  std::string("a_rms from var(a) and var(b), offsets removed") + (swapped ? ", a and b swapped" : ""));
+            // b = -8 mV or 0: half of the decisions have |b| under VREF
+            check(near(stats.either_share(), 1.0, 1e-12) && near(stats.both_share(), 0.5, 1e-12),
+                  std::string("shares outside the dead zone") + (swapped ? ", a and b swapped" : ""));
+        }
+        check(BasebandStatistics().rms() == 0.0, "no decisions: a_rms 0");
+    }
+
+    // COMPARATOR TIMING
+    {
+        // q changes a clock-to-q delay after the clk250 rise, before the fall or after it, never at the fall
+        check(throws([&] {
+                  Parameters negative(write_file("negative_cq.txt", with_key(typical, "cmp_clk_to_q -1e-9")));
+                  Comparators(negative, 0.0, 1);
+              }),
+              "a negative clock-to-q fails");
+        for (double delay : {1.4e-9, 2.4e-9}) {
+            char line[64];
+            std::snprintf(line, sizeof line, "cmp_clk_to_q %.3e", delay);
+            Parameters timed(write_file("timed.txt", with_key(typical, line)));
+            struct Recorder : Logic {
+                const Link *link = nullptr;
+                bool previous = true;
+                double rise = -1.0, fall = -1.0, earliest = 1.0, latest = 0.0;
+                int changes = 0, at_fall = 0;
+                std::array<bool, COMPARATORS> last{};
+                void eval(LogicPins &pins) override {
+                    pins.pd = !pins.rst_n;
+                    pins.rx_rstn = pins.rst_n;
+                    pins.band = 7;
+                    pins.dac = 2048;
+                    pins.vref_code = 0;
+                    pins.pi_code = 8;
+                    pins.trim.fill(16);
+                    if (!link) return;
+                    if (!previous && pins.clk250) rise = link->time();
+                    if (previous && !pins.clk250) fall = link->time();
+                    previous = pins.clk250;
+                    if (pins.comparator != last && rise > 0 && link->time() > 100e-9) {
+                        ++changes;
+                        earliest = std::min(earliest, link->time() - rise);
+                        latest = std::max(latest, link->time() - rise);
+                        at_fall += link->time() == fall;
+                    }
+                    last = pins.comparator;
+                }
+            } recorder;
+            LinkSettings settings;
+            Link link(timed, recorder, settings);
+            recorder.link = &link;
+            link.set_reset(true);
+            link.run_for(20e-9);
+            link.set_reset(false);
+            link.run_for(2e-6);
+            double dt = timed.value("ui") / 32;
+            check(recorder.changes > 100 && recorder.at_fall == 0 && near(recorder.earliest, delay, 2 * dt) &&
+                      near(recorder.latest, delay, 2 * dt),
+                  std::string(line) + ": comparators change that long after the clk250 rise (" +
+                      std::to_string(recorder.changes) + " changes, " + std::to_string(recorder.earliest * 1e12) +
+                      " to " + std::to_string(recorder.latest * 1e12) + " ps)");
+        }
     }
 
     // VCO

@@ -14,7 +14,7 @@ comes from the model and says so in its run's first lines.
 | far end | `FarEnd` | PRBS7 (x^7 + x^6 + 1, first bit the register's top bit), bit k launched at t_k = k T, T = UI / (1 + ppm 1e-6), s_k = +-1 |
 | channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch |
 | mixers and bbamp | `Mixer` | a = G LPF2[y(t - tau) LO_I] + o_a, b alike with LO_Q; LPF2 = two real poles p1, p2; LO_I = sin(phi), LO_Q = sin(phi - 2 pi f t_q) |
-| comparators | `Comparators` | ah: a > V(vref) - s (t_ah - 16) + o_ah + n; al on -a, bh and bl on b alike; d: a - b > -s (t_d - 16) + o_d + n; s: a + b > -s (t_s - 16) + o_s + n |
+| comparators | `Comparators` | ah: a > V(vref) - s (t_ah - 16) + o_ah + n; al on -a, bh and bl on b alike; d: a - b > -s (t_d - 16) + o_d + n; s: a + b > -s (t_s - 16) + o_s + n; on a and b at the clk250 rise, q from the rise + t_cq to the next rise + t_cq |
 | VCO | `Vco` | f(band, dac) from the measured points (below); phi += 2 pi f (1 + drift) dt + 2 pi f sigma_T sqrt(f dt) n |
 | interpolator | `Interpolator` | CK phase = phi - 2 pi f d(pi), d measured per code (unwrapped), linear between measured codes |
 | divider | `Divider` | clk250 toggles on every tenth CK rise (CK/4, then /5); held high while rx_rstn is low |
@@ -25,8 +25,10 @@ comes from the model and says so in its run's first lines.
 The VCO table is linear in the DAC code between a band's measured points. A band measured at
 one code takes the relative curve of the nearest band measured at two codes or more, and
 between measured bands ln f is linear in the band. The mixer poles are stepped exactly for an
-input held over the step. The comparators decide at the clk250 rise and are presented to the
-logic while clk250 is high; they read zero while it is low. demux15 launches the word at the
+input held over the step. The comparators decide on a and b at the clk250 rise, and their
+outputs change a clock-to-q delay later and hold until the same delay after the next rise,
+as the comparator's SR latch holds them through its reset; the logic captures them at the
+next rise (a decision not settled by then stops the run). demux15 launches the word at the
 clk250 fall. clk250 stops while pd is high (the VCO is off), and the VCO restarts from the
 phase it stopped at.
 
@@ -62,6 +64,7 @@ corner.
 | `vref` | 8 values, V | vrefgen |
 | `trim_step` | V a trim code | comparator |
 | `cmp_offset` | ah al bh bl d s, V | comparator (0 without mismatch) |
+| `cmp_clk_to_q` | s from the clk250 rise to q, the slowest decision of the threshold runs | comparator |
 | `vco` | band, dac, Hz; one line a point, at least one band at two codes | VCO and idac |
 | `pi` | code, s from LO I's rise to CK's rise (modulo the LO period) | interpolator |
 | `aperture` | rise fall, s after CK's crossing | sampler |

@@ -12,9 +12,30 @@ port.
 ## Clocks and crossings
 
 Three clocks run inside. clk_ref carries the registers, the sequencer and every search
-window. clk250 captures rx_data on its rise and samples the comparators on its fall, where
-they hold their decision. clk_word toggles on the fall of clk250, so that each of its edges
-sits half a clk250 cycle from the rise that launches what it reads. The word, the loop
+window. clk250 captures rx_data and the comparators on its rise. clk_word toggles on the
+fall of clk250, so that each of its edges sits half a clk250 cycle from the rise that
+launches what it reads.
+
+### Comparator capture
+
+The comparators decide on a and b at a clk250 rise and reset while clk250 is low; their SR
+latches hold q through the reset, from a clock-to-q delay after the rise until the same
+delay after the next rise. The logic captures q on the next clk250 rise, one cycle after
+the rise that starts the decision.
+
+- Timing rule: the comparators' clock-to-q, less the clock skew from their clk250 pin to the
+  capture flops, lies between the flops' hold time and one clk250 period (3.5 ns at the
+  timed 5.7 GHz) less their setup time. The flow takes the cmp_* input delays from the
+  comparators' clock-to-q at the slow and fast corners.
+- On the schematic comparator alone (circuits/cmp.sp, trim code 16, 0.5 to 20 mV of input,
+  scratch runs) q settles 0.65 to 0.81 ns after the rise at ff_cold, 1.16 to 1.40 ns at tt,
+  1.88 to 2.44 ns at ss_cold and 2.25 to 2.40 ns at ss_hot. At the slow corners that is past
+  the clk250 fall, so a capture on the fall would take the previous decision there, or a
+  changing one. On the next rise the setup margin is at least 1.0 ns at 3.5 ns, and the hold
+  margin is the least clock-to-q, 0.65 ns.
+- The model presents q from the clock-to-q measured by the model bench at the corner
+  (`cmp_clk_to_q`, the slowest decision of its comparator runs), and the logic's unit
+  stand-in from 1.3 ns, so neither relies on the order of events at an edge. The word, the loop
 filter and the PRBS checker run on clk_word. For the flow, clk_word is a generated clock
 (clk250 divided by 2 at its falling edge) at register `clock_word` of instance
 `word_clock`.
@@ -34,8 +55,10 @@ Every crossing between clk_ref and the clk250 side is one of the following.
 | running error count | clk_word to clk_ref | toggle request and acknowledge, repeated; carries the clear |
 | dac output | clk_ref or clk_word | output select by a clk_ref register; it drives the current DAC only, no register |
 
-The latency from a comparator sample to the dac output is 1.5 word clocks for the later
-decision of a pair and 2 word clocks for the earlier one.
+The latency from the clk250 rise at which the comparators sample a and b to the dac output
+is 2.25 word clocks for the later decision of a pair and 2.75 word clocks for the earlier
+one (capture on the next rise, decoding on the rise after, then the loop filter's two
+registers on clk_word).
 
 ## Decoder and loop filter
 
@@ -213,4 +236,4 @@ the architecture's 1 us; the other steps leave the total about 5 us inside the r
 | `make rtl-synth` | Yosys with its built-in slang reader, `synth -top alfiq_logic; check -assert` |
 | `make rtl-lint` | `verilator --lint-only -Wall`, no waivers |
 | `make reset-test` | tb/reset: reset held with clk_ref and clk250 running, then released; prints `reset_unknowns = N`, the number of output bits ever x or z after reset has propagated; fails only when the bench cannot run |
-| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities, the loop filter's load, slopes, step response, dither mean and saturation, and eight system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out) |
+| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, and eight system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out) |
