@@ -1,4 +1,5 @@
 """Block measurements at the corner, the link model's parameters, for benches model and lane."""
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +17,8 @@ IREF = 50e-6
 TRIM_MID = 16
 SAMPLES_PER_UI = 32
 PULSE_SPAN = 3e-9              # the channel's delay is about 1 ns; 2 ns of tail follow it
-SWEEP_RUNS = 4                 # decks run side by side, one ngspice thread each
+# decks run side by side, one ngspice thread each; ALFIQ_SPICE_RUNS sets fewer on a shared machine
+SWEEP_RUNS = int(os.environ.get("ALFIQ_SPICE_RUNS", "4"))
 MAX_STEP = "5p"                # as the whole receiver's passes: the VCO moved 50 ppm against a 2 ps limit at tt
 BANDS_MEASURED = [0, 3, 6, 9, 12, 15]       # ln f is smooth in the band: the model interpolates between these
 DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's launch, from the demux's stages (estimate)
@@ -32,6 +34,8 @@ def _dac_bits():
     return sum(bool(re.fullmatch(r"d\d+", port)) for port in ports)
 
 
+if SWEEP_RUNS < 1:
+    raise ValueError("ALFIQ_SPICE_RUNS must be 1 or more")
 DAC_BITS = _dac_bits()
 DAC_TOP = (1 << DAC_BITS) - 1
 DAC_MID = 1 << (DAC_BITS - 1)

@@ -22,18 +22,22 @@ struct Options {
         {"seed", 1},        {"timeout-us", 60},    {"hold-us", 2},       {"phases", 9},
         {"idle-us", 1},     {"ppm-per-kelvin", -596}, {"kelvin-per-us", 0.1}, {"kelvin", 78},
         {"ck-period", 0},   {"lock-phase", 0},     {"boost", 0},         {"bit-count", 254},
+        {"seeds", 5},       {"pullin-step", 1000}, {"pullin-max", 6000},
     };
 };
 
 const char *USAGE =
     "usage: alfiq_model RUN --params FILE [--name value ...]\n"
-    "  cold    cold lock at +ppm and -ppm          (--ppm 300 --timeout-us 60 --hold-us 2 --trace FILE)\n"
+    "  cold    cold lock at +ppm and -ppm, seeds 1 to --seeds\n"
+    "                                               (--ppm 300 --seeds 5 --timeout-us 60 --hold-us 2 --trace FILE)\n"
+    "  pullin  FD pull-in: cold start, then the VCO moved off the data at the FD's start, both signs\n"
+    "                                               (--pullin-step 1000 --pullin-max 6000)\n"
     "  relock  re-lock from idle over phases        (--ppm 300 --phases 9 --idle-us 1 --trace FILE)\n"
     "  drift   temperature drift while locked       (--ppm-per-kelvin -596 --kelvin-per-us 0.1 --kelvin 78)\n"
-    "  train   codes and lock phase after training  (--ppm 0)\n"
+    "  train   codes, lock phase and VREF over a_rms after training  (--ppm 0)\n"
     "  eye     open-loop noiseless eye              (--ck-period S --lock-phase S --boost N\n"
     "                                               --bits FILE | --bit-count N)\n"
-    "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1\n";
+    "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1 (cold: the seeds it runs)\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -124,41 +128,124 @@ std::string ppm_tag(double ppm) {
 }
 
 // RUNS
+// one cold lock at a signed ppm and a seed; prints its figures with the tag and returns the lock time (the time-out
+// if never)
+struct ColdResult {
+    double time, search_max, a_rms, vref;
+};
+
+ColdResult cold_one(const Options &options, const Parameters &parameters, double signed_ppm, uint64_t seed,
+                    const std::string &tag, bool traced) {
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    LinkSettings settings = settings_from(options, signed_ppm);
+    settings.seed = seed;
+    if (traced) settings.trace_interval = 10e-9;
+    Session session(parameters, settings);
+    Link &link = session.link();
+    double begin = session.start();
+    link.clear_vco_max();
+    session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
+    double search_max = link.vco_max();
+    // a and b at boost 0 from the FD's start until locked first rises (the sweep moves the boost after it)
+    link.start_measurement();
+    session.wait_for(mask(STEP_FAILED), begin + timeout, true);
+    BasebandStatistics acquiring = link.baseband();
+    double rise = lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6);
+    double lock_time = rise < 0 ? timeout : rise - begin;
+    if (rise < 0) {
+        Status status = session.status();
+        std::printf("model: cold lock at %+.0f ppm, seed %llu not reached in %.0f us (step %s, status calibration %d"
+                    " search %d time-out %d in step %s); the time-out is printed as the figure\n",
+                    signed_ppm, static_cast<unsigned long long>(seed), timeout * 1e6, step_name(status.step),
+                    status.failed_calibration, status.failed_search, status.timed_out,
+                    step_name(status.timeout_step));
+    }
+    figure("cold_lock_" + tag + "_us", lock_time * 1e6);
+    for (int step : {STEP_CALIBRATION, STEP_BAND, STEP_DAC, STEP_FREQUENCY, STEP_PHASE})
+        figure(std::string("cold_lock_phase_") + step_name(step) + "_" + tag + "_us", session.spent(step) * 1e6);
+    if (traced) write_trace(options.trace, link, begin);
+    return {lock_time, search_max, acquiring.rms(), acquiring.vref};
+}
+
 int cold(const Options &options, const Parameters &parameters) {
     double ppm = std::abs(options.value.at("ppm"));
-    double timeout = options.value.at("timeout-us") * 1e-6;
-    double worst = 0.0, highest = 0.0;
+    int seeds = static_cast<int>(options.value.at("seeds"));
+    if (seeds < 1) throw UsageError("--seeds needs 1 or more");
     std::vector<double> offsets = {ppm, -ppm};
     if (ppm == 0) offsets.pop_back();
+    double worst = 0.0, highest = 0.0, rms_sum = 0.0, vref = 0.0;
+    int runs = 0;
     for (double signed_ppm : offsets) {
-        LinkSettings settings = settings_from(options, signed_ppm);
-        if (signed_ppm > 0 && !options.trace.empty()) settings.trace_interval = 10e-9;
-        Session session(parameters, settings);
-        Link &link = session.link();
-        double begin = session.start();
-        link.clear_vco_max();
-        session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
-        double search_max = link.vco_max();
-        double rise = lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6);
-        std::string tag = ppm_tag(signed_ppm);
-        double lock_time = rise < 0 ? timeout : rise - begin;
-        if (rise < 0) {
-            Status status = session.status();
-            std::printf("model: cold lock at %+.0f ppm not reached in %.0f us (step %s, status calibration %d search %d"
-                        " time-out %d in step %s); the time-out is printed as the figure\n",
-                        signed_ppm, timeout * 1e6, step_name(status.step), status.failed_calibration,
-                        status.failed_search, status.timed_out, step_name(status.timeout_step));
+        double worst_here = 0.0;
+        for (int seed = 1; seed <= seeds; ++seed) {
+            std::string tag = ppm_tag(signed_ppm) + "_s" + std::to_string(seed);
+            ColdResult result = cold_one(options, parameters, signed_ppm, seed, tag,
+                                         seed == 1 && signed_ppm > 0 && !options.trace.empty());
+            worst_here = std::max(worst_here, result.time);
+            highest = std::max(highest, result.search_max);
+            rms_sum += result.a_rms;
+            vref = result.vref;
+            ++runs;
         }
-        figure("cold_lock_" + tag + "_us", lock_time * 1e6);
-        for (int step : {STEP_CALIBRATION, STEP_BAND, STEP_DAC, STEP_FREQUENCY, STEP_PHASE})
-            figure(std::string("cold_lock_phase_") + step_name(step) + "_" + tag + "_us", session.spent(step) * 1e6);
-        figure("search_f_max_" + tag + "_ghz", search_max * 1e-9);
-        worst = std::max(worst, lock_time);
-        highest = std::max(highest, search_max);
-        if (signed_ppm > 0) write_trace(options.trace, link, begin);
+        figure("cold_lock_" + ppm_tag(signed_ppm) + "_us", worst_here * 1e6);
+        worst = std::max(worst, worst_here);
     }
     figure("cold_lock_us", worst * 1e6);
     figure("search_f_max_ghz", highest * 1e-9);
+    // VREF over a_rms at boost 0 while the loop acquires, the mean over the runs
+    figure("cold_a_rms_mv", rms_sum / runs * 1e3);
+    figure("cold_vref_mv", vref * 1e3);
+    if (rms_sum > 0) figure("cold_vref_ratio", vref / (rms_sum / runs));
+    return 0;
+}
+
+// FD PULL-IN
+// a cold start at 0 ppm; when the FD step begins, the VCO is moved so that it runs the trial's offset off the data,
+// and the trial passes when locked rises before the logic's own time-outs with CK within 100 ppm of the data over
+// the next 0.5 us; offsets grow by --pullin-step up to --pullin-max on each side until one fails
+int pullin(const Options &options, const Parameters &parameters) {
+    double step_ppm = options.value.at("pullin-step"), largest = options.value.at("pullin-max");
+    if (step_ppm <= 0 || largest < step_ppm) throw UsageError("--pullin-step must be positive and under --pullin-max");
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    double reach[2] = {0.0, 0.0};
+    for (int side = 0; side < 2; ++side) {
+        double sign = side == 0 ? 1.0 : -1.0;
+        for (double offset = step_ppm; offset <= largest + 1e-9; offset += step_ppm) {
+            double trial = sign * offset;
+            Session session(parameters, settings_from(options, 0.0));
+            Link &link = session.link();
+            double begin = session.start();
+            int step = session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
+            if (step != STEP_FREQUENCY) {
+                std::printf("model: pull-in trial at %+.0f ppm: the logic never reached the FD step (step %s)\n",
+                            trial, step_name(step));
+                break;
+            }
+            double found = link.frequency_error_ppm();
+            link.set_vco_drift((1.0 + trial * 1e-6) / (1.0 + found * 1e-6) - 1.0);
+            double fd_start = link.time();
+            session.wait_for(mask(STEP_FAILED), fd_start + timeout, true);
+            bool locked = link.locked();
+            double lock_time = link.time() - fd_start;
+            double error = 0.0;
+            if (locked) {
+                link.start_measurement();
+                link.run_for(0.5e-6);
+                error = (2.0 * link.ck_frequency() / link.data_rate() - 1.0) * 1e6;
+            }
+            bool pass = locked && std::abs(error) < 100.0;
+            std::string tag = ppm_tag(trial);
+            std::printf("model: pull-in trial at %+.0f ppm (search left %+.0f ppm): %s\n", trial, found,
+                        !locked ? "no lock before the logic's time-outs"
+                                : pass ? "locked at the data rate" : "locked off the data rate");
+            figure("fd_pullin_" + tag + "_us", locked ? lock_time * 1e6 : timeout * 1e6);
+            figure("fd_pullin_" + tag + "_error_ppm", locked ? error : trial);
+            figure("fd_pullin_" + tag + "_pass", pass ? 1 : 0);
+            if (!pass) break;
+            reach[side] = offset;
+        }
+    }
+    figure("fd_pullin_ppm", std::min(reach[0], reach[1]));
     return 0;
 }
 
@@ -294,6 +381,13 @@ int train(const Options &options, const Parameters &parameters) {
     figure("lock_delay_ps", delay * 1e12);
     figure("f_ck_hz", link.ck_frequency());
     figure("baseband_angle_deg", link.baseband_angle() * 180.0 / M_PI);
+    // VREF over a_rms = sqrt((var(a) + var(b)) / 2) of the comparator inputs at the decisions of the window
+    const BasebandStatistics &baseband = link.baseband();
+    figure("a_rms_mv", baseband.rms() * 1e3);
+    figure("vref_mv", baseband.vref * 1e3);
+    figure("vref_ratio", baseband.rms() > 0 ? baseband.vref / baseband.rms() : 0.0);
+    figure("pd_kept_share", baseband.either_share());
+    figure("fd_kept_share", baseband.both_share());
     link.word_checker().restart();
     link.run_for(2e-6);
     figure("word_bits_checked", link.word_checker().checked);
@@ -342,6 +436,7 @@ int main(int argc, char **argv) {
         Parameters parameters(options.parameters);
         assumptions(options, parameters);
         if (options.run == "cold") return cold(options, parameters);
+        if (options.run == "pullin") return pullin(options, parameters);
         if (options.run == "relock") return relock(options, parameters);
         if (options.run == "drift") return drift(options, parameters);
         if (options.run == "train") return train(options, parameters);

@@ -13,8 +13,17 @@ if ! make --no-print-directory MODEL_BUILD="$build" "$build/logic_bench" > "$bui
 fi
 
 # BENCH AROUND THE MODEL
-# the typical stand-in parameters, so that the result never depends on which bench ran first
-"$build/logic_bench" tests/cases/params_tt.txt || { echo "logic bench: the bench did not run to its end" >&2; exit 1; }
+# every case on the typical stand-in parameters, so that the result never depends on which bench ran first; the
+# lock cases again on the measured parameter files committed as test inputs
+measured="tests/cases/params_measured_tt.txt tests/cases/params_measured_ff_cold.txt"
+for file in $measured; do
+    [ -f "$file" ] || { echo "logic bench: $file is missing" >&2; exit 1; }
+done
+# shellcheck disable=SC2086
+"$build/logic_bench" tests/cases/params_tt.txt $measured || {
+    echo "logic bench: the bench did not run to its end" >&2
+    exit 1
+}
 
 # RESET TEST IN ICARUS
 if ! make --no-print-directory reset-test > "$build/reset.log" 2>&1; then

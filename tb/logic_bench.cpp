@@ -1,3 +1,4 @@
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -18,6 +19,7 @@ struct Case {
 
 std::vector<Case> cases;
 double search_highest = 0.0;
+std::string file_tag;          // appended to the case names of a measured parameter file
 
 void report(const Case &item) {
     std::printf("case %s: %zu checks, %zu failed:", item.name.c_str(), item.passed.size() + item.failed.size(),
@@ -51,7 +53,7 @@ double lock_time(Session &session, double begin, double until, double hold) {
 // COLD LOCK, TRAINING AND RUN, THEN RE-LOCK FROM IDLE
 void cold_lock(const Parameters &parameters, double ppm, bool with_relock) {
     Case item;
-    item.name = std::string("cold_lock_") + (ppm > 0 ? "p" : "m") + text("%.0f", std::abs(ppm));
+    item.name = std::string("cold_lock_") + (ppm > 0 ? "p" : "m") + text("%.0f", std::abs(ppm)) + file_tag;
     LinkSettings settings;
     settings.data_ppm = ppm;
     Session session(parameters, settings);
@@ -109,7 +111,7 @@ void cold_lock(const Parameters &parameters, double ppm, bool with_relock) {
     if (!with_relock) return;
 
     Case again;
-    again.name = "relock_from_idle";
+    again.name = "relock_from_idle" + file_tag;
     if (step != STEP_RUN) {
         again.check(false, "cold lock reached run first");
         cases.push_back(again);
@@ -118,6 +120,8 @@ void cold_lock(const Parameters &parameters, double ppm, bool with_relock) {
     }
     for (double degrees : {0.0, 90.0, 180.0}) {
         int band = link.pins().band, boost = link.pins().boost, pi = link.pins().pi_code;
+        int vref = link.pins().vref_code;
+        std::array<int, COMPARATORS> trims = link.pins().trim;
         link.start_measurement();
         link.run_for(0.5e-6);
         double dac = link.dac_mean();
@@ -125,6 +129,8 @@ void cold_lock(const Parameters &parameters, double ppm, bool with_relock) {
         int idle = session.wait_for(mask(STEP_IDLE), link.time() + 2e-6);
         again.check(idle == STEP_IDLE && link.pins().pd, text("idle with pd high (%.0f deg)", degrees));
         link.run_for(1e-6);
+        again.check(link.pins().vref_code == vref && link.pins().trim == trims,
+                    text("VREF code and the six trims held in idle (%.0f deg)", degrees));
         link.arm_phase_shift(degrees / 360.0);
         link.write_register(registers::CONTROL, registers::WAKE);
         double wake = link.time();
@@ -134,11 +140,14 @@ void cold_lock(const Parameters &parameters, double ppm, bool with_relock) {
                     relocked < 0 ? text("re-locked within 2 us (never, %.0f deg)", degrees)
                                  : text("re-locked within 2 us (%.2f us, ", relocked * 1e6) +
                                        text("%.0f deg)", degrees));
+        // idle keeps every code and re-lock checks none of them again
         again.check(session.entered(STEP_CALIBRATION) < 0 && session.entered(STEP_BAND) < 0 &&
-                        session.entered(STEP_SWEEP) < 0,
+                        session.entered(STEP_DAC) < 0 && session.entered(STEP_SWEEP) < 0,
                     text("no calibration, search or sweep (%.0f deg)", degrees));
         again.check(link.pins().band == band && link.pins().boost == boost && link.pins().pi_code == pi,
                     text("band, boost and pi kept (%.0f deg)", degrees));
+        again.check(link.pins().vref_code == vref && link.pins().trim == trims,
+                    text("VREF code and the six trims kept (%.0f deg)", degrees));
         link.start_measurement();
         link.run_for(0.5e-6);
         again.check(std::abs(link.dac_mean() - dac) < 16, text("DAC kept within 16 codes (%.0f deg)", degrees));
@@ -235,26 +244,43 @@ void register_refusal(const Parameters &parameters) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMETER_FILE\n");
+    // the hand-made file runs every case; each measured file runs the lock cases
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: logic_bench STAND_IN_PARAMETER_FILE [MEASURED_PARAMETER_FILE ...]\n");
         return 2;
     }
+    std::vector<int> failed_by_file;
     try {
-        Parameters parameters(argv[1]);
-        std::printf("logic bench: parameters from %s (corner %s); model noise as LinkSettings' defaults: VCO period "
-                    "jitter 100 fs rms, comparator and sampler noise 1 mV rms\n",
-                    parameters.source().c_str(), parameters.corner().c_str());
-        register_refusal(parameters);
-        calibration_failure(parameters);
-        search_failure(parameters);
-        cold_lock(parameters, 300.0, true);
-        cold_lock(parameters, -300.0, false);
+        for (int index = 1; index < argc; ++index) {
+            Parameters parameters(argv[index]);
+            bool stand_in = index == 1;
+            file_tag = stand_in ? "" : "_" + parameters.corner() + "_measured";
+            std::printf("logic bench: parameters from %s (corner %s, %s); model noise as LinkSettings' defaults: VCO "
+                        "period jitter 100 fs rms, comparator and sampler noise 1 mV rms\n",
+                        parameters.source().c_str(), parameters.corner().c_str(),
+                        stand_in ? "every case" : "lock cases");
+            size_t first = cases.size();
+            if (stand_in) {
+                register_refusal(parameters);
+                calibration_failure(parameters);
+                search_failure(parameters);
+            }
+            cold_lock(parameters, 300.0, true);
+            cold_lock(parameters, -300.0, false);
+            int failures = 0;
+            for (size_t k = first; k < cases.size(); ++k) failures += static_cast<int>(cases[k].failed.size());
+            failed_by_file.push_back(failures);
+            if (stand_in)
+                std::printf("failures_stand_in = %d\n", failures);
+            else
+                std::printf("failures_%s_measured = %d\n", parameters.corner().c_str(), failures);
+        }
     } catch (const std::exception &error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 2;
     }
     int failures = 0;
-    for (const auto &item : cases) failures += static_cast<int>(item.failed.size());
+    for (int count : failed_by_file) failures += count;
     std::printf("search_f_max_ghz = %.4f\n", search_highest * 1e-9);
     std::printf("failures = %d\n", failures);
     std::printf("cases = %zu\n", cases.size());
