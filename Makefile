@@ -94,7 +94,7 @@ logic-bench: $(MODEL_BUILD)/logic_bench
 # LOGIC
 LOGIC_BUILD := build/logic
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
-SYSTEM_CASES := 0 1 2 3 4 5 6 7
+SYSTEM_CASES := 0 1 2 3 4 5 6 7 8
 
 # Icarus notes constant selects inside always_comb as "sorry" (a wider sensitivity list, not an error).
 define icarus

@@ -76,12 +76,12 @@ def corner_blocks():
     return Blocks(header, netlist, folder, vcc, vdd, corner)
 
 
-def parameters(blocks):
+def parameters(blocks, commit):
     """The model's parameter file for this corner, from the block measurements."""
     params = measure(blocks, log=lambda line: print(line, flush=True))
     path = Path(blocks.folder) / "params.txt"
     write_params(params, path, f"link model parameters at {blocks.corner}, written by benches/blocks.py in bench "
-                               f"model at commit {source_commit()}")
+                               f"model at commit {commit}")
     print(f"blocks_cpu_s = {sum(blocks.cpu.values()):.0f}")
     return path
 
@@ -105,8 +105,9 @@ def lossier_parameters(blocks, path):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     blocks = corner_blocks()
+    commit = source_commit()          # before the block runs, which take minutes
     try:
-        path = parameters(blocks)
+        path = parameters(blocks, commit)
         total = 0.0
         for run in RUNS:
             _, text, cpu = timed_run(path, run)

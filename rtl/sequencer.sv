@@ -63,6 +63,10 @@ module sequencer (
   localparam logic [3:0] CLOCK_CHECK_CYCLES = 4'd8;
   localparam logic [4:0] CLOCK_CHECK_EDGES  = 5'd4;
   localparam logic [2:0] LOSS_WINDOWS       = 3'd4;
+  // Phase lock goes back to frequency lock after this many failed lock windows in a row (the
+  // architecture's 2 us of phase lock), at most FALLBACK_LIMIT times an acquisition.
+  localparam logic [3:0] PHASE_WINDOWS      = 4'd8;
+  localparam logic [1:0] FALLBACK_LIMIT     = 2'd3;
 
   logic [2:0]  stage;              // position within a step
   logic        codes_kept;         // after idle or a loss of lock: no calibration, search or sweep
@@ -71,7 +75,8 @@ module sequencer (
   logic [13:0] clock_check_start;
   logic [13:0] clock_check_edges;
   logic [3:0]  good_windows;
-  logic [2:0]  bad_windows;
+  logic [3:0]  bad_windows;
+  logic [1:0]  fallbacks;          // phase lock back to frequency lock, this acquisition
   logic [3:0]  step_previous;
   logic [6:0]  prescaler;
   logic [7:0]  elapsed;
@@ -129,7 +134,8 @@ module sequencer (
       wait_count         <= 10'd0;
       clock_check_start  <= 14'd0;
       good_windows       <= 4'd0;
-      bad_windows        <= 3'd0;
+      bad_windows        <= 4'd0;
+      fallbacks          <= 2'd0;
       settings_start     <= 1'b0;
       settings_mode      <= MODE_HOLD;
       settings_load      <= 1'b0;
@@ -166,6 +172,7 @@ module sequencer (
               timed_out          <= 1'b0;
               timeout_step       <= 4'd0;
               codes_kept         <= 1'b0;
+              fallbacks          <= 2'd0;
               stage              <= 3'd0;
               wait_count         <= bias_settle;
               step               <= STEP_BIAS;
@@ -241,7 +248,7 @@ module sequencer (
                   loading      <= 1'b0;
                   loop_select  <= 1'b1;
                   good_windows <= 4'd0;
-                  bad_windows  <= 3'd0;
+                  bad_windows  <= 4'd0;
                   stage        <= 3'd2;
                 end
               end
@@ -258,25 +265,36 @@ module sequencer (
                     end
                   end else if (step == STEP_PHASE) begin
                     if (!window_good) begin
+                      // A frequency window can pass by chance with few decisions kept, far from
+                      // the data's rate, where the PD alone never pulls in.
                       good_windows <= 4'd0;
+                      if (bad_windows + 4'd1 >= PHASE_WINDOWS && fallbacks != FALLBACK_LIMIT) begin
+                        fallbacks <= fallbacks + 2'd1;
+                        stage     <= 3'd0;
+                        step      <= STEP_FREQUENCY;
+                      end else if (bad_windows != 4'hF) begin
+                        bad_windows <= bad_windows + 4'd1;
+                      end
                     end else if (good_windows + 4'd1 >= lock_count) begin
                       locked <= 1'b1;
                       stage  <= 3'd0;
                       step   <= codes_kept ? STEP_RUN : STEP_SWEEP;
                     end else begin
+                      bad_windows  <= 4'd0;
                       good_windows <= good_windows + 4'd1;
                     end
                   end else begin
                     // Lock lost in run: back to frequency lock with the integrator kept.
                     if (window_good) begin
-                      bad_windows <= 3'd0;
-                    end else if (bad_windows + 3'd1 >= LOSS_WINDOWS) begin
+                      bad_windows <= 4'd0;
+                    end else if (bad_windows + 4'd1 >= {1'b0, LOSS_WINDOWS}) begin
                       locked     <= 1'b0;
                       codes_kept <= 1'b1;
+                      fallbacks  <= 2'd0;
                       stage  <= 3'd0;
                       step   <= STEP_FREQUENCY;
                     end else begin
-                      bad_windows <= bad_windows + 3'd1;
+                      bad_windows <= bad_windows + 4'd1;
                     end
                   end
                 end
@@ -310,6 +328,7 @@ module sequencer (
           STEP_IDLE: begin
             if (command_wake) begin
               codes_kept <= 1'b1;
+              fallbacks  <= 2'd0;
               stage      <= 3'd0;
               wait_count <= bias_settle;
               step       <= STEP_BIAS;

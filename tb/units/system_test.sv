@@ -13,15 +13,18 @@ module system_test #(
   localparam int CASE_LOCK_FAST_DATA      = 5;
   localparam int CASE_LOCK_SLOW_DATA      = 6;
   localparam int CASE_CLOCK_DEAD          = 7;
+  localparam int CASE_PHASE_FALLBACK      = 8;
 
   localparam real BAND_ZERO_GHZ = CASE == CASE_SEARCH_OUT_OF_REACH ? 2.8 : 3.958;
-  localparam real DATA_PPM      = CASE == CASE_LOCK_SLOW_DATA ? -300.0 : 300.0;
+  localparam real DATA_PPM      = CASE == CASE_LOCK_SLOW_DATA ? -300.0
+                                : CASE == CASE_PHASE_FALLBACK ? 0.0 : 300.0;
   localparam real OFFSET_BL     = CASE == CASE_CALIBRATION_FAILS ? 0.060 : 0.0;
 
   // STEP CODES
   localparam int STEP_CALIBRATION = 2;
   localparam int STEP_BAND        = 3;
   localparam int STEP_FREQUENCY   = 5;
+  localparam int STEP_PHASE       = 6;
   localparam int STEP_RUN         = 8;
   localparam int STEP_IDLE        = 9;
   localparam int STEP_FAILED      = 10;
@@ -235,6 +238,61 @@ module system_test #(
         check("time-out in the bias step", status[9] && status[13:10] == 4'd1 && !status[1] && !status[8]);
         check("after its time-out of 4.1 us", elapsed_us > 4.0 && elapsed_us < 4.3);
         check("powered down", pd && !rx_rstn && !locked);
+      end
+
+      // PHASE LOCK BACK TO FREQUENCY LOCK
+      // A frequency window of 64 ns and 15 steps passes at once, with the search about 2000 ppm off
+      // the data, where the PD alone does not pull in. With the windows as they were, the second
+      // frequency lock finds the rate. With a lock window that can never pass, the phase step falls
+      // back three times and then times out.
+      CASE_PHASE_FALLBACK: begin
+        real ppm;
+        real start;
+        int fallbacks;
+        logic [31:0] lock_register;
+        register_read(11, lock_register);
+        register_write(11, {lock_register[31:12], 4'd15, 8'd8});
+        register_write(0, 32'h1);
+        wait_step(STEP_PHASE, STEP_FAILED, 30.0, step, elapsed_us);
+        ppm = (frequency_ghz / 5.0 - 1.0) * 1.0e6 - DATA_PPM;
+        $display("phase lock entered %0.0f ppm from the data", ppm);
+        check("phase lock entered far from the data's rate", step == STEP_PHASE && (ppm < -1000.0 || ppm > 1000.0));
+        register_write(11, lock_register);
+        wait_step(STEP_FREQUENCY, STEP_FAILED, 4.0, step, elapsed_us);
+        $display("phase_fallback_us = %0.2f", elapsed_us);
+        check("back to frequency lock within the 2 us of eight lock windows", step == STEP_FREQUENCY
+              && elapsed_us > 1.8 && elapsed_us < 2.6);
+        fork
+          begin
+            @(posedge locked);
+          end
+          begin
+            #20000;
+          end
+        join_any
+        disable fork;
+        check("locked after the second frequency lock", locked);
+        lock_point("lock after the fallback");
+
+        register_write(0, 32'h8);
+        repeat (8) @(posedge clk_ref);
+        register_write(11, {lock_register[31:12], 4'd15, 8'd8});
+        register_write(13, 32'h0000_FF20);
+        register_write(0, 32'h1);
+        wait_step(STEP_PHASE, STEP_FAILED, 30.0, step, elapsed_us);
+        fallbacks = 0;
+        start     = $realtime;
+        while (step != STEP_FAILED && $realtime - start < 40000.0) begin
+          wait_step(STEP_FREQUENCY, STEP_FAILED, 12.0, step, elapsed_us);
+          if (step == STEP_FREQUENCY) begin
+            fallbacks++;
+            wait_step(STEP_PHASE, STEP_FAILED, 2.0, step, elapsed_us);
+          end
+        end
+        register_read(1, status);
+        $display("fallbacks = %0d in %0.2f us, status %h", fallbacks, ($realtime - start) / 1000.0, status);
+        check("three fallbacks, then the phase step's time-out", fallbacks == 3 && step == STEP_FAILED
+              && status[9] && status[13:10] == 4'(STEP_PHASE));
       end
 
       // REFUSED WRITES

@@ -101,7 +101,7 @@ search, and kept otherwise (idle, loss of lock).
 | 3 | band | timeouts_a[23:16] | band walk | search failed (band 15 below the target), or time-out |
 | 4 | dac | timeouts_a[31:24] | binary DAC search within the tolerance | search failed (no code in the band or its neighbour), or time-out |
 | 5 | frequency | timeouts_b[7:0] | one frequency window with net FD steps within the threshold | time-out |
-| 6 | phase | timeouts_b[15:8] | lock count consecutive lock windows; locked rises | time-out |
+| 6 | phase | timeouts_b[15:8] | lock count consecutive lock windows; locked rises; eight failed lock windows in a row go back to frequency lock, at most three times an acquisition | time-out |
 | 7 | sweep | timeouts_b[23:16] | 8 boost codes by 16 interpolator codes scored | time-out |
 | 8 | run | none | idle command; four failed lock windows in a row go back to frequency lock with the codes kept | |
 | 9 | idle | none | wake command | |
@@ -109,8 +109,11 @@ search, and kept otherwise (idle, loss of lock).
 
 Time-outs count in units of 128 clk_ref cycles (1.024 us) from the entry of the step. The
 start command is taken in off and failed, idle only in run, wake only in idle. A wake
-goes through bias straight to phase lock and then to run, with band, integrator, boost
-and interpolator kept. A frequency window passes when the net FD steps are within the
+goes through bias straight to phase lock and then to run. Idle keeps every code that cold
+lock found: band, integrator, boost, interpolator, the VREF code and the six trims (the
+calibration's registers hold their codes while it does not run, and the VREF code is the
+run VREF register's), and re-lock checks none of them again: no calibration, band or DAC
+search, or sweep; its bias step checks only that clk250 runs. A frequency window passes when the net FD steps are within the
 frequency threshold. A lock window (phase lock and run) passes when the PD sum is within
 the phase threshold and the kept FD decisions in quadrants 1 and 3 outnumber those in 2
 and 4 by the quadrant threshold (at lock u sits at pi/4 mod pi; a slipping phase also
@@ -119,6 +122,15 @@ still counts the baseband's own turning, which is not zero when the CTLE output'
 falls across the LO frequency (on the model with the measured tt blocks, a mean of -1.05
 steps a window and 36 % of windows past 1 step), and a slip slow enough to keep the net
 steps within 1 unbalances the PD in one of two windows in a row.
+
+Phase lock goes back to frequency lock, with the integrator kept, after eight failed lock
+windows in a row (2 us, the architecture's phase budget), at most three times from a start,
+a wake or a loss of lock in run; after the third the phase step runs to its time-out. With
+few decisions outside the dead zone a frequency window can pass by chance far from the data's
+rate (on the model with the measured ff_cold blocks, VREF at 0.85 a_rms: 1600 to 2900 ppm
+off), where the PD alone never pulls in and every lock window fails while the time-out runs.
+Every step's time-out counts from its own entry, so the limit on the fallbacks is what
+bounds the acquisition.
 
 | step | pd | rx_rstn | squelch | VREF code |
 |---|---|---|---|---|
@@ -236,4 +248,4 @@ the architecture's 1 us; the other steps leave the total about 5 us inside the r
 | `make rtl-synth` | Yosys with its built-in slang reader, `synth -top alfiq_logic; check -assert` |
 | `make rtl-lint` | `verilator --lint-only -Wall`, no waivers |
 | `make reset-test` | tb/reset: reset held with clk_ref and clk250 running, then released; prints `reset_unknowns = N`, the number of output bits ever x or z after reset has propagated; fails only when the bench cannot run |
-| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, and eight system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out) |
+| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, and nine system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out), phase lock entered far from the data's rate (back to frequency lock, then locked; three fallbacks then the time-out) |
