@@ -81,10 +81,11 @@ run could not complete (a missing parameter, an unreadable file, a bad option).
 
 | run | what it does | figures | CPU (tt, one core) |
 |---|---|---|---|
-| `cold` | reset, start, cold lock at +ppm and -ppm (`--ppm 300`), CTLE at boost 0 as the logic leaves it; locked must rise and stay high over `--hold-us 2`; `--trace FILE` writes the +ppm run | `cold_lock_us` (worst), `cold_lock_p300_us`, `cold_lock_m300_us`, `cold_lock_phase_<step>_<p300,m300>_us` for calibration, band, dac, fd and phase, `search_f_max_ghz` (highest VCO frequency up to the end of the DAC search) | 4 s |
-| `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 14 s |
-| `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 90 s |
-| `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `word_bit_errors` in `word_bits_checked` | 11 s |
+| `cold` | reset, start, cold lock at +ppm and -ppm (`--ppm 300`) at seeds 1 to `--seeds 5`, CTLE at boost 0 as the logic leaves it; locked must rise and stay high over `--hold-us 2`; `--trace FILE` writes the +ppm run of seed 1 | `cold_lock_us` (worst of all), `cold_lock_p300_us` and `cold_lock_m300_us` (worst of the seeds), each run's `cold_lock_p300_s1_us` and `cold_lock_phase_<step>_p300_s1_us` for calibration, band, dac, fd and phase, `search_f_max_ghz` (highest VCO frequency up to the end of the DAC search), `cold_a_rms_mv`, `cold_vref_mv`, `cold_vref_ratio` (a and b at boost 0 from the FD's start until locked, mean over the runs) | 28 s |
+| `pullin` | the FD's pull-in: a cold start at 0 ppm, then at the FD step's start the VCO moved to run the trial's offset off the data; a trial passes when locked rises before the logic's own time-outs with CK within 100 ppm of the data over the next 0.5 us; offsets of `--pullin-step 1000` up to `--pullin-max 6000` ppm on each side, each side stopping at its first failure | each trial's `fd_pullin_<p,m>N_us` (FD start to lock), `_error_ppm`, `_pass`; `fd_pullin_ppm`, the largest offset passed on both sides | 16 s |
+| `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 18 s |
+| `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 170 s |
+| `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `a_rms_mv`, `vref_mv`, `vref_ratio` (VREF over a_rms at the trained codes), `pd_kept_share`, `fd_kept_share` (decisions with \|a\| or \|b\|, and both, over VREF), `word_bit_errors` in `word_bits_checked` | 14 s |
 | `eye` | open-loop, noiseless: bits at `--ck-period` / 2, CK rises at `--lock-phase` + j P and falls half a period later, instants at the apertures, `--boost`; `--bits FILE` (0 and 1) or PRBS7 of `--bit-count 254` | `model_eye_mv`, `eye_instants` | under 0.1 s |
 
 The drift of -596 ppm/K is the vco bench's band 15 at fixed codes between 27 and 105 C
@@ -93,9 +94,14 @@ The drift of -596 ppm/K is the vco bench's band 15 at fixed codes between 27 and
 logic declared lock lost with the DAC in mid range (the loop's tracking), so the default slew
 keeps the run a test of the DAC range.
 
-CPU times are from runs with a logic that locks (a scratch copy of the logic with the
-frequency detector of the notes); a run that never locks takes up to its time-out, about
-8 s for `cold`.
+a_rms is sqrt((var(a) + var(b)) / 2) of the comparator inputs at the comparators' decisions,
+the definition the transistor lane uses on its a and b.
+
+CPU times are from bench model at tt (its run folder's `model_cpu_<run>_s`, on a machine
+loaded with other simulations, so upper figures); a run that never locks takes up to its
+time-out, about 6 s a run for `cold`. At tt the bench also runs `cold` on a copy of the
+parameter file whose pulses come through the ladder made with 18 dB at 5 GHz
+(`params_channel_18db.txt` in its run folder; figures `cold_lock_18db_...`, about 30 to 40 s).
 
 ### Lock phase
 
@@ -112,14 +118,20 @@ rise samples bit k + 1.
 |---|---|
 | `make model-test` | the blocks and the measurements on signals with known answers, with a small stand-in PD loop in the test alone (tests/model/model_test.cpp) |
 | `make logic-bench` | the logic's self-checking bench (tb/logic_bench.cpp) on the model, from `build/params_tt.txt` when it is there |
-| `bash tb/logic.sh` | sign-off bench `logic`: builds the model and the bench with Verilator, runs the bench on `tests/cases/params_tt.txt`, then `make reset-test`; prints `failures`, `cases`, `reset_unknowns` |
+| `bash tb/logic.sh` | sign-off bench `logic`: builds the model and the bench with Verilator, runs every case on `tests/cases/params_tt.txt` and the lock cases on `tests/cases/params_measured_tt.txt` and `params_measured_ff_cold.txt`, then `make reset-test`; prints `failures` (all), `failures_stand_in`, `failures_<corner>_measured`, `cases`, `reset_unknowns` |
 | `make lock` | `cold` and `relock` at tt, and doc/training_tt.png of the +300 ppm cold lock |
 
 The logic bench's cases are cold lock at +300 and -300 ppm (locked within 20 us, no failure
 status, u held at 45 degrees, CK at the data rate, the sweep ending in run, trims and DAC off
 their ends, the logic's PRBS count and the word output error-free over 3 us), re-lock from
-idle at 0, 90 and 180 degrees (within 2 us, no calibration, search or sweep, codes kept), a
+idle at 0, 90 and 180 degrees (within 2 us, no calibration, search or sweep, codes kept:
+band, boost, interpolator, DAC, the VREF code and the six trims, in idle and after), a
 comparator offset of 60 mV past the trim's reach (calibration failed with ah alone, within
 its time-out, stopped with pd high), a reference at 187.5 MHz out of every band's reach
 (search failed, highest band 15, stopped), and register writes out of range (refused,
-unchanged, refused bit set and cleared). A check that fails is counted in `failures`.
+unchanged, refused bit set and cleared), all on the hand-made file; the cold lock and
+re-lock cases run again on each measured file (`tests/cases/params_measured_<corner>.txt`,
+copies of bench model's parameter files made by `tests/cases/make_params_measured.py RUN_FOLDER`,
+which names the run folder, its bench, corner and commit in the copy's header). A check that
+fails is counted in `failures`; row logic_bench takes it, and project row logic_bench_stand_in,
+at which the planted fault is aimed, takes the hand-made file's part alone.
