@@ -272,7 +272,8 @@ from the schematic unless stated.
 
 - At ff_cold the logic on the model reaches no lock at -300 ppm and no training at 0 ppm:
   the phase-lock step times out (+300 ppm locks in 15.3 us). The lane therefore gets no
-  codes there and stops. Not yet understood; no attempt recorded.
+  codes there and stops. Causes and the logic's mend under Logic: with it the model trains
+  at ff_cold (bench model); the lane at ff_cold has not been run on it yet.
 - Bench offset (16 mismatch samples, each with the comparators' trim search through mixers,
   bbamps, combiner and comparators) costs an estimated 1.5 CPU hours a sample, the chain at a
   20 ps step limit (2.8 CPU s a simulated ns) through 15 searches of 32 decisions at 4 ns:
@@ -369,6 +370,54 @@ from the schematic unless stated.
   re-lock, drift, the logic bench and the units rerun. The measured file (39 to 42 ppm a code
   on band 6 on both sides of 2048) is not affected.
 
+- The decoder took the comparators on the clk250 fall, where they start to reset (review
+  table R31). The comparator alone (circuits/cmp.sp, trim code 16, 0.5 to 20 mV of input,
+  scratch runs at each corner) sets q 0.65 to 0.81 ns after the rise at ff_cold, 1.16 to 1.40
+  ns at tt, 2.25 to 2.40 ns at ss_hot and 1.88 to 2.44 ns at ss_cold: past the fall (2 ns) at
+  the slow corners, where the fall took the previous decision or one still changing. The
+  model hid it, presenting each decision at the rise and clearing it at the fall right after
+  the logic had read it. Fix: the logic captures the comparators on the next clk250 rise
+  (setup at least 1.0 ns at the timed 3.5 ns, hold the least clock-to-q, 0.65 ns), as a timing
+  rule in the logic's README; one clk250 cycle more from sample to DAC (2.25 and 2.75 word
+  clocks). The model holds q from the measured clock-to-q after a rise to the same after the
+  next, as the SR latch does. The comparator's threshold runs now read q before the next rise
+  too, where it is settled at every corner: at ff_cold their offset moved from 3.0 to 2.0 mV
+  (the ramp moves 1 mV in half a period).
+- Cold lock at -300 ppm and training at 0 ppm failed on the measured ff_cold blocks (and one
+  of ten seeded cold locks at tt). Causes, found on the model with a tap on the comparator
+  pins:
+  - VREF sits at 0.85 of a_rms at boost 0, where cold lock runs (17.9 mV against 21.2 mV at
+    ff_cold; 16.3 against 20.0 mV at tt, bench model). About a fifth of the decisions have both
+    a and b outside the dead zone, so the FD's kept decisions lie tens of ns apart and alias
+    from 1000 to 2000 ppm on: a frequency window (512 ns, net steps within 1) passed by chance
+    1600 to 2900 ppm off the data's rate (ff_cold -300 ppm seed 1, tt +300 ppm seed 3). From
+    there the PD alone never pulls in (its sum averages to zero while the phase slips), the
+    phase step had no way back, and it timed out after 8.2 us. The FD's pull-in (run `pullin`)
+    was 1000 ppm at tt against the architecture's 4000, so a search left within its 3000 ppm
+    could not be pulled in either. The same with random data in place of PRBS7.
+  - Where the PD did hold lock (ff_cold -300 ppm seed 2 on the earlier parameter file: CK within
+    20 ppm of the data, u in quadrants 1 and 3 at every kept decision), only 12 to 19 decisions
+    of a lock window were kept by the FD against a quadrant threshold of 16, so two good
+    windows in a row came too rarely and the step timed out again.
+  - Fix in the logic: phase lock goes back to frequency lock after eight failed lock windows
+    in a row, at most three times an acquisition (the logic's README, Sequencer). Bench model
+    at ff_cold then locks all ten runs, nine within 18.0 us and one, after a fallback, in 23.2
+    us (row cold_lock missed), trains at 0 ppm (boost 4, VREF at 0.33 of a_rms at that boost)
+    and holds lock over the 78 K drift; the FD pulls in 2000 ppm. At tt the failing run locks in
+    24.4 us (the other nine within 15.5 us) and the pull-in is 3000 ppm (bench model). The
+    quadrant threshold is not lowered: at 16 of 64 decisions it rejects a slip at about 4 sigma.
+  - The logic bench's lock cases on the measured files (one seed) fail on the ff_cold file at
+    -300 ppm without the fallback (never locked, 4 checks) and pass with it.
+  - The cure is the baseband, as the review table's R20 says. On scaled copies of the files
+    (mixer gain times 2.5, a diagnostic of the cause, not the fix: a_rms 53 mV at boost 0,
+    VREF at 0.34 of it) every run locks: worst 17.96 us at ff_cold, 18.26 us at tt, 15.22 us on
+    the 18 dB ladder at tt, and the FD pulls in beyond 6000 ppm at each (scratch runs with the
+    fallback).
+- The DAC search's whole windows (1.34 us each) run until a count equals the target exactly,
+  which near a count boundary is a coin toss: the step takes 4.1 us at most seeds and 8.35 us
+  at others (ff_cold, 2 of 5 seeds at each sign, bench model), over the architecture's 8 us
+  for band and DAC together, and it makes most of cold lock's spread over seeds. Not mended.
+
 ## Link model
 
 - The frequency detector of the shared algorithm (quadrant steps of u = a + jb) counts the wrong way
@@ -400,6 +449,25 @@ from the schematic unless stated.
   DAC at 501, clear of its end (band 7 below code 2048 is 16 ppm a code against 38 above), and the
   logic re-locked by itself with its codes kept. Not yet understood; the run-mode lock windows are the
   first suspect.
+
+- The model presented a comparator decision only while clk250 was high and read zero while it
+  was low, so a logic that captured at the fall met the decision and one that captured at the
+  next rise met nothing; neither matched the circuit, whose SR latch holds q through the
+  reset. It now presents q from `cmp_clk_to_q` after the rise until the same delay after the
+  next (1.27 ns at tt and 0.81 ns at ff_cold, the slowest decision of the model bench's
+  comparator runs) and stops the run if a decision has not settled by the next rise.
+- a_rms depends on the boost far more than the dead zone allows for: at tt 20.0 mV at boost 0
+  while the loop acquires, 36.3 mV at the trained boost 2 (VREF at 0.81 and 0.45 of a_rms);
+  at ff_cold 21.2 mV at boost 0 and 54.2 mV at the trained boost 4 (bench model). On the
+  18 dB ladder a_rms at boost 0 is 12.8 mV, VREF 1.27 of it, and cold lock fails at all ten
+  runs in the phase step (bench model at tt, with and without the fallback; row
+  cold_lock_18db).
+- The model bench's non-block part costs 257 CPU s at ff_cold and 314 s at tt with the 18 dB
+  runs (cold 30.0 to 32.5 s over ten runs, pullin 24.7 to 34.9, relock 17.7 to 19.4, drift
+  166 to 167, train 13.5 to 14.0, cold on the 18 dB ladder 52.2; on a machine loaded with other
+  simulations), and the 18 dB pulses 76 s of block runs. Half of it is the front end's sum over about 30 bits at every time step
+  (perf: FrontEnd::signal 53 %, the time step 20 %, the LO's sincos 10 %, the VCO's Gaussian
+  jitter draws 11 %).
 
 ## Port changes
 

@@ -133,5 +133,5 @@ unchanged, refused bit set and cleared), all on the hand-made file; the cold loc
 re-lock cases run again on each measured file (`tests/cases/params_measured_<corner>.txt`,
 copies of bench model's parameter files made by `tests/cases/make_params_measured.py RUN_FOLDER`,
 which names the run folder, its bench, corner and commit in the copy's header). A check that
-fails is counted in `failures`; row logic_bench takes it, and project row logic_bench_stand_in,
-at which the planted fault is aimed, takes the hand-made file's part alone.
+fails is counted in `failures`, which row logic_bench takes; `failures_stand_in` is the
+hand-made file's part alone.
