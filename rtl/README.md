@@ -231,12 +231,13 @@ noise of 2 mV at the comparators), not on the model.
 | DAC search | 2.75 | |
 | frequency lock | 2.68 / 2.16 | 5 |
 | phase lock | 0.61 / 1.40 | 2 |
-| cold lock (start to locked) | 15.34 / 14.56 | 20 |
+| cold lock (start to locked) | 14.82 / 14.83 | 20 |
 | sweep (window of 8 words) | 26.7 | |
 | re-lock from idle (wake to locked) | 1.21 / 1.21 | 2 |
 
-The cold-lock and re-lock rows were run again after the lock window lost its FD term;
-the other rows are from before it.
+The cold-lock, sweep and re-lock rows were run again with the comparators captured on the
+next clk250 rise (the stand-in's q 1.3 ns after the rise) and the phase step's fallback; the
+other rows are from before the lock window lost its FD term.
 
 Calibration takes 15 counts of 32 decisions at about 200 MHz (band 0), so it cannot meet
 the architecture's 1 us; the other steps leave the total about 5 us inside the row.
