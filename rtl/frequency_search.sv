@@ -22,7 +22,6 @@ module frequency_search (
     STATE_SETTLE,
     STATE_OPEN,
     STATE_WINDOW,
-    STATE_EVALUATE,
     STATE_DONE,
     STATE_FAILED
   } state_type;
@@ -33,37 +32,62 @@ module frequency_search (
     PHASE_DAC
   } phase_type;
 
+  // The DAC search ends after the decision at this step, on the middle of the codes left: within
+  // half of it of the rate, 1920 ppm at the architecture's largest DAC step of 60 ppm.
+  localparam logic [10:0] LAST_STEP = 11'd64;
+
   state_type          state;
   phase_type          phase;
   logic [3:0]         wait_count;
   logic [9:0]         window_length;
-  logic [9:0]         window_left;
+  logic [9:0]         elapsed;
   logic [13:0]        start_count;
-  logic [13:0]        measured;
-  logic [13:0]        target;
-  logic signed [14:0] error;
   logic [10:0]        step;
   logic [13:0]        below_count;     // band window count of the band below
   logic               below_valid;
   logic [3:0]         other_band;
-  logic [13:0]        other_count;
+  logic [11:0]        other_dac;
   logic               other_valid;
-  logic [9:0]         next_dac_window;
+  logic               slow_seen;       // a code known below the rate bounds the DAC search
+  logic               fast_seen;       // a code known above it
+
+  // LIVE COUNT
+  // Over span cycles a clock of rate r edges a cycle gives floor(r span) or one more, so a count
+  // over twice the span is fast for certain and one under it slow for certain.
+  logic [10:0]        span;
+  logic [13:0]        live;
+  logic signed [15:0] live_error;      // live - 2 span, edges
+  logic [13:0]        target;
+  logic signed [15:0] below_distance;
+  logic signed [15:0] tolerance_edges;
+  logic [17:0]        live_sixteenths;
+  logic [17:0]        walk_sixteenths;
+  logic               window_end;
+  logic               walk_far;        // rate certainly under 15/16 of the target
+  logic               walk_near;       // rate certainly over it
+  logic               near_over;       // certainly at the target or over
+  logic               near_farther;    // certainly farther over than the band below is under
+  logic               dac_fast;
+  logic               dac_slow;
   logic [10:0]        next_step;
 
-  assign target        = {3'b000, window_length, 1'b0};
-  assign error         = $signed({1'b0, measured}) - $signed({1'b0, target});
-  assign searching_dac = phase == PHASE_DAC && state != STATE_IDLE;
-  assign next_step     = step >> 1;
-
-  // DAC WINDOWS
-  // The window doubles as the step halves, from an eighth of the final window at a step of 1024.
-  always_comb begin
-    if (next_step[10])      next_dac_window = dac_window >> 3;
-    else if (next_step[9])  next_dac_window = dac_window >> 2;
-    else if (next_step[8])  next_dac_window = dac_window >> 1;
-    else                    next_dac_window = dac_window;
-  end
+  assign span            = {1'b0, elapsed} + 11'd1;
+  assign live            = edge_count - start_count;
+  assign live_error      = $signed({2'b00, live}) - $signed({4'b0000, span, 1'b0});
+  assign target          = {3'b000, window_length, 1'b0};
+  assign below_distance  = $signed({2'b00, target}) - $signed({2'b00, below_count});
+  assign tolerance_edges = $signed({14'd0, tolerance});
+  assign live_sixteenths = {1'b0, live, 3'b000} + 18'd8;                  // 8 (live + 1)
+  assign walk_sixteenths = {3'b000, span, 4'b0000} - {7'd0, span};  // 15 span
+  assign window_end      = span == {1'b0, window_length};
+  assign walk_far        = live_sixteenths < walk_sixteenths;
+  assign walk_near       = {1'b0, live, 3'b000} >= walk_sixteenths + 18'd8;
+  assign near_over       = live_error > 0;
+  assign near_farther    = live_error > below_distance;
+  assign dac_fast        = live_error > tolerance_edges;
+  assign dac_slow        = live_error < -tolerance_edges;
+  assign searching_dac   = phase == PHASE_DAC && state != STATE_IDLE;
+  assign next_step       = step >> 1;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -71,15 +95,16 @@ module frequency_search (
       phase         <= PHASE_WALK;
       wait_count    <= 4'd0;
       window_length <= 10'd0;
-      window_left   <= 10'd0;
+      elapsed       <= 10'd0;
       start_count   <= 14'd0;
-      measured      <= 14'd0;
       step          <= 11'd0;
       below_count   <= 14'd0;
       below_valid   <= 1'b0;
       other_band    <= 4'd0;
-      other_count   <= 14'd0;
+      other_dac     <= 12'd0;
       other_valid   <= 1'b0;
+      slow_seen     <= 1'b0;
+      fast_seen     <= 1'b0;
       band          <= 4'd0;
       dac           <= 12'd2048;
       done          <= 1'b0;
@@ -111,82 +136,101 @@ module frequency_search (
 
         STATE_OPEN: begin
           start_count <= edge_count;
-          window_left <= window_length;
+          elapsed     <= 10'd0;
           state       <= STATE_WINDOW;
         end
 
+        // EVERY WINDOW STOPS AS SOON AS ITS COUNT DECIDES
         STATE_WINDOW: begin
-          if (window_left != 10'd1) begin
-            window_left <= window_left - 10'd1;
-          end else begin
-            measured <= edge_count - start_count;
-            state    <= STATE_EVALUATE;
-          end
-        end
-
-        STATE_EVALUATE: begin
+          elapsed    <= elapsed + 10'd1;
           wait_count <= settle;
-          state      <= STATE_SETTLE;
           case (phase)
             // WALK UPWARD FROM BAND 0
             PHASE_WALK: begin
-              if (measured >= target - (target >> 4)) begin
+              if (walk_near || (window_end && live >= target - (target >> 4))) begin
                 phase         <= PHASE_NEAR;
                 window_length <= {2'b00, band_window};
                 state         <= STATE_OPEN;
-              end else if (band == 4'd15) begin
-                state <= STATE_FAILED;
-              end else begin
-                band <= band + 4'd1;
+              end else if (walk_far || window_end) begin
+                if (band == 4'd15) begin
+                  state <= STATE_FAILED;
+                end else begin
+                  band  <= band + 4'd1;
+                  state <= STATE_SETTLE;
+                end
               end
             end
 
             // FIRST BAND AT OR OVER THE TARGET, OR THE ONE BELOW IF IT IS CLOSER
+            // The band at or over it stops early once it is certainly over and farther than the
+            // band below is under; the others run the whole band window for their counts.
             PHASE_NEAR: begin
-              if (error >= 0) begin
+              if ((near_over && (!below_valid || near_farther)) || (window_end && live_error >= 0)) begin
                 phase         <= PHASE_DAC;
                 step          <= 11'd1024;
-                window_length <= dac_window >> 3;
-                if (below_valid && target - below_count < measured - target) begin
+                window_length <= dac_window;
+                state         <= STATE_SETTLE;
+                slow_seen     <= 1'b0;
+                fast_seen     <= 1'b0;
+                if (below_valid && below_distance < live_error) begin
+                  // the band below, from the upper half of its DAC range
                   band        <= band - 4'd1;
                   dac         <= 12'd3072;
+                  slow_seen   <= 1'b1;
                   other_band  <= band;
-                  other_count <= measured;
+                  other_dac   <= 12'd1024;
                   other_valid <= 1'b1;
                 end else begin
-                  dac         <= 12'd1024;
+                  // this band, from the lower half when it is over the target, else from the middle
+                  dac         <= (live_error > 0) ? 12'd1024 : 12'd2048;
+                  fast_seen   <= live_error > 0;
                   other_band  <= band - 4'd1;
-                  other_count <= below_count;
+                  other_dac   <= 12'd3072;
                   other_valid <= below_valid;
                 end
-              end else if (band == 4'd15) begin
-                state <= STATE_FAILED;
-              end else begin
-                below_count <= measured;
-                below_valid <= 1'b1;
-                band        <= band + 4'd1;
+              end else if (window_end) begin
+                if (band == 4'd15) begin
+                  state <= STATE_FAILED;
+                end else begin
+                  below_count <= live;
+                  below_valid <= 1'b1;
+                  band        <= band + 4'd1;
+                  state       <= STATE_SETTLE;
+                end
               end
             end
 
             // BINARY DAC SEARCH
+            // Each decision is certain, so the rate stays between the codes tried on either side.
+            // A window that ends undecided is within the tolerance: the search ends there.
             default: begin
-              if (!step[10] && !step[9] && !step[8]
-                  && (error <= $signed({13'd0, tolerance})) && (error >= -$signed({13'd0, tolerance}))) begin
+              if (dac_fast || dac_slow) begin
+                if (dac_slow) begin
+                  slow_seen <= 1'b1;
+                  dac       <= dac + 12'(next_step);
+                end else begin
+                  fast_seen <= 1'b1;
+                  dac       <= dac - 12'(next_step);
+                end
+                step  <= next_step;
+                state <= STATE_SETTLE;
+                if (step == LAST_STEP) begin
+                  if ((slow_seen || dac_slow) && (fast_seen || dac_fast)) begin
+                    state <= STATE_DONE;
+                  end else if (other_valid) begin
+                    // The rate may lie past this band's end: try its neighbour once.
+                    other_valid <= 1'b0;
+                    band        <= other_band;
+                    dac         <= other_dac;
+                    step        <= 11'd1024;
+                    slow_seen   <= other_dac == 12'd3072;
+                    fast_seen   <= other_dac == 12'd1024;
+                  end else begin
+                    state <= STATE_FAILED;
+                  end
+                end
+              end else if (window_end) begin
                 state <= STATE_DONE;
-              end else if (next_step != 11'd0) begin
-                step          <= next_step;
-                window_length <= next_dac_window;
-                if (error < 0) dac <= dac + 12'(next_step);
-                else           dac <= dac - 12'(next_step);
-              end else if (other_valid) begin
-                // The chosen band's DAC range misses the target: try its neighbour once.
-                other_valid   <= 1'b0;
-                band          <= other_band;
-                step          <= 11'd1024;
-                window_length <= dac_window >> 3;
-                dac           <= (other_count < {5'b00000, band_window, 1'b0}) ? 12'd3072 : 12'd1024;
-              end else begin
-                state <= STATE_FAILED;
               end
             end
           endcase

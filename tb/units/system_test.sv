@@ -17,7 +17,7 @@ module system_test #(
 
   localparam real BAND_ZERO_GHZ = CASE == CASE_SEARCH_OUT_OF_REACH ? 2.8 : 3.958;
   localparam real DATA_PPM      = CASE == CASE_LOCK_SLOW_DATA ? -300.0
-                                : CASE == CASE_PHASE_FALLBACK ? 0.0 : 300.0;
+                                : CASE == CASE_PHASE_FALLBACK ? -2000.0 : 300.0;
   localparam real OFFSET_BL     = CASE == CASE_CALIBRATION_FAILS ? 0.060 : 0.0;
 
   // STEP CODES
@@ -142,6 +142,20 @@ module system_test #(
     check({name, " at the data's rate"}, ppm > -100.0 && ppm < 100.0);
   endtask
 
+  // TIME IN EACH STEP
+  // From the sequencer's step code, summed over every stay.
+  real step_since = 0.0;
+  real step_us [16];
+  logic [3:0] step_seen = 4'd0;
+
+  initial foreach (step_us[code]) step_us[code] = 0.0;
+
+  always @(logic_under_test.step) begin
+    step_us[step_seen] += ($realtime - step_since) / 1000.0;
+    step_since = $realtime;
+    step_seen  = logic_under_test.step;
+  end
+
   function automatic int expected_trim(input real offset);
     return int'(16.0 + offset / 0.0024);
   endfunction
@@ -241,10 +255,10 @@ module system_test #(
       end
 
       // PHASE LOCK BACK TO FREQUENCY LOCK
-      // A frequency window of 64 ns and 15 steps passes at once, with the search about 2000 ppm off
-      // the data, where the PD alone does not pull in. With the windows as they were, the second
-      // frequency lock finds the rate. With a lock window that can never pass, the phase step falls
-      // back three times and then times out.
+      // The data runs 2000 ppm below the reference, so the search ends about 2000 ppm off it, and
+      // a frequency window of 64 ns and 15 steps passes at once there, where the PD alone does not
+      // pull in. With the windows as they were, the second frequency lock finds the rate. With a
+      // lock window that can never pass, the phase step falls back three times and then times out.
       CASE_PHASE_FALLBACK: begin
         real ppm;
         real start;
@@ -360,6 +374,8 @@ module system_test #(
         disable fork;
         lock_us = ($realtime - start) / 1000.0;
         $display("cold_lock_us = %0.2f", lock_us);
+        $display("steps_us: bias %0.2f, calibration %0.2f, band %0.2f, dac %0.2f, frequency %0.2f, phase %0.2f",
+                 step_us[1], step_us[2], step_us[3], step_us[4], step_us[5], step_us[6] + ($realtime - step_since) / 1000.0);
         check("cold lock within 20 us", locked && lock_us <= 20.0);
         lock_point("cold lock");
         wait_step(STEP_RUN, STEP_FAILED, 200.0, step, elapsed_us);
