@@ -124,6 +124,8 @@ logic-units: reset-test
 	vvp -n $(LOGIC_BUILD)/decoder_test
 	$(call icarus,loop_filter_test,,tb/units/loop_filter_test.sv rtl/loop_filter.sv)
 	vvp -n $(LOGIC_BUILD)/loop_filter_test
+	$(call icarus,trim_search_test,,tb/units/trim_search_test.sv rtl/trim_search.sv)
+	vvp -n $(LOGIC_BUILD)/trim_search_test
 	$(call icarus,frequency_search_test,,tb/units/frequency_search_test.sv rtl/frequency_search.sv rtl/gray_counter_crossing.sv rtl/synchroniser.sv)
 	vvp -n $(LOGIC_BUILD)/frequency_search_test
 	for number in $(SYSTEM_CASES); do \

@@ -60,10 +60,12 @@ module alfiq_logic #(
   // SEQUENCER SIGNALS
   logic        channels_clear;
   logic        calibration_run;
+  logic        calibration_next;
   logic        calibration_done;
   logic [5:0]  calibration_failed;
   logic [2:0]  calibration_vref;
   logic [4:0]  calibration_trim [6];
+  logic        calibration_searching;
   logic        search_run;
   logic        searching_dac;
   logic        search_done;
@@ -300,36 +302,40 @@ module alfiq_logic #(
     .count               (quadrant_count)
   );
 
-  // ONES COUNT FOR THE TRIM SEARCH
-  logic       count_start;
-  logic       count_busy;
-  logic       count_done;
-  logic       count_request;
-  logic       count_acknowledge;
-  logic [3:0] count_length;
-  logic [5:0] more_than_half;
+  // TRIM SEARCH ON CLK250, ONE PASS A REQUEST
+  logic       search_start;
+  logic       search_busy;
+  logic       search_pass_done;
+  logic       search_request;
+  logic       search_acknowledge;
+  logic [5:0] search_active;
+  logic [3:0] search_length;
+  logic [3:0] search_settle;
+  logic [4:0] search_trim [6];
 
-  request_crossing count_crossing (
+  request_crossing search_crossing (
     .source_clock        (clk_ref),
     .source_reset_n      (control_reset_n),
     .clear               (channels_clear),
-    .start               (count_start),
-    .busy                (count_busy),
-    .done                (count_done),
+    .start               (search_start),
+    .busy                (search_busy),
+    .done                (search_pass_done),
     .destination_clock   (clk250),
     .destination_reset_n (word_reset_n),
-    .request             (count_request),
-    .acknowledge         (count_acknowledge)
+    .request             (search_request),
+    .acknowledge         (search_acknowledge)
   );
 
-  ones_counter comparator_ones (
-    .clock_250      (clk250),
-    .reset_n        (word_reset_n),
-    .decisions      (decisions),
-    .request        (count_request),
-    .length_log2    (count_length),
-    .acknowledge    (count_acknowledge),
-    .more_than_half (more_than_half)
+  trim_search comparator_trims (
+    .clock_250   (clk250),
+    .reset_n     (word_reset_n),
+    .decisions   (decisions),
+    .request     (search_request),
+    .active      (search_active),
+    .length_log2 (search_length),
+    .settle      (search_settle),
+    .acknowledge (search_acknowledge),
+    .trim        (search_trim)
   );
 
   // PRBS CHECKER AND ITS TWO REQUESTS
@@ -395,14 +401,16 @@ module alfiq_logic #(
 
   always_ff @(posedge clk_ref or negedge control_reset_n) begin
     if (!control_reset_n) begin
-      count_length   <= 4'd5;
+      search_length  <= 4'd5;
+      search_settle  <= 4'd4;
       window_words   <= 8'd32;
       snapshot_start <= 1'b0;
       snapshot_clear <= 1'b0;
       clear_pending  <= 1'b0;
       error_count    <= 32'd0;
     end else begin
-      if (!count_busy)  count_length <= calibration_length;
+      if (!search_busy) search_length <= calibration_length;
+      if (!search_busy) search_settle <= code_settle;
       if (!window_busy) window_words <= sweep_window;
 
       // RUNNING ERROR COUNT
@@ -422,18 +430,21 @@ module alfiq_logic #(
 
   // CLK_REF SIDE
   offset_calibration calibration (
-    .clock          (clk_ref),
-    .reset_n        (control_reset_n),
-    .run            (calibration_run),
-    .settle         (code_settle),
-    .count_start    (count_start),
-    .count_busy     (count_busy),
-    .count_done     (count_done),
-    .more_than_half (more_than_half),
-    .vref_code      (calibration_vref),
-    .trim           (calibration_trim),
-    .done           (calibration_done),
-    .failed         (calibration_failed)
+    .clock        (clk_ref),
+    .reset_n      (control_reset_n),
+    .run          (calibration_run),
+    .settle       (code_settle),
+    .vref_applied (vref_code),
+    .search_start (search_start),
+    .search_busy  (search_busy),
+    .search_done  (search_pass_done),
+    .search_trim  (search_trim),
+    .active       (search_active),
+    .searching    (calibration_searching),
+    .vref_code    (calibration_vref),
+    .trim         (calibration_trim),
+    .done         (calibration_done),
+    .failed       (calibration_failed)
   );
 
   frequency_search searcher (
@@ -497,6 +508,7 @@ module alfiq_logic #(
     .gains                ({frequency_gain, integral_gain, proportional_gain}),
     .edge_count           (edge_count),
     .calibration_run      (calibration_run),
+    .calibration_next     (calibration_next),
     .calibration_done     (calibration_done),
     .calibration_failed   (calibration_failed),
     .search_run           (search_run),
@@ -533,6 +545,8 @@ module alfiq_logic #(
   // CODES TO THE SLICE
   logic [11:0] reference_dac;
   logic        dac_from_loop;
+  logic [4:0]  reference_trim [6];
+  logic [5:0]  trim_from_search;
 
   always_ff @(posedge clk_ref or negedge control_reset_n) begin
     if (!control_reset_n) begin
@@ -544,14 +558,10 @@ module alfiq_logic #(
       band          <= 4'd0;
       pi_code       <= 4'd8;
       vref_code     <= 3'd3;
-      trim_ah       <= 5'd16;
-      trim_al       <= 5'd16;
-      trim_bh       <= 5'd16;
-      trim_bl       <= 5'd16;
-      trim_d        <= 5'd16;
-      trim_s        <= 5'd16;
       reference_dac <= 12'd2048;
       dac_from_loop <= 1'b0;
+      trim_from_search <= 6'd0;
+      for (int comparator = 0; comparator < 6; comparator++) reference_trim[comparator] <= 5'd16;
     end else begin
       pd            <= power_down;
       rx_rstn       <= rx_reset_n;
@@ -563,26 +573,33 @@ module alfiq_logic #(
       dac_from_loop <= loop_select && !override_enable[2];
       pi_code       <= override_enable[3]  ? override_pi            : sweep_pi;
       vref_code     <= override_enable[4]  ? override_vref
-                     : calibration_run     ? calibration_vref       : run_vref;
-      trim_ah       <= override_enable[5]  ? override_trim[0]        : calibration_trim[0];
-      trim_al       <= override_enable[6]  ? override_trim[1]        : calibration_trim[1];
-      trim_bh       <= override_enable[7]  ? override_trim[2]        : calibration_trim[2];
-      trim_bl       <= override_enable[8]  ? override_trim[3]        : calibration_trim[3];
-      trim_d        <= override_enable[9]  ? override_trim[4]        : calibration_trim[4];
-      trim_s        <= override_enable[10] ? override_trim[5]        : calibration_trim[5];
+                     : (calibration_run || calibration_next) ? calibration_vref : run_vref;
+      trim_from_search <= {6{calibration_searching}} & search_active & ~override_enable[10:5];
+      for (int comparator = 0; comparator < 6; comparator++)
+        reference_trim[comparator] <= override_enable[5+comparator] ? override_trim[comparator]
+                                                                    : calibration_trim[comparator];
     end
   end
 
-  // The DAC code alone comes from either domain: from the search or an override on
-  // clk_ref, from the loop filter on clk_word. It drives the current DAC and no register.
+  // The DAC code comes from either domain: from the search or an override on clk_ref, from
+  // the loop filter on clk_word. It drives the current DAC and no register.
   assign dac = dac_from_loop ? loop_dac : reference_dac;
+
+  // The trims come from either domain too: from the trim search on clk250 while a calibration
+  // pass runs, from clk_ref otherwise. They drive the comparators' trim capacitors and no register.
+  assign trim_ah = trim_from_search[0] ? search_trim[0] : reference_trim[0];
+  assign trim_al = trim_from_search[1] ? search_trim[1] : reference_trim[1];
+  assign trim_bh = trim_from_search[2] ? search_trim[2] : reference_trim[2];
+  assign trim_bl = trim_from_search[3] ? search_trim[3] : reference_trim[3];
+  assign trim_d  = trim_from_search[4] ? search_trim[4] : reference_trim[4];
+  assign trim_s  = trim_from_search[5] ? search_trim[5] : reference_trim[5];
 
   // STATUS
   assign status = {14'd0, step, timeout_step, timed_out, failed_search,
                    failed_comparators, failed_calibration, locked};
   assign search_result = {4'd0, search_dac, 8'd0, band_highest, search_band};
-  assign trims_a = {3'd0, trim_bl, 3'd0, trim_bh, 3'd0, trim_al, 3'd0, trim_ah};
-  assign trims_b = {19'd0, trim_s, 3'd0, trim_d};
+  assign trims_a = {3'd0, reference_trim[3], 3'd0, reference_trim[2], 3'd0, reference_trim[1], 3'd0, reference_trim[0]};
+  assign trims_b = {19'd0, reference_trim[5], 3'd0, reference_trim[4]};
   assign codes   = {17'd0, vref_code, pi_code, band, 1'b0, boost};
 
 endmodule

@@ -11,6 +11,7 @@ module sequencer (
   input  logic [11:0] gains,                 // frequency, integral, proportional shifts from bit 8 down
   input  logic [13:0] edge_count,
   output logic        calibration_run,
+  output logic        calibration_next,      // bias from a start: calibration follows
   input  logic        calibration_done,
   input  logic [5:0]  calibration_failed,
   output logic        search_run,
@@ -88,11 +89,12 @@ module sequencer (
   assign clock_check_edges = edge_count - clock_check_start;
 
   // OUTPUTS OF THE STEP
-  assign channels_clear  = step == STEP_OFF || step == STEP_FAILED;
-  assign calibration_run = step == STEP_CALIBRATION;
-  assign search_run      = step == STEP_BAND || step == STEP_DAC;
-  assign sweep_run       = step == STEP_SWEEP;
-  assign detector_run    = (step == STEP_FREQUENCY || step == STEP_PHASE || step == STEP_RUN) && stage == 3'd2;
+  assign channels_clear   = step == STEP_OFF || step == STEP_FAILED;
+  assign calibration_run  = step == STEP_CALIBRATION;
+  assign calibration_next = step == STEP_BIAS && !codes_kept;
+  assign search_run       = step == STEP_BAND || step == STEP_DAC;
+  assign sweep_run        = step == STEP_SWEEP;
+  assign detector_run     = (step == STEP_FREQUENCY || step == STEP_PHASE || step == STEP_RUN) && stage == 3'd2;
   assign detector_check_phase = step != STEP_FREQUENCY;
 
   // Registered because rx_reset_n also resets the clk250 domain asynchronously.
