@@ -329,11 +329,26 @@ from the schematic unless stated.
   bench now checks the lock phase (mean sin(2 arg u) > 0.8) and the VCO's rate (within
   100 ppm of the data) on the stand-in, and fails with the polarity reversed (7 misses).
   With the right polarity the FD never drives there from the search's +-3000 ppm.
-- Calibration over its budget. The trim search takes 4.82 us on the stand-in against the
-  architecture's 1 us. Cause: 15 counts one after another (5 bits, three passes at VREF
-  codes 0, 2 and 3) of 32 decisions each at about 200 MHz (band 0), about 0.16 us of
-  counting and 0.1 us of settle and handshake each. No fix within the shared algorithm;
-  cold lock on the stand-in is still 14.8 to 15.1 us.
+- Calibration over its budget. The trim search took 4.82 us on the stand-in, 4.83 to 4.85 us
+  at tt and 4.35 us at ff_cold on the model, against the architecture's 1 us. Causes: 15
+  counts one after another (5 bits, three passes at VREF codes 0, 2 and 3) of 32 decisions
+  each at 181 to 216 MHz (band 0), each count behind its own request and acknowledge between
+  clk_ref and clk250 (about 12 clk_ref and 5 clk250 cycles), and three VREF settles of 256 ns.
+  Fix, with the same answer (the logic's README, Calibration):
+  - a pass runs whole on clk250 (trim_search), one crossing a pass, and a step's trims settle
+    for twice the code settle in clk250 cycles, at least the code settle's time at band 0.
+  - a count ends as soon as its answer is certain for every comparator of the pass (half
+    plus one ones, or half zeros), which is the answer the whole count gives on the same
+    decisions, after 16 or 17 decisions far from the offset and up to 32 near it.
+  - bias from a start applies the first pass's VREF code, and a VREF settle counts from the
+    code's change, so two settles are left.
+  After: 3.17 us on the stand-in; 2.91 to 2.93 us at tt and 2.54 to 2.61 us at ff_cold on the
+  model (copies of the measured files with 2.5 times the mixer gain, ten runs each). The pass
+  order (signs last, the threshold comparators holding t2) is kept, as the offset bench's chain
+  runs it. Not at 1 us: the same answer needs 15 steps in turn of at least 16 decisions and a
+  trim settle, and two VREF settles, about 2.7 us at tt by themselves. 1 us would take counts
+  of about 8 decisions (resolving the threshold to 0.44 of the comparator noise against 0.22
+  at 32, so a noisier answer near the toggle point) or fewer VREF codes (another trim rule).
 - Trim accuracy of the threshold comparators. t0 - (t2 - t0) / 2 multiplies the half-code
   quantisation of each search by 1.5, and each binary search ends at the last code with at
   most half ones, half a code below the toggle point, so the final code sits within about
@@ -413,10 +428,48 @@ from the schematic unless stated.
     VREF at 0.34 of it) every run locks: worst 17.96 us at ff_cold, 18.26 us at tt, 15.22 us on
     the 18 dB ladder at tt, and the FD pulls in beyond 6000 ppm at each (scratch runs with the
     fallback).
-- The DAC search's whole windows (1.34 us each) run until a count equals the target exactly,
-  which near a count boundary is a coin toss: the step takes 4.1 us at most seeds and 8.35 us
-  at others (ff_cold, 2 of 5 seeds at each sign, bench model), over the architecture's 8 us
-  for band and DAC together, and it makes most of cold lock's spread over seeds. Not mended.
+- The DAC search's whole windows (1.34 us each) ran until a count equalled the target exactly:
+  the step took 4.1 us at most seeds and 8.35 us at others (ff_cold, 2 of 5 seeds at each sign,
+  bench model; 4 of 10 runs on the scaled file), over the architecture's 8 us for band and
+  DAC together. Cause: a window's count is floor(336 (1 + e) + phi), with phi where the
+  window starts in the clk250 period; near the rate phi barely moves from one window to the
+  next, so codes 148 to 1585 ppm off missed the exact count window after window (ff_cold seed
+  3: 2176, 2240, 2208, 2224 at -1585, +1289, -148 and +570 ppm, each a whole window and a
+  smaller step). Fix: every window stops as soon as its count decides (a count over twice the
+  cycles is certainly fast, one under certainly slow), so the binary search stays between
+  codes tried on either side of the rate. It ends when a whole window stays undecided (within
+  2976 ppm) or after the decision at step 64 on the middle of the 64 codes left (within 32
+  codes, 1920 ppm at the architecture's largest DAC step of 60 ppm), and a search that saw no
+  code on one side tries the other band. After: 1.81 us at tt and 1.38 to 1.42 us at ff_cold
+  in every run (model, scaled files) and 1.78 us on the stand-in. The unit bench of the search
+  takes 1.4 to 3.7 us over nine target positions and DAC slopes of 16 to 60 ppm a code.
+- Band walk 3.34 us at tt (2.96 at one seed) and 1.87 us at ff_cold on the model: a far band
+  cost a whole walk window and its settle (22 cycles), and from the first band within 1/16 of
+  the target every band took the whole band window (four at tt). Fix: the walk's count stops
+  once the band is certainly under or over 15/16 of the target (far bands in 3 to 15 cycles),
+  and the first band at or over the target stops once it is certainly farther over than the
+  band below was under. After: 2.50 to 2.51 us at tt and 1.42 to 1.57 us at ff_cold (model),
+  2.66 us on the stand-in. Band and DAC together: 4.30 to 4.32 us at tt, 2.80 to 2.94 us at
+  ff_cold, against 7.50 and 10.22 us at most before.
+- Cold lock, worst of ten (model/alfiq_model cold, five seeds at +300 and -300 ppm), with the
+  three fixes above: 13.41 us at tt (18.26 before), 10.88 us at ff_cold (17.96) and 13.66 us
+  on the 18 dB ladder at tt (15.22) on the copies with 2.5 times the mixer gain; on the
+  measured files themselves 14.97 us at tt (24.38) and 14.65 us at ff_cold (a time-out at
+  -300 ppm seed 2 before), and still no lock on the 18 dB ladder. What spreads the runs now
+  is frequency and phase lock: the phase step fell back to frequency lock in 6 of the 30
+  scaled runs (phase step 2.8 to 3.6 us) and in most unscaled runs at ff_cold (up to 6.4 us).
+  The drift run holds lock over 78 K on the scaled tt and ff_cold files (DAC 2237 to 3523 and
+  2203 to 3305, as before). Re-lock, worst of nine phases at seed 1: 1.48 us at tt on both
+  files and at ff_cold on the measured file, as before, but 2.27 us on the scaled ff_cold file
+  (1.74 before, 112 degrees taking four more lock windows). Re-lock runs neither calibration
+  nor search, so what differs is the state the cold lock leaves. Over seeds 1 to 16 on that
+  file it took 1.48 to 2.01 us before (over 2 us at seed 9 alone) and 1.48 to 2.27 us after
+  (over 2 us at seeds 1 and 14). This tail of the phase step will meet row relock (2 us, seed
+  1) once the baseband is raised. Not mended here.
+- The system case of the phase step's fallback relied on the search ending about 1750 ppm off
+  the data. The new search ended 70 ppm off, the frequency window passed near the rate, and
+  nothing fell back. The case now runs the data 2000 ppm below the reference, which a search
+  against clk_ref can't see.
 
 ## Link model
 

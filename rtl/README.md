@@ -50,10 +50,11 @@ Every crossing between clk_ref and the clk250 side is one of the following.
 | clk250 edge count | clk250 to clk_ref | 14-bit Gray counter, two-flop synchroniser |
 | PD sum, FD net steps, quadrant balance | clk250 to clk_ref | 12-bit up/down Gray counters (one step a clk250 cycle at most) |
 | loop settings: mode, integrator load, DAC code, gains | clk_ref to clk_word | toggle request and acknowledge; values held while busy |
-| ones count for the trim search: length, six results | clk_ref to clk250 and back | toggle request and acknowledge |
+| trim search pass: comparators, length, code settle; six codes | clk_ref to clk250 and back | toggle request and acknowledge; values held while busy |
 | PRBS window: length, error count | clk_ref to clk_word and back | toggle request and acknowledge |
 | running error count | clk_word to clk_ref | toggle request and acknowledge, repeated; carries the clear |
 | dac output | clk_ref or clk_word | output select by a clk_ref register; it drives the current DAC only, no register |
+| trim outputs | clk_ref or clk250 | output select by a clk_ref register, set while a calibration pass runs; they drive the comparators' trims only, no register |
 
 The latency from the clk250 rise at which the comparators sample a and b to the dac output
 is 2.25 word clocks for the later decision of a pair and 2.75 word clocks for the earlier
@@ -135,7 +136,7 @@ bounds the acquisition.
 | step | pd | rx_rstn | squelch | VREF code |
 |---|---|---|---|---|
 | off, failed | 1 | 0 | 1 | run VREF |
-| bias | 0 | 1 | 1 from a start, kept from a wake | run VREF |
+| bias | 0 | 1 | 1 from a start, kept from a wake | 0 from a start (the first pass's), run VREF from a wake |
 | calibration | 0 | 1 | 1 | 0, 2 and 3 by pass |
 | band to run | 0 | 1 | 0 | run VREF |
 | idle | 1 | 1 | 0 | run VREF |
@@ -144,24 +145,61 @@ bounds the acquisition.
 
 Three passes, each a 5-bit binary search from code 16, all comparators of a pass at once:
 the threshold comparators at VREF code 0 (t0) and at VREF code 2 (t2), then the sign
-comparators at VREF code 3. Each step counts the ones of each comparator over 2^length
-decisions and clears the trial bit when more than half were ones. The threshold
-comparators end at t0 - (t2 - t0) / 2, rounded half up. A search that ends at 0 or 31, or
-a final code outside 0 to 31, fails that comparator.
+comparators at VREF code 3 while the threshold comparators hold t2. Each step counts the
+ones of each comparator over 2^length decisions and clears the trial bit when more than
+half were ones. The threshold comparators end at t0 - (t2 - t0) / 2, rounded half up. A
+search that ends at 0 or 31, or a final code outside 0 to 31, fails that comparator.
+
+- A pass runs on clk250 (trim_search), one request and acknowledge a pass. Its five steps
+  follow one another with no crossing between them, and the pass's comparators take their
+  trims from it while it runs (the trims' output select).
+- A step waits twice the code settle in clk250 cycles after its trim codes change, then
+  counts. At band 0, where calibration runs, clk250 is under 250 MHz at every corner
+  (3.6 GHz at tt, 4.3 GHz at ff_cold), so the wait is at least the code settle's time.
+- A count ends as soon as its answer is certain for every comparator of the pass: more than
+  half once half plus one are ones, at most half once half are zeros. The answer is the one
+  the whole count gives on the same decisions, in 16 or 17 decisions where the trial code is
+  far from the offset and up to 2^length near it.
+- A new VREF code settles for eight times the code settle on clk_ref, counted from its
+  change. Bias from a start applies the first pass's code 0 already, so only the second
+  and third passes wait for it.
+
+A count of 32 decisions resolves a comparator's threshold to about 0.22 of its input
+noise (the majority of N decisions turns over within 1.25 sigma / sqrt(N)): 0.22 mV at the
+model's 1 mV, 6 % of a 3.5 mV trim step. The answer depends on that resolution only near
+the toggle point, so a shorter count would give the same rule a noisier answer there; we
+keep the count and end it early instead.
 
 ### Band and DAC search
 
-Counts are of clk250 rising edges over a window of W clk_ref cycles; the target is 2W.
-The walk starts at band 0 with DAC 2048 and the walk window. A band whose count reaches
-15/16 of the target is measured again with the band window, and so are the bands above
-it, until the first band whose count reaches the target. The walk never goes above that
-band. Of that band and the one below, we keep the one whose count at DAC 2048 is closer to
-the target, so that the DAC result is the most centred; the other is tried once if the
-DAC search misses. The DAC search is binary from 2048 in steps of 1024 down to 1; the
-window is the DAC window / 8, / 4 and / 2 for steps of 1024, 512 and 256, and the whole DAC
-window below. It stops at the first count within the tolerance of the target at the whole
-window. With the defaults, 1 edge in 336 is 2976 ppm, so a tolerance of 0 stops within
-+-3000 ppm.
+Counts are of clk250 rising edges over a window of up to W clk_ref cycles; the target is
+2 edges a cycle. A count over t cycles of a clock at r edges a cycle is floor(r t) or one
+more, so a count over 2t is certainly fast and one under 2t certainly slow. Every window
+stops as soon as its count decides what its step needs, and runs whole only when it does
+not.
+
+- Walk. From band 0 with DAC 2048, each band is counted over at most the walk window. It
+  is far below (next band up) as soon as 8 (count + 1) < 15 t, near as soon as 8 count >=
+  15 t + 8 (its rate certainly under or over 15/16 of the target), and at the window's end
+  near when its count reaches 15/16 of the target.
+- Near. The first near band and the bands above it are counted over the band window, until
+  the first band at or over the target. The walk never goes above that band. Of that band
+  and the one below, we keep the one whose count at DAC 2048 is closer to the target, so
+  that the DAC result is the most centred; the other is tried once if the DAC search
+  misses. The band at or over the target stops early once it is certainly over by more than
+  the band below was under, or certainly over when there is no band below.
+- DAC. A binary search from 1024 (the band at or over the target, fast at 2048), 3072 (the
+  band below, slow at 2048) or 2048 (a band that counted the target exactly), in steps of
+  1024 down, each window at most the DAC window. Each decision is certain, so the rate
+  stays between the codes tried on either side. A window that runs whole undecided is
+  within the tolerance of the target, and the search ends there; otherwise it ends after
+  the decision at step 64, on the middle of the 64 codes left: within 32 codes of the rate,
+  1920 ppm at the architecture's largest DAC step of 60 ppm. A search that has not seen a
+  code on each side of the rate by then (the rate may lie past the band's end) tries the
+  other band, or fails when that was the other band.
+
+With the defaults, 1 edge in 336 is 2976 ppm, so a whole DAC window with a tolerance of 0
+ends within +-3000 ppm; the DAC search takes at most five windows a band.
 
 ### Sweep
 
@@ -200,7 +238,7 @@ sequencer, the codes and the clk250 side to reset and keeps the registers.
 | 13 | sweep | read, write | sweep window 7:0 (words), quadrant threshold 15:8 (decisions) | 0x00001020 | window >= 1 |
 | 14 | error_count | read | running PRBS error count, saturating | 0 | |
 | 15 | search_result | read | band 3:0, highest band reached 7:4, DAC code 27:16 | 0x08000000 | |
-| 16 | trims_a | read | trim codes applied: ah 4:0, al 12:8, bh 20:16, bl 28:24 | 0x10101010 | |
+| 16 | trims_a | read | trim codes applied outside a calibration pass: ah 4:0, al 12:8, bh 20:16, bl 28:24 | 0x10101010 | |
 | 17 | trims_b | read | d 4:0, s 12:8 | 0x00001010 | |
 | 18 | codes | read | boost 2:0, band 7:4, pi 11:8, vref 14:12 applied | 0x00003800 | |
 
@@ -209,16 +247,16 @@ sequencer, the codes and the clk250 side to reset and keeps the registers.
 The defaults follow the cold-lock budget of 20 us at +-300 ppm. Durations were measured in
 Icarus with the logic around tb/units/slice_stub.sv (a behavioural stand-in: VCO of 16
 bands 3.3 % apart with 17 ppm a DAC code, a constant-amplitude baseband phasor, uniform
-noise of 2 mV at the comparators), not on the model.
+noise of 2 mV at the comparators), and on the link model where the second table says so.
 
 | window | default | time | reason |
 |---|---|---|---|
 | bias settle | 64 cycles | 0.51 us | bias budget of the re-lock |
-| code settle | 4 cycles, VREF change 32 | 32 ns, 256 ns | trim DAC and vrefgen settling |
-| calibration length | 32 decisions | about 0.16 us at band 0 | smallest allowed |
-| walk window | 16 cycles | 128 ns | 32 edges: a band step is about 1 edge, enough to tell far from near |
+| code settle | 4 cycles, VREF change 32 | 32 ns, 256 ns | trim DAC and vrefgen settling; a trim waits 8 clk250 cycles |
+| calibration length | 32 decisions | 16 to 32 decisions a step, 0.08 to 0.18 us at band 0 | smallest allowed; each count ends once decided |
+| walk window | 16 cycles | at most 128 ns | 32 edges: a band step is about 1 edge, enough to tell far from near; far bands decide in 3 to 15 cycles |
 | band window | 64 cycles | 512 ns | 128 edges: a band step is about 4 edges |
-| DAC window | 168 cycles | 1.34 us | 1 edge is 2976 ppm |
+| DAC window | 168 cycles | at most 1.34 us | 1 edge is 2976 ppm |
 | frequency window, threshold | 64 cycles, 1 step | 512 ns | 1 net step in 512 ns is about 100 ppm at 5 GHz |
 | lock window, count, PD threshold, quadrant threshold | 32 cycles, 2, 16, 16 | 256 ns | 64 decisions a window; re-lock within 2 us |
 | sweep window | 32 words | 256 ns | 2560 bits, about 20 PRBS7 periods |
@@ -226,21 +264,35 @@ noise of 2 mV at the comparators), not on the model.
 | step (stand-in, +300 / -300 ppm) | duration, us | architecture budget, us |
 |---|---|---|
 | bias | 0.59 | |
-| calibration | 4.82 | 1 |
-| band walk | 3.35 | 8 with the DAC |
-| DAC search | 2.75 | |
-| frequency lock | 2.68 / 2.16 | 5 |
-| phase lock | 0.61 / 1.40 | 2 |
-| cold lock (start to locked) | 14.82 / 14.83 | 20 |
+| calibration | 3.17 | 1 |
+| band walk | 2.66 | 8 with the DAC |
+| DAC search | 1.78 | |
+| frequency lock | 1.12 / 1.64 | 5 |
+| phase lock | 1.14 / 0.88 | 2 |
+| cold lock (start to locked) | 10.48 / 10.73 | 20 |
 | sweep (window of 8 words) | 26.7 | |
 | re-lock from idle (wake to locked) | 1.21 / 1.21 | 2 |
 
-The cold-lock, sweep and re-lock rows were run again with the comparators captured on the
-next clk250 rise (the stand-in's q 1.3 ns after the rise) and the phase step's fallback; the
-other rows are from before the lock window lost its FD term.
+The stand-in's steps are printed by `make logic-units` (system cases 5 and 6, `steps_us`).
+On the link model (`model/alfiq_model cold`, ten runs: five seeds at +300 and -300 ppm) the
+steps took the following on copies of the measured parameter files with the mixer gain
+times 2.5, which stand in for the baseband raised to the plan's level (model figures, with
+the model's 100 fs of VCO period jitter and 1 mV of comparator noise).
 
-Calibration takes 15 counts of 32 decisions at about 200 MHz (band 0), so it cannot meet
-the architecture's 1 us; the other steps leave the total about 5 us inside the row.
+| step (model, least to most of ten runs) | tt | ff_cold | tt, 18 dB ladder |
+|---|---|---|---|
+| calibration | 2.91 to 2.93 | 2.54 to 2.61 | 2.91 to 2.93 |
+| band walk | 2.50 to 2.51 | 1.42 to 1.57 | 2.50 to 2.51 |
+| DAC search | 1.81 | 1.38 to 1.42 | 1.81 |
+| band and DAC together | 4.30 to 4.32 | 2.80 to 2.94 | 4.30 to 4.32 |
+| cold lock, worst of ten | 13.41 | 10.88 | 13.66 |
+
+Calibration is 15 steps in turn (5 bits at each of VREF codes 0, 2 and 3: VREF is one
+voltage for every comparator), each at least 16 decisions and a trim settle of 8 clk250
+cycles, and two VREF settles of 256 ns between the passes. These alone take about 2.7 us
+at band 0 at tt (clk250 at 181 MHz), against the 2.9 us measured. The architecture's 1 us
+would need shorter counts, which change the answer near the toggle point (Calibration,
+above), or fewer VREF codes.
 
 ## Checks
 
@@ -249,4 +301,4 @@ the architecture's 1 us; the other steps leave the total about 5 us inside the r
 | `make rtl-synth` | Yosys with its built-in slang reader, `synth -top alfiq_logic; check -assert` |
 | `make rtl-lint` | `verilator --lint-only -Wall`, no waivers |
 | `make reset-test` | tb/reset: reset held with clk_ref and clk250 running, then released; prints `reset_unknowns = N`, the number of output bits ever x or z after reset has propagated; fails only when the bench cannot run |
-| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, and nine system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out), phase lock entered far from the data's rate (back to frequency lock, then locked; three fallbacks then the time-out) |
+| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, the trim search (each early count's answer against the whole count's, with decisions before the count and at the toggle point that would turn it, and the cycles a pass takes), the frequency search against a VCO of known bands and DAC slopes of 16 to 60 ppm (band, accuracy, time within 8 us, every DAC move toward the rate, the neighbour band tried when the centred one can't reach, a gap between bands), and nine system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out), phase lock entered far from the data's rate, with the data 2000 ppm below the reference (back to frequency lock, then locked; three fallbacks then the time-out) |
