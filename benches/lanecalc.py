@@ -4,11 +4,52 @@ import numpy as np
 from spice import crossings
 
 
-def pulse_from_ac(freqs, response, ui, edge, step=0.25e-12, span=4e-9):
-    """Response to one UI pulse (1 V, trapezoid with 10-90 % edge time edge) from a transfer function sampled on freqs."""
+def bulk_delay(freqs, response):
+    """Delay of the response's linear phase: the median group delay over steps under 100 MHz, refined by a
+    magnitude-weighted fit of the phase left once that delay is out."""
+    freqs, response = np.asarray(freqs, dtype=float), np.asarray(response, dtype=complex)
+    magnitude = np.abs(response)
+    heard = magnitude > 0.01 * magnitude.max()
+    # steps under 100 MHz turn by under 180 degrees for any delay under 5 ns
+    fine = (np.diff(freqs) < 100e6) & heard[:-1] & heard[1:]
+    if fine.sum() < 3:
+        raise ValueError("no steps under 100 MHz to take the delay from")
+    turn = np.angle(response[1:][fine] * np.conj(response[:-1][fine]))
+    delay = float(np.median(-turn / (2 * np.pi * np.diff(freqs)[fine])))
+    residual = np.unwrap(np.angle(response * np.exp(2j * np.pi * freqs * delay)))
+    weight = magnitude * heard
+    slope = np.sum(weight * freqs * (residual - np.average(residual, weights=weight))) / np.sum(
+        weight * (freqs - np.average(freqs, weights=weight)) ** 2)
+    return delay - slope / (2 * np.pi)
+
+
+def pulse_from_ac(freqs, response, ui, edge, step=0.25e-12, span=16e-9, resolved=np.radians(30)):
+    """Response to one UI pulse (1 V, trapezoid with 10-90 % edge time edge) from a transfer function sampled on freqs.
+
+    The bulk delay comes out before any interpolation: with the channel's 1 ns in it the phase turns
+    by about 110 degrees between points 296 MHz apart (40 a decade near 5 GHz), and real and
+    imaginary parts interpolated there lost 7 to 12 % of the pulse peak. What remains is interpolated
+    in magnitude and phase, and must turn by at most `resolved` between points where it is heard. The
+    span is long enough that the pulse's tail does not wrap round onto its start.
+    """
+    freqs, response = np.asarray(freqs, dtype=float), np.asarray(response, dtype=complex)
+    if len(freqs) < 10 or len(freqs) != len(response) or not np.all(np.diff(freqs) > 0):
+        raise ValueError("the response needs ten or more points at rising frequencies")
+    if not np.all(np.isfinite(response)) or not np.any(response):
+        raise ValueError("the response is not finite or all zero")
+    delay = bulk_delay(freqs, response)
+    residual = response * np.exp(2j * np.pi * freqs * delay)
+    phase = np.unwrap(np.angle(residual))
+    magnitude = np.abs(residual)
+    heard = magnitude > 0.01 * magnitude.max()
+    turn = np.abs(np.diff(phase))[heard[:-1] & heard[1:]]
+    if turn.size and turn.max() > resolved:
+        raise ValueError(f"the sweep does not resolve the response once its delay ({delay * 1e12:.1f} ps) is out: "
+                         f"{np.degrees(turn.max()):.0f} degrees between points")
     count = int(round(span / step))
     grid = np.fft.rfftfreq(count, step)
-    h = np.interp(grid, freqs, response.real, right=0.0) + 1j * np.interp(grid, freqs, response.imag, right=0.0)
+    h = (np.interp(grid, freqs, magnitude, right=0.0) * np.exp(1j * np.interp(grid, freqs, phase))
+         * np.exp(-2j * np.pi * grid * delay))
     rise = edge / 0.8
     # trapezoid: rectangle of width ui convolved with a rectangle of width rise
     spectrum = ui * np.sinc(grid * ui) * np.sinc(grid * rise) * np.exp(-1j * np.pi * grid * (ui + rise))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lanecalc import align, conversion_delay, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
+from lanecalc import align, bulk_delay, conversion_delay, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
 from spice import SimulationError, crossings, prbs7, read_raw  # noqa: E402
 
 UI = 100e-12
@@ -89,6 +89,73 @@ def test_pulse_of_a_flat_channel_is_the_trapezoid():
     t, late = pulse_from_ac(freqs, 0.5 * np.exp(-2j * np.pi * freqs * 200e-12), UI, 30e-12)
     assert t[np.argmax(late)] - t[np.argmax(pulse)] == pytest.approx(200e-12, abs=1e-12)
     assert late.max() == pytest.approx(0.5, abs=0.01)
+
+
+def two_pole_pulse(t, ui, edge, delay, f1, f2):
+    """A trapezoid pulse (1 V, 10-90 % edge) through two real poles after a pure delay, in closed form."""
+    w1, w2, rise = 2 * np.pi * f1, 2 * np.pi * f2, edge / 0.8
+
+    def ramp(x):
+        # integral of the step response 1 - (w2 exp(-w1 x) - w1 exp(-w2 x)) / (w2 - w1)
+        x = np.maximum(x, 0.0)
+        return x - (w2 / w1 * (1 - np.exp(-w1 * x)) - w1 / w2 * (1 - np.exp(-w2 * x))) / (w2 - w1)
+
+    x = t - delay
+    return (ramp(x) - ramp(x - rise) - ramp(x - ui) + ramp(x - ui - rise)) / rise
+
+
+def delayed_two_poles(freqs, delay=1.04e-9, f1=2.5e9, f2=7e9):
+    return np.exp(-2j * np.pi * freqs * delay) / ((1 + 1j * freqs / f1) * (1 + 1j * freqs / f2))
+
+
+def test_pulse_of_a_delayed_two_pole_response_on_a_log_sweep():
+    """40 points a decade, as the block runs sweep: the 1 ns delay turns the phase 110 degrees between points."""
+    freqs = np.logspace(7, np.log10(40e9), int(40 * np.log10(40e9 / 1e7)) + 1)
+    t, pulse = pulse_from_ac(freqs, delayed_two_poles(freqs), UI, 30e-12)
+    exact = two_pole_pulse(t, UI, 30e-12, 1.04e-9, 2.5e9, 7e9)
+    peak = exact.max()
+    assert pulse.max() == pytest.approx(peak, rel=0.005)
+    assert t[np.argmax(pulse)] == pytest.approx(t[np.argmax(exact)], abs=0.5e-12)
+    assert np.max(np.abs(pulse - exact)) < 0.005 * peak
+    # nothing ahead of the delay
+    assert np.max(np.abs(pulse[t < 0.9e-9])) < 0.002 * peak
+
+
+def test_pulse_tells_twice_the_gain_and_a_later_delay():
+    freqs = np.logspace(7, np.log10(40e9), 147)
+    t, pulse = pulse_from_ac(freqs, delayed_two_poles(freqs), UI, 30e-12)
+    _, double = pulse_from_ac(freqs, 2 * delayed_two_poles(freqs), UI, 30e-12)
+    _, late = pulse_from_ac(freqs, delayed_two_poles(freqs, delay=1.24e-9), UI, 30e-12)
+    assert double.max() == pytest.approx(2 * pulse.max(), rel=0.005)
+    assert t[np.argmax(late)] - t[np.argmax(pulse)] == pytest.approx(200e-12, abs=0.5e-12)
+    assert late.max() == pytest.approx(pulse.max(), rel=0.005)
+
+
+def test_bulk_delay_of_a_delayed_response():
+    freqs = np.logspace(7, np.log10(40e9), 147)
+    # two poles add about 1 / (2 pi f1) + 1 / (2 pi f2) of group delay at low frequency
+    assert bulk_delay(freqs, delayed_two_poles(freqs)) == pytest.approx(1.04e-9, abs=60e-12)
+    assert bulk_delay(freqs, np.exp(-2j * np.pi * freqs * 0.3e-9)) == pytest.approx(0.3e-9, abs=0.1e-12)
+
+
+def test_pulse_from_a_sweep_that_does_not_resolve_it_fails():
+    freqs = np.logspace(7, np.log10(40e9), 147)
+    # a 30 ps echo at half height turns the remaining phase fast wherever the log sweep is sparse
+    echo = delayed_two_poles(freqs) * (1 + 0.5 * np.exp(-2j * np.pi * freqs * 1.5e-9))
+    with pytest.raises(ValueError):
+        pulse_from_ac(freqs, echo, UI, 30e-12)
+
+
+def test_pulse_from_a_garbled_response_fails():
+    freqs = np.logspace(7, np.log10(40e9), 147)
+    response = delayed_two_poles(freqs)
+    response[60] = np.nan
+    with pytest.raises(ValueError):
+        pulse_from_ac(freqs, response, UI, 30e-12)
+    with pytest.raises(ValueError):
+        pulse_from_ac(freqs[:5], delayed_two_poles(freqs[:5]), UI, 30e-12)
+    with pytest.raises(ValueError):
+        pulse_from_ac(freqs[::-1], delayed_two_poles(freqs[::-1]), UI, 30e-12)
 
 
 def test_eye_centre_of_a_symmetric_pulse():
