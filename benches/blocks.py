@@ -1,12 +1,14 @@
 """Block measurements at the corner, the link model's parameters, for benches model and lane."""
+import os
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lanecalc import conversion_delay, pulse_from_ac
-from spice import ROOT, SimulationError, crossings, run
+from lanecalc import conversion_delay, pulse_from_ac, wrap
+from spice import ROOT, SimulationError, crossings, prbs7, run
 
 UI_NOMINAL = 100e-12
 EDGE = 30e-12                  # far end, 10-90 %
@@ -16,13 +18,21 @@ IREF = 50e-6
 TRIM_MID = 16
 SAMPLES_PER_UI = 32
 PULSE_SPAN = 3e-9              # the channel's delay is about 1 ns; 2 ns of tail follow it
-SWEEP_RUNS = 4                 # decks run side by side, one ngspice thread each
+PULSE_SWEEP = ".ac dec 40 1e7 40e9"     # with the delay taken out, 40 a decade resolve what remains (notes, Link model)
+SWEEP_RUNS = int(os.environ.get("SWEEP_RUNS", "4"))    # ngspice runs side by side, one thread each
 MAX_STEP = "5p"                # as the whole receiver's passes: the VCO moved 50 ppm against a 2 ps limit at tt
-BANDS_MEASURED = [0, 3, 6, 9, 12, 15]       # ln f is smooth in the band: the model interpolates between these
+VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a reading from 1.5 to 3 ns: the ring's amplitude settles for ns
+FIRST_BANDS = (0, 8)           # the band walk starts at 0; ln f between them places the target's bands
 DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's launch, from the demux's stages (estimate)
 HIER = ["sampler", "div2", "demux14", "rx_top"]
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
+MIXER_BOOSTS = (0, 3, 7)       # CTLE outputs spanning the boosts' amplitudes, a third of the clock-phase run each
+MIXER_READ = 3.0e-9            # the last 3 ns of each: the baseband poles near 176 MHz forget the last boost
+POLES_FROM = 40e6              # the mixer's RF coupling (1.9 pF, 50 kOhm) takes the RF-to-a response down below 16 MHz
+PHASE_START, PHASE_WINDOW = 1.5e-9, 0.7e-9  # clock phases: VCO start, then each interpolator code
+APERTURE_START, APERTURE_SPAN, APERTURE_ROUNDS = 0.6e-9, 24e-12, 5      # 1.5 ps from +-24 ps
+FE_START, FE_BITS, FE_READ = 0.2e-9, 50, 2.5e-9     # far end PRBS7, read once the sampler's clocks settle
 
 
 def _dac_bits():
@@ -44,17 +54,24 @@ class Blocks:
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vcc, self.vdd, self.corner = vcc, vdd, corner
         self.cpu = {}
-        self.delays = {}
+        self.frequencies = {}
+        self.runs = threading.Semaphore(SWEEP_RUNS)
+        self.correction = None      # the front end's delay and gain at the specified swing (front_end_response)
+        self.books = threading.Lock()
 
-    def includes(self, top=None):
+    def includes(self, top=None, channel="channel"):
         files = [ROOT / "circuits" / (name + ".sp") for name in HIER[:-1]]
         files += [top or ROOT / "circuits" / "rx_top.sp", ROOT / "channel" / "channel.sp"]
+        if channel != "channel":
+            files.append(ROOT / "channel" / f"{channel}.sp")
         return "\n".join(f'.include "{path}"' for path in files)
 
-    def sim(self, name, body, vectors, minutes=60, top=None):
-        data, log, cpu = run(self.folder, name, self.includes(top) + "\n" + body, self.header, self.netlist, vectors,
-                             minutes)
-        self.cpu[name] = cpu
+    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel"):
+        with self.runs:
+            data, log, cpu = run(self.folder, name, self.includes(top, channel) + "\n" + body, self.header,
+                                 self.netlist, vectors, minutes)
+        with self.books:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         return data
 
     def parallel(self, function, arguments):
@@ -75,6 +92,12 @@ class Blocks:
     def start_up_guess(prefix):
         """The bias start-up's gate low, as in operation: its loop otherwise stalls gmin and source stepping."""
         return f".nodeset v({prefix}st)=0"
+
+    def mixer_guess(self, *instances):
+        """The RF pair's bases near the 0.7 vcc divider behind their 50 kOhm: with no guess the operating point of a
+        deck holding mixers falls back on gmin stepping."""
+        level = 0.7 * self.vcc - 0.06
+        return ".nodeset " + " ".join(f"v({name}.{node})={level:.3f}" for name in instances for node in ("rbp", "rbn"))
 
     def bits(self, names, values):
         """1.2 V control bits from DC sources through 1 kOhm."""
@@ -101,11 +124,14 @@ class Blocks:
         return [(value >> k) & 1 for k in range(width)]
 
     def clock_path(self, band, dac, pick):
-        """VCO, DAC, clock buffer and the three interpolators of the receiver, loaded as there."""
+        """VCO, DAC, clock buffer and the three interpolators of the receiver, loaded as there.
+
+        pick: the CK interpolator's code through its level shifters, or None for code nodes c0h..c3h that the
+        deck drives itself.
+        """
         lines = [
             self.shifted([f"s{k}" for k in range(4)], self.code(band, 4)),
             self.bits([f"d{k}" for k in range(DAC_BITS)], self.code(dac, DAC_BITS)),
-            self.shifted([f"c{k}" for k in range(4)], self.code(pick, 4)),
             f"xidac {' '.join(f'd{k}' for k in range(DAC_BITS))} itune ib_dac vcc vdd 0 idac",
             "xvco vip vin vqp vqn s0h s1h s2h s3h itune ib_vco vcc 0 vco",
             "xclkbuf vip vin vqp vqn cip cin cqp cqn ib_clkbuf vcc 0 clkbuf",
@@ -114,6 +140,8 @@ class Blocks:
             "xpick cip cin cqn cqp c0h c1h c2h c3h ckp ckn ib_pick vcc 0 pi",
             f".ic v(vip)={self.vcc - 0.05} v(vin)={self.vcc - 0.35} v(vqp)={self.vcc - 0.2} v(vqn)={self.vcc - 0.2}",
         ]
+        if pick is not None:
+            lines.insert(1, self.shifted([f"c{k}" for k in range(4)], self.code(pick, 4)))
         return "\n".join(lines)
 
     def clock_loads(self):
@@ -124,15 +152,18 @@ class Blocks:
             "xdiv1 ckn ckp c2p c2n ib_div vcc 0 div2",
             "xmixi yp yn loip loin aip ain ib_mixi vcc 0 mixer",
             "xmixq yp yn loqp loqn bip bin ib_mixq vcc 0 mixer",
+            self.mixer_guess("xmixi", "xmixq"),
         ])
 
-    def front_end(self, boost, analysis):
+    def front_end(self, boost, analysis, channel="channel"):
+        """Far end through the channel (subckt `channel`, file channel/CHANNEL.sp), term and CTLE, loaded by the
+        sampler and both mixers; analysis: the far end's two sources' own analysis words."""
         return "\n".join([
             self.supplies(),
             self.shifted(["b0", "b1", "b2", "sq"], self.code(boost, 3) + [0]),
             f"vfp fp 0 dc {{0.8*vcc}} {analysis[0]}", f"vfn fn 0 dc {{0.8*vcc}} {analysis[1]}",
             "rfp fp chp 50", "rfn fn chn 50",
-            "xch chp chn padp padn 0 channel",
+            f"xch chp chn padp padn 0 {channel}",
             "xterm padp padn rxp rxn vtt vcc 0 term",
             "xctle rxp rxn yp yn b0h b1h b2h sqh ib_ctle vcc 0 ctle",
             "vckp ckp 0 {vcc-0.2}", "vckn ckn 0 {vcc-0.2}", "vlo lo 0 {vcc-0.2}",
@@ -142,103 +173,97 @@ class Blocks:
         ])
 
     def baseband(self):
-        """Both mixers with their bbamps and the combiner, fed by one RF and one LO pair."""
+        """Both mixers with their bbamps and the combiner; the I mixer on LO I, the Q mixer on LO Q, one RF pair."""
         return "\n".join([
             "xmix rfp rfn lop lon bbp bbn ib_mixi vcc 0 mixer",
-            "xmixq rfp rfn lop lon bqp bqn ib_mixq vcc 0 mixer",
+            "xmixq rfp rfn lqp lqn bqp bqn ib_mixq vcc 0 mixer",
             "xbb bbp bbn ap an ib_bbi vcc 0 bbamp",
             "xbbq bqp bqn bp bn ib_bbq vcc 0 bbamp",
-            "xcomb ap an bp bn dp dn sp sn combiner"])
+            "xcomb ap an bp bn dp dn sp sn combiner",
+            self.mixer_guess("xmix", "xmixq")])
 
     # VCO
     def vco_frequency(self, band, dac):
-        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), f".tran 10p 3n 0 {MAX_STEP}", ".options method=gear rshunt=1e9"])
+        if (band, dac) in self.frequencies:
+            return self.frequencies[band, dac]
+        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
+                          ".options method=gear rshunt=1e9"])
         data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"])
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
-        edges = edges[edges > 1.5e-9]
+        edges = edges[edges > VCO_READ]
         if len(edges) < 4:
             raise SimulationError(f"the VCO did not oscillate at band {band}, dac {dac}")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+        self.frequencies[band, dac] = (len(edges) - 1) / (edges[-1] - edges[0])
+        return self.frequencies[band, dac]
 
     def vco_table(self):
-        """The measured bands at mid code, then both DAC ends of the two bands nearest the target."""
+        """The points the model and the logic's search need: two bands at mid code, from which ln f places the
+        target; the bands either side of the target at mid code; both DAC ends of the one the logic keeps (the
+        one nearer the target at mid code, as the band search keeps it)."""
         points = {}
-        mids = self.parallel(lambda band: self.vco_frequency(band, DAC_MID), BANDS_MEASURED)
-        for band, f in zip(BANDS_MEASURED, mids):
-            points[band, DAC_MID] = f
-        nearest = sorted(BANDS_MEASURED, key=lambda band: abs(points[band, DAC_MID] - F_TARGET))[:2]
-        ends = [(band, dac) for band in nearest for dac in (0, DAC_TOP)]
-        for (band, dac), f in zip(ends, self.parallel(lambda point: self.vco_frequency(*point), ends)):
-            points[band, dac] = f
+
+        def measure(wanted):
+            wanted = [point for point in wanted if point not in points]
+            for point, f in zip(wanted, self.parallel(lambda p: self.vco_frequency(*p), wanted)):
+                points[point] = f
+
+        measure([(band, DAC_MID) for band in FIRST_BANDS])
+        low, high = bracket({band: points[band, DAC_MID] for band in FIRST_BANDS})
+        for _ in range(16):
+            measure([(low, DAC_MID), (high, DAC_MID)])
+            if points[low, DAC_MID] > F_TARGET and low > 0:
+                low, high = low - 1, low
+            elif points[high, DAC_MID] < F_TARGET and high < 15:
+                low, high = high, high + 1
+            else:
+                break
+        kept = min((low, high), key=lambda band: abs(points[band, DAC_MID] - F_TARGET))
+        measure([(kept, 0), (kept, DAC_TOP)])
         return points
 
     # FRONT END
-    def pulses(self, ui):
-        """Differential CTLE output for one far-end UI pulse of 0.8 V open circuit (0.4 V into the line), per boost."""
-        def one(boost):
-            body = self.front_end(boost, ("ac 0.5", "ac -0.5")) + "\n.ac dec 40 1e7 40e9"
-            data = self.sim(f"ctle_b{boost}", body, ["v(yp)", "v(yn)"])
-            return pulse_from_ac(data["frequency"].real, data["v(yp)"] - data["v(yn)"], ui, EDGE)
+    def pulse_response(self, boost, ui, name=None, channel="channel"):
+        """Differential CTLE output for one far-end UI pulse of 1 V open circuit, from an AC sweep with the
+        channel's delay taken out before interpolation (lanecalc.pulse_from_ac); time from the launch, over the
+        first 5 ns (the FFT spans 16 ns so that the tail does not wrap round)."""
+        name = name or (f"ctle_b{boost}" if channel == "channel" else f"ctle_{channel}_b{boost}")
+        body = self.front_end(boost, ("ac 0.5", "ac -0.5"), channel) + "\n" + PULSE_SWEEP
+        data = self.sim(name, body, ["v(yp)", "v(yn)"], channel=channel)
+        time, pulse = pulse_from_ac(data["frequency"].real, data["v(yp)"] - data["v(yn)"], ui, EDGE)
+        kept = time < 5e-9
+        time, pulse = time[kept], pulse[kept]
+        if self.correction:
+            # once measured (measure), later pulses (the lane's, another channel's) take the front end's delay
+            # and gain at the specified swing
+            pulse = shifted_pulse(pulse, time[1] - time[0], self.correction["delay"], self.correction["gain"])
+        return time, pulse
 
+    def pulses(self, ui, channel="channel"):
+        """Differential CTLE output for one far-end UI pulse of 0.8 V open circuit (0.4 V into the line), per boost."""
         grid = np.arange(0.0, PULSE_SPAN, ui / SAMPLES_PER_UI)
         result = {}
-        for boost, (t, pulse) in zip(range(8), self.parallel(one, range(8))):
+        for boost, (t, pulse) in zip(range(8), self.parallel(lambda b: self.pulse_response(b, ui, channel=channel),
+                                                              range(8))):
             result[boost] = SWING * np.interp(grid, t, pulse)
         return grid, result
 
     # MIXERS
-    def mixer(self):
-        """Conversion delay, gain and offsets of the mixer-bbamp path, from its DC at RF phases 0 and 90 deg."""
-        period = 1 / F_TARGET
-
-        def one(case):
-            label, amplitude, phase = case
-            body = "\n".join([
-                self.supplies(),
-                f"vlop lop0 0 pulse({{vcc-0.35}} {{vcc-0.05}} 0 31.25p 31.25p {period / 2 - 31.25e-12} {period})",
-                f"vlon lon0 0 pulse({{vcc-0.05}} {{vcc-0.35}} 0 31.25p 31.25p {period / 2 - 31.25e-12} {period})",
-                "rlop lop0 lop 50", "rlon lon0 lon 50",
-                f"vrfp rfp0 0 sin({{vcc-0.2}} {amplitude / 2} {F_TARGET} 0 0 {phase})",
-                f"vrfn rfn0 0 sin({{vcc-0.2}} {-amplitude / 2} {F_TARGET} 0 0 {phase})",
-                "rrfp rfp0 rfp 50", "rrfn rfn0 rfn 50",
-                self.baseband(),
-                f".tran 10p 8n 0 {MAX_STEP}", ".options method=gear rshunt=1e9"])
-            data = self.sim(f"mixer_{label}", body, ["v(ap)", "v(an)", "v(bp)", "v(bn)", "v(rfp)", "v(rfn)",
-                                                      "v(lop)", "v(lon)"])
-            t = data["time"]
-            grid = np.linspace(5e-9, 8e-9, 6001)
-            rf = np.interp(grid, t, data["v(rfp)"] - data["v(rfn)"])
-            lo = np.interp(grid, t, data["v(lop)"] - data["v(lon)"])
-            lo = lo - lo.mean()
-            a = np.mean(np.interp(grid, t, data["v(ap)"] - data["v(an)"]))
-            b = np.mean(np.interp(grid, t, data["v(bp)"] - data["v(bn)"]))
-            rf_amplitude = np.sqrt(2) * np.std(rf)
-            lo_sign = np.mean(rf * np.sign(lo))
-            return a, b, np.mean(rf * lo), rf_amplitude, lo_sign
-
-        cases = (("off", 0.0, 0.0), ("cos", 0.1, 90.0), ("sin", 0.1, 0.0))
-        results = dict(zip([c[0] for c in cases], self.parallel(one, cases)))
-        offset_a, offset_b = results["off"][0], results["off"][1]
-        measured = (results["sin"][0] - offset_a, results["cos"][0] - offset_a)
-        ideal = (results["sin"][2], results["cos"][2])
-        delay = conversion_delay(measured, ideal, F_TARGET)
-        # a = G <y sin(w t)>: for y = A sin(w t + phi) the mean product is A cos(phi) / 2
-        amplitude = np.hypot(*measured)
-        gain = 2 * amplitude / results["sin"][3]
-        return {"delay": delay, "gain": gain, "offset": (offset_a, offset_b)}
-
     def mixer_poles(self):
-        """Baseband poles of mixer and bbamp, from the RF-to-a response with the LO switched fully one way."""
+        """Baseband poles of mixer and bbamp, from the RF-to-a response with the LO switched fully one way, above
+        the RF coupling's corner: taken from 1 MHz, the fit gave 343 MHz for the 176 MHz the response holds."""
         body = "\n".join([
             self.supplies(),
             "vlop lop0 0 {vcc-0.05}", "vlon lon0 0 {vcc-0.35}", "rlop lop0 lop 50", "rlon lon0 lon 50",
+            "vlqp lqp0 0 {vcc-0.05}", "vlqn lqn0 0 {vcc-0.35}", "rlqp lqp0 lqp 50", "rlqn lqn0 lqn 50",
             "vrfp rfp0 0 dc {vcc-0.2} ac 0.5", "vrfn rfn0 0 dc {vcc-0.2} ac -0.5",
             "rrfp rfp0 rfp 50", "rrfn rfn0 rfn 50",
             self.baseband(),
             ".ac dec 20 1e6 4e9", ".options rshunt=1e9"])
         data = self.sim("mixer_poles", body, ["v(ap)", "v(an)"])
-        return fit_two_poles(data["frequency"].real, data["v(ap)"] - data["v(an)"])
+        freqs = data["frequency"].real
+        above = freqs >= POLES_FROM
+        return fit_two_poles(freqs[above], (data["v(ap)"] - data["v(an)"])[above], low=POLES_FROM)
 
     # THRESHOLDS
     def vref_table(self):
@@ -259,6 +284,8 @@ class Blocks:
         A slow input ramp across +-60 mV about the given common mode is read at every clk250 edge;
         at ss_hot the threshold sits about 30 mV off zero (no mismatch), so the ramp spans the trim's
         whole reach. At 0.6 V the pMOS pair is off at ss_cold, where the baseband sits near 0.5 V.
+        The step is held under 50 ps (a 20 ps limit gave the same thresholds at three times the CPU; at
+        250 ps the threshold came out 16 mV off).
         """
         span, count = 0.12, 60
         period = 4e-9
@@ -275,7 +302,7 @@ class Blocks:
                 "rinp inps inp 50", "rinn inns inn 50", "rthp ths thp 50", "rthn ths thn 50",
                 "xcmp inp inn thp thn t0 t1 t2 t3 t4 clk q qb vdd 0 cmp",
                 "cq q 0 5f", "cqb qb 0 5f",
-                f".tran 20p {count * period}", ".options method=gear rshunt=1e9"])
+                f".tran 20p {count * period} 0 50p", ".options method=gear rshunt=1e9"])
             data = self.sim(f"trim_{trim}", body, ["v(q)", "v(inp)", "v(inn)", "v(clk)"])
             t = data["time"]
             falls = crossings(t, data["v(clk)"], rising=False, level=self.vdd / 2)
@@ -288,66 +315,301 @@ class Blocks:
         return centre, (centre - high) / 4
 
     # CLOCK PHASES
-    def ck_delay(self, band, dac, pick, ui):
-        """CK's rising crossing after LO I's (mod 2 ui), and LO Q's after LO I's, at one interpolator code."""
-        if (band, dac, pick) in self.delays:
-            return self.delays[band, dac, pick]
-        body = "\n".join([self.supplies(), self.clock_path(band, dac, pick), self.clock_loads(),
-                          f".tran 10p 2.5n 0 {MAX_STEP}", ".options method=gear rshunt=1e9"])
-        data = self.sim(f"pi_c{pick:02d}", body, ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)"])
+    def clock_phases(self, band, dac, pulses, ui, poles):
+        """From one run at the given band and DAC code with the receiver's clock loads: CK's rise after LO I's at
+        every interpolator code and LO Q's, in LO periods; and the mixer-bbamp path's gain and conversion delay
+        on data at the CTLE outputs of MIXER_BOOSTS, on the LO the interpolators give it.
+
+        The codes step through 0 to 15 in Gray order (one bit a step: with every bit at once, 7 to 8, CK's swing
+        collapsed for 0.6 ns), a window each, and CK against LO I is read over the window's last 0.2 ns (the
+        interpolator's own code inverters take 0.4 to 0.6 ns to move its switch gates). The level shifters take
+        12 to 15 ns to lift the interpolator's switch gates (a 0.3 um pMOS into their capacitance; notes, Link
+        model), so here the code nodes c0h..c3h are driven from the 2.5 V rail through 200 ohm: a static code
+        sees the same rail either way, and each code settles in under 0.2 ns.
+
+        Meanwhile y, which the sampler and both mixers share, carries each boost's CTLE output in turn (PRBS7
+        through the boost's pulse, from a source through 50 ohm). In each window u = a + jb is fitted by K u0,
+        u0 being the model's baseband of the same y (unit-sine LO at the LO's crossings, the two baseband poles,
+        no delay): G = |K|, the delay from K's angle. On trapezoid LO sources at the mixer the gain came out 16.5
+        where the receiver's LO gives 12.8 (lane at tt); tones at the LO's rate as large as the CTLE output put
+        all their power at DC and saturated bbamp (notes, Link model).
+        """
+        codes = [index ^ (index >> 1) for index in range(16)]
+        stop = PHASE_START + len(codes) * PHASE_WINDOW + 0.1e-9    # an LO edge after the last window's
+        step = ui / SAMPLES_PER_UI
+        windows = np.linspace(0.0, stop, len(MIXER_BOOSTS) + 1)
+        bits = prbs7(int(stop / ui) + 1)
+        # the source's corners every 10 ps: finer corners would set the simulator's step
+        time = np.arange(0.0, stop, 10e-12)
+        wave = np.zeros_like(time)
+        for boost, start, end in zip(MIXER_BOOSTS, windows[:-1], windows[1:]):
+            inside = (time >= start) & (time < end)
+            wave[inside] = data_wave(time[inside], bits, ui, pulses[boost], step)
+        # the ring started 20 mV off balance: the loads' AC-coupled clock inputs charge at their running level
+        # (from a hard start they drifted 4.6 ps over 8 ns)
+        path = re.sub(r"(?m)^\.ic .*$", f".ic v(vip)={self.vcc - 0.15} v(vin)={self.vcc - 0.17}",
+                      self.clock_path(band, dac, None))
+        loads = [line for line in self.clock_loads().split("\n") if not line.startswith(("vyp", "vyn"))]
+        lines = [self.supplies(), path, *loads,
+                 "xbb aip ain ap an ib_bbi vcc 0 bbamp", "xbbq bip bin bp bn ib_bbq vcc 0 bbamp",
+                 "xcomb ap an bp bn dp dn sp sn combiner", "vycp ypc 0 {vcc-0.2}", "vycn ync 0 {vcc-0.2}"]
+        for name, sign in (("yp", 1), ("yn", -1)):
+            pairs = [f"{t_:.5e} {sign * v / 2:.5f}" for t_, v in zip(time, wave)]
+            lines += [f"v{name} {name}0 {name}c pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8])
+                                                                 for k in range(0, len(pairs), 8)) + ")",
+                      f"r{name} {name}0 {name} 50"]
+        for k in range(4):
+            points, level = ["0 0"], 0
+            for index, value in enumerate(codes):
+                bit = (value >> k) & 1
+                if bit != level:
+                    at = PHASE_START + index * PHASE_WINDOW
+                    points.append(f"{at:.4e} {self.vcc * level:.3f} {at + 20e-12:.4e} {self.vcc * bit:.3f}")
+                    level = bit
+            lines += [f"vs_c{k}h src_c{k}h 0 pwl({' '.join(points)})", f"rs_c{k}h src_c{k}h c{k}h 200"]
+        lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3"]
+        data = self.sim("clock_phases", "\n".join(lines), ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)",
+                                                           "v(ckn)", "v(yp)", "v(yn)", "v(ap)", "v(an)", "v(bp)",
+                                                           "v(bn)"])
         t = data["time"]
         lo_i = crossings(t, data["v(loip)"] - data["v(loin)"])
         lo_q = crossings(t, data["v(loqp)"] - data["v(loqn)"])
         ck = crossings(t, data["v(ckp)"] - data["v(ckn)"])
-        lo_i, lo_q, ck = lo_i[lo_i > 1.5e-9], lo_q[lo_q > 1.5e-9], ck[ck > 1.5e-9]
-        if min(len(lo_i), len(lo_q), len(ck)) < 2:
-            raise SimulationError(f"no clock at interpolator code {pick}")
-        reference = lo_i[0]
-        self.delays[band, dac, pick] = float((ck[0] - reference) % (2 * ui)), float((lo_q[0] - reference) % (2 * ui))
-        return self.delays[band, dac, pick]
+        pi, quadrature = {}, []
+        for index, value in enumerate(codes):
+            end = PHASE_START + (index + 1) * PHASE_WINDOW
+            pi[value] = phase_after(lo_i, ck, end - 0.2e-9, end)
+            quadrature.append(phase_after(lo_i, lo_q, end - 0.2e-9, end))
+        period = float(np.mean(np.diff(lo_i[lo_i > PHASE_START])))
 
-    def pi_table(self, band, dac, ui, codes=(0, 5, 10, 15)):
-        """CK after LO I at the given interpolator codes, and LO Q after LO I."""
-        values = self.parallel(lambda pick: self.ck_delay(band, dac, pick, ui), codes)
-        return {pick: value[0] for pick, value in zip(codes, values)}, float(np.median([v[1] for v in values]))
+        # THE MIXER ON DATA
+        grid = np.arange(lo_i[0], min(lo_i[-1], lo_q[-1]), 1e-12)
+        u = np.interp(grid, t, data["v(ap)"] - data["v(an)"]) + 1j * np.interp(grid, t, data["v(bp)"] - data["v(bn)"])
+        y = np.interp(grid, t, data["v(yp)"] - data["v(yn)"])
+        # the LO's own phase, crossing by crossing (the ring drifts a little through the run)
+        phase_i = 2 * np.pi * np.interp(grid, lo_i, np.arange(len(lo_i)))
+        phase_q = 2 * np.pi * np.interp(grid, lo_q, np.arange(len(lo_q)))
+        u0 = two_poles(y * np.sin(phase_i), 1e-12, poles) + 1j * two_poles(y * np.sin(phase_q), 1e-12, poles)
+        late = np.interp(grid - 5e-12, grid, y)
+        u5 = two_poles(late * np.sin(phase_i), 1e-12, poles) + 1j * two_poles(late * np.sin(phase_q), 1e-12, poles)
+        tones = []
+        first = (grid > 0.5e-9) & (grid < windows[1])
+        for boost, start, end in zip(MIXER_BOOSTS, windows[:-1], windows[1:]):
+            used = (grid >= max(start, end - MIXER_READ)) & (grid < end)
+            gain, delay = baseband_fit(u[used], u0[used], u5[used], 5e-12)
+            tones.append((pulse_amplitude(pulses[boost], step, ui), gain, delay))
+        # the offsets: what the fit leaves in the mean over the first window
+        k = tones[0][1] * np.exp(1j * np.angle(np.vdot(u0[first], u5[first])) * tones[0][2] / 5e-12)
+        offset = complex(np.mean(u[first] - k * u0[first]))
+        return {"pi": pi, "lo_q": float(np.median(quadrature)), "period": period, "tones": tones,
+                "offset": (offset.real, offset.imag)}
 
     def aperture(self, ui):
-        """Sampling instant of each sampler half against CK's crossing, by bisection on a data edge."""
+        """Sampling instant of each sampler half against CK's crossing, by bisection on a data edge from rest.
+
+        Each deck tests one rise and one fall: an edge low to high near a CK rise, read at the rise half's
+        output, and 1.1 ns later one high to low near a CK fall, read at the fall half's. CK starts from mid
+        level, so the latches' AC-coupled clock inputs start centred and the first test can come after 0.6 ns
+        (from a CK resting at one level they needed 2 ns). The data rests at its old level at least 1 ns before
+        each edge: with edges 100 and 300 ps apart both halves came out 4 ps later than from rest, as the
+        master had not settled to the old level.
+        """
         period = 2 * ui
+        ramp = 31.2e-12
+        rise = APERTURE_START + 0.25 * period          # a CK rise
+        fall = rise + 1.1e-9                           # a CK fall
+        stop = fall + 0.4e-9
+        low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
+        corners, t = ["0 " + mid], 0.25 * period - 15.6e-12
+        while t < stop:
+            corners.append(f"{t:.5e} {low} {t + 31.25e-12:.5e} {high} {t + period / 2:.5e} {high} "
+                           f"{t + period / 2 + 31.25e-12:.5e} {low}")
+            t += period
+        clock = " ".join(corners)
+        inverse = clock.replace(low, "LOW").replace(high, low).replace("LOW", high)
+        bounds = {"rise": [-APERTURE_SPAN, APERTURE_SPAN], "fall": [-APERTURE_SPAN, APERTURE_SPAN]}
+        for round_ in range(APERTURE_ROUNDS):
+            shift = {name: sum(bound) / 2 for name, bound in bounds.items()}
+            up, down = rise + shift["rise"], fall + shift["fall"]
+            data = (f"0 {low} {up - ramp / 2:.5e} {low} {up + ramp / 2:.5e} {high} {down - ramp / 2:.5e} {high} "
+                    f"{down + ramp / 2:.5e} {low}")
+            body = "\n".join([
+                self.supplies(),
+                f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
+                f"vdp dp0 0 pwl({data})",
+                f"vdn dn0 0 pwl({data.replace(low, 'LOW').replace(high, low).replace('LOW', high)})",
+                "rdp dp0 dp 50", "rdn dn0 dn 50",
+                "xsampler dp dn ckp ckn s0p s0n s1p s1n ib_smp vcc 0 sampler",
+                "xdiv1 ckn ckp c2p c2n ib_div vcc 0 div2",
+                f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9"])
+            wave = self.sim("aperture", body, ["v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)", "v(ckp)", "v(ckn)"])
+            t_ = wave["time"]
+            # the rise half holds from the CK fall after its rise; the fall half from the next rise
+            new = {"rise": np.interp(rise + 150e-12, t_, wave["v(s0p)"] - wave["v(s0n)"]) > 0,
+                   "fall": np.interp(fall + 250e-12, t_, wave["v(s1p)"] - wave["v(s1n)"]) < 0}
+            for name in bounds:
+                # the new level taken: the edge came before the instant, which lies later
+                bounds[name][0 if new[name] else 1] = shift[name]
+        ck = wave["v(ckp)"] - wave["v(ckn)"]
+        result = {}
+        for name, nominal in (("rise", rise), ("fall", fall)):
+            crossing = crossings(t_, ck, rising=(name == "rise"))
+            if len(crossing) == 0:
+                raise SimulationError("no CK crossing in the aperture deck")
+            result[name] = nominal + sum(bounds[name]) / 2 - crossing[np.argmin(np.abs(crossing - nominal))]
+        return result
 
-        def half(case):
-            name, output, edge_at, read = case
-            early, late = -24e-12, 24e-12
-            for _ in range(5):
-                shift = (early + late) / 2
-                body = "\n".join([
-                    self.supplies(),
-                    f"vckp ckp0 0 pulse({{vcc-0.35}} {{vcc-0.05}} {0.25 * period - 15.6e-12} 31.25p 31.25p "
-                    f"{period / 2 - 31.25e-12} {period})",
-                    f"vckn ckn0 0 pulse({{vcc-0.05}} {{vcc-0.35}} {0.25 * period - 15.6e-12} 31.25p 31.25p "
-                    f"{period / 2 - 31.25e-12} {period})",
-                    "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
-                    f"vdp dp0 0 pwl(0 {{vcc-0.35}} {edge_at + shift - 15.6e-12} {{vcc-0.35}} {edge_at + shift + 15.6e-12} {{vcc-0.05}})",
-                    f"vdn dn0 0 pwl(0 {{vcc-0.05}} {edge_at + shift - 15.6e-12} {{vcc-0.05}} {edge_at + shift + 15.6e-12} {{vcc-0.35}})",
-                    "rdp dp0 dp 50", "rdn dn0 dn 50",
-                    "xsampler dp dn ckp ckn s0p s0n s1p s1n ib_smp vcc 0 sampler",
-                    "xdiv1 ckn ckp c2p c2n ib_div vcc 0 div2",
-                    f".tran 10p 2.6n 0 {MAX_STEP}", ".options method=gear rshunt=1e9"])
-                data = self.sim(f"aperture_{name}", body, ["v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)", "v(ckp)", "v(ckn)"])
-                t = data["time"]
-                decided = np.interp(read, t, data[f"v({output[0]})"] - data[f"v({output[1]})"]) > 0
-                if decided:
-                    early = shift
-                else:
-                    late = shift
-            ck = crossings(t, data["v(ckp)"] - data["v(ckn)"], rising=(name == "rise"))
-            edge = ck[np.argmin(np.abs(ck - edge_at))]
-            return edge_at + (early + late) / 2 - edge
+    # FRONT END AT THE SPECIFIED SWING
+    def front_end_response(self, pulse, ui):
+        """Delay, gain and offset of the front end's CTLE output on PRBS7 at the specified swing, with the
+        sampler's CK running, against the linear sum of the given pulse (boost 0's, from the AC sweep).
 
-        # CK rises at 0.25 period + n period; the latch clock inputs are AC-coupled, so let them settle 2 ns
-        cases = (("rise", ("s0p", "s0n"), 2.05e-9, 2.2e-9), ("fall", ("s1p", "s1n"), 2.15e-9, 2.4e-9))
-        rise, fall = self.parallel(half, cases)
-        return {"rise": rise, "fall": fall}
+        The AC sweep linearises the sampler about the operating point its AC-coupled clock inputs give at DC
+        (every latch between track and hold); with its clock running the sampler loads the CTLE output
+        differently, and at tt the CTLE output came 10 ps later and 2 to 3 % lower (notes, Link model).
+        """
+        period = 2 * ui
+        bits = prbs7(FE_BITS)
+        step = ui / SAMPLES_PER_UI
+        far = far_end_points(FE_START, ui, bits)
+        low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
+        stop = FE_START + FE_BITS * ui + 0.2e-9
+        corners, t = ["0 " + mid], 0.25 * period - 15.6e-12
+        while t < stop:
+            corners.append(f"{t:.5e} {low} {t + 31.25e-12:.5e} {high} {t + period / 2:.5e} {high} "
+                           f"{t + period / 2 + 31.25e-12:.5e} {low}")
+            t += period
+        clock = " ".join(corners)
+        inverse = clock.replace(low, "LOW").replace(high, low).replace("LOW", high)
+        lines = [line for line in self.front_end(0, ("", "")).split("\n")
+                 if not line.startswith(("vfp", "vfn", "vckp", "vckn"))]
+        for name, sign in (("vfp fp", 1), ("vfn fn", -1)):
+            pairs = [f"{t_:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t_, v in far]
+            lines.append(f"{name} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")")
+        lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
+                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
+        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"])
+        grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
+        measured = np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"])
+        # the far end rests at -1 before the first bit
+        history = np.r_[np.zeros(len(pulse) // SAMPLES_PER_UI + 2, dtype=int), bits]
+        linear = data_wave(grid - FE_START + (len(history) - len(bits)) * ui, history, ui, pulse, step)
+        return delay_gain_fit(measured, linear, 1e-12)
+
+
+def bracket(mids, target=F_TARGET):
+    """The bands either side of the target by ln f linear in the band between two measured bands at mid code."""
+    (b1, f1), (b2, f2) = sorted(mids.items())
+    slope = (np.log(f2) - np.log(f1)) / (b2 - b1)
+    if slope <= 0:
+        raise SimulationError("the VCO's frequency does not rise with the band")
+    low = int(np.clip(np.floor(b1 + (np.log(target) - np.log(f1)) / slope), 0, 14))
+    return low, low + 1
+
+
+def two_poles(x, dt, poles):
+    """x through two real poles (Hz), stepped as the model steps them: y += (1 - exp(-2 pi p dt)) (x - y)."""
+    out = np.empty(len(x))
+    first, second = (1 - np.exp(-2 * np.pi * p * dt) for p in poles)
+    one = two = 0.0
+    for k, value in enumerate(np.asarray(x, dtype=float).tolist()):
+        one += first * (value - one)
+        two += second * (one - two)
+        out[k] = two
+    return out
+
+
+def baseband_fit(u, u0, u_late, late):
+    """Gain and delay of a measured baseband u = a + jb against the model's u0 of the same RF with no delay, by
+    u = K u0 (no offset term: over a few ns it took up the baseband's slow part and the fit lost its footing):
+    the gain is |K| and the delay the angle of K over the angle u_late (u0's RF delayed by `late`) turns."""
+    u, u0, u_late = (np.asarray(v, dtype=complex) for v in (u, u0, u_late))
+    if not np.all(np.isfinite(u)) or not np.any(u0):
+        raise SimulationError("no baseband to fit the mixer against")
+    power = np.vdot(u0, u0).real
+    k, k_late = np.vdot(u0, u) / power, np.vdot(u0, u_late) / power
+    if abs(k) == 0 or np.angle(k_late) == 0:
+        raise SimulationError("no baseband to fit the mixer against")
+    return float(abs(k)), float(np.angle(k) / np.angle(k_late) * late)
+
+
+def delay_gain_fit(measured, linear, dt, span=(-10e-12, 30e-12)):
+    """Delay, gain and offset making gain x linear(t - delay) + offset closest to measured (least squares,
+    delay on a 0.25 ps grid), both sampled every dt."""
+    best = None
+    for delay in np.arange(span[0], span[1] + 1e-15, 0.25e-12):
+        shifted = np.interp(np.arange(len(linear)) - delay / dt, np.arange(len(linear)), linear)
+        design = np.vstack([shifted, np.ones_like(shifted)]).T
+        (gain, offset), *_ = np.linalg.lstsq(design, measured, rcond=None)
+        error = float(np.sum((measured - gain * shifted - offset) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(delay), float(gain), float(offset))
+    if min(abs(best[1] - edge) for edge in span) < 0.2e-12:
+        raise SimulationError(f"the front end's delay against its AC pulse lies outside {span[0] * 1e12:.0f} to "
+                              f"{span[1] * 1e12:.0f} ps")
+    return {"delay": best[1], "gain": best[2], "offset": best[3]}
+
+
+def data_wave(times, bits, ui, pulse, step):
+    """y(t) = sum_k s_k h(t - k ui), s_k = +1 for a one and -1 for a zero, h sampled every step from launch."""
+    pulse_time = np.arange(len(pulse)) * step
+    y = np.zeros(len(times))
+    for k, bit in enumerate(bits):
+        y += (1.0 if bit else -1.0) * np.interp(np.asarray(times) - k * ui, pulse_time, pulse, left=0.0, right=0.0)
+    return y
+
+
+def far_end_points(start, ui, bits):
+    """The far end's corners: -1 until the first bit, then bit n from start + n ui, ramps of EDGE / 0.8."""
+    ramp = EDGE / 0.8
+    points, level = [(0.0, -1)], -1
+    for n, bit in enumerate(bits):
+        new = 1 if bit else -1
+        if new != level:
+            at = start + n * ui
+            points += [(at, level), (at + ramp, new)]
+            level = new
+    return points
+
+
+def shifted_pulse(pulse, step, delay, gain):
+    """gain x h(t - delay) on h's own grid."""
+    index = np.arange(len(pulse))
+    return gain * np.interp(index - delay / step, index, pulse, left=0.0, right=0.0)
+
+
+def phase_after(reference, edges, start, end):
+    """Mean delay of the edges in [start, end) after the reference edge before each, in reference periods, in
+    [-0.5, 0.5)."""
+    chosen = edges[(edges >= start) & (edges < end)]
+    shares = []
+    for edge in chosen:
+        before = reference[reference <= edge]
+        after = reference[reference > edge]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        shares.append((edge - before[-1]) / (after[0] - before[-1]))
+    if not shares:
+        raise SimulationError(f"no clock edge between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    # a mean on the circle: shares near 0 and near 1 are the same phase
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(shares))))
+    return float(wrap(angle / (2 * np.pi), 1.0))
+
+
+def pulse_amplitude(pulse, step, ui):
+    """The amplitude of the tone whose power random bits give y = sum s_k h(t - k T): sqrt(2 int h^2 dt / T)."""
+    return float(np.sqrt(2 * np.sum(np.asarray(pulse) ** 2) * step / ui))
+
+
+def lock_point(vco, target=F_TARGET):
+    """The band the logic keeps (the one measured at its DAC ends) and the DAC code for the target on it."""
+    shaped = [band for band in {b for b, _ in vco} if sum(1 for b, _ in vco if b == band) >= 2]
+    if not shaped:
+        raise SimulationError("no band measured at two DAC codes")
+    band = min(shaped, key=lambda b: abs(vco[b, DAC_MID] - target) if (b, DAC_MID) in vco else np.inf)
+    codes = sorted(d for b, d in vco if b == band)
+    freqs = [vco[band, d] for d in codes]
+    return band, int(np.clip(np.round(np.interp(target, freqs, codes)), 0, DAC_TOP))
 
 
 def step_edge(inputs, decided):
@@ -378,46 +640,79 @@ def fit_two_poles(freqs, response, low=1e6):
     return best_of(p1 * np.logspace(-0.06, 0.06, 25), p2 * np.logspace(-0.06, 0.06, 25))
 
 
-def measure(blocks, log=print):
-    """Every parameter of the link model at this corner."""
+def measure(blocks, log=print, channel="channel"):
+    """Every parameter of the link model at this corner; independent block runs go side by side."""
     ui = UI_NOMINAL
-    vco = blocks.vco_table()
-    log("blocks: VCO at mid code " + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for (b, d), f in sorted(vco.items())
-                                                if d == DAC_MID))
-    grid, pulses = blocks.pulses(ui)
-    mixer = blocks.mixer()
-    poles = blocks.mixer_poles()
-    vref, common = blocks.vref_table()
-    offset, trim = blocks.comparator(common)
-    band = min(BANDS_MEASURED, key=lambda b: abs(vco[b, DAC_MID] - F_TARGET))
-    pi, lo_q = blocks.pi_table(band, DAC_MID, ui)
-    aperture = blocks.aperture(ui)
+    step = ui / SAMPLES_PER_UI
+
+    def corrected():
+        grid, pulses = runs["pulses"].result()
+        response = blocks.front_end_response(pulses[0], ui)
+        blocks.correction = response
+        return grid, {boost: shifted_pulse(pulse, step, response["delay"], response["gain"])
+                      for boost, pulse in pulses.items()}, response
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        runs = {"vco": pool.submit(blocks.vco_table), "pulses": pool.submit(blocks.pulses, ui, channel),
+                "poles": pool.submit(blocks.mixer_poles), "vref": pool.submit(blocks.vref_table),
+                "aperture": pool.submit(blocks.aperture, ui)}
+        runs["comparator"] = pool.submit(lambda: blocks.comparator(runs["vref"].result()[1]))
+        runs["corrected"] = pool.submit(corrected)
+        runs["phases"] = pool.submit(lambda: blocks.clock_phases(*lock_point(runs["vco"].result()),
+                                                                 runs["pulses"].result()[1], ui,
+                                                                 runs["poles"].result()))
+        done = {name: run.result() for name, run in runs.items()}
+    vco, (grid, pulses, response), poles = done["vco"], done["corrected"], done["poles"]
+    (vref, common), (offset, trim) = done["vref"], done["comparator"]
+    aperture, phases = done["aperture"], done["phases"]
+    # the mixer ran on the AC pulses: its amplitudes take the front end's gain at the specified swing
+    mixer = {"tones": [(amplitude * response["gain"], gain, delay) for amplitude, gain, delay in phases["tones"]],
+             "offset": phases["offset"]}
+    log("blocks: VCO " + ", ".join(f"band {b} dac {d}: {f / 1e9:.4f} GHz" for (b, d), f in sorted(vco.items())))
+    log(f"blocks: front end on PRBS7 at the specified swing against its AC pulse: {response['delay'] * 1e12:+.2f} ps, "
+        f"gain {response['gain']:.4f}, offset {response['offset'] * 1e3:+.2f} mV (boost 0)")
+    band, dac = lock_point(vco)
+    log(f"blocks: clock phases at band {band} dac {dac}, LO period {phases['period'] * 1e12:.2f} ps")
+    for amplitude, gain, delay in mixer["tones"]:
+        log(f"blocks: mixer on data of tone amplitude {amplitude * 1e3:.1f} mV: gain {gain:.3f}, delay {delay * 1e12:.2f} ps")
+    for name, cpu in sorted(blocks.cpu.items()):
+        log(f"blocks: {name} {cpu:.1f} CPU s")
     # d and s see the combiner's (a - b) / 2 and (a + b) / 2: offset and trim step both double on a - b and
     # a + b, so the model, which takes one trim step, gets the offset at the comparator's input and finds the
     # same trim codes
     return {
-        "corner": blocks.corner, "ui": ui, "pulse_step": ui / SAMPLES_PER_UI, "pulses": pulses,
-        "mixer_gain": mixer["gain"], "mixer_delay": mixer["delay"], "mixer_poles": poles,
-        "mixer_offset": mixer["offset"], "lo_q_delay": lo_q, "vref": vref, "trim_step": trim,
-        "cmp_offset": [offset] * 6, "vco": vco, "pi": pi, "aperture": (aperture["rise"], aperture["fall"]),
-        "sampler_offset": 0.0}
+        "corner": blocks.corner, "ui": ui, "pulse_step": step, "pulses": pulses,
+        "mixer_tones": mixer["tones"], "mixer_poles": poles, "mixer_offset": mixer["offset"],
+        "lo_q_phase": phases["lo_q"], "lo_period": phases["period"], "vref": vref, "trim_step": trim,
+        "cmp_offset": [offset] * 6, "vco": vco, "pi_phase": phases["pi"],
+        "aperture": (aperture["rise"], aperture["fall"]), "sampler_offset": 0.0,
+        # for the lane's lock-phase relation: the conversion delay at the boost-0 CTLE output
+        "mixer_delay": mixer_delay_at(mixer["tones"], pulse_amplitude(pulses[0], step, ui))}
+
+
+def mixer_delay_at(tones, amplitude):
+    """The conversion delay at an RF amplitude, linear between the tones and held beyond them (as the model)."""
+    amplitudes, _, delays = zip(*sorted(tones))
+    return float(np.interp(amplitude, amplitudes, delays))
 
 
 def write_params(params, path, note):
-    """The link model's parameter file: one key a line, SI units."""
+    """The link model's parameter file: one key a line, SI units (clock phases in LO periods)."""
     lines = [f"# {note}", f"corner {params['corner']}", f"ui {params['ui']:.6e}",
              f"pulse_step {params['pulse_step']:.6e}"]
     for boost, pulse in sorted(params["pulses"].items()):
         lines.append(f"pulse_b{boost} " + " ".join(f"{v:.6e}" for v in pulse))
-    lines += [f"mixer_gain {params['mixer_gain']:.6g}", f"mixer_delay {params['mixer_delay']:.6e}",
-              "mixer_poles " + " ".join(f"{p:.6e}" for p in params["mixer_poles"]),
+    lines.append("# RF tone amplitude V, gain, conversion delay s")
+    lines += [f"mixer_tone {a:.6e} {g:.6g} {d:.6e}" for a, g, d in sorted(params["mixer_tones"])]
+    lines += ["mixer_poles " + " ".join(f"{p:.6e}" for p in params["mixer_poles"]),
               "mixer_offset " + " ".join(f"{v:.6e}" for v in params["mixer_offset"]),
-              f"lo_q_delay {params['lo_q_delay']:.6e}",
+              f"# clock phases in LO periods, measured at an LO period of {params['lo_period'] * 1e12:.3f} ps",
+              f"lo_q_phase {params['lo_q_phase']:.6f}",
               "vref " + " ".join(f"{v:.6e}" for v in params["vref"]),
               f"trim_step {params['trim_step']:.6e}",
               "cmp_offset " + " ".join(f"{v:.6e}" for v in params["cmp_offset"])]
     lines += [f"vco {band} {dac} {f:.9e}" for (band, dac), f in sorted(params["vco"].items())]
-    lines += [f"pi {code} {delay:.6e}" for code, delay in sorted(params["pi"].items())]
+    lines += [f"pi_phase {code} {turns:.6f}" for code, turns in sorted(params["pi_phase"].items())]
     lines += ["aperture " + " ".join(f"{v:.6e}" for v in params["aperture"]),
               f"sampler_offset {params['sampler_offset']:.6e}",
               f"demux_latency {DEMUX_LATENCY}"]

@@ -183,9 +183,7 @@ def measure(lane, plot):
     ui = period / 2
     print(f"f_ck_ghz = {1 / period / 1e9:.5f}")
     # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
-    body = lane.front_end(boost, ("ac 0.5", "ac -0.5")) + "\n.ac dec 40 1e7 40e9"
-    response = lane.sim("ctle_trained", body, ["v(yp)", "v(yn)"])
-    pulse_time, pulse = pulse_from_ac(response["frequency"].real, response["v(yp)"] - response["v(yn)"], ui, EDGE)
+    pulse_time, pulse = lane.pulse_response(boost, ui, name="ctle_trained")
     centre, _ = eye_centre(pulse_time, pulse, ui)
     tau = phase - lock_phase
     start = tau + np.ceil((0.3e-9 - tau) / ui) * ui

@@ -10,10 +10,13 @@
 // FRONT END
 // channel, termination and CTLE: y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples,
 // zero outside them; y = 0 in squelch
+// amplitude A_boost = sqrt(2 integral h_boost^2 dt / T): the tone of the power that random bits give y
 class FrontEnd {
 public:
     explicit FrontEnd(const Parameters &parameters) : step(parameters.value("pulse_step")) {
         if (step <= 0) throw ParameterError("pulse_step must be positive");
+        double ui = parameters.value("ui");
+        if (ui <= 0) throw ParameterError("ui must be positive");
         for (int code = 0; code < 8; ++code) {
             Pulse pulse;
             pulse.samples = parameters.values("pulse_b" + std::to_string(code));
@@ -26,6 +29,9 @@ public:
             auto rise = std::find_if(s.begin(), s.end(), [peak](double v) { return v >= peak / 2; });
             auto fall = std::find_if(s.rbegin(), s.rend(), [peak](double v) { return v >= peak / 2; });
             pulse.cursor = 0.5 * ((rise - s.begin()) + (s.rend() - fall - 1)) * step;
+            double energy = 0.0;
+            for (double v : s) energy += v * v * step;
+            pulse.amplitude = std::sqrt(2.0 * energy / ui);
             pulses.push_back(pulse);
         }
     }
@@ -41,6 +47,9 @@ public:
     double cursor() const { return pulses[boost].cursor; }
 
     double response(double t) const { return sample(pulses[boost], t); }
+
+    // the equal-power tone amplitude at the present boost, V
+    double amplitude() const { return pulses[boost].amplitude; }
 
     double output(double t, const FarEnd &far) const {
         if (squelch) return 0.0;
@@ -72,7 +81,7 @@ public:
 private:
     struct Pulse {
         std::vector<double> samples;
-        double begin = 0.0, end = 0.0, cursor = 0.0;
+        double begin = 0.0, end = 0.0, cursor = 0.0, amplitude = 0.0;
     };
 
     double sample(const Pulse &pulse, double t) const {

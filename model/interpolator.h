@@ -5,22 +5,23 @@
 #include "parameters.h"
 
 // PHASE INTERPOLATOR
-// CK phase = phi - 2 pi f d(code); d from LO I's rise to CK's rise, measured per code modulo the LO
-// period, unwrapped in code order and linear between measured codes
+// CK phase = phi - 2 pi d(code); d in LO periods from LO I's rise to CK's rise, measured at every code in
+// one run, unwrapped in code order and linear between measured codes. A delay kept in periods holds at the
+// model's own VCO frequency, whatever the period it was measured at
 class Interpolator {
 public:
-    Interpolator(const Parameters &parameters) {
-        double period = 2.0 * parameters.value("ui");
+    explicit Interpolator(const Parameters &parameters) {
         std::map<int, double> measured;
-        for (const auto &row : parameters.rows("pi", 2)) {
+        for (const auto &row : parameters.rows("pi_phase", 2)) {
             int code = static_cast<int>(row[0]);
-            if (code != row[0] || code < 0 || code > 15) throw ParameterError("pi code out of 0-15");
+            if (code != row[0] || code < 0 || code > 15) throw ParameterError("pi_phase code out of 0-15");
+            if (std::abs(row[1]) >= 1.0) throw ParameterError("pi_phase must lie within one LO period");
             measured[code] = row[1];
         }
-        if (measured.size() < 2) throw ParameterError("pi needs two measured codes or more");
+        if (measured.size() < 2) throw ParameterError("pi_phase needs two measured codes or more");
         double previous = measured.begin()->second;
         for (auto &entry : measured) {
-            entry.second -= period * std::round((entry.second - previous) / period);
+            entry.second -= std::round(entry.second - previous);
             previous = entry.second;
         }
         for (int code = 0; code < 16; ++code) {
@@ -33,7 +34,8 @@ public:
         }
     }
 
-    double delay(int code) const { return table[code & 15]; }
+    // LO periods from LO I's rise to CK's rise
+    double turns(int code) const { return table[code & 15]; }
 
 private:
     double table[16] = {};

@@ -23,7 +23,9 @@ Link::Link(const Parameters &parameters, Logic &logic_under_test, const LinkSett
       vco(parameters, dt, link_settings.jitter, link_settings.seed * 7 + 2),
       interpolator(parameters),
       sampler(parameters, link_settings.decision_noise, link_settings.seed * 7 + 3),
-      demux(static_cast<int>(parameters.value("demux_latency"))) {
+      demux(static_cast<int>(parameters.value("demux_latency"))),
+      quadrature_cos(std::cos(2.0 * M_PI * mixer.lo_q_turns())),
+      quadrature_sin(std::sin(2.0 * M_PI * mixer.lo_q_turns())) {
     if (parameters.value("demux_latency") < 0) throw ParameterError("demux_latency must not be negative");
     set_reference_ppm(settings.reference_ppm);
     next_reference = reference_half_period;
@@ -103,12 +105,13 @@ void Link::apply_phase_shift() {
     double target = phase_shift_delay + phase_shift_share * period;
     double late = wrap(target - (rise - far.start()), 2.0 * far.period());
     vco.set_phase(vco.phase() - 2.0 * M_PI * f * late);
-    theta = ck_phase(vco.phase(), f);
+    theta = ck_phase(vco.phase());
     last_edge = static_cast<int64_t>(std::floor(theta / M_PI));
 }
 
-double Link::ck_phase(double phi, double f) const {
-    return phi - 2.0 * M_PI * f * interpolator.delay(pin.pi_code);
+// CK phase = phi - 2 pi d(code), d in LO periods: the same share of the period at any VCO frequency
+double Link::ck_phase(double phi) const {
+    return phi - 2.0 * M_PI * interpolator.turns(pin.pi_code);
 }
 
 // TIME STEP
@@ -121,7 +124,7 @@ void Link::step() {
     running = !pin.pd;
     if (running && !was_running) {
         vco_frequency = vco.frequency(pin.band, pin.dac);
-        theta = ck_phase(vco.phase(), vco_frequency);
+        theta = ck_phase(vco.phase());
         last_edge = static_cast<int64_t>(std::floor(theta / M_PI));
         if (phase_shift_armed) apply_phase_shift();
     }
@@ -129,6 +132,7 @@ void Link::step() {
 
     far.advance_to(now + 1e-9 + std::max(0.0, -mixer.delay()));
     front.set(pin.boost, pin.squelch);
+    mixer.set_amplitude(front.amplitude());
 
     Event events[8];
     int count = 0;
@@ -136,18 +140,13 @@ void Link::step() {
         vco_frequency = vco.step(pin.band, pin.dac);
         highest_frequency = std::max(highest_frequency, vco_frequency);
         double phi = vco.phase();
-        if (vco_frequency != quadrature_frequency) {
-            quadrature_frequency = vco_frequency;
-            quadrature_cos = std::cos(2.0 * M_PI * vco_frequency * mixer.lo_q_delay());
-            quadrature_sin = std::sin(2.0 * M_PI * vco_frequency * mixer.lo_q_delay());
-        }
         double lo_i, lo_cos;
         sincos(phi, &lo_i, &lo_cos);
         double lo_q = lo_i * quadrature_cos - lo_cos * quadrature_sin;
         mixer.step(front.output(now - mixer.delay(), far), lo_i, lo_q);
 
         double previous = theta;
-        theta = ck_phase(phi, vco_frequency);
+        theta = ck_phase(phi);
         while ((last_edge + 1) * M_PI <= theta && count < 6) {
             ++last_edge;
             double crossing = last_edge * M_PI;

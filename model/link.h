@@ -91,7 +91,7 @@ private:
     void clk250_edge(bool rising);
     void reference_edge();
     void apply_phase_shift();
-    double ck_phase(double phi, double f) const;
+    double ck_phase(double phi) const;
 
     Logic &logic;
     LinkSettings settings;
@@ -110,12 +110,13 @@ private:
     Sampler sampler;
     Demux demux;
     PrbsChecker checker;
+    // LO Q = sin(phi - 2 pi q) = sin(phi) cos(2 pi q) - cos(phi) sin(2 pi q)
+    const double quadrature_cos, quadrature_sin;
 
     double reference_half_period;
     double next_reference;
     int64_t reference_rises = 0;
     double vco_frequency = 0.0;
-    double quadrature_frequency = 0.0, quadrature_cos = 1.0, quadrature_sin = 0.0;
     double theta = 0.0;
     int64_t last_edge = 0;
     int64_t rise_count = 0;

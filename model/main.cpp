@@ -22,6 +22,7 @@ struct Options {
         {"seed", 1},        {"timeout-us", 60},    {"hold-us", 2},       {"phases", 9},
         {"idle-us", 1},     {"ppm-per-kelvin", -596}, {"kelvin-per-us", 0.1}, {"kelvin", 78},
         {"ck-period", 0},   {"lock-phase", 0},     {"boost", 0},         {"bit-count", 254},
+        {"pi-code", 0},
     };
 };
 
@@ -31,7 +32,7 @@ const char *USAGE =
     "  relock  re-lock from idle over phases        (--ppm 300 --phases 9 --idle-us 1 --trace FILE)\n"
     "  drift   temperature drift while locked       (--ppm-per-kelvin -596 --kelvin-per-us 0.1 --kelvin 78)\n"
     "  train   codes and lock phase after training  (--ppm 0)\n"
-    "  eye     open-loop noiseless eye              (--ck-period S --lock-phase S --boost N\n"
+    "  eye     open-loop noiseless eye and baseband (--ck-period S --lock-phase S --boost N --pi-code N\n"
     "                                               --bits FILE | --bit-count N)\n"
     "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1\n";
 
@@ -321,16 +322,34 @@ int eye(const Options &options, const Parameters &parameters) {
         far.advance_to((count - 1) * period / 2);
         for (int k = 0; k < count; ++k) bits.push_back(far.bit(k));
     }
+    int boost = static_cast<int>(options.value.at("boost"));
+    int pi_code = static_cast<int>(options.value.at("pi-code"));
+    if (boost != options.value.at("boost") || boost < 0 || boost > 7) throw UsageError("--boost needs 0 to 7");
+    if (pi_code != options.value.at("pi-code") || pi_code < 0 || pi_code > 15)
+        throw UsageError("--pi-code needs 0 to 15");
     FrontEnd front(parameters);
     Sampler sampler(parameters, 0.0, 1);
-    EyeResult result = open_loop_eye(front, sampler, period, options.value.at("lock-phase"), bits,
-                                     static_cast<int>(options.value.at("boost")));
+    EyeResult result = open_loop_eye(front, sampler, period, options.value.at("lock-phase"), bits, boost);
     if (result.ones == 0 || result.zeros == 0) {
         std::printf("model: no instant with every contributing bit inside the %zu given bits\n", bits.size());
         return 1;
     }
     figure("model_eye_mv", result.inner * 1e3);
     figure("eye_instants", result.ones + result.zeros);
+    // the baseband on the same bits, LO I at the CK rise less the interpolator's delay at the code
+    Mixer mixer(parameters, period / 64.0);
+    Interpolator interpolator(parameters);
+    BasebandResult baseband =
+        open_loop_baseband(front, mixer, interpolator, period, options.value.at("lock-phase"), pi_code, bits, boost);
+    if (baseband.window <= 0) {
+        std::printf("model: the %zu given bits leave no settled baseband window\n", bits.size());
+        return 1;
+    }
+    std::printf("model: baseband at boost %d (tone amplitude %.1f mV: mixer gain %.3f, delay %.2f ps), pi code %d,"
+                " read over %.2f ns\n", boost, front.amplitude() * 1e3, mixer.gain(), mixer.delay() * 1e12, pi_code,
+                baseband.window * 1e9);
+    figure("model_a_rms_mv", baseband.a_rms * 1e3);
+    figure("model_baseband_angle_deg", baseband.angle * 180.0 / M_PI);
     return 0;
 }
 

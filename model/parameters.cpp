@@ -7,7 +7,7 @@
 
 namespace {
 
-bool repeatable(const std::string &key) { return key == "vco" || key == "pi"; }
+bool repeatable(const std::string &key) { return key == "vco" || key == "pi_phase" || key == "mixer_tone"; }
 
 }  // namespace
 

@@ -6,29 +6,31 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from blocks import fit_two_poles, write_params  # noqa: E402
+from blocks import (DAC_MID, DAC_TOP, baseband_fit, bracket, data_wave, delay_gain_fit, fit_two_poles,  # noqa: E402
+                    lock_point, mixer_delay_at, phase_after, pulse_amplitude, shifted_pulse, two_poles, write_params)
+from spice import SimulationError  # noqa: E402
 
 
-def two_poles(freqs, p1, p2, gain=9.0):
+def pole_pair(freqs, p1, p2, gain=9.0):
     return gain / ((1 + 1j * freqs / p1) * (1 + 1j * freqs / p2))
 
 
 def test_two_poles_recovered():
     freqs = np.logspace(6, np.log10(4e9), 80)
-    p1, p2 = fit_two_poles(freqs, two_poles(freqs, 180e6, 420e6))
+    p1, p2 = fit_two_poles(freqs, pole_pair(freqs, 180e6, 420e6))
     assert p1 == pytest.approx(180e6, rel=0.03)
     assert p2 == pytest.approx(420e6, rel=0.03)
 
 
 def test_two_poles_in_either_order():
     freqs = np.logspace(6, np.log10(4e9), 80)
-    assert fit_two_poles(freqs, two_poles(freqs, 420e6, 180e6)) == fit_two_poles(freqs, two_poles(freqs, 180e6, 420e6))
+    assert fit_two_poles(freqs, pole_pair(freqs, 420e6, 180e6)) == fit_two_poles(freqs, pole_pair(freqs, 180e6, 420e6))
 
 
 def test_poles_twice_as_far_are_told_apart():
     freqs = np.logspace(6, np.log10(4e9), 80)
-    p1, p2 = fit_two_poles(freqs, two_poles(freqs, 150e6, 400e6))
-    q1, q2 = fit_two_poles(freqs, two_poles(freqs, 300e6, 800e6))
+    p1, p2 = fit_two_poles(freqs, pole_pair(freqs, 150e6, 400e6))
+    q1, q2 = fit_two_poles(freqs, pole_pair(freqs, 300e6, 800e6))
     assert q1 == pytest.approx(2 * p1, rel=0.05) and q2 == pytest.approx(2 * p2, rel=0.05)
 
 
@@ -37,27 +39,145 @@ def test_garbled_response_fails():
     with pytest.raises(ValueError):
         fit_two_poles(freqs, np.full(40, np.nan))
     with pytest.raises(ValueError):
-        fit_two_poles(freqs[:5], two_poles(freqs[:5], 2e8, 2e8))
+        fit_two_poles(freqs[:5], pole_pair(freqs[:5], 2e8, 2e8))
+
+
+def params_example():
+    return {"corner": "tt", "ui": 1e-10, "pulse_step": 3.125e-12,
+            "pulses": {boost: np.linspace(0, 0.1 * (boost + 1), 5) for boost in range(8)},
+            "mixer_tones": [(0.3, 4.1, 9.9e-12), (0.1, 6.5, 21.8e-12), (0.0, 8.4, 23.0e-12), (0.2, 5.2, 18.4e-12)],
+            "mixer_poles": (3.4e8, 3.5e8), "mixer_offset": (0.0, 0.0), "lo_q_phase": 0.2481, "lo_period": 193.8e-12,
+            "vref": [4e-3 * (k + 1) for k in range(8)], "trim_step": 3.5e-3, "cmp_offset": [0.0] * 6,
+            "vco": {(7, 2048): 4.95e9, (7, 0): 4.7e9}, "pi_phase": {0: 0.0031, 15: -0.2317},
+            "aperture": (-14e-12, -6.4e-12), "sampler_offset": 0.0}
 
 
 def test_parameter_file_keys(tmp_path):
-    params = {"corner": "tt", "ui": 1e-10, "pulse_step": 3.125e-12,
-              "pulses": {boost: np.linspace(0, 0.1 * (boost + 1), 5) for boost in range(8)},
-              "mixer_gain": 6.5, "mixer_delay": 13.8e-12, "mixer_poles": (3.4e8, 3.5e8), "mixer_offset": (0.0, 0.0),
-              "lo_q_delay": 48e-12, "vref": [4e-3 * (k + 1) for k in range(8)], "trim_step": 3.5e-3,
-              "cmp_offset": [0.0] * 6, "vco": {(7, 2048): 4.95e9, (7, 0): 4.7e9}, "pi": {0: 0.4e-12, 15: 152e-12},
-              "aperture": (-14e-12, -6.4e-12), "sampler_offset": 0.0}
     path = tmp_path / "params.txt"
-    write_params(params, path, "test")
+    write_params(params_example(), path, "test")
     lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     keys = [line[0] for line in lines]
-    for key in ("corner", "ui", "pulse_step", "mixer_gain", "mixer_delay", "mixer_poles", "mixer_offset",
-                "lo_q_delay", "vref", "trim_step", "cmp_offset", "aperture", "sampler_offset", "demux_latency"):
+    for key in ("corner", "ui", "pulse_step", "mixer_poles", "mixer_offset", "lo_q_phase", "vref", "trim_step",
+                "cmp_offset", "aperture", "sampler_offset", "demux_latency"):
         assert keys.count(key) == 1, key
+    for key in ("mixer_gain", "mixer_delay", "lo_q_delay", "pi"):
+        assert key not in keys
     assert [line[0] for line in lines if line[0].startswith("pulse_b")] == [f"pulse_b{k}" for k in range(8)]
     vco = [line for line in lines if line[0] == "vco"]
     assert sorted((int(b), int(d)) for _, b, d, _ in vco) == [(7, 0), (7, 2048)]
     assert float(next(line for line in lines if line[0] == "pulse_b7")[-1]) == pytest.approx(0.8)
+    # tones in rising amplitude whatever their order
+    tones = [[float(v) for v in line[1:]] for line in lines if line[0] == "mixer_tone"]
+    assert [t[0] for t in tones] == [0.0, 0.1, 0.2, 0.3]
+    assert tones[3] == pytest.approx([0.3, 4.1, 9.9e-12])
+    # phases in LO periods, not seconds
+    pi = {int(line[1]): float(line[2]) for line in lines if line[0] == "pi_phase"}
+    assert pi == pytest.approx({0: 0.0031, 15: -0.2317})
+    assert float(next(line for line in lines if line[0] == "lo_q_phase")[1]) == pytest.approx(0.2481)
+
+
+def test_mixer_delay_between_tones_in_either_order():
+    tones = params_example()["mixer_tones"]
+    assert mixer_delay_at(tones, 0.15) == pytest.approx(20.1e-12)
+    assert mixer_delay_at(tones[::-1], 0.15) == pytest.approx(20.1e-12)
+    assert mixer_delay_at(tones, 0.05) == pytest.approx(21.8e-12)
+    assert mixer_delay_at(tones, 0.5) == pytest.approx(9.9e-12)
+
+
+def test_pulse_amplitude_of_a_square_pulse():
+    """A 0.1 V pulse one UI long: random bits give a 0.1 V square wave, power 0.01, the tone of 0.1414 V."""
+    pulse = np.zeros(96)
+    pulse[32:64] = 0.1
+    assert pulse_amplitude(pulse, 100e-12 / 32, 100e-12) == pytest.approx(0.1 * np.sqrt(2))
+    assert pulse_amplitude(2 * pulse, 100e-12 / 32, 100e-12) == pytest.approx(0.2 * np.sqrt(2))
+
+
+def test_two_poles_step_response():
+    """Two 200 MHz poles: the step response 1 - (1 + x) exp(-x), x = 2 pi p t, reaches 1 - 3 exp(-2) at x = 2."""
+    dt = 1e-12
+    y = two_poles(np.ones(20000), dt, (200e6, 200e6))
+    k = int(np.argmax(y >= 1 - 3 * np.exp(-2)))
+    assert k * dt == pytest.approx(2 / (2 * np.pi * 200e6), rel=0.01)
+    fast = two_poles(np.ones(20000), dt, (400e6, 400e6))
+    assert int(np.argmax(fast >= 1 - 3 * np.exp(-2))) == pytest.approx(k / 2, rel=0.01)
+
+
+def test_baseband_fit_of_a_rotated_baseband():
+    """u = K u0 with K = 6.5 exp(j 2 pi f 12 ps) at 5 GHz: the gain 6.5 and 12 ps, and its sign."""
+    rng = np.random.default_rng(3)
+    u0 = rng.normal(size=4000) + 1j * rng.normal(size=4000)
+    turn = 2 * np.pi * 5e9                   # the angle u turns a second of delay
+    u_late = u0 * np.exp(1j * turn * 5e-12)
+    for delay in (12e-12, -7e-12):
+        u = 6.5 * np.exp(1j * turn * delay) * u0
+        gain, fitted = baseband_fit(u, u0, u_late, 5e-12)
+        assert gain == pytest.approx(6.5) and fitted == pytest.approx(delay)
+    assert baseband_fit(2 * u0, u0, u_late, 5e-12)[0] == pytest.approx(2.0)
+    with pytest.raises(SimulationError):
+        baseband_fit(np.zeros(10, dtype=complex), np.zeros(10, dtype=complex), np.zeros(10, dtype=complex), 5e-12)
+
+
+def test_data_wave_of_a_square_pulse():
+    step, ui = 100e-12 / 32, 100e-12
+    pulse = np.r_[np.zeros(32), np.full(32, 0.1), np.zeros(32)]
+    t = (np.arange(5) + 1.5) * ui
+    # bit k's pulse spans 1 to 2 UI after its launch: bits 1, 0, 1, 1, 0 read at 1.5 UI after each launch
+    assert data_wave(t, [1, 0, 1, 1, 0], ui, pulse, step) == pytest.approx([0.1, -0.1, 0.1, 0.1, -0.1])
+
+
+def test_shifted_pulse_moves_and_scales():
+    step = 1e-12
+    pulse = np.exp(-((np.arange(400) - 150) / 20.0) ** 2)
+    moved = shifted_pulse(pulse, step, 12e-12, 0.9)
+    assert np.argmax(moved) == 162 and moved.max() == pytest.approx(0.9, rel=1e-3)
+    assert np.argmax(shifted_pulse(pulse, step, -12e-12, 1.0)) == 138
+
+
+def test_delay_gain_fit_finds_a_late_low_offset_copy():
+    t = np.arange(3000)
+    linear = np.convolve(np.random.default_rng(5).normal(size=3000), np.ones(40) / 40, mode="same")
+    measured = 0.97 * np.interp(t - 10.5, t, linear) - 0.012
+    fit = delay_gain_fit(measured, linear, 1e-12)
+    assert fit["delay"] == pytest.approx(10.5e-12, abs=0.2e-12)
+    assert fit["gain"] == pytest.approx(0.97, abs=0.005)
+    assert fit["offset"] == pytest.approx(-0.012, abs=0.002)
+    early = delay_gain_fit(0.5 * np.interp(t + 4.0, t, linear), linear, 1e-12)
+    assert early["delay"] == pytest.approx(-4e-12, abs=0.2e-12) and early["gain"] == pytest.approx(0.5, abs=0.005)
+    with pytest.raises(SimulationError):
+        delay_gain_fit(np.interp(t - 45.0, t, linear), linear, 1e-12)
+
+
+def test_phase_after_in_periods_and_signs():
+    period = 193.8e-12
+    reference = np.arange(40) * period
+    late = reference + 0.1 * period
+    early = reference - 0.2 * period
+    assert phase_after(reference, late, 1e-9, 5e-9) == pytest.approx(0.1)
+    assert phase_after(reference, early, 1e-9, 5e-9) == pytest.approx(-0.2)
+    # across the period's end: edges just before and just after a reference edge average near zero
+    mixed = reference + np.where(np.arange(40) % 2, 0.01, -0.01) * period
+    assert phase_after(reference, mixed, 1e-9, 5e-9) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(SimulationError):
+        phase_after(reference, late, 20e-9, 21e-9)
+
+
+def test_bracket_places_the_target_between_bands():
+    # ln f linear: 4 GHz at band 0, 5.5 GHz at band 8: 5 GHz lies at band 5.6
+    assert bracket({0: 4e9, 8: 5.5e9}) == (5, 6)
+    assert bracket({8: 5.5e9, 0: 4e9}) == (5, 6)
+    # everything above the target: the bottom two bands
+    assert bracket({0: 5.2e9, 8: 7e9}) == (0, 1)
+    with pytest.raises(SimulationError):
+        bracket({0: 5e9, 8: 4e9})
+
+
+def test_lock_point_on_the_kept_band():
+    vco = {(0, DAC_MID): 4.0e9, (6, DAC_MID): 4.8e9, (7, DAC_MID): 5.1e9, (7, 0): 4.6e9, (7, DAC_TOP): 5.6e9}
+    band, dac = lock_point(vco)
+    assert band == 7
+    assert dac == pytest.approx(DAC_MID * (5.0 - 4.6) / (5.1 - 4.6), abs=1)
+    with pytest.raises(SimulationError):
+        lock_point({(0, DAC_MID): 4e9, (7, DAC_MID): 5e9})
 
 
 def test_step_edge_of_a_ramp_with_a_glitch():

@@ -19,11 +19,13 @@ pulse_step 3.125e-12
 """
 
 BLOCKS = """\
-mixer_gain 8.8
-mixer_delay 13.84e-12
+# RF tone amplitude V, gain, conversion delay s; held flat here (the measured file has them against amplitude)
+mixer_tone 0.1 8.8 13.84e-12
+mixer_tone 0.3 8.8 13.84e-12
 mixer_poles 200e6 200e6
 mixer_offset 0 0
-lo_q_delay 50e-12
+# LO Q after LO I, LO periods
+lo_q_phase 0.25
 vref 4.725e-3 9.45e-3 14.175e-3 18.9e-3 23.625e-3 28.35e-3 33.075e-3 37.8e-3
 trim_step 2.4e-3
 cmp_offset 0 0 0 0 0 0
@@ -37,11 +39,11 @@ vco 8 2048 5.1382e9
 vco 9 2048 5.322e9
 vco 11 2048 5.7272e9
 vco 15 2048 6.6949e9
-# code, CK rise after LO I rise (mod 200 ps)
-pi 0 0.5e-12
-pi 5 190.6e-12
-pi 10 168.8e-12
-pi 15 156.7e-12
+# code, CK rise after LO I rise, LO periods (0.5, -9.4, -31.2 and -43.3 ps of 200 ps)
+pi_phase 0 0.0025
+pi_phase 5 -0.047
+pi_phase 10 -0.156
+pi_phase 15 -0.2165
 aperture -14.03e-12 -6.36e-12
 sampler_offset 0
 # CK periods from the sampler's decision to demux15's launch (estimate)

@@ -57,12 +57,31 @@ std::string with_pulse(const std::string &typical, const std::string &pulse_line
     return text;
 }
 
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.12e", value);
+    return text;
+}
+
+// the typical file with every line of the given keys dropped and the given lines added
+std::string replaced(const std::string &typical, const std::vector<std::string> &keys, const std::string &added) {
+    std::ifstream input(typical);
+    std::string line, text;
+    while (std::getline(input, line)) {
+        bool dropped = false;
+        for (const auto &key : keys) dropped |= line.rfind(key + " ", 0) == 0;
+        if (!dropped) text += line + "\n";
+    }
+    return text + added;
+}
+
 // LOGIC STAND-IN
 // a bang-bang PD with a proportional and an integral path, at band 7; or open loop at a fixed dac
 class StandIn : public Logic {
 public:
     bool closed = true;
     int fixed_dac = 2048;
+    int pi_code = 8;
     long square_sum = 0;
     int integral = 0;
 
@@ -71,7 +90,7 @@ public:
         pins.rx_rstn = pins.rst_n;
         pins.band = 7;
         pins.vref_code = 3;
-        pins.pi_code = 8;
+        pins.pi_code = pi_code;
         pins.trim.fill(16);
         if (previous_clock && !pins.clk250) decide(pins.comparator);
         previous_clock = pins.clk250;
@@ -115,7 +134,7 @@ int main(int argc, char **argv) {
     // PARAMETER FILE
     check(throws([] { Parameters("/nonexistent/params.txt"); }), "a missing file fails");
     check(throws([&] { Parameters(write_file("garbled.txt", "corner tt\nui 1e-10x\n")); }), "a garbled value fails");
-    check(throws([&] { Parameters(write_file("short.txt", "corner tt\nui 1e-10\n")).value("mixer_gain"); }),
+    check(throws([&] { Parameters(write_file("short.txt", "corner tt\nui 1e-10\n")).value("mixer_poles"); }),
           "a missing key fails");
     check(throws([&] { Parameters(write_file("twice.txt", "corner tt\nui 1e-10\nui 2e-10\n")); }),
           "a key given twice fails");
@@ -164,7 +183,7 @@ int main(int argc, char **argv) {
             double t = n * dt, phi = 2 * M_PI * f * t;
             mixer.step(amplitude * std::sin(phi), std::sin(phi), std::sin(phi - 2 * M_PI * f * 50e-12));
         }
-        double gain = parameters.value("mixer_gain");
+        double gain = mixer.gain();
         check(near(mixer.a(), gain * amplitude / 2, 0.01 * gain * amplitude / 2), "in phase: a = G A / 2");
         check(near(mixer.b(), 0.0, 0.01 * gain * amplitude / 2), "in phase: b = 0");
         Mixer late(parameters, dt);
@@ -182,6 +201,32 @@ int main(int argc, char **argv) {
         }
         // two poles at 200 MHz: step response 1 - (1 + x) exp(-x), x = 2 pi p t, reaches 1 - 3 exp(-2) at x = 2
         check(near(n * dt, 2.0 / (2 * M_PI * 200e6), 0.02e-9), "two 200 MHz poles: step response time");
+    }
+
+    // MIXER AGAINST RF AMPLITUDE
+    {
+        // the larger tone first in the file: the table is ordered by amplitude, not by line
+        Parameters toned(write_file("toned.txt", replaced(typical, {"mixer_tone"},
+                                                          "mixer_tone 0.3 4 10e-12\nmixer_tone 0.1 8 20e-12\n")));
+        Mixer mixer(toned, 3.125e-12);
+        mixer.set_amplitude(0.2);
+        check(near(mixer.gain(), 6.0, 1e-12) && near(mixer.delay(), 15e-12, 1e-18), "tone 0.2 V: G 6, tau 15 ps");
+        mixer.set_amplitude(0.05);
+        check(near(mixer.gain(), 8.0, 1e-12) && near(mixer.delay(), 20e-12, 1e-18), "below the tones: held at 0.1 V");
+        mixer.set_amplitude(0.5);
+        check(near(mixer.gain(), 4.0, 1e-12) && near(mixer.delay(), 10e-12, 1e-18), "above the tones: held at 0.3 V");
+        check(throws([&] { Mixer(Parameters(write_file("untoned.txt", replaced(typical, {"mixer_tone"}, ""))), 1e-12); }),
+              "no mixer_tone fails");
+        check(throws([&] {
+                  Mixer(Parameters(write_file("twice_toned.txt", replaced(typical, {"mixer_tone"},
+                                                                          "mixer_tone 0.1 8 2e-11\nmixer_tone 0.1 7 2e-11\n"))),
+                        1e-12);
+              }),
+              "a tone amplitude given twice fails");
+        check(throws([&] { Mixer(Parameters(write_file("bad_q.txt", replaced(typical, {"lo_q_phase"}, "lo_q_phase 50e-12\nlo_q_phase 1.25\n"))), 1e-12); }),
+              "lo_q_phase given twice fails");
+        check(throws([&] { Mixer(Parameters(write_file("seconds_q.txt", replaced(typical, {"lo_q_phase"}, "lo_q_phase 1.25\n"))), 1e-12); }),
+              "lo_q_phase past one period fails");
     }
 
     // COMPARATORS
@@ -240,9 +285,17 @@ int main(int argc, char **argv) {
     // INTERPOLATOR
     {
         Interpolator interpolator(parameters);
-        check(near(interpolator.delay(5), -9.4e-12, 1e-15) && near(interpolator.delay(15), -43.3e-12, 1e-15),
-              "pi delays unwrapped: code 5 at -9.4 ps, code 15 at -43.3 ps");
-        check(near(interpolator.delay(2), 0.5e-12 + 0.4 * -9.9e-12, 1e-15), "pi code 2 between codes 0 and 5");
+        check(near(interpolator.turns(5), -0.047, 1e-12) && near(interpolator.turns(15), -0.2165, 1e-12),
+              "pi phases: code 5 at -0.047, code 15 at -0.2165 periods");
+        check(near(interpolator.turns(2), 0.0025 + 0.4 * -0.0495, 1e-12), "pi code 2 between codes 0 and 5");
+        // stored past a whole period: unwrapped in code order
+        Interpolator wrapped(Parameters(write_file("wrapped.txt", replaced(typical, {"pi_phase"},
+                                                                          "pi_phase 0 0.1\npi_phase 15 -0.95\n"))));
+        check(near(wrapped.turns(15), 0.05, 1e-12) && near(wrapped.turns(5), 0.1 - 0.05 / 3, 1e-12),
+              "pi phases unwrapped in code order: -0.95 after 0.1 is 0.05");
+        check(throws([&] { Interpolator(Parameters(write_file("pi_seconds.txt", replaced(typical, {"pi_phase"},
+                                                                                          "pi_phase 0 0\npi_phase 15 150\n")))); }),
+              "a pi phase past one period fails");
     }
 
     // DEMUX AND DIVIDER
@@ -309,8 +362,8 @@ int main(int argc, char **argv) {
         std::ifstream input(typical);
         std::string line, text;
         while (std::getline(input, line))
-            if (line.rfind("vco ", 0) != 0 && line.rfind("pi ", 0) != 0) text += line + "\n";
-        text += "vco 0 0 5e9\nvco 0 4095 5e9\nvco 7 0 5e9\nvco 7 4095 5e9\npi 0 0\npi 15 0\n";
+            if (line.rfind("vco ", 0) != 0 && line.rfind("pi_phase ", 0) != 0) text += line + "\n";
+        text += "vco 0 0 5e9\nvco 0 4095 5e9\nvco 7 0 5e9\nvco 7 4095 5e9\npi_phase 0 0\npi_phase 15 0\n";
         Parameters exact(write_file("exact.txt", text));
         StandIn logic;
         logic.closed = false;
@@ -329,6 +382,74 @@ int main(int argc, char **argv) {
         check(near(link.sampling_delay(), expected, 0.01e-12),
               "sampling delay: the cursor bit's launch to the CK rise, " + std::to_string(expected * 1e12) + " ps");
         check(near(link.ck_frequency(), 5e9, 1e3), "CK frequency measured at 5 GHz");
+    }
+
+    // PHASES AT A PERIOD OTHER THAN 200 PS
+    {
+        // the VCO at 4.8 GHz and data at 9.6 Gb/s: code 15 puts CK a quarter of 208.33 ps earlier
+        const double ui = 1.0 / 9.6e9;
+        std::string text = replaced(typical, {"ui", "vco", "pi_phase"}, "");
+        text += "ui " + number(ui) + "\n";
+        text += "vco 0 0 4.8e9\nvco 0 4095 4.8e9\nvco 7 0 4.8e9\nvco 7 4095 4.8e9\npi_phase 0 0\npi_phase 15 -0.25\n";
+        Parameters slow(write_file("slow.txt", text));
+        double delays[2];
+        for (int index = 0; index < 2; ++index) {
+            StandIn logic;
+            logic.closed = false;
+            logic.pi_code = index ? 15 : 0;
+            LinkSettings settings;
+            settings.jitter = 0.0;
+            settings.decision_noise = 0.0;
+            Link link(slow, logic, settings);
+            link.set_reset(true);
+            link.run_until(20e-9);
+            link.set_reset(false);
+            link.run_for(0.5e-6);
+            link.start_measurement();
+            link.run_for(0.5e-6);
+            delays[index] = link.sampling_delay();
+        }
+        double moved = std::fmod(delays[0] - delays[1] + 10 * ui, ui);
+        check(near(moved, 0.25 / 4.8e9, 0.05e-12),
+              "code 15 at -0.25 periods moves CK 52.08 ps at 4.8 GHz: " + std::to_string(moved * 1e12) + " ps");
+
+        // open-loop baseband: 1010 then 0101 in blocks of 2000 bits, a 0.1 V square pulse of one UI
+        std::string pulse = "0";
+        for (int i = 1; i <= 32; ++i) pulse += " 0.1";
+        pulse += " 0 0 0";
+        std::string square = with_pulse(write_file("slow_base.txt",
+                                                   replaced(write_file("slow_text.txt", text), {"mixer_tone", "pulse_step", "lo_q_phase"},
+                                                            "pulse_step " + number(ui / 32) +
+                                                                "\nmixer_tone 0.2 4 10e-12\nmixer_tone 0.1 8 10e-12\n"
+                                                                "lo_q_phase 0.25\n")),
+                                        pulse);
+        Parameters tone(write_file("slow_square.txt", square));
+        std::vector<int> bits;
+        for (int block = 0; block < 4; ++block)
+            for (int k = 0; k < 2000; ++k) bits.push_back((k + block) % 2 == 0);
+        FrontEnd front(tone);
+        Interpolator interpolator(tone);
+        // y's fundamental (0.4 / pi) cos(2 pi (t - tau - t_c) / P), t_c = 16.5 samples, is in phase with
+        // LO I = sin(2 pi (t - delay) / P) at delay = t_c + tau - P / 4
+        double period = 2 * ui, centre = 16.5 * ui / 32;
+        double delay = centre + 10e-12 - period / 4;
+        // A = sqrt(2 x 0.01 x 31.667 / 32) = 0.1407 V, so G = 8 - 4 x 0.407 = 6.373
+        double amplitude = std::sqrt(2 * 0.01 * (31.0 + 2.0 / 3.0) / 32.0);
+        double gain = 8.0 - 4.0 * (amplitude - 0.1) / 0.1;
+        double expected = gain * 0.4 / M_PI / 2 / std::sqrt(2.0);
+        for (int code : {0, 15}) {
+            Mixer mixer(tone, period / 64);
+            BasebandResult baseband = open_loop_baseband(front, mixer, interpolator, period, delay, code, bits, 0);
+            double angle = baseband.angle * 180 / M_PI;
+            char name[160];
+            std::snprintf(name, sizeof name, "baseband at code %d: a_rms %.3f mV (expected %.3f), angle %.2f deg",
+                          code, baseband.a_rms * 1e3, expected * 1e3, angle);
+            // the transitions between blocks take about 1 % off
+            double off = std::fmod(angle - (code ? 90.0 : 0.0) + 270.0, 180.0) - 90.0;
+            check(near(baseband.a_rms, expected, 0.02 * expected) && near(off, 0.0, 0.5) &&
+                      baseband.window > 600e-9,
+                  name);
+        }
     }
 
     // CLOSED LOOP ON THE STAND-IN
