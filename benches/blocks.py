@@ -18,17 +18,17 @@ IREF = 50e-6
 TRIM_MID = 16
 SAMPLES_PER_UI = 32
 PULSE_SPAN = 3e-9              # the channel's delay is about 1 ns; 2 ns of tail follow it
-PULSE_SWEEP = ".ac dec 40 1e7 40e9"     # with the delay taken out, 40 a decade resolve what remains (notes, Link model)
+PULSE_SWEEP = ".ac dec 40 1e7 40e9"     # with the delay out, 40 a decade resolve what remains (design notes, Link model)
 SWEEP_RUNS = int(os.environ.get("SWEEP_RUNS", "4"))    # ngspice runs side by side, one thread each
 MAX_STEP = "5p"                # as the whole receiver's passes: the VCO moved 50 ppm against a 2 ps limit at tt
-VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a reading from 1.5 to 3 ns: the ring's amplitude settles for ns
+VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a read from 1.5 to 3 ns: the ring's swing settles for ns
 FIRST_BANDS = (0, 8)           # the band walk starts at 0; ln f between them places the target's bands
 DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's launch, from the demux's stages (estimate)
 HIER = ["sampler", "div2", "demux14", "rx_top"]
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
 MIXER_BOOSTS = (0, 3, 7)       # CTLE outputs spanning the boosts' amplitudes, a third of the clock-phase run each
-MIXER_READ = 3.0e-9            # the last 3 ns of each: the baseband poles near 176 MHz forget the last boost
+MIXER_LEAD, MIXER_READ = 1.5e-9, 3.0e-9    # a lead-in, then the last 3 ns of each: the poles near 176 MHz forget
 POLES_FROM = 40e6              # the mixer's RF coupling (1.9 pF, 50 kOhm) takes the RF-to-a response down below 16 MHz
 PHASE_START, PHASE_WINDOW = 1.5e-9, 0.7e-9  # clock phases: VCO start, then each interpolator code
 APERTURE_START, APERTURE_SPAN, APERTURE_ROUNDS = 0.6e-9, 24e-12, 5      # 1.5 ps from +-24 ps
@@ -192,7 +192,7 @@ class Blocks:
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
         edges = edges[edges > VCO_READ]
-        if len(edges) < 4:
+        if len(edges) < 3:          # band 0 at ss_hot, 3.3 GHz, gives three rising crossings from 1 to 2 ns
             raise SimulationError(f"the VCO did not oscillate at band {band}, dac {dac}")
         self.frequencies[band, dac] = (len(edges) - 1) / (edges[-1] - edges[0])
         return self.frequencies[band, dac]
@@ -323,8 +323,8 @@ class Blocks:
         The codes step through 0 to 15 in Gray order (one bit a step: with every bit at once, 7 to 8, CK's swing
         collapsed for 0.6 ns), a window each, and CK against LO I is read over the window's last 0.2 ns (the
         interpolator's own code inverters take 0.4 to 0.6 ns to move its switch gates). The level shifters take
-        12 to 15 ns to lift the interpolator's switch gates (a 0.3 um pMOS into their capacitance; notes, Link
-        model), so here the code nodes c0h..c3h are driven from the 2.5 V rail through 200 ohm: a static code
+        12 to 15 ns to lift the interpolator's switch gates (a 0.3 um pMOS into their capacitance; design notes,
+        Link model), so here the code nodes c0h..c3h are driven from the 2.5 V rail through 200 ohm: a static code
         sees the same rail either way, and each code settles in under 0.2 ns.
 
         Meanwhile y, which the sampler and both mixers share, carries each boost's CTLE output in turn (PRBS7
@@ -332,17 +332,18 @@ class Blocks:
         u0 being the model's baseband of the same y (unit-sine LO at the LO's crossings, the two baseband poles,
         no delay): G = |K|, the delay from K's angle. On trapezoid LO sources at the mixer the gain came out 16.5
         where the receiver's LO gives 12.8 (lane at tt); tones at the LO's rate as large as the CTLE output put
-        all their power at DC and saturated bbamp (notes, Link model).
+        all their power at DC and saturated bbamp (design notes, Link model).
         """
         codes = [index ^ (index >> 1) for index in range(16)]
         stop = PHASE_START + len(codes) * PHASE_WINDOW + 0.1e-9    # an LO edge after the last window's
         step = ui / SAMPLES_PER_UI
-        windows = np.linspace(0.0, stop, len(MIXER_BOOSTS) + 1)
+        # a lead-in first: the first window read low (9.9 for 13.9 at tt) while the ring and baseband started
+        windows = np.linspace(MIXER_LEAD, stop, len(MIXER_BOOSTS) + 1)
         bits = prbs7(int(stop / ui) + 1)
         # the source's corners every 10 ps: finer corners would set the simulator's step
         time = np.arange(0.0, stop, 10e-12)
         wave = np.zeros_like(time)
-        for boost, start, end in zip(MIXER_BOOSTS, windows[:-1], windows[1:]):
+        for boost, start, end in zip(MIXER_BOOSTS, [0.0, *windows[1:-1]], windows[1:]):
             inside = (time >= start) & (time < end)
             wave[inside] = data_wave(time[inside], bits, ui, pulses[boost], step)
         # the ring started 20 mV off balance: the loads' AC-coupled clock inputs charge at their running level
@@ -393,7 +394,7 @@ class Blocks:
         late = np.interp(grid - 5e-12, grid, y)
         u5 = two_poles(late * np.sin(phase_i), 1e-12, poles) + 1j * two_poles(late * np.sin(phase_q), 1e-12, poles)
         tones = []
-        first = (grid > 0.5e-9) & (grid < windows[1])
+        first = (grid > windows[0]) & (grid < windows[1])
         for boost, start, end in zip(MIXER_BOOSTS, windows[:-1], windows[1:]):
             used = (grid >= max(start, end - MIXER_READ)) & (grid < end)
             gain, delay = baseband_fit(u[used], u0[used], u5[used], 5e-12)
@@ -466,7 +467,7 @@ class Blocks:
 
         The AC sweep linearises the sampler about the operating point its AC-coupled clock inputs give at DC
         (every latch between track and hold); with its clock running the sampler loads the CTLE output
-        differently, and at tt the CTLE output came 10 ps later and 2 to 3 % lower (notes, Link model).
+        differently, and at tt the CTLE output came 10 ps later and 2 to 3 % lower (design notes, Link model).
         """
         period = 2 * ui
         bits = prbs7(FE_BITS)
@@ -674,7 +675,8 @@ def measure(blocks, log=print, channel="channel"):
     band, dac = lock_point(vco)
     log(f"blocks: clock phases at band {band} dac {dac}, LO period {phases['period'] * 1e12:.2f} ps")
     for amplitude, gain, delay in mixer["tones"]:
-        log(f"blocks: mixer on data of tone amplitude {amplitude * 1e3:.1f} mV: gain {gain:.3f}, delay {delay * 1e12:.2f} ps")
+        log(f"blocks: mixer on data of tone amplitude {amplitude * 1e3:.1f} mV: gain {gain:.3f}, "
+            f"delay {delay * 1e12:.2f} ps")
     for name, cpu in sorted(blocks.cpu.items()):
         log(f"blocks: {name} {cpu:.1f} CPU s")
     # d and s see the combiner's (a - b) / 2 and (a + b) / 2: offset and trim step both double on a - b and
