@@ -411,9 +411,8 @@ class Blocks:
         Each deck tests one rise and one fall: an edge low to high near a CK rise, read at the rise half's
         output, and 1.1 ns later one high to low near a CK fall, read at the fall half's. CK starts from mid
         level, so the latches' AC-coupled clock inputs start centred and the first test can come after 0.6 ns
-        (from a CK resting at one level they needed 2 ns). The data rests at its old level at least 1 ns before
-        each edge: with edges 100 and 300 ps apart both halves came out 4 ps later than from rest, as the
-        master had not settled to the old level.
+        (from a CK resting at one level, read at 2 ns, the instants came out 3.8 ps early on the rise half and
+        2.2 ps late on the fall half). The data rests at its old level at least 1 ns before each edge.
         """
         period = 2 * ui
         ramp = 31.2e-12

@@ -401,6 +401,87 @@ from the schematic unless stated.
   logic re-locked by itself with its codes kept. Not yet understood; the run-mode lock windows are the
   first suspect.
 
+- The model's pulses were 7 to 12 % low (R22 in the review table): an AC sweep of 40 points a decade
+  is 296 MHz apart near 5 GHz, where the channel's 1 ns delay turns the phase by about 110 degrees
+  between points, and real and imaginary parts were interpolated linearly. Fix: the bulk delay comes
+  out first (median group delay over steps under 100 MHz, refined by a fit of the phase left), what
+  remains is interpolated in magnitude and phase and must turn by at most 30 degrees between points
+  where it is heard (at tt it turns 8 to 21 degrees, the most near 22 GHz), and the FFT spans 16 ns so
+  that the tail does not wrap round. On a delayed two-pole response at 40 points a decade the old way
+  lost 8.5 % of the peak and the new one 0.04 %. On the lane's own AC decks at tt (run base_lane_tt)
+  the peaks rose from 60.8 / 78.6 / 140.8 mV to 65.4 / 85.5 / 158.0 mV at boosts 0 / 2 / 7. Checks, once
+  at tt (scratch runs of the block decks): a sweep of 160 points a decade gives the same pulse within
+  0.014 % (boost 0) and 0.032 % (boost 7) of the peak; a transient of one small UI pulse through the
+  same front end with the sampler taken out gives the AC pulse to 1.5 ps (0.75 ps of it the channel
+  ladder at a 2 ps step, below) and a gain of 1.001, 0.37 % rms of the peak apart.
+- With the sampler in, the same small-signal transient came 9.75 ps later and 3 % lower than the AC
+  pulse. Cause: the sampler's latch clocks are AC-coupled, so at DC every latch sits between track and
+  hold and the AC sweep linearises them about that point, while in a transient they regenerate (a
+  static CK, or one running, gives the same). Fix: the pulses keep their AC shape and take the delay
+  and gain of the front end on PRBS7 at the specified swing with the sampler's CK running (one
+  transient at boost 0, 50 bits, fitted against the sum of the AC pulse): +10.5 ps, gain 0.983 and a
+  -19 mV offset of the CTLE output at tt; boost 2 gave +11.25 ps and 0.974 (scratch run), and the
+  lane's own CTLE output at tt (run base_lane_tt, boost 2) +11.5 ps and 0.951 against the AC pulses.
+  The open-loop eye of the model on the lane's bits and CK at tt went from 66.1 mV (17 % under the
+  lane's 79.9 mV) to 94.5 mV with the dense pulses alone (18 % over) and 79.5 mV with the front end's
+  delay and gain (0.5 %), the lane's other parameters kept (scratch runs on base_lane_tt's files); on
+  the whole new parameter file of tt (run after_tt) it is 85.8 mV (7.5 %), where the new apertures
+  (below) move the model's instants 3.8 ps from those at which the lane took its eye.
+- A channel ladder in transient runs late at the whole receiver's step limit: channel and term alone,
+  one small UI pulse, against their AC pulse: +4.75 ps at a 5 ps limit, +0.75 ps at 2 ps, 0.0 ps at
+  0.5 ps (gain 0.997 to 1.000). The lane's passes run at 5 ps, so their data come about 4.75 ps late;
+  the block runs use the same limit, so the front end's delay above carries it.
+- The mixer's tone runs measured a saturated bbamp, not the mixer on data (R24, R32): a tone at the
+  LO's rate puts all its power at DC, and from 0.1 V a held at 0.32 V. At tt a 0.1 V tone gave a gain
+  of 6.5, a 15 mV one 16.0. The baseband poles were fitted from 1 MHz, inside the mixer's RF coupling
+  (1.9 pF, 50 kOhm, 16 MHz), which took the reference gain from 15.7 to 5.2 and the poles to 343 MHz;
+  fitted from 40 MHz they are 176 MHz. A small tone beside a large one at 2.1 GHz kept the gain at 16
+  to 17.7 up to 191 mV, and trapezoid LO sources at the mixer's pins gave 16.5 on data, where the lane's
+  own a, b and y at tt (boost 2, 20 ns) give 12.8 and 11.9 ps: the interpolators' LO switches the quad
+  less hard. Fix: gain and delay on data on the interpolators' LO, in the clock-phase run (below), a
+  third of it for each of boosts 0, 3 and 7 after a 1.5 ns lead-in (without it the first window read
+  9.9 where it now reads 13.6 at tt). At tt: 13.6 / 14.3 / 10.7 at 97 / 123 / 195 mV, delay 15.2 to
+  16.1 ps; at ss_hot 10.2 / 12.5 / 10.5 at 92 / 121 / 190 mV, 21.8 to 17.5 ps (scratch runs of that
+  deck). Each window holds 37 bits and the gain moves with what they hold (the fit leaves 25 to 50 % of
+  u at boosts 3 and 7), so this is not yet a clean law against amplitude. On the lane's bits at tt the
+  model's a_rms is 55.3 mV against the lane's 46.0 mV (sqrt((var(a) + var(b)) / 2) from 8 ns; 43.2
+  from 16 ns; the lane's printed 37.0 mV is the rms of a alone), 20 % over: the run gives a gain of 14.0
+  at boost 2's amplitude where the lane's own a, b and y give 12.8. The baseband's angle on those bits
+  is 75.3 degrees on the model against 55.5 on the lane (the old file gave 37): the new code 9 phase
+  (2.2 ps early against the lane's pass 1), the mixer's delay (15.4 against the 11.9 ps fitted in the
+  lane) and the front end's delay at boost 0 for boost 2 (10.5 against 11.25 ps) explain about 13 of
+  the 20 degrees; the rest is not found yet.
+- The interpolator and LO Q delays were kept modulo 200 ps and applied in seconds at the model's VCO
+  frequency (R23). They are now shares of the measured LO period, applied as phases, and every code is
+  measured in one run at the band the logic keeps. The level shifters take 12 to 15 ns to lift the
+  interpolator's switch gates (bit 3, a 0.3 um pMOS into them), so the run drives the code nodes from
+  the rail through 200 ohm. The interpolator's own code inverters then take 0.4 to 0.6 ns, and with
+  every bit changing at once (7 to 8) CK's swing collapsed for 0.6 ns: the codes step in Gray order,
+  0.7 ns each. From a hard start the clock loads' AC-coupled inputs drifted CK by 4.6 ps over 8 ns;
+  the ring now starts 20 mV off balance. Against the lane's own pass 1 at tt (code 9): CK after LO I
+  -0.103 against -0.114 periods (2.2 ps), LO Q 0.246 against 0.249; the old table's code 9
+  (interpolated between codes 5 and 10, from reads at 1.5 ns of a hard start) was -0.141.
+- The sampler's apertures came from decks whose CK started at one level and were read at 2 ns, while
+  the latches' AC-coupled clock inputs still drifted: -14.0 / -8.1 ps (rise / fall) at tt. With CK
+  started from mid level the bisection gives -10.2 / -10.3 ps, as sweeps of one edge a CK period
+  (8.6 ns, -10.2 / -10.2 ps) and one every 300 ps (15 ns, -10.0 / -10.0 ps) did. The bisection is kept,
+  cheaper, with both halves in each deck (5 decks for 10) and each edge after 1 ns at rest.
+- The VCO's block run at ss_hot found no oscillation at band 0: 3.3 GHz gives three rising crossings
+  between 1 and 2 ns, and four were asked. Three now suffice.
+- Block runs' CPU (R30): from 690 CPU s at tt (run before_tt) to 406 CPU s (run final_tt) and 582 at
+  ss_hot (run final_ss_hot); the table is in the link model's description (Block runs). Not down to
+  the 150 to 200 asked: the clock-phase run alone costs 167 CPU s at tt and 251 at ss_hot (12.8 ns of
+  VCO, clock buffer, three interpolators, sampler, divider, both mixers and bbamps at a 5 ps step
+  limit, and an operating point where the mixers' RF bias and the latches fall back on gmin
+  stepping), and the front end at the specified swing adds 42 to 50. Every deck carries the whole bias
+  cell (153 devices).
+- With the new parameter files the model bench at tt and ss_hot (runs final_tt, final_ss_hot): cold
+  lock 16.6 and 16.5 us, re-lock 1.74 us, the drift held over 78 K, training 0 word errors in 19,993
+  bits (codes band 7 / 13, boost 2 / 4, pi 8 / 8). An intermediate file at ss_hot, whose mixer gain at
+  boost 0 read 7.6 from a first window without lead-in, gave the model an a_rms of about 15 mV against
+  VREF code 3's 14.9 mV, and cold lock timed out in the phase step at both +-300 ppm (run
+  after_ss_hot2).
+
 ## Port changes
 
 | block | architecture's ports | ports now | reason |

@@ -12,15 +12,32 @@ comes from the model and says so in its run's first lines.
 | block | class | equation |
 |---|---|---|
 | far end | `FarEnd` | PRBS7 (x^7 + x^6 + 1, first bit the register's top bit), bit k launched at t_k = k T, T = UI / (1 + ppm 1e-6), s_k = +-1 |
-| channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch |
-| mixers and bbamp | `Mixer` | a = G LPF2[y(t - tau) LO_I] + o_a, b alike with LO_Q; LPF2 = two real poles p1, p2; LO_I = sin(phi), LO_Q = sin(phi - 2 pi f t_q) |
+| channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch; A_boost = sqrt(2 integral h_boost^2 dt / T), the tone of the power random bits give y |
+| mixers and bbamp | `Mixer` | a = G(A) LPF2[y(t - tau(A)) LO_I] + o_a, b alike with LO_Q; LPF2 = two real poles p1, p2; LO_I = sin(phi), LO_Q = sin(phi - 2 pi q); G and tau linear in A between the measured amplitudes, held beyond them; A = A_boost |
 | comparators | `Comparators` | ah: a > V(vref) - s (t_ah - 16) + o_ah + n; al on -a, bh and bl on b alike; d: a - b > -s (t_d - 16) + o_d + n; s: a + b > -s (t_s - 16) + o_s + n |
 | VCO | `Vco` | f(band, dac) from the measured points (below); phi += 2 pi f (1 + drift) dt + 2 pi f sigma_T sqrt(f dt) n |
-| interpolator | `Interpolator` | CK phase = phi - 2 pi f d(pi), d measured per code (unwrapped), linear between measured codes |
+| interpolator | `Interpolator` | CK phase = phi - 2 pi d(pi), d in LO periods measured at every code (unwrapped in code order), so it holds at the model's own VCO frequency |
 | divider | `Divider` | clk250 toggles on every tenth CK rise (CK/4, then /5); held high while rx_rstn is low |
 | sampler | `Sampler` | on CK rise y(t + t_ap,rise) > o + n; on CK fall y(t + t_ap,fall) > o + n |
 | demultiplexer | `Demux` | the word launched on the clk250 fall at CK rise m holds the bits of CK periods m - L - 20 to m - L - 1; q[5i + j] = serial bit 8j + i |
 | loop | `Link` | the time step, the clock edges in time order, the logic's evaluation |
+
+The mixer carries its gain and conversion delay against the RF amplitude: the describing function
+on data, which we chose over a memoryless compression fitted to tones. They are measured in the run
+that measures the clock phases, on the LO the interpolators give the mixers: y, which the sampler and
+both mixers share, carries PRBS7 through the CTLE pulse of boosts 0, 3 and 7, a third of the run
+each, and the measured u = a + jb is fitted by K u0, u0 being the model's own baseband of the same y;
+G = |K| and tau follows from K's angle. A is the boost's equal-power tone amplitude, and the model
+takes G and tau at A_boost of the boost in use. Tones at the LO's rate as large as the CTLE output put
+all their power at DC and saturate bbamp (at tt a 0.1 V tone gave a gain of 6.5, a small one 16), and
+trapezoid LO sources at the mixer's pins gave 16.5 on data where the receiver's own LO gives 12.8
+(design notes, Link model).
+
+The pulses are the AC responses with the channel's delay taken out before interpolation, then
+moved and scaled by the front end's delay and gain on PRBS7 at the specified swing with the
+sampler's CK running (one transient at boost 0, the same for every boost): the AC sweep linearises
+the sampler about the operating point its AC-coupled clock inputs give at DC, and the CTLE output
+of the transient came about 10 ps later and 2 to 3 % lower (design notes, Link model).
 
 The VCO table is linear in the DAC code between a band's measured points. A band measured at
 one code takes the relative curve of the nearest band measured at two codes or more, and
@@ -29,6 +46,39 @@ input held over the step. The comparators decide at the clk250 rise and are pres
 logic while clk250 is high; they read zero while it is low. demux15 launches the word at the
 clk250 fall. clk250 stops while pd is high (the VCO is off), and the VCO restarts from the
 phase it stopped at.
+
+### Block runs
+
+benches/blocks.py measures the blocks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(bench model, and the lane before its passes), `SWEEP_RUNS` ngspice runs side by side (4; the
+environment variable of that name sets it), independent measurements at once. Each figure is taken
+at the swing the block sees in the receiver.
+
+| measurement | runs | what it gives |
+|---|---|---|
+| VCO | band 0 and 8 at mid code; the bands either side of 5 GHz by ln f; both DAC ends of the one the logic keeps; 2 ns each at a 5 ps step limit, read from 1 ns | `vco` |
+| front end | AC per boost (channel, term, CTLE, sampler and mixers as loads); one transient at boost 0 with PRBS7 at the specified swing and the sampler's CK running | `pulse_b0` .. `pulse_b7` |
+| clock phases and mixer | one run at the kept band and the DAC code for 5 GHz, with the receiver's clock loads: codes 0 to 15 in Gray order, 0.7 ns each; y carries data through the pulses of boosts 0, 3 and 7 | `pi_phase`, `lo_q_phase`, `mixer_tone`, `mixer_offset` |
+| baseband poles | AC, RF to a, LO one way, fitted from 40 MHz | `mixer_poles` |
+| VREF | an operating point a code | `vref` |
+| comparator | a ramp across +-60 mV at trims 16 and 20, 60 decisions at 250 MHz, step under 50 ps | `cmp_offset`, `trim_step` |
+| apertures | bisection, 5 runs, each a rise and a fall test from rest, CK from mid level | `aperture` |
+
+CPU of the block runs at tt, one thread a run, on a loaded machine (runs /work/runs/model/before_tt,
+four runs side by side, and /work/runs/model/final_tt, one at a time beside another corner's; a
+run's CPU moved by up to 20 % between repeats):
+
+| measurement | before: runs, CPU s | now: runs, CPU s |
+|---|---|---|
+| VCO | 10 x 3 ns, 225 | 5 x 2 ns, 74 (7 at ss_hot, where the first guess of the target's bands was one short) |
+| front end, AC | 8, 60 | 8, 49 |
+| front end at the specified swing | - | 1 x 5.4 ns, 50 |
+| mixer (tones) and baseband poles | 3 x 8 ns + 1 AC, 66 | in the clock-phase run; 1 AC, 1 |
+| clock phases | 4 codes, 4 x 2.5 ns, 152 | 16 codes and the mixer, 1 x 12.8 ns, 167 |
+| VREF | 8, 13 | 8, 10 |
+| comparator | 2 x 240 ns at a 20 ps step, 67 | 2 x 240 ns under 50 ps, 22 |
+| apertures | 10 x 2.6 ns, 106 | 5 x 2.3 ns, 34 |
+| all | 690 | 406 (582 at ss_hot, run /work/runs/model/final_ss_hot) |
 
 ## Noise and jitter
 
@@ -43,7 +93,8 @@ The eye run is noiseless. `--jitter-fs` and `--noise-mv` change the first three.
 
 ## Parameters
 
-One key a line, SI units, `#` comments; `vco` and `pi` repeat. A missing key, a garbled value
+One key a line, SI units except the clock phases (in LO periods), `#` comments; `vco`, `pi_phase`
+and `mixer_tone` repeat. A missing key, a garbled value
 or a wrong count of values stops the run with exit code 2. `tests/cases/params_tt.txt` is a
 hand-made typical file for tests (its pulses are a stand-in, written by
 `tests/cases/make_params_tt.py`). The measured file comes from the block benches at the
@@ -53,17 +104,16 @@ corner.
 |---|---|---|
 | `corner` | name | |
 | `ui`, `pulse_step` | s | |
-| `pulse_b0` .. `pulse_b7` | differential CTLE output, V, for a one-UI pulse of +0.4 V at the far end, every `pulse_step` from its launch | channel, term and CTLE per boost |
-| `mixer_gain` | V at the comparator input per V of y x LO | mixer and bbamp |
-| `mixer_delay` | s, RF path conversion delay | mixer |
-| `mixer_poles` | p1 p2, Hz | mixer and bbamp |
+| `pulse_b0` .. `pulse_b7` | differential CTLE output, V, for a one-UI pulse of +0.4 V at the far end, every `pulse_step` from its launch | channel, term and CTLE per boost (AC, delay out before interpolation), moved and scaled by the front end's delay and gain on PRBS7 at the specified swing |
+| `mixer_tone` | A, G, tau: the RF amplitude (V, the equal-power tone of a boost's CTLE output), the gain (V at the comparator input per V of y x LO) and the conversion delay (s) there; one line an amplitude, one or more | mixer and bbamp on the interpolators' LO, on data through the CTLE pulses of boosts 0, 3 and 7 |
+| `mixer_poles` | p1 p2, Hz | mixer and bbamp, RF to a with the LO switched one way, above the RF coupling's 16 MHz corner |
 | `mixer_offset` | o_a o_b, V at the comparator inputs | mixer and bbamp |
-| `lo_q_delay` | s, LO Q after LO I | clkbuf and the LO interpolators |
+| `lo_q_phase` | LO Q's rise after LO I's, LO periods (within one) | clkbuf and the LO interpolators, with the receiver's clock loads |
 | `vref` | 8 values, V | vrefgen |
 | `trim_step` | V a trim code | comparator |
 | `cmp_offset` | ah al bh bl d s, V | comparator (0 without mismatch) |
 | `vco` | band, dac, Hz; one line a point, at least one band at two codes | VCO and idac |
-| `pi` | code, s from LO I's rise to CK's rise (modulo the LO period) | interpolator |
+| `pi_phase` | code, LO periods from LO I's rise to CK's rise (within one); every code 0 to 15 | interpolator, one run at the band the logic keeps, with the receiver's clock loads |
 | `aperture` | rise fall, s after CK's crossing | sampler |
 | `sampler_offset` | V | sampler |
 | `demux_latency` | CK periods from the sampler's decision to demux15's launch | demux14, demux15 |
@@ -82,7 +132,7 @@ run could not complete (a missing parameter, an unreadable file, a bad option).
 | `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 14 s |
 | `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 90 s |
 | `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `word_bit_errors` in `word_bits_checked` | 11 s |
-| `eye` | open-loop, noiseless: bits at `--ck-period` / 2, CK rises at `--lock-phase` + j P and falls half a period later, instants at the apertures, `--boost`; `--bits FILE` (0 and 1) or PRBS7 of `--bit-count 254` | `model_eye_mv`, `eye_instants` | under 0.1 s |
+| `eye` | open-loop, noiseless: bits at `--ck-period` / 2, CK rises at `--lock-phase` + j P and falls half a period later, instants at the apertures, `--boost`; `--bits FILE` (0 and 1) or PRBS7 of `--bit-count 254`; the baseband on the same bits with LO I rising `--pi-code`'s interpolator phase before CK (phi = 2 pi (t - lock phase) / P + 2 pi d(code)), read from ten time constants of the slower baseband pole after the first instant all of whose bits lie in the sequence | `model_eye_mv`, `eye_instants`, `model_a_rms_mv` = sqrt((var(a) + var(b)) / 2) (the lane's and the baseband bench's definition), `model_baseband_angle_deg` (angle of u from the mean of u^2 with the means out, mod 180) | under 0.1 s |
 
 The drift of -596 ppm/K is the vco bench's band 15 at fixed codes between 27 and 105 C
 (-4.65 %); from 27 to -40 C it moved +3.49 % (`--kelvin -67 --kelvin-per-us -0.1
