@@ -20,6 +20,7 @@ module loop_filter (
   localparam logic [1:0] MODE_HOLD      = 2'd0;
   localparam logic [1:0] MODE_FREQUENCY = 2'd1;
   localparam logic [1:0] MODE_PHASE     = 2'd2;
+  localparam logic [1:0] MODE_PULL_IN   = 2'd3;  // proportional path alone, integrator held
 
   logic [1:0]         mode;
   logic [3:0]         proportional_shift;
@@ -33,6 +34,7 @@ module loop_filter (
   logic signed [21:0] integrator_sum;
   logic [19:0]        integrator;
   logic signed [12:0] proportional;
+  logic               proportional_on;
   logic [7:0]         dither_accumulator;
   logic [8:0]         dither_sum;
   logic signed [14:0] dac_sum;
@@ -63,6 +65,7 @@ module loop_filter (
                          - $signed({2'b00, frequency_down[0]}) - $signed({2'b00, frequency_down[1]});
 
   // INTEGRATOR
+  // Hold and pull-in leave it where it is.
   always_comb begin
     integrator_error = 3'sd0;
     integrator_shift = integral_shift;
@@ -75,6 +78,8 @@ module loop_filter (
     integrator_step = 22'(integrator_error) <<< integrator_shift;
     integrator_sum  = $signed({2'b00, integrator}) + integrator_step;
   end
+
+  assign proportional_on = mode == MODE_PHASE || mode == MODE_PULL_IN;
 
   always_ff @(posedge clock_word or negedge reset_n) begin
     if (!reset_n) begin
@@ -89,8 +94,8 @@ module loop_filter (
         integrator <= 20'hFFFFF;
       else
         integrator <= integrator_sum[19:0];
-      if (mode == MODE_PHASE) proportional <= 13'(phase_error) <<< proportional_shift;
-      else                    proportional <= 13'sd0;
+      if (proportional_on) proportional <= 13'(phase_error) <<< proportional_shift;
+      else                 proportional <= 13'sd0;
     end
   end
 

@@ -1,4 +1,4 @@
-// Loop filter bench: load, frequency-detector slope, phase step response, dither mean, saturation.
+// Loop filter bench: load, frequency-detector slope, phase step response, dither mean, pull-in, saturation.
 `timescale 1ns / 1ps
 module loop_filter_test;
 
@@ -116,6 +116,23 @@ module loop_filter_test;
       $display("miss: hold moved the integrator");
     end
     phase_up = 2'b00;
+
+    // PULL-IN KEEPS THE INTEGRATOR
+    // The proportional path alone: 8 codes either side of the held integrator's code.
+    settings(2'd3, 1'b0, 12'd0);
+    phase_up = 2'b11;
+    words(20);
+    checks++;
+    if (int'(filter.integrator) != start) begin
+      failures++;
+      $display("miss: pull-in moved the integrator");
+    end
+    expect_dac("pull-in up", start / 256 + 8, start / 256 + 9);
+    phase_up   = 2'b00;
+    phase_down = 2'b11;
+    words(2);
+    expect_dac("pull-in down", start / 256 - 8, start / 256 - 7);
+    phase_down = 2'b00;
 
     // SATURATION
     settings_frequency = 4'd14;
