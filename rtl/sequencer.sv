@@ -60,6 +60,7 @@ module sequencer (
   localparam logic [1:0] MODE_HOLD      = 2'd0;
   localparam logic [1:0] MODE_FREQUENCY = 2'd1;
   localparam logic [1:0] MODE_PHASE     = 2'd2;
+  localparam logic [1:0] MODE_PULL_IN   = 2'd3;
 
   localparam logic [3:0] CLOCK_CHECK_CYCLES = 4'd8;
   localparam logic [4:0] CLOCK_CHECK_EDGES  = 5'd4;
@@ -329,11 +330,18 @@ module sequencer (
 
           STEP_IDLE: begin
             if (command_wake) begin
-              codes_kept <= 1'b1;
-              fallbacks  <= 2'd0;
-              stage      <= 3'd0;
-              wait_count <= bias_settle;
-              step       <= STEP_BIAS;
+              // The phase is pulled in by the proportional path alone while the bias settles, so
+              // that the lock windows start near lock with no integrator wound up by the pull-in.
+              // Held, the integrator keeps its code whatever the unsettled decisions say.
+              settings_start <= 1'b1;
+              settings_mode  <= MODE_PULL_IN;
+              settings_load  <= 1'b0;
+              settings_gains <= gains;
+              codes_kept     <= 1'b1;
+              fallbacks      <= 2'd0;
+              stage          <= 3'd0;
+              wait_count     <= bias_settle;
+              step           <= STEP_BIAS;
             end
           end
 

@@ -166,6 +166,7 @@ module system_test #(
     int step;
     real elapsed_us;
     real lock_us;
+    real relock_in_place_us;
     #100 rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
 
@@ -407,6 +408,35 @@ module system_test #(
         lock_point("re-lock");
         wait_step(STEP_RUN, STEP_FAILED, 5.0, step, elapsed_us);
         check("run after wake", step == STEP_RUN);
+
+        // RE-LOCK WITH U TURNED IN IDLE
+        // 112.5 degrees, 67.5 from the other lock point: the proportional path pulls it in while
+        // the bias settles, and the lock windows lose no time to it.
+        relock_in_place_us = lock_us;
+        #2000;
+        register_write(0, 32'h2);
+        wait_step(STEP_IDLE, STEP_FAILED, 5.0, step, elapsed_us);
+        check("idle again", step == STEP_IDLE && pd && !locked);
+        #1000;
+        slice.angle = slice.angle + 112.5 / 180.0 * 3.141592653589793;
+        register_write(0, 32'h4);
+        start = $realtime;
+        fork
+          begin
+            @(posedge locked);
+          end
+          begin
+            #10000;
+          end
+        join_any
+        disable fork;
+        lock_us = ($realtime - start) / 1000.0;
+        $display("relock_turned_us = %0.2f", lock_us);
+        check("re-lock from u turned within 2 us", locked && lock_us <= 2.0);
+        check("re-lock from u turned as fast as in place", lock_us <= relock_in_place_us + 0.1);
+        lock_point("re-lock from u turned");
+        wait_step(STEP_RUN, STEP_FAILED, 5.0, step, elapsed_us);
+        check("run after the second wake", step == STEP_RUN);
         $display("search_highest_ghz = %0.3f", frequency_highest_ghz);
       end
     endcase
