@@ -470,6 +470,38 @@ from the schematic unless stated.
   the data. The new search ended 70 ppm off, the frequency window passed near the rate, and
   nothing fell back. The case now runs the data 2000 ppm below the reference, which a search
   against clk_ref can't see.
+- Re-lock from idle slow from some starting phases (model/alfiq_model relock, worst of nine
+  phases, seeds 1 to 16). On the copies with 2.5 times the mixer gain it took 1.22 to 2.01 us
+  at tt (over 2 us at seeds 4, 14 and 16) and 1.48 to 2.27 us at ff_cold (seeds 1 and 14), on
+  the measured files 1.48 to 1.74 us. The slow phases lay at 68 to 135 degrees (a few at 45
+  and 180) and each took one to four more lock windows of 0.264 us than the least, 1.216 us.
+  Cause, from a scratch print of each lock window's PD sum and quadrant balance: the phase
+  step pulled the phase in with the whole loop. The pull-in's PD decisions, all one way, fell
+  in the first window, and each moved the integrator by 1/16 code. The loop then paid them
+  back by leaning the PD the other way for about one window (Kp over Ki is 64 decisions), so
+  the next window or two ended near or past the phase threshold of 16 as well (scaled ff_cold,
+  seed 1, 112 degrees: PD sums 18, -17, -1, -17, 1, 3). The bias wait, the windows and the
+  dead zone were not the cause. The bias step took the same 74 cycles from every phase, every
+  window from the seventh after a wake passed (1469 windows on the scaled files, PD sums
+  within 15, quadrant balances 36 to 48 of 64), and at the trained boost the dead zone
+  dropped 1.6 % of the PD's decisions and 20 % of the FD's (train run on the scaled files,
+  VREF at 0.13 to 0.14 of a_rms).
+  Fix: a wake sets the loop filter to pull-in, the proportional path alone with the
+  integrator held, through the bias step. The phase is pulled in while the bias settles
+  (90 degrees in 140 to 160 ns at the measured DAC slopes, against a wait of 512 ns) and
+  nothing winds up. Phase lock then runs its lock windows with the integrator on, with the
+  same length, count and thresholds, so they reject a slip and a lock at -45 degrees as
+  before, and the benches' checks of the lock phase and the rate, which catch the alias,
+  still pass. After: 1.216 us at every phase and seed on the four files, and in the
+  first two windows after each wake on the scaled files (576 windows) PD sums within 15 and
+  quadrant balances of 35 or more. A lost window would leave 1.48 us. The stand-in's lock
+  cases now re-lock a second time with u turned 112.5 degrees in idle: 1.21 us, as in place
+  (1.74 us before the fix, which that check fails). Cold lock and the drift run do not pass
+  through idle and are unchanged (worst of ten 13.41 us at tt, 10.88 us at ff_cold and 13.66
+  us on the 18 dB ladder on the scaled files, drift held over 78 K at both). At seed 11 on
+  the measured tt file and seed 14 on the measured ff_cold file the relock run never reaches
+  its first lock and training at +300 ppm, before and after, a cold lock of the low baseband
+  outside the five seeds of the cold run.
 
 ## Link model
 

@@ -88,9 +88,11 @@ the LSB dithered by a first-order sigma-delta of the lower 8 bits. Gains are shi
 | hold | none | 0 |
 | frequency | (FD sum of the pair) << frequency gain, in 1/256 DAC codes | 0 |
 | phase | (PD sum of the pair) << integral gain, in 1/256 DAC codes | (PD sum) << proportional gain, in DAC codes |
+| pull-in | none | (PD sum) << proportional gain, in DAC codes |
 
 The integrator is loaded with the search's DAC code when frequency lock starts after a
-search, and kept otherwise (idle, loss of lock).
+search, and kept otherwise (idle, loss of lock). Pull-in runs from a wake until phase lock
+starts (Sequencer, Re-lock).
 
 ## Sequencer
 
@@ -110,7 +112,8 @@ search, and kept otherwise (idle, loss of lock).
 
 Time-outs count in units of 128 clk_ref cycles (1.024 us) from the entry of the step. The
 start command is taken in off and failed, idle only in run, wake only in idle. A wake
-goes through bias straight to phase lock and then to run. Idle keeps every code that cold
+goes through bias straight to phase lock and then to run, with the loop filter in pull-in
+through the bias step (Re-lock, below). Idle keeps every code that cold
 lock found: band, integrator, boost, interpolator, the VREF code and the six trims (the
 calibration's registers hold their codes while it does not run, and the VREF code is the
 run VREF register's), and re-lock checks none of them again: no calibration, band or DAC
@@ -140,6 +143,28 @@ bounds the acquisition.
 | calibration | 0 | 1 | 1 | 0, 2 and 3 by pass |
 | band to run | 0 | 1 | 0 | run VREF |
 | idle | 1 | 1 | 0 | run VREF |
+
+### Re-lock
+
+A wake sets the loop filter to pull-in as it leaves idle, the proportional path alone with
+the integrator held. Phase lock then sets phase mode and starts its lock windows.
+
+- The kept integrator holds the frequency, but the phase starts where idle left it, up to 90
+  degrees of CK (50 ps) from the nearest lock point. With every decision one way the
+  proportional term holds the DAC 8 codes off the integrator's code, 310 to 360 ppm at the
+  measured 39 to 45 ppm a code, so 90 degrees take 140 to 160 ns (370 ns at the stand-in's
+  17 ppm a code), inside the bias wait of 512 ns.
+- Held, the integrator cannot wind up during the pull-in, nor follow decisions taken before
+  the bias has settled. The proportional term moves the DAC by 8 codes at most and keeps
+  no memory.
+- Re-lock then takes the bias step (bias settle and clock check, 74 cycles), the settings
+  crossing (about 8 cycles) and two lock windows of 33 cycles, 1.216 us on the model at
+  every starting phase.
+- With the integrator running during the pull-in, each net PD decision of it would move
+  the integrator by 1/16 code (integral gain 4), and the loop would pay that back by
+  leaning the PD the other way for about one lock window (Kp over Ki is 64 decisions). The
+  first lock window would hold the pull-in and the next one or two the payback, either of
+  them past the phase threshold (notes, Logic).
 
 ### Calibration
 
@@ -272,6 +297,7 @@ noise of 2 mV at the comparators), and on the link model where the second table 
 | cold lock (start to locked) | 10.48 / 10.73 | 20 |
 | sweep (window of 8 words) | 26.7 | |
 | re-lock from idle (wake to locked) | 1.21 / 1.21 | 2 |
+| re-lock with u turned 112.5 degrees in idle | 1.21 / 1.21 | 2 |
 
 The stand-in's steps are printed by `make logic-units` (system cases 5 and 6, `steps_us`).
 On the link model (`model/alfiq_model cold`, ten runs: five seeds at +300 and -300 ppm) the
@@ -287,6 +313,13 @@ the model's 100 fs of VCO period jitter and 1 mV of comparator noise).
 | band and DAC together | 4.30 to 4.32 | 2.80 to 2.94 | 4.30 to 4.32 |
 | cold lock, worst of ten | 13.41 | 10.88 | 13.66 |
 
+Re-lock on the link model (`model/alfiq_model relock`, the worst of nine starting phases
+over 180 degrees, seeds 1 to 16) took 1.216 us at every phase and seed on the measured
+parameter files of tt and ff_cold and on their copies with 2.5 times the mixer gain (model
+figures, with the same noise and jitter). At seed 11 on the measured tt file and seed 14 on
+the measured ff_cold file the run never reaches its first lock and training at +300 ppm, so
+it has no re-lock there.
+
 Calibration is 15 steps in turn (5 bits at each of VREF codes 0, 2 and 3: VREF is one
 voltage for every comparator), each at least 16 decisions and a trim settle of 8 clk250
 cycles, and two VREF settles of 256 ns between the passes. These alone take about 2.7 us
@@ -301,4 +334,4 @@ above), or fewer VREF codes.
 | `make rtl-synth` | Yosys with its built-in slang reader, `synth -top alfiq_logic; check -assert` |
 | `make rtl-lint` | `verilator --lint-only -Wall`, no waivers |
 | `make reset-test` | tb/reset: reset held with clk_ref and clk250 running, then released; prints `reset_unknowns = N`, the number of output bits ever x or z after reset has propagated; fails only when the bench cannot run |
-| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean and saturation, the trim search (each early count's answer against the whole count's, with decisions before the count and at the toggle point that would turn it, and the cycles a pass takes), the frequency search against a VCO of known bands and DAC slopes of 16 to 60 ppm (band, accuracy, time within 8 us, every DAC move toward the rate, the neighbour band tried when the centred one can't reach, a gap between bands), and nine system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock (lock phase and rate checked), a VCO that never starts (bias time-out), phase lock entered far from the data's rate, with the data 2000 ppm below the reference (back to frequency lock, then locked; three fallbacks then the time-out) |
+| `make logic-units` | the reset bench held to 0, the decoder truth table at both polarities and its capture on the rise after the decision, the loop filter's load, slopes, step response, dither mean, pull-in (integrator held) and saturation, the trim search (each early count's answer against the whole count's, with decisions before the count and at the toggle point that would turn it, and the cycles a pass takes), the frequency search against a VCO of known bands and DAC slopes of 16 to 60 ppm (band, accuracy, time within 8 us, every DAC move toward the rate, the neighbour band tried when the centred one can't reach, a gap between bands), and nine system cases on the stand-in: calibration against known offsets, a calibration that cannot succeed, the band and DAC search, a reference out of every band's reach, refused register writes, cold lock at +300 and -300 ppm with sweep, idle and re-lock in place and with u turned 112.5 degrees in idle, no slower than in place (lock phase and rate checked), a VCO that never starts (bias time-out), phase lock entered far from the data's rate, with the data 2000 ppm below the reference (back to frequency lock, then locked; three fallbacks then the time-out) |
