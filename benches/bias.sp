@@ -12,8 +12,23 @@ iref vcc iref 50u
 vpd pdsrc 0 {vdd*pdon}
 rpd pdsrc pd 1k
 
-xdut iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vccbias vddbias 0 bias
+xdut iref pd pg vtt vccbias vddbias 0 bias
+xdut_ctle ib_ctle pg iref pd vccbias 0 bias_line
+xdut_mixi ib_mixi pg iref pd vccbias 0 bias_line
+xdut_mixq ib_mixq pg iref pd vccbias 0 bias_line
+xdut_bbi ib_bbi pg iref pd vccbias 0 bias_line
+xdut_bbq ib_bbq pg iref pd vccbias 0 bias_line
+xdut_vref ib_vref pg iref pd vccbias 0 bias_line
+xdut_vco ib_vco pg iref pd vccbias 0 bias_line
+xdut_dac ib_dac pg iref pd vccbias 0 bias_line
+xdut_clkbuf ib_clkbuf pg iref pd vccbias 0 bias_line
+xdut_pii ib_pii pg iref pd vccbias 0 bias_line
+xdut_piq ib_piq pg iref pd vccbias 0 bias_line
+xdut_pick ib_pick pg iref pd vccbias 0 bias_line
+xdut_smp ib_smp pg iref pd vccbias 0 bias_line
+xdut_div ib_div pg iref pd vccbias 0 bias_line
+xdut_dmx ib_dmx pg iref pd vccbias 0 bias_line
+xdut_c2c ib_c2c pg iref pd vccbias 0 bias_line
 
 * TEST TAILS
 * The CTLE's full tail (120 units) on its line and a single unit on the sampler
@@ -43,7 +58,7 @@ foreach line $lines
   let x = v(ib_$line)
   set final = ( $final $&x )
   let helper[n] = v(vcc) - v(ib_$line)
-  let reference[n] = v(xdut.c_$line) - v(xdut.e_$line)
+  let reference[n] = v(xdut_{$line}.c) - v(xdut_{$line}.e)
   let n = n + 1
 end
 let ib_min_v = vecmin(lines)

@@ -8,8 +8,24 @@ vvdd vdd 0 {vdd}
 vctle vcc vccctle 0
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+* All sixteen lines, as in bench rl, which has the same loads
+xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
+xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
+xbias_pii ib_pii pg iref pd vcc 0 bias_line
+xbias_piq ib_piq pg iref pd vcc 0 bias_line
+xbias_pick ib_pick pg iref pd vcc 0 bias_line
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * SOURCE
 * Floating on vtt, 50 ohm a side, as an AC-coupled driver would be.
@@ -39,6 +55,10 @@ vckn ckn 0 {vcc-0.35}
 xsmp outp outn ckp ckn q0p q0n q1p q1n ib_smp vcc 0 sampler
 xmixi outp outn ckp ckn bbip bbin ib_mixi vcc 0 mixer
 xmixq outp outn ckn ckp bbqp bbqn ib_mixq vcc 0 mixer
+* The latched sampler has several near-balanced DC solutions: a guess latches it, as in bench rl.
+.nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(q0p)={vcc-0.05} v(q0n)={vcc-0.35}
++ v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
++ v(q1p)={vcc-0.05} v(q1n)={vcc-0.35}
 
 .control
 set num_threads=1

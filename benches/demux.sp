@@ -19,8 +19,11 @@ vddc2c vddc2c 0 {vdd}
 * BIAS
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * DATA
 * PRBS7 from bit 0 at t = 0, 100 ps a bit, 25 ps edges, 0.3 V a side below vcc

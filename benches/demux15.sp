@@ -12,8 +12,10 @@ vvddd vddd 0 {vdd}
 * BIAS
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib pg iref pd vcc 0 bias_line
 
 * CK/2, UPPER LEVEL, 50 OHM PER SIDE
 * Rising crossings at 1.97 ns + n x 400 ps, a latch delay before each CK/4 edge; it starts

@@ -8,8 +8,23 @@ vdd vdd 0 {vdd}
 iref vcc iref 50u
 vpd pds 0 0
 rpd pds pd 1k
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
+xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
+xbias_pii ib_pii pg iref pd vcc 0 bias_line
+xbias_piq ib_piq pg iref pd vcc 0 bias_line
+xbias_pick ib_pick pg iref pd vcc 0 bias_line
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * SAMPLER DATA
 * DC at the CTLE's output common mode through its 133 Ohm load; the control block sets

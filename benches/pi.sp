@@ -9,8 +9,15 @@ vvcc vcc gnd dc {vcc}
 vvdd vdd gnd dc {vdd}
 vpd pd gnd dc 0
 iiref vcc iref dc 50u
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd gnd bias
+xbias iref pd pg vtt vcc vdd gnd bias
+xbias_mixi ib_mixi pg iref pd vcc gnd bias_line
+xbias_mixq ib_mixq pg iref pd vcc gnd bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc gnd bias_line
+xbias_pii ib_pii pg iref pd vcc gnd bias_line
+xbias_piq ib_piq pg iref pd vcc gnd bias_line
+xbias_pick ib_pick pg iref pd vcc gnd bias_line
+xbias_smp ib_smp pg iref pd vcc gnd bias_line
+xbias_div ib_div pg iref pd vcc gnd bias_line
 vmclkbuf vcc vcc_clkbuf dc 0
 vmpii vcc vcc_pii dc 0
 vmpiq vcc vcc_piq dc 0

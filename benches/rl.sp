@@ -7,8 +7,24 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+* All sixteen lines: with the four it feeds the operating point failed at ff_cold (below).
+xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
+xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
+xbias_pii ib_pii pg iref pd vcc 0 bias_line
+xbias_piq ib_piq pg iref pd vcc 0 bias_line
+xbias_pick ib_pick pg iref pd vcc 0 bias_line
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * PORT
 * 100 ohm differential, floating on vtt
@@ -40,6 +56,11 @@ xmixq outp outn ckn ckp bbqp bbqn ib_mixq vcc 0 mixer
 * The latched sampler loading the CTLE has several near-balanced DC solutions, and
 * dynamic gmin stepping with the default factor of 10 fails to find one at tt.
 .options gminfactor=3
+* With the bias cell split into lines it found none at tt either, until the latches were
+* guessed latched.
+.nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(q0p)={vcc-0.05} v(q0n)={vcc-0.35}
++ v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
++ v(q1p)={vcc-0.05} v(q1n)={vcc-0.35}
 
 .control
 set num_threads=1

@@ -15,8 +15,23 @@ vccsmp vccsmp 0 {vcc}
 * BIAS
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
+xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
+xbias_pii ib_pii pg iref pd vcc 0 bias_line
+xbias_piq ib_piq pg iref pd vcc 0 bias_line
+xbias_pick ib_pick pg iref pd vcc 0 bias_line
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * DATA
 * mode 0: PRBS7 at 10 Gb/s from t = 0, 100 ps a bit

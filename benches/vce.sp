@@ -7,8 +7,23 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
+xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
+xbias_pii ib_pii pg iref pd vcc 0 bias_line
+xbias_piq ib_piq pg iref pd vcc 0 bias_line
+xbias_pick ib_pick pg iref pd vcc 0 bias_line
+xbias_smp ib_smp pg iref pd vcc 0 bias_line
+xbias_div ib_div pg iref pd vcc 0 bias_line
+xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
+xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * FAR END
 * The first 44 bits of PRBS7 (x^7 + x^6 + 1), repeated: its longest runs of ones and
@@ -152,22 +167,22 @@ set devices = (
 + bias_helper f vcc ib_div
 + bias_helper f vcc ib_dmx
 + bias_helper f vcc ib_c2c
-+ bias_reference f xbias.c_ctle xbias.e_ctle
-+ bias_reference f xbias.c_mixi xbias.e_mixi
-+ bias_reference f xbias.c_mixq xbias.e_mixq
-+ bias_reference f xbias.c_bbi xbias.e_bbi
-+ bias_reference f xbias.c_bbq xbias.e_bbq
-+ bias_reference f xbias.c_vref xbias.e_vref
-+ bias_reference f xbias.c_vco xbias.e_vco
-+ bias_reference f xbias.c_dac xbias.e_dac
-+ bias_reference f xbias.c_clkbuf xbias.e_clkbuf
-+ bias_reference f xbias.c_pii xbias.e_pii
-+ bias_reference f xbias.c_piq xbias.e_piq
-+ bias_reference f xbias.c_pick xbias.e_pick
-+ bias_reference f xbias.c_smp xbias.e_smp
-+ bias_reference f xbias.c_div xbias.e_div
-+ bias_reference f xbias.c_dmx xbias.e_dmx
-+ bias_reference f xbias.c_c2c xbias.e_c2c )
++ bias_reference f xbias_ctle.c xbias_ctle.e
++ bias_reference f xbias_mixi.c xbias_mixi.e
++ bias_reference f xbias_mixq.c xbias_mixq.e
++ bias_reference f xbias_bbi.c xbias_bbi.e
++ bias_reference f xbias_bbq.c xbias_bbq.e
++ bias_reference f xbias_vref.c xbias_vref.e
++ bias_reference f xbias_vco.c xbias_vco.e
++ bias_reference f xbias_dac.c xbias_dac.e
++ bias_reference f xbias_clkbuf.c xbias_clkbuf.e
++ bias_reference f xbias_pii.c xbias_pii.e
++ bias_reference f xbias_piq.c xbias_piq.e
++ bias_reference f xbias_pick.c xbias_pick.e
++ bias_reference f xbias_smp.c xbias_smp.e
++ bias_reference f xbias_div.c xbias_div.e
++ bias_reference f xbias_dmx.c xbias_dmx.e
++ bias_reference f xbias_c2c.c xbias_c2c.e )
 * latch, data inputs, outputs
 set latches = ( xmr yp yn xsmp.mrp xsmp.mrn xsr xsmp.mrp xsmp.mrn s0p s0n
 + xmf yp yn xsmp.mfp xsmp.mfn xsf xsmp.mfp xsmp.mfn xsmp.sfp xsmp.sfn

@@ -7,8 +7,10 @@ vvco vcc vccvco 0 ; ammeter of the vco
 vdac vcc vccdac 0 ; ammeter of the idac
 iiref vcc iref 50u
 vpd pd 0 0
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
+xbias iref pd pg vtt vcc vdd 0 bias
+xbias_vco ib_vco pg iref pd vcc 0 bias_line
+xbias_dac ib_dac pg iref pd vcc 0 bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
 
 * BAND BITS, 0 OR VCC
 .param band=8 dac=2048

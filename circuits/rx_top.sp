@@ -4,8 +4,23 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 clk250 cah cal cbh cbl cd cs
 
 * BIAS
-xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf
-+ ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd gnd bias
+xbias iref pd pg vtt vcc vdd gnd bias
+xbias_ctle ib_ctle pg iref pd vcc gnd bias_line
+xbias_mixi ib_mixi pg iref pd vcc gnd bias_line
+xbias_mixq ib_mixq pg iref pd vcc gnd bias_line
+xbias_bbi ib_bbi pg iref pd vcc gnd bias_line
+xbias_bbq ib_bbq pg iref pd vcc gnd bias_line
+xbias_vref ib_vref pg iref pd vcc gnd bias_line
+xbias_vco ib_vco pg iref pd vcc gnd bias_line
+xbias_dac ib_dac pg iref pd vcc gnd bias_line
+xbias_clkbuf ib_clkbuf pg iref pd vcc gnd bias_line
+xbias_pii ib_pii pg iref pd vcc gnd bias_line
+xbias_piq ib_piq pg iref pd vcc gnd bias_line
+xbias_pick ib_pick pg iref pd vcc gnd bias_line
+xbias_smp ib_smp pg iref pd vcc gnd bias_line
+xbias_div ib_div pg iref pd vcc gnd bias_line
+xbias_dmx ib_dmx pg iref pd vcc gnd bias_line
+xbias_c2c ib_c2c pg iref pd vcc gnd bias_line
 
 * LEVEL SHIFTERS
 xlsh_b0 b0 b0h vcc vdd gnd lsh

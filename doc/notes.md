@@ -47,6 +47,25 @@ from the schematic unless stated.
     VCE under 1.6 V at light load and the helpers out of saturation at full load.
   The cell is as before; rows vce_max (ff_cold) and bias_settle stay pending with these
   attempts, and the rework is kept out of the product until it converges in every deck.
+- Every deck carried the whole bias cell, sixteen tail lines, whatever it fed, and an unloaded
+  line (its helper at the 2.5 uA bleed) costs about as much as a loaded one: bench vco took
+  338 CPU s at tt with sixteen lines and 155 s with the three it feeds (f_mid 60 ppm,
+  overlap 0.5 MHz and I/Q error 0.006 deg apart, the step sequence's own scatter). Fix: the
+  cell is a core (reference, gate line pg, vtt, power-down) and a bias_line cell instantiated
+  once a line, with the same devices, sizes, filters and comments. Decks hold the lines they
+  feed; rx_top, the bias and vce benches and the model's block decks (benches/blocks.py)
+  hold all sixteen. With all sixteen the bias bench (four corners) and the vce bench (ss_cold)
+  print the same figures as before, the model's block runs go through at four corners and give
+  the same parameters at ff_cold, and the whole receiver's start (the five groups of
+  benches/start.py at tt) composes the same state within 2 nV on every node, tail lines and pg
+  included (scratch runs).
+- The rl bench's operating point then failed at tt (gmin and source stepping), with sixteen
+  lines as with the four it feeds: the split reorders the matrix, and the latched sampler on
+  the CTLE, its clocks held, has several near-balanced solutions. gminfactor 2 or 10, or 30
+  gmin steps, did not help. Fix: a .nodeset latches the sampler's five latches (bench ctle,
+  with the same loads, has it too). With sixteen lines the figures are as before at every
+  corner (15.50 / 14.60 / 15.91 / 14.89 dB); with the four lines it feeds the guess still
+  failed at ff_cold, so rl keeps sixteen (its whole run costs 7 to 40 CPU s).
 - Power-down leaves 18 % of the tail current at ss_hot: the hv nMOS clamps with 1.14 V on
   their gates can't hold the mirror nodes against the pMOS mirrors hot. Not mended.
 - Mixer RF follower tail at 1.62 V at ff_cold with full channel swing. Fix: 3 kohm in series
@@ -406,4 +425,6 @@ from the schematic unless stated.
 | block | architecture's ports | ports now | reason |
 |---|---|---|---|
 | idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
+| bias | iref pd ib_* vtt vcc vdd gnd | iref pd pg vtt vcc vdd gnd | the sixteen tail lines moved into bias_line, so that a deck holds only the lines it feeds. pg is the mirrors' gate line |
+| bias_line | not given (part of bias) | ib pg iref pd vcc gnd | one tail line with its mirror, reference HBT, beta helper, bleed, power-down switches and line filter, as in the bias cell before |
 | rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
