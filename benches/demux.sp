@@ -145,377 +145,49 @@ let dmx_ma = -1000*mean(i(vccdmx))
 let c2c_ma = -1000*(mean(i(vccc2c))+mean(i(vddc2c)))/9
 
 * HEADROOM
+* Every latch with the nets of its data input and of its output. A pair conducts
+* when its clock side and its input are both more than 50 mV on; only then does its
+* VCE count towards the least.
+set lat = ( xsmp.xmr xsmp.xsr xsmp.xmf xsmp.xsf xsmp.xrt xdiv1.xmaster xdiv1.xslave
++ xdiv2.xmaster xdiv2.xslave xdmx.xa0 xdmx.xb0 xdmx.xr0 xdmx.xa1 xdmx.xb1 xdmx.xr1
++ xdmx.xh0 xdmx.xh1 xdmx.xh2 xdmx.xh3 xdmx.xl4 xdmx.xl5 xdmx.xl6 xdmx.xl7 )
+set inp = ( dp xsmp.mrp dp xsmp.mfp xsmp.sfp c2n xdiv1.mp c4n xdiv2.mp s0p s0p xdmx.b0p
++ s1p s1p xdmx.b1p xdmx.r1p xdmx.r0p xdmx.a1p xdmx.a0p xdmx.r1p xdmx.r0p xdmx.a1p xdmx.a0p )
+set inn = ( dn xsmp.mrn dn xsmp.mfn xsmp.sfn c2p xdiv1.mn c4p xdiv2.mn s0n s0n xdmx.b0n
++ s1n s1n xdmx.b1n xdmx.r1n xdmx.r0n xdmx.a1n xdmx.a0n xdmx.r1n xdmx.r0n xdmx.a1n xdmx.a0n )
+set outp = ( xsmp.mrp s0p xsmp.mfp xsmp.sfp s1p xdiv1.mp c2p xdiv2.mp c4p xdmx.a0p xdmx.b0p
++ xdmx.r0p xdmx.a1p xdmx.b1p xdmx.r1p o0p o1p o2p o3p o4p o5p o6p o7p )
+set outn = ( xsmp.mrn s0n xsmp.mfn xsmp.sfn s1n xdiv1.mn c2n xdiv2.mn c4n xdmx.a0n xdmx.b0n
++ xdmx.r0n xdmx.a1n xdmx.b1n xdmx.r1n o0n o1n o2n o3n o4n o5n o6n o7n )
 let vce_lo = 9
 let vce_hi = 0
 let tail_lo = 9
-let ck = v(xsmp.xmr.ckbp)-v(xsmp.xmr.ckbn)
-let dd = v(dp)-v(dn)
-let hh = v(xsmp.mrp)-v(xsmp.mrn)
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mrn)-v(xsmp.xmr.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mrp)-v(xsmp.xmr.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mrn)-v(xsmp.xmr.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mrp)-v(xsmp.xmr.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xmr.sd)-v(xsmp.xmr.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xmr.sh)-v(xsmp.xmr.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mrn)-v(xsmp.xmr.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mrp)-v(xsmp.xmr.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mrn)-v(xsmp.xmr.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mrp)-v(xsmp.xmr.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xmr.sd)-v(xsmp.xmr.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xmr.sh)-v(xsmp.xmr.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xsmp.xmr.tail)-v(xsmp.xmr.et)))
-let ck = v(xsmp.xsr.ckbp)-v(xsmp.xsr.ckbn)
-let dd = v(xsmp.mrp)-v(xsmp.mrn)
-let hh = v(s0p)-v(s0n)
-let vce_lo = least(vce_lo, vecmin(v(s0n)-v(xsmp.xsr.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(s0p)-v(xsmp.xsr.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(s0n)-v(xsmp.xsr.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(s0p)-v(xsmp.xsr.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xsr.sd)-v(xsmp.xsr.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xsr.sh)-v(xsmp.xsr.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(s0n)-v(xsmp.xsr.sd)))
-let vce_hi = most(vce_hi, vecmax(v(s0p)-v(xsmp.xsr.sd)))
-let vce_hi = most(vce_hi, vecmax(v(s0n)-v(xsmp.xsr.sh)))
-let vce_hi = most(vce_hi, vecmax(v(s0p)-v(xsmp.xsr.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xsr.sd)-v(xsmp.xsr.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xsr.sh)-v(xsmp.xsr.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xsmp.xsr.tail)-v(xsmp.xsr.et)))
-let ck = v(xsmp.xmf.ckbp)-v(xsmp.xmf.ckbn)
-let dd = v(dp)-v(dn)
-let hh = v(xsmp.mfp)-v(xsmp.mfn)
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mfn)-v(xsmp.xmf.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mfp)-v(xsmp.xmf.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mfn)-v(xsmp.xmf.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.mfp)-v(xsmp.xmf.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xmf.sd)-v(xsmp.xmf.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xmf.sh)-v(xsmp.xmf.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mfn)-v(xsmp.xmf.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mfp)-v(xsmp.xmf.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mfn)-v(xsmp.xmf.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.mfp)-v(xsmp.xmf.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xmf.sd)-v(xsmp.xmf.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xmf.sh)-v(xsmp.xmf.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xsmp.xmf.tail)-v(xsmp.xmf.et)))
-let ck = v(xsmp.xsf.ckbp)-v(xsmp.xsf.ckbn)
-let dd = v(xsmp.mfp)-v(xsmp.mfn)
-let hh = v(xsmp.sfp)-v(xsmp.sfn)
-let vce_lo = least(vce_lo, vecmin(v(xsmp.sfn)-v(xsmp.xsf.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.sfp)-v(xsmp.xsf.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.sfn)-v(xsmp.xsf.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.sfp)-v(xsmp.xsf.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xsf.sd)-v(xsmp.xsf.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xsf.sh)-v(xsmp.xsf.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.sfn)-v(xsmp.xsf.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.sfp)-v(xsmp.xsf.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.sfn)-v(xsmp.xsf.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.sfp)-v(xsmp.xsf.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xsf.sd)-v(xsmp.xsf.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xsf.sh)-v(xsmp.xsf.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xsmp.xsf.tail)-v(xsmp.xsf.et)))
-let ck = v(xsmp.xrt.ckbp)-v(xsmp.xrt.ckbn)
-let dd = v(xsmp.sfp)-v(xsmp.sfn)
-let hh = v(s1p)-v(s1n)
-let vce_lo = least(vce_lo, vecmin(v(s1n)-v(xsmp.xrt.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(s1p)-v(xsmp.xrt.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(s1n)-v(xsmp.xrt.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(s1p)-v(xsmp.xrt.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xrt.sd)-v(xsmp.xrt.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xsmp.xrt.sh)-v(xsmp.xrt.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(s1n)-v(xsmp.xrt.sd)))
-let vce_hi = most(vce_hi, vecmax(v(s1p)-v(xsmp.xrt.sd)))
-let vce_hi = most(vce_hi, vecmax(v(s1n)-v(xsmp.xrt.sh)))
-let vce_hi = most(vce_hi, vecmax(v(s1p)-v(xsmp.xrt.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xrt.sd)-v(xsmp.xrt.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xsmp.xrt.sh)-v(xsmp.xrt.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xsmp.xrt.tail)-v(xsmp.xrt.et)))
-let ck = v(xdiv1.xmaster.ckbp)-v(xdiv1.xmaster.ckbn)
-let dd = v(c2n)-v(c2p)
-let hh = v(xdiv1.mp)-v(xdiv1.mn)
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.mn)-v(xdiv1.xmaster.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.mp)-v(xdiv1.xmaster.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.mn)-v(xdiv1.xmaster.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.mp)-v(xdiv1.xmaster.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.xmaster.sd)-v(xdiv1.xmaster.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.xmaster.sh)-v(xdiv1.xmaster.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.mn)-v(xdiv1.xmaster.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.mp)-v(xdiv1.xmaster.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.mn)-v(xdiv1.xmaster.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.mp)-v(xdiv1.xmaster.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.xmaster.sd)-v(xdiv1.xmaster.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.xmaster.sh)-v(xdiv1.xmaster.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdiv1.xmaster.tail)-v(xdiv1.xmaster.et)))
-let ck = v(xdiv1.xslave.ckbp)-v(xdiv1.xslave.ckbn)
-let dd = v(xdiv1.mp)-v(xdiv1.mn)
-let hh = v(c2p)-v(c2n)
-let vce_lo = least(vce_lo, vecmin(v(c2n)-v(xdiv1.xslave.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(c2p)-v(xdiv1.xslave.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(c2n)-v(xdiv1.xslave.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(c2p)-v(xdiv1.xslave.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.xslave.sd)-v(xdiv1.xslave.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv1.xslave.sh)-v(xdiv1.xslave.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(c2n)-v(xdiv1.xslave.sd)))
-let vce_hi = most(vce_hi, vecmax(v(c2p)-v(xdiv1.xslave.sd)))
-let vce_hi = most(vce_hi, vecmax(v(c2n)-v(xdiv1.xslave.sh)))
-let vce_hi = most(vce_hi, vecmax(v(c2p)-v(xdiv1.xslave.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.xslave.sd)-v(xdiv1.xslave.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv1.xslave.sh)-v(xdiv1.xslave.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdiv1.xslave.tail)-v(xdiv1.xslave.et)))
-let ck = v(xdiv2.xmaster.ckbp)-v(xdiv2.xmaster.ckbn)
-let dd = v(c4n)-v(c4p)
-let hh = v(xdiv2.mp)-v(xdiv2.mn)
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.mn)-v(xdiv2.xmaster.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.mp)-v(xdiv2.xmaster.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.mn)-v(xdiv2.xmaster.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.mp)-v(xdiv2.xmaster.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.xmaster.sd)-v(xdiv2.xmaster.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.xmaster.sh)-v(xdiv2.xmaster.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.mn)-v(xdiv2.xmaster.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.mp)-v(xdiv2.xmaster.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.mn)-v(xdiv2.xmaster.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.mp)-v(xdiv2.xmaster.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.xmaster.sd)-v(xdiv2.xmaster.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.xmaster.sh)-v(xdiv2.xmaster.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdiv2.xmaster.tail)-v(xdiv2.xmaster.et)))
-let ck = v(xdiv2.xslave.ckbp)-v(xdiv2.xslave.ckbn)
-let dd = v(xdiv2.mp)-v(xdiv2.mn)
-let hh = v(c4p)-v(c4n)
-let vce_lo = least(vce_lo, vecmin(v(c4n)-v(xdiv2.xslave.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(c4p)-v(xdiv2.xslave.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(c4n)-v(xdiv2.xslave.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(c4p)-v(xdiv2.xslave.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.xslave.sd)-v(xdiv2.xslave.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdiv2.xslave.sh)-v(xdiv2.xslave.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(c4n)-v(xdiv2.xslave.sd)))
-let vce_hi = most(vce_hi, vecmax(v(c4p)-v(xdiv2.xslave.sd)))
-let vce_hi = most(vce_hi, vecmax(v(c4n)-v(xdiv2.xslave.sh)))
-let vce_hi = most(vce_hi, vecmax(v(c4p)-v(xdiv2.xslave.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.xslave.sd)-v(xdiv2.xslave.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdiv2.xslave.sh)-v(xdiv2.xslave.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdiv2.xslave.tail)-v(xdiv2.xslave.et)))
-let ck = v(xdmx.xa0.ckbp)-v(xdmx.xa0.ckbn)
-let dd = v(s0p)-v(s0n)
-let hh = v(xdmx.a0p)-v(xdmx.a0n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a0n)-v(xdmx.xa0.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a0p)-v(xdmx.xa0.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a0n)-v(xdmx.xa0.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a0p)-v(xdmx.xa0.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xa0.sd)-v(xdmx.xa0.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xa0.sh)-v(xdmx.xa0.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a0n)-v(xdmx.xa0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a0p)-v(xdmx.xa0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a0n)-v(xdmx.xa0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a0p)-v(xdmx.xa0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xa0.sd)-v(xdmx.xa0.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xa0.sh)-v(xdmx.xa0.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xa0.tail)-v(xdmx.xa0.et)))
-let ck = v(xdmx.xb0.ckbp)-v(xdmx.xb0.ckbn)
-let dd = v(s0p)-v(s0n)
-let hh = v(xdmx.b0p)-v(xdmx.b0n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b0n)-v(xdmx.xb0.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b0p)-v(xdmx.xb0.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b0n)-v(xdmx.xb0.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b0p)-v(xdmx.xb0.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xb0.sd)-v(xdmx.xb0.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xb0.sh)-v(xdmx.xb0.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b0n)-v(xdmx.xb0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b0p)-v(xdmx.xb0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b0n)-v(xdmx.xb0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b0p)-v(xdmx.xb0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xb0.sd)-v(xdmx.xb0.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xb0.sh)-v(xdmx.xb0.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xb0.tail)-v(xdmx.xb0.et)))
-let ck = v(xdmx.xr0.ckbp)-v(xdmx.xr0.ckbn)
-let dd = v(xdmx.b0p)-v(xdmx.b0n)
-let hh = v(xdmx.r0p)-v(xdmx.r0n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r0n)-v(xdmx.xr0.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r0p)-v(xdmx.xr0.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r0n)-v(xdmx.xr0.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r0p)-v(xdmx.xr0.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xr0.sd)-v(xdmx.xr0.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xr0.sh)-v(xdmx.xr0.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r0n)-v(xdmx.xr0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r0p)-v(xdmx.xr0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r0n)-v(xdmx.xr0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r0p)-v(xdmx.xr0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xr0.sd)-v(xdmx.xr0.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xr0.sh)-v(xdmx.xr0.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xr0.tail)-v(xdmx.xr0.et)))
-let ck = v(xdmx.xa1.ckbp)-v(xdmx.xa1.ckbn)
-let dd = v(s1p)-v(s1n)
-let hh = v(xdmx.a1p)-v(xdmx.a1n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a1n)-v(xdmx.xa1.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a1p)-v(xdmx.xa1.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a1n)-v(xdmx.xa1.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.a1p)-v(xdmx.xa1.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xa1.sd)-v(xdmx.xa1.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xa1.sh)-v(xdmx.xa1.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a1n)-v(xdmx.xa1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a1p)-v(xdmx.xa1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a1n)-v(xdmx.xa1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.a1p)-v(xdmx.xa1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xa1.sd)-v(xdmx.xa1.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xa1.sh)-v(xdmx.xa1.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xa1.tail)-v(xdmx.xa1.et)))
-let ck = v(xdmx.xb1.ckbp)-v(xdmx.xb1.ckbn)
-let dd = v(s1p)-v(s1n)
-let hh = v(xdmx.b1p)-v(xdmx.b1n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b1n)-v(xdmx.xb1.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b1p)-v(xdmx.xb1.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b1n)-v(xdmx.xb1.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.b1p)-v(xdmx.xb1.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xb1.sd)-v(xdmx.xb1.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xb1.sh)-v(xdmx.xb1.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b1n)-v(xdmx.xb1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b1p)-v(xdmx.xb1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b1n)-v(xdmx.xb1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.b1p)-v(xdmx.xb1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xb1.sd)-v(xdmx.xb1.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xb1.sh)-v(xdmx.xb1.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xb1.tail)-v(xdmx.xb1.et)))
-let ck = v(xdmx.xr1.ckbp)-v(xdmx.xr1.ckbn)
-let dd = v(xdmx.b1p)-v(xdmx.b1n)
-let hh = v(xdmx.r1p)-v(xdmx.r1n)
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r1n)-v(xdmx.xr1.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r1p)-v(xdmx.xr1.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r1n)-v(xdmx.xr1.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.r1p)-v(xdmx.xr1.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xr1.sd)-v(xdmx.xr1.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xr1.sh)-v(xdmx.xr1.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r1n)-v(xdmx.xr1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r1p)-v(xdmx.xr1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r1n)-v(xdmx.xr1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.r1p)-v(xdmx.xr1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xr1.sd)-v(xdmx.xr1.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xr1.sh)-v(xdmx.xr1.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xr1.tail)-v(xdmx.xr1.et)))
-let ck = v(xdmx.xh0.ckbp)-v(xdmx.xh0.ckbn)
-let dd = v(xdmx.r1p)-v(xdmx.r1n)
-let hh = v(o0p)-v(o0n)
-let vce_lo = least(vce_lo, vecmin(v(o0n)-v(xdmx.xh0.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o0p)-v(xdmx.xh0.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o0n)-v(xdmx.xh0.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o0p)-v(xdmx.xh0.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh0.sd)-v(xdmx.xh0.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh0.sh)-v(xdmx.xh0.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o0n)-v(xdmx.xh0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o0p)-v(xdmx.xh0.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o0n)-v(xdmx.xh0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o0p)-v(xdmx.xh0.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh0.sd)-v(xdmx.xh0.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh0.sh)-v(xdmx.xh0.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xh0.tail)-v(xdmx.xh0.et)))
-let ck = v(xdmx.xh1.ckbp)-v(xdmx.xh1.ckbn)
-let dd = v(xdmx.r0p)-v(xdmx.r0n)
-let hh = v(o1p)-v(o1n)
-let vce_lo = least(vce_lo, vecmin(v(o1n)-v(xdmx.xh1.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o1p)-v(xdmx.xh1.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o1n)-v(xdmx.xh1.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o1p)-v(xdmx.xh1.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh1.sd)-v(xdmx.xh1.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh1.sh)-v(xdmx.xh1.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o1n)-v(xdmx.xh1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o1p)-v(xdmx.xh1.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o1n)-v(xdmx.xh1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o1p)-v(xdmx.xh1.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh1.sd)-v(xdmx.xh1.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh1.sh)-v(xdmx.xh1.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xh1.tail)-v(xdmx.xh1.et)))
-let ck = v(xdmx.xh2.ckbp)-v(xdmx.xh2.ckbn)
-let dd = v(xdmx.a1p)-v(xdmx.a1n)
-let hh = v(o2p)-v(o2n)
-let vce_lo = least(vce_lo, vecmin(v(o2n)-v(xdmx.xh2.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o2p)-v(xdmx.xh2.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o2n)-v(xdmx.xh2.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o2p)-v(xdmx.xh2.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh2.sd)-v(xdmx.xh2.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh2.sh)-v(xdmx.xh2.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o2n)-v(xdmx.xh2.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o2p)-v(xdmx.xh2.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o2n)-v(xdmx.xh2.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o2p)-v(xdmx.xh2.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh2.sd)-v(xdmx.xh2.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh2.sh)-v(xdmx.xh2.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xh2.tail)-v(xdmx.xh2.et)))
-let ck = v(xdmx.xh3.ckbp)-v(xdmx.xh3.ckbn)
-let dd = v(xdmx.a0p)-v(xdmx.a0n)
-let hh = v(o3p)-v(o3n)
-let vce_lo = least(vce_lo, vecmin(v(o3n)-v(xdmx.xh3.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o3p)-v(xdmx.xh3.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o3n)-v(xdmx.xh3.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o3p)-v(xdmx.xh3.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh3.sd)-v(xdmx.xh3.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xh3.sh)-v(xdmx.xh3.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o3n)-v(xdmx.xh3.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o3p)-v(xdmx.xh3.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o3n)-v(xdmx.xh3.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o3p)-v(xdmx.xh3.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh3.sd)-v(xdmx.xh3.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xh3.sh)-v(xdmx.xh3.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xh3.tail)-v(xdmx.xh3.et)))
-let ck = v(xdmx.xl4.ckbp)-v(xdmx.xl4.ckbn)
-let dd = v(xdmx.r1p)-v(xdmx.r1n)
-let hh = v(o4p)-v(o4n)
-let vce_lo = least(vce_lo, vecmin(v(o4n)-v(xdmx.xl4.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o4p)-v(xdmx.xl4.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o4n)-v(xdmx.xl4.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o4p)-v(xdmx.xl4.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl4.sd)-v(xdmx.xl4.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl4.sh)-v(xdmx.xl4.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o4n)-v(xdmx.xl4.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o4p)-v(xdmx.xl4.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o4n)-v(xdmx.xl4.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o4p)-v(xdmx.xl4.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl4.sd)-v(xdmx.xl4.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl4.sh)-v(xdmx.xl4.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xl4.tail)-v(xdmx.xl4.et)))
-let ck = v(xdmx.xl5.ckbp)-v(xdmx.xl5.ckbn)
-let dd = v(xdmx.r0p)-v(xdmx.r0n)
-let hh = v(o5p)-v(o5n)
-let vce_lo = least(vce_lo, vecmin(v(o5n)-v(xdmx.xl5.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o5p)-v(xdmx.xl5.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o5n)-v(xdmx.xl5.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o5p)-v(xdmx.xl5.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl5.sd)-v(xdmx.xl5.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl5.sh)-v(xdmx.xl5.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o5n)-v(xdmx.xl5.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o5p)-v(xdmx.xl5.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o5n)-v(xdmx.xl5.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o5p)-v(xdmx.xl5.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl5.sd)-v(xdmx.xl5.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl5.sh)-v(xdmx.xl5.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xl5.tail)-v(xdmx.xl5.et)))
-let ck = v(xdmx.xl6.ckbp)-v(xdmx.xl6.ckbn)
-let dd = v(xdmx.a1p)-v(xdmx.a1n)
-let hh = v(o6p)-v(o6n)
-let vce_lo = least(vce_lo, vecmin(v(o6n)-v(xdmx.xl6.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o6p)-v(xdmx.xl6.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o6n)-v(xdmx.xl6.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o6p)-v(xdmx.xl6.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl6.sd)-v(xdmx.xl6.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl6.sh)-v(xdmx.xl6.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o6n)-v(xdmx.xl6.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o6p)-v(xdmx.xl6.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o6n)-v(xdmx.xl6.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o6p)-v(xdmx.xl6.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl6.sd)-v(xdmx.xl6.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl6.sh)-v(xdmx.xl6.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xl6.tail)-v(xdmx.xl6.et)))
-let ck = v(xdmx.xl7.ckbp)-v(xdmx.xl7.ckbn)
-let dd = v(xdmx.a0p)-v(xdmx.a0n)
-let hh = v(o7p)-v(o7n)
-let vce_lo = least(vce_lo, vecmin(v(o7n)-v(xdmx.xl7.sd)+9*gate(ck, dd)))
-let vce_lo = least(vce_lo, vecmin(v(o7p)-v(xdmx.xl7.sd)+9*gate(ck, -dd)))
-let vce_lo = least(vce_lo, vecmin(v(o7n)-v(xdmx.xl7.sh)+9*gate(-ck, hh)))
-let vce_lo = least(vce_lo, vecmin(v(o7p)-v(xdmx.xl7.sh)+9*gate(-ck, -hh)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl7.sd)-v(xdmx.xl7.tail)+9*gate(ck, 1)))
-let vce_lo = least(vce_lo, vecmin(v(xdmx.xl7.sh)-v(xdmx.xl7.tail)+9*gate(-ck, 1)))
-let vce_hi = most(vce_hi, vecmax(v(o7n)-v(xdmx.xl7.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o7p)-v(xdmx.xl7.sd)))
-let vce_hi = most(vce_hi, vecmax(v(o7n)-v(xdmx.xl7.sh)))
-let vce_hi = most(vce_hi, vecmax(v(o7p)-v(xdmx.xl7.sh)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl7.sd)-v(xdmx.xl7.tail)))
-let vce_hi = most(vce_hi, vecmax(v(xdmx.xl7.sh)-v(xdmx.xl7.tail)))
-let tail_lo = least(tail_lo, vecmin(v(xdmx.xl7.tail)-v(xdmx.xl7.et)))
+let n = 1
+foreach inst $lat
+  set k = "$&n"
+  let ck = v({$inst}.ckbp)-v({$inst}.ckbn)
+  let dd = v($inp[$k])-v($inn[$k])
+  let hh = v($outp[$k])-v($outn[$k])
+  let qp = v($outp[$k])
+  let qn = v($outn[$k])
+  let sd = v({$inst}.sd)
+  let sh = v({$inst}.sh)
+  let tl = v({$inst}.tail)
+  let vce_lo = least(vce_lo, vecmin(qn-sd+9*gate(ck, dd)))
+  let vce_lo = least(vce_lo, vecmin(qp-sd+9*gate(ck, -dd)))
+  let vce_lo = least(vce_lo, vecmin(qn-sh+9*gate(-ck, hh)))
+  let vce_lo = least(vce_lo, vecmin(qp-sh+9*gate(-ck, -hh)))
+  let vce_lo = least(vce_lo, vecmin(sd-tl+9*gate(ck, 1)))
+  let vce_lo = least(vce_lo, vecmin(sh-tl+9*gate(-ck, 1)))
+  let vce_hi = most(vce_hi, vecmax(qn-sd))
+  let vce_hi = most(vce_hi, vecmax(qp-sd))
+  let vce_hi = most(vce_hi, vecmax(qn-sh))
+  let vce_hi = most(vce_hi, vecmax(qp-sh))
+  let vce_hi = most(vce_hi, vecmax(sd-tl))
+  let vce_hi = most(vce_hi, vecmax(sh-tl))
+  let tail_lo = least(tail_lo, vecmin(tl-v({$inst}.et)))
+  let n = n+1
+end
 let vce_min = vce_lo
 let vce_max = vce_hi
 let vce_tail_min = tail_lo
@@ -531,289 +203,76 @@ linearize v(s0p) v(s0n) v(s1p) v(s1n) v(c2p) v(c2n) v(c4p) v(c4n) v(xdmx.a0p) v(
 + v(xdmx.a1p) v(xdmx.a1n) v(xdmx.b0p) v(xdmx.b0n) v(xdmx.b1p) v(xdmx.b1n) v(xdmx.r0p)
 + v(xdmx.r0n) v(xdmx.r1p) v(xdmx.r1n) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p)
 + v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n) v(ck4)
-let npts = length(time)
-* crossings of ck2
-let x = v(c2p)-v(c2n)
-let tc2 = vector(400)*0
-let sc2 = vector(400)*0
-let n_tc2 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tc2[n_tc2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sc2[n_tc2] = x[k] ge 0
-    let n_tc2 = n_tc2+1
+* A crossing lies between grid points k and k+1 where x changes sign, at the straight
+* line's zero. cx holds those instants, and 10 s where x does not cross.
+let n1 = length(time)-1
+let t1 = time[0,n1-1]
+let t2 = time[1,n1]
+let ix = vector(n1)+1
+
+* Crossings of ck2, ck4 and the CK/4 converter's output as lists: times tc_*, 1 for a
+* rise in sc_*, count n_*
+set clk = ( c2 c4 k4 )
+set clkp = ( c2p c4p ck4 )
+set clkn = ( c2n c4n ck4 )
+let n = 1
+foreach c $clk
+  set k = "$&n"
+  let x = v($clkp[$k])-v($clkn[$k])
+  if n eq 3
+    let x = v(ck4)-0.6
   end
-  let k = k+1
-end
-* crossings of ck4
-let x = v(c4p)-v(c4n)
-let tc4 = vector(400)*0
-let sc4 = vector(400)*0
-let n_tc4 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tc4[n_tc4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sc4[n_tc4] = x[k] ge 0
-    let n_tc4 = n_tc4+1
+  let x1 = x[0,n1-1]
+  let x2 = x[1,n1]
+  let cr = (x1 lt 0) ne (x2 lt 0)
+  let cx = t1-x1*(t2-t1)/(x2-x1+1-cr)
+  let cum = floor(avg(cr)*ix+0.5)
+  let tc = vector(400)*0
+  let sc = vector(400)*0
+  let m = 0
+  while m lt cum[n1-1]
+    let sel = cr*(cum eq m+1)
+    let tc[m] = vecmax(cx*sel-10*(1-sel))
+    let sc[m] = vecmax(sel*(x2 ge 0))
+    let m = m+1
   end
-  let k = k+1
-end
-* crossings of d0
-let x = v(s0p)-v(s0n)
-let td0 = vector(400)*0
-let sd0 = vector(400)*0
-let n_td0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let td0[n_td0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sd0[n_td0] = x[k] ge 0
-    let n_td0 = n_td0+1
-  end
-  let k = k+1
-end
-* crossings of d1
-let x = v(s1p)-v(s1n)
-let td1 = vector(400)*0
-let sd1 = vector(400)*0
-let n_td1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let td1[n_td1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sd1[n_td1] = x[k] ge 0
-    let n_td1 = n_td1+1
-  end
-  let k = k+1
-end
-* crossings of a0
-let x = v(xdmx.a0p)-v(xdmx.a0n)
-let ta0 = vector(400)*0
-let sa0 = vector(400)*0
-let n_ta0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let ta0[n_ta0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sa0[n_ta0] = x[k] ge 0
-    let n_ta0 = n_ta0+1
-  end
-  let k = k+1
-end
-* crossings of a1
-let x = v(xdmx.a1p)-v(xdmx.a1n)
-let ta1 = vector(400)*0
-let sa1 = vector(400)*0
-let n_ta1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let ta1[n_ta1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sa1[n_ta1] = x[k] ge 0
-    let n_ta1 = n_ta1+1
-  end
-  let k = k+1
-end
-* crossings of r0
-let x = v(xdmx.r0p)-v(xdmx.r0n)
-let tr0 = vector(400)*0
-let sr0 = vector(400)*0
-let n_tr0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tr0[n_tr0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sr0[n_tr0] = x[k] ge 0
-    let n_tr0 = n_tr0+1
-  end
-  let k = k+1
-end
-* crossings of r1
-let x = v(xdmx.r1p)-v(xdmx.r1n)
-let tr1 = vector(400)*0
-let sr1 = vector(400)*0
-let n_tr1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tr1[n_tr1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sr1[n_tr1] = x[k] ge 0
-    let n_tr1 = n_tr1+1
-  end
-  let k = k+1
-end
-* crossings of b0
-let x = v(xdmx.b0p)-v(xdmx.b0n)
-let tb0 = vector(400)*0
-let sb0 = vector(400)*0
-let n_tb0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tb0[n_tb0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sb0[n_tb0] = x[k] ge 0
-    let n_tb0 = n_tb0+1
-  end
-  let k = k+1
-end
-* crossings of b1
-let x = v(xdmx.b1p)-v(xdmx.b1n)
-let tb1 = vector(400)*0
-let sb1 = vector(400)*0
-let n_tb1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tb1[n_tb1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sb1[n_tb1] = x[k] ge 0
-    let n_tb1 = n_tb1+1
-  end
-  let k = k+1
+  let tc_{$c} = tc
+  let sc_{$c} = sc
+  let n_{$c} = m
+  let n = n+1
 end
 
-let s1_setup = 1
-let s1_hold = 1
-let s2_setup = 1
-let s2_hold = 1
-let rt_setup = 1
-let rt_hold = 1
-* c2 edges against d0
-let k = 0
-while k < n_tc2
-  if (tc2[k] gt 2.5n)*(tc2[k] lt 16.5n)
-    let j = 0
-    while j < n_td0
-      let dt = tc2[k]-td0[j]
-      if dt ge 0
-        let s1_setup = least(s1_setup, dt)
-      else
-        let s1_hold = least(s1_hold, -dt)
-      end
-      let j = j+1
+* Stage 1: every ck2 edge against d0 and d1; stage 2: every ck4 edge against a0, a1, r0
+* and r1; retime: every ck2 rise against b0 and b1. Setup from the data crossings at or
+* before an edge, hold from those after it.
+set dat = ( d0 d1 a0 a1 r0 r1 b0 b1 )
+set datp = ( s0p s1p xdmx.a0p xdmx.a1p xdmx.r0p xdmx.r1p xdmx.b0p xdmx.b1p )
+set datn = ( s0n s1n xdmx.a0n xdmx.a1n xdmx.r0n xdmx.r1n xdmx.b0n xdmx.b1n )
+set stage = ( 1 1 2 2 2 2 3 3 )
+let setup = vector(3)*0+1
+let hold = vector(3)*0+1
+let n = 1
+foreach d $dat
+  set k = "$&n"
+  let g = $stage[$k]
+  let x = v($datp[$k])-v($datn[$k])
+  let x1 = x[0,n1-1]
+  let x2 = x[1,n1]
+  let cr = (x1 lt 0) ne (x2 lt 0)
+  let cx = cr*(t1-x1*(t2-t1)/(x2-x1+1-cr))+10*(1-cr)
+  let tc = (g ne 2)*tc_c2+(g eq 2)*tc_c4
+  let sc = (g ne 2)*sc_c2+(g eq 2)*sc_c4
+  let nedge = (g ne 2)*n_c2+(g eq 2)*n_c4
+  let m = 0
+  while m lt nedge
+    if (tc[m] gt 2.5n)*(tc[m] lt 16.5n)*((g ne 3)+(sc[m] gt 0) gt 0)
+      let dt = tc[m]-cx
+      let setup[g-1] = least(setup[g-1], vecmin(dt+100*(dt lt 0)))
+      let hold[g-1] = least(hold[g-1], vecmin(-dt+100*(dt ge 0)))
     end
+    let m = m+1
   end
-  let k = k+1
-end
-* c2 edges against d1
-let k = 0
-while k < n_tc2
-  if (tc2[k] gt 2.5n)*(tc2[k] lt 16.5n)
-    let j = 0
-    while j < n_td1
-      let dt = tc2[k]-td1[j]
-      if dt ge 0
-        let s1_setup = least(s1_setup, dt)
-      else
-        let s1_hold = least(s1_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c4 edges against a0
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 2.5n)*(tc4[k] lt 16.5n)
-    let j = 0
-    while j < n_ta0
-      let dt = tc4[k]-ta0[j]
-      if dt ge 0
-        let s2_setup = least(s2_setup, dt)
-      else
-        let s2_hold = least(s2_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c4 edges against a1
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 2.5n)*(tc4[k] lt 16.5n)
-    let j = 0
-    while j < n_ta1
-      let dt = tc4[k]-ta1[j]
-      if dt ge 0
-        let s2_setup = least(s2_setup, dt)
-      else
-        let s2_hold = least(s2_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c4 edges against r0
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 2.5n)*(tc4[k] lt 16.5n)
-    let j = 0
-    while j < n_tr0
-      let dt = tc4[k]-tr0[j]
-      if dt ge 0
-        let s2_setup = least(s2_setup, dt)
-      else
-        let s2_hold = least(s2_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c4 edges against r1
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 2.5n)*(tc4[k] lt 16.5n)
-    let j = 0
-    while j < n_tr1
-      let dt = tc4[k]-tr1[j]
-      if dt ge 0
-        let s2_setup = least(s2_setup, dt)
-      else
-        let s2_hold = least(s2_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c2 edges against b0
-let k = 0
-while k < n_tc2
-  if (tc2[k] gt 2.5n)*(tc2[k] lt 16.5n)*(sc2[k] gt 0)
-    let j = 0
-    while j < n_tb0
-      let dt = tc2[k]-tb0[j]
-      if dt ge 0
-        let rt_setup = least(rt_setup, dt)
-      else
-        let rt_hold = least(rt_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* c2 edges against b1
-let k = 0
-while k < n_tc2
-  if (tc2[k] gt 2.5n)*(tc2[k] lt 16.5n)*(sc2[k] gt 0)
-    let j = 0
-    while j < n_tb1
-      let dt = tc2[k]-tb1[j]
-      if dt ge 0
-        let rt_setup = least(rt_setup, dt)
-      else
-        let rt_hold = least(rt_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
+  let n = n+1
 end
 
 * q0 to q3 are read 200 ps before a rise of ck4, q4 to q7 200 ps after it; q7 holds the
@@ -822,40 +281,18 @@ let dtl = time[1]-time[0]
 let errors = 0
 let checked = 0
 let k = 0
-while k < n_tc4
-  let t4 = tc4[k]
-  if (sc4[k] gt 0)*(t4 gt 3n)*(t4 lt 16.8n)
+while k < n_c4
+  let t4 = tc_c4[k]
+  if (sc_c4[k] gt 0)*(t4 gt 3n)*(t4 lt 16.8n)
     let n7 = 2*floor((t4-150p)/200p)
     let i = 0
     while i < 8
+      set q = "$&i"
       let ts = t4-200p+400p*floor(i/4)
       let idx = floor((ts-time[0])/dtl+0.5)
       let nb = n7-7+i
       let want = prbs[nb-127*floor(nb/127)]
-      if i eq 0
-        let got = v(o0p)[idx] gt v(o0n)[idx]
-      end
-      if i eq 1
-        let got = v(o1p)[idx] gt v(o1n)[idx]
-      end
-      if i eq 2
-        let got = v(o2p)[idx] gt v(o2n)[idx]
-      end
-      if i eq 3
-        let got = v(o3p)[idx] gt v(o3n)[idx]
-      end
-      if i eq 4
-        let got = v(o4p)[idx] gt v(o4n)[idx]
-      end
-      if i eq 5
-        let got = v(o5p)[idx] gt v(o5n)[idx]
-      end
-      if i eq 6
-        let got = v(o6p)[idx] gt v(o6n)[idx]
-      end
-      if i eq 7
-        let got = v(o7p)[idx] gt v(o7n)[idx]
-      end
+      let got = v(o{$q}p)[idx] gt v(o{$q}n)[idx]
       let errors = errors+(got ne want)
       let checked = checked+1
       let i = i+1
@@ -864,49 +301,30 @@ while k < n_tc4
   let k = k+1
 end
 
-let margin_s1_setup_ps = 1e12*s1_setup
-let margin_s1_hold_ps = 1e12*s1_hold
-let margin_s2_setup_ps = 1e12*s2_setup
-let margin_s2_hold_ps = 1e12*s2_hold
-let margin_retime_setup_ps = 1e12*rt_setup
-let margin_retime_hold_ps = 1e12*rt_hold
+let margin_s1_setup_ps = 1e12*setup[0]
+let margin_s1_hold_ps = 1e12*hold[0]
+let margin_s2_setup_ps = 1e12*setup[1]
+let margin_s2_hold_ps = 1e12*hold[1]
+let margin_retime_setup_ps = 1e12*setup[2]
+let margin_retime_hold_ps = 1e12*hold[2]
 let bit_errors = errors
 let bits_checked = checked
 print margin_s1_setup_ps margin_s1_hold_ps margin_s2_setup_ps margin_s2_hold_ps
 print margin_retime_setup_ps margin_retime_hold_ps bit_errors bits_checked
 
 * CK/4 CONVERTER: DUTY AND DELAY
-* crossings of k4
-let x = v(ck4)-0.6
-let tk4 = vector(400)*0
-let sk4 = vector(400)*0
-let n_tk4 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tk4[n_tk4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sk4[n_tk4] = x[k] ge 0
-    let n_tk4 = n_tk4+1
-  end
-  let k = k+1
-end
+* each rise of k4 against the last ck4 rise before it
+let rise4 = tc_c4*(sc_c4 gt 0)
 let duty_sum = 0
 let duty_n = 0
 let c2c_delay = 0
 let k = 0
-while k < n_tk4-2
-  if (sk4[k] gt 0)*(tk4[k] gt 3n)*(tk4[k+2] lt 16.8n)
-    let duty_sum = duty_sum+(tk4[k+1]-tk4[k])/(tk4[k+2]-tk4[k])
+while k < n_k4-2
+  if (sc_k4[k] gt 0)*(tc_k4[k] gt 3n)*(tc_k4[k+2] lt 16.8n)
+    let duty_sum = duty_sum+(tc_k4[k+1]-tc_k4[k])/(tc_k4[k+2]-tc_k4[k])
     let duty_n = duty_n+1
-    let j = 0
-    let tlast = 0
-    while j < n_tc4
-      if (sc4[j] gt 0)*(tc4[j] lt tk4[k])
-        let tlast = tc4[j]
-      end
-      let j = j+1
-    end
-    let c2c_delay = most(c2c_delay, tk4[k]-tlast)
+    let tlast = vecmax(rise4*(rise4 lt tc_k4[k]))
+    let c2c_delay = most(c2c_delay, tc_k4[k]-tlast)
   end
   let k = k+1
 end
@@ -916,301 +334,32 @@ print ck_duty_pct c2c_delay_ps
 
 * SECOND STAGE CLOCK TO OUTPUT
 * From the ck4 edge that opens a latch to its output's crossing, where the output
-* moves within 150 ps of the edge (a bit that waited for the opening).
+* moves within 150 ps of the edge (a bit that waited for the opening): q0 to q3 open
+* on a rise of ck4, q4 to q7 on a fall.
 let tco_min = 1
 let tco_max = 0
-* crossings of q0
-let x = v(o0p)-v(o0n)
-let tq0 = vector(400)*0
-let sq0 = vector(400)*0
-let n_tq0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq0[n_tq0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq0[n_tq0] = x[k] ge 0
-    let n_tq0 = n_tq0+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
-    let j = 0
-    while j < n_tq0
-      let dt = tq0[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
+let i = 0
+while i < 8
+  set q = "$&i"
+  let x = v(o{$q}p)-v(o{$q}n)
+  let x1 = x[0,n1-1]
+  let x2 = x[1,n1]
+  let cr = (x1 lt 0) ne (x2 lt 0)
+  let cx = cr*(t1-x1*(t2-t1)/(x2-x1+1-cr))+10*(1-cr)
+  let k = 0
+  while k < n_c4
+    if (tc_c4[k] gt 3n)*(tc_c4[k] lt 16.5n)*(sc_c4[k] eq (i lt 4))
+      let dt = cx-tc_c4[k]
+      let w = (dt gt 0)*(dt lt 150p)
+      let tco_min = least(tco_min, vecmin(dt*w+(1-w)))
+      let tco_max = most(tco_max, vecmax(dt*w))
     end
+    let k = k+1
   end
-  let k = k+1
-end
-* crossings of q1
-let x = v(o1p)-v(o1n)
-let tq1 = vector(400)*0
-let sq1 = vector(400)*0
-let n_tq1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq1[n_tq1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq1[n_tq1] = x[k] ge 0
-    let n_tq1 = n_tq1+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
-    let j = 0
-    while j < n_tq1
-      let dt = tq1[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q2
-let x = v(o2p)-v(o2n)
-let tq2 = vector(400)*0
-let sq2 = vector(400)*0
-let n_tq2 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq2[n_tq2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq2[n_tq2] = x[k] ge 0
-    let n_tq2 = n_tq2+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
-    let j = 0
-    while j < n_tq2
-      let dt = tq2[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q3
-let x = v(o3p)-v(o3n)
-let tq3 = vector(400)*0
-let sq3 = vector(400)*0
-let n_tq3 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq3[n_tq3] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq3[n_tq3] = x[k] ge 0
-    let n_tq3 = n_tq3+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 1)
-    let j = 0
-    while j < n_tq3
-      let dt = tq3[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q4
-let x = v(o4p)-v(o4n)
-let tq4 = vector(400)*0
-let sq4 = vector(400)*0
-let n_tq4 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq4[n_tq4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq4[n_tq4] = x[k] ge 0
-    let n_tq4 = n_tq4+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
-    let j = 0
-    while j < n_tq4
-      let dt = tq4[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q5
-let x = v(o5p)-v(o5n)
-let tq5 = vector(400)*0
-let sq5 = vector(400)*0
-let n_tq5 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq5[n_tq5] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq5[n_tq5] = x[k] ge 0
-    let n_tq5 = n_tq5+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
-    let j = 0
-    while j < n_tq5
-      let dt = tq5[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q6
-let x = v(o6p)-v(o6n)
-let tq6 = vector(400)*0
-let sq6 = vector(400)*0
-let n_tq6 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq6[n_tq6] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq6[n_tq6] = x[k] ge 0
-    let n_tq6 = n_tq6+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
-    let j = 0
-    while j < n_tq6
-      let dt = tq6[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* crossings of q7
-let x = v(o7p)-v(o7n)
-let tq7 = vector(400)*0
-let sq7 = vector(400)*0
-let n_tq7 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tq7[n_tq7] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sq7[n_tq7] = x[k] ge 0
-    let n_tq7 = n_tq7+1
-  end
-  let k = k+1
-end
-let k = 0
-while k < n_tc4
-  if (tc4[k] gt 3n)*(tc4[k] lt 16.5n)*(sc4[k] eq 0)
-    let j = 0
-    while j < n_tq7
-      let dt = tq7[j]-tc4[k]
-      if (dt gt 0)*(dt lt 150p)
-        let tco_min = least(tco_min, dt)
-        let tco_max = most(tco_max, dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
+  let i = i+1
 end
 let tco_min_ps = 1e12*tco_min
 let tco_max_ps = 1e12*tco_max
 print tco_min_ps tco_max_ps
-
-* DIVIDERS AT THE TOP BAND
-* Every crossing of ck2 must follow one ck period after the last, and of ck4 two.
-set divides = 1
-foreach per 149.25p 119.05p
-  alterparam ckper = $per
-  reset
-  tran 2p 3n 1.2n 5p
-  linearize v(c2p) v(c2n) v(c4p) v(c4n)
-  let npts = length(time)
-* crossings of ck2
-let x = v(c2p)-v(c2n)
-let tc2 = vector(400)*0
-let sc2 = vector(400)*0
-let n_tc2 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tc2[n_tc2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sc2[n_tc2] = x[k] ge 0
-    let n_tc2 = n_tc2+1
-  end
-  let k = k+1
-end
-* crossings of ck4
-let x = v(c4p)-v(c4n)
-let tc4 = vector(400)*0
-let sc4 = vector(400)*0
-let n_tc4 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tc4[n_tc4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sc4[n_tc4] = x[k] ge 0
-    let n_tc4 = n_tc4+1
-  end
-  let k = k+1
-end
-* a run that fails leaves the first product unset, so div_ok stays 0
-  let div_ok = 0
-  let div_ok = $divides*(n_tc4 ge 3)*(vecmax(v(c4p)-v(c4n)) gt 0.1)
-  let k = 1
-  while k < n_tc2
-    let dt = (tc2[k]-tc2[k-1])/$per
-    let div_ok = div_ok*(dt gt 0.8)*(dt lt 1.2)
-    let k = k+1
-  end
-  let k = 1
-  while k < n_tc4
-    let dt = (tc4[k]-tc4[k-1])/$per
-    let div_ok = div_ok*(dt gt 1.6)*(dt lt 2.4)
-    let k = k+1
-  end
-  set divides = "$&div_ok"
-end
-let div_fmax_ok = $divides
-print div_fmax_ok
-
 .endc
 .end

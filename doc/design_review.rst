@@ -47,7 +47,7 @@ lane (`make lane`) and CI's `signoff run`.
    * - R5
      - band search could clock the logic at 8.4 GHz
      - binding rows (slack)
-     - dividers run at 6.7 and 8.4 GHz in bench `demux` (`div_fmax_ok`); the logic's band
+     - dividers run at 6.7 and 8.4 GHz in bench `divider` (row divider_top_band); the logic's band
        search walks upward from band 0 and stops at the first band that reaches the target
      - bench model prints the highest VCO frequency of the search: 5.16 / 5.01 / 5.19 / 5.16
        GHz at tt / ss_hot / ff_cold / ss_cold (CI, model); the flow's slack at 3.5 ns not yet

@@ -131,6 +131,16 @@ from the schematic unless stated.
   ss_hot and ff_cold with the bias cell as it is ("timestep too small" on a bias reference
   HBT, CI); it ran with the bias rework that was taken out (setup 398 / 447 / 345 ps, hold
   134 / 65 / 201 ps, duty 49.4 / 46.0 / 50.3 % at tt / ss_cold / ff_cold). Not mended.
+- Bench demux re-simulated its whole deck at CK periods of 149 and 119 ps to check the
+  dividers (a third of its CPU), and found every crossing with ngspice loops over the 2 ps
+  grid (about 70 CPU s a corner). The top-band check is now bench divider: both dividers with
+  what they drive (demux14, the CK/4 converter and its load) and the sampler on CK, whose load
+  slows CK's edges, data held. It had no row, so CI ran it without judging it; it now has a
+  project row (divider_top_band). The crossings are vector operations with one loop a clock
+  edge (the same figures to ten digits on one run at tt), and the deck holds the four bias
+  lines it feeds (margins within 0.01 ps, duty within 0.12 %). CPU a corner at tt / ss_hot /
+  ff_cold / ss_cold: demux 442 / 534 / 533 / 452 s before, demux 167 / 266 / 271 / 250 s and
+  divider 38 / 84 / 42 / 54 s now.
 - Bench pi read CK's duty as 44 % at code 0 and 56 % at code 15: its clock sources started
   at one level, so the operating point charged every AC coupling of the CK loads (216 fF into
   5 kohm a latch), and their discharge offset CK over the measuring window, odd about mid
