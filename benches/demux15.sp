@@ -274,7 +274,9 @@ clshhi outhi 0 10f
 .control
 set num_threads=1
 define least(a, b) ((a lt b)*a+(a ge b)*b)
-tran 10p 36n
+define most(a, b) ((a gt b)*a+(a le b)*b)
+* At a 10 ps largest step the solution met a NaN at 5.77 ns (tt); 5 ps, as the lane's passes
+tran 10p 36n 0 5p
 
 * PATTERNS
 compose pat0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1
@@ -402,77 +404,9 @@ let latch_ma = -ilatch * 1e3
 * LV DEVICE VOLTAGES
 * the converters' input resistors are the only lv gates fed from the 2.5 V side
 let lv_vmax = vecmax(v(vddd))
-let vx = vecmax(v(xc2cck.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2cck.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c0.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c0.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c1.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c1.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c2.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c2.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c3.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c3.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c4.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c4.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c5.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c5.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c6.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c6.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c7.nl))
-if vx > lv_vmax
-  let lv_vmax = vx
-end
-let vx = vecmax(v(xc2c7.nr))
-if vx > lv_vmax
-  let lv_vmax = vx
+foreach c xc2cck xc2c0 xc2c1 xc2c2 xc2c3 xc2c4 xc2c5 xc2c6 xc2c7
+  let lv_vmax = most(lv_vmax, vecmax(v({$c}.nl)))
+  let lv_vmax = most(lv_vmax, vecmax(v({$c}.nr)))
 end
 
 * LEVEL SHIFTER
@@ -497,286 +431,55 @@ echo "lsh_low_v = $&lsh_low_v"
 
 * INPUT MARGINS
 * Each first flip-flop against its clock: d0 to d3 are taken on the rise of ckinb, d4 to
-* d7 on the rise of ckin, from the release of reset to the end.
+* d7 on the rise of ckin, from the release of reset to the end. A crossing lies between
+* grid points where the signal passes 0.6 V, at the straight line's crossing; cx holds
+* those instants, and 10 s where it does not cross.
 linearize v(xdut.ckin) v(xdut.ckinb) v(dd0) v(dd1) v(dd2) v(dd3) v(dd4) v(dd5) v(dd6) v(dd7)
-let npts = length(time)
-* crossings of cki
-let x = v(xdut.ckin)-0.6
-let tcki = vector(200)*0
-let scki = vector(200)*0
-let n_cki = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tcki[n_cki] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let scki[n_cki] = x[k] ge 0
-    let n_cki = n_cki+1
+let n1 = length(time)-1
+let t1 = time[0,n1-1]
+let t2 = time[1,n1]
+let ix = vector(n1)+1
+* rises of ckinb (rise0) and ckin (rise1) as lists, count in nrise
+let rise0 = vector(200)*0
+let rise1 = vector(200)*0
+let nrise = vector(2)*0
+foreach g 0 1
+  let x = v(xdut.ckinb)-0.6
+  if $g eq 1
+    let x = v(xdut.ckin)-0.6
   end
-  let k = k+1
-end
-* crossings of ckb
-let x = v(xdut.ckinb)-0.6
-let tckb = vector(200)*0
-let sckb = vector(200)*0
-let n_ckb = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tckb[n_ckb] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sckb[n_ckb] = x[k] ge 0
-    let n_ckb = n_ckb+1
+  let x1 = x[0,n1-1]
+  let x2 = x[1,n1]
+  let up = ((x1 lt 0) ne (x2 lt 0))*(x2 ge 0)
+  let cx = t1-x1*(t2-t1)/(x2-x1+1-up)
+  let cum = floor(avg(up)*ix+0.5)
+  let m = 0
+  while m lt cum[n1-1]
+    let sel = up*(cum eq m+1)
+    let rise{$g}[m] = vecmax(cx*sel-10*(1-sel))
+    let m = m+1
   end
-  let k = k+1
-end
-* crossings of dd0
-let x = v(dd0)-0.6
-let tdd0 = vector(200)*0
-let sdd0 = vector(200)*0
-let n_dd0 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd0[n_dd0] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd0[n_dd0] = x[k] ge 0
-    let n_dd0 = n_dd0+1
-  end
-  let k = k+1
-end
-* crossings of dd1
-let x = v(dd1)-0.6
-let tdd1 = vector(200)*0
-let sdd1 = vector(200)*0
-let n_dd1 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd1[n_dd1] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd1[n_dd1] = x[k] ge 0
-    let n_dd1 = n_dd1+1
-  end
-  let k = k+1
-end
-* crossings of dd2
-let x = v(dd2)-0.6
-let tdd2 = vector(200)*0
-let sdd2 = vector(200)*0
-let n_dd2 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd2[n_dd2] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd2[n_dd2] = x[k] ge 0
-    let n_dd2 = n_dd2+1
-  end
-  let k = k+1
-end
-* crossings of dd3
-let x = v(dd3)-0.6
-let tdd3 = vector(200)*0
-let sdd3 = vector(200)*0
-let n_dd3 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd3[n_dd3] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd3[n_dd3] = x[k] ge 0
-    let n_dd3 = n_dd3+1
-  end
-  let k = k+1
-end
-* crossings of dd4
-let x = v(dd4)-0.6
-let tdd4 = vector(200)*0
-let sdd4 = vector(200)*0
-let n_dd4 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd4[n_dd4] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd4[n_dd4] = x[k] ge 0
-    let n_dd4 = n_dd4+1
-  end
-  let k = k+1
-end
-* crossings of dd5
-let x = v(dd5)-0.6
-let tdd5 = vector(200)*0
-let sdd5 = vector(200)*0
-let n_dd5 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd5[n_dd5] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd5[n_dd5] = x[k] ge 0
-    let n_dd5 = n_dd5+1
-  end
-  let k = k+1
-end
-* crossings of dd6
-let x = v(dd6)-0.6
-let tdd6 = vector(200)*0
-let sdd6 = vector(200)*0
-let n_dd6 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd6[n_dd6] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd6[n_dd6] = x[k] ge 0
-    let n_dd6 = n_dd6+1
-  end
-  let k = k+1
-end
-* crossings of dd7
-let x = v(dd7)-0.6
-let tdd7 = vector(200)*0
-let sdd7 = vector(200)*0
-let n_dd7 = 0
-let k = 1
-while k < npts
-  if (x[k-1] lt 0) ne (x[k] lt 0)
-    let tdd7[n_dd7] = time[k-1]-x[k-1]*(time[k]-time[k-1])/(x[k]-x[k-1])
-    let sdd7[n_dd7] = x[k] ge 0
-    let n_dd7 = n_dd7+1
-  end
-  let k = k+1
+  let nrise[$g] = m
 end
 let in_setup = 1
 let in_hold = 1
-* ckb rises against dd0
-let k = 0
-while k < n_ckb
-  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
-    let j = 0
-    while j < n_dd0
-      let dt = tckb[k]-tdd0[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
+foreach d 0 1 2 3 4 5 6 7
+  let g = floor($d/4)
+  let x = v(dd{$d})-0.6
+  let x1 = x[0,n1-1]
+  let x2 = x[1,n1]
+  let cr = (x1 lt 0) ne (x2 lt 0)
+  let cx = cr*(t1-x1*(t2-t1)/(x2-x1+1-cr))+10*(1-cr)
+  let rise = (g eq 0)*rise0+(g eq 1)*rise1
+  let m = 0
+  while m lt nrise[g]
+    if (rise[m] gt 6n)*(rise[m] lt 34n)
+      let dt = rise[m]-cx
+      let in_setup = least(in_setup, vecmin(dt+100*(dt lt 0)))
+      let in_hold = least(in_hold, vecmin(-dt+100*(dt ge 0)))
     end
+    let m = m+1
   end
-  let k = k+1
-end
-* ckb rises against dd1
-let k = 0
-while k < n_ckb
-  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
-    let j = 0
-    while j < n_dd1
-      let dt = tckb[k]-tdd1[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* ckb rises against dd2
-let k = 0
-while k < n_ckb
-  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
-    let j = 0
-    while j < n_dd2
-      let dt = tckb[k]-tdd2[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* ckb rises against dd3
-let k = 0
-while k < n_ckb
-  if (tckb[k] gt 6n)*(tckb[k] lt 34n)*(sckb[k] gt 0)
-    let j = 0
-    while j < n_dd3
-      let dt = tckb[k]-tdd3[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* cki rises against dd4
-let k = 0
-while k < n_cki
-  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
-    let j = 0
-    while j < n_dd4
-      let dt = tcki[k]-tdd4[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* cki rises against dd5
-let k = 0
-while k < n_cki
-  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
-    let j = 0
-    while j < n_dd5
-      let dt = tcki[k]-tdd5[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* cki rises against dd6
-let k = 0
-while k < n_cki
-  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
-    let j = 0
-    while j < n_dd6
-      let dt = tcki[k]-tdd6[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
-end
-* cki rises against dd7
-let k = 0
-while k < n_cki
-  if (tcki[k] gt 6n)*(tcki[k] lt 34n)*(scki[k] gt 0)
-    let j = 0
-    while j < n_dd7
-      let dt = tcki[k]-tdd7[j]
-      if dt ge 0
-        let in_setup = least(in_setup, dt)
-      else
-        let in_hold = least(in_hold, -dt)
-      end
-      let j = j+1
-    end
-  end
-  let k = k+1
 end
 let margin_in_setup_ps = 1e12*in_setup
 let margin_in_hold_ps = 1e12*in_hold

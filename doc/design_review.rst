@@ -140,7 +140,7 @@ lane (`make lane`) and CI's `signoff run`.
        runs them together: it met the CK/4 converter's faults on its real drive (F6, F9).
      - benches `demux` and `demux15` at every corner in CI with rows demux_s1_setup/hold (50
        ps), demux_s2_setup/hold (100 ps), demux_ck_duty, demux15_setup/hold, demux15_ck_duty
-       (45 to 55 %); demux15_hold 65 ps at ss_cold (pending)
+       (45 to 55 %); demux15_hold 47 ps at ss_hot and 64 ps at ss_cold (pending)
    * - R16
      - The rl bench's operating point failed at tt, so return_loss failed in every CI run.
      - binding row (return loss)

@@ -131,6 +131,41 @@ from the schematic unless stated.
   ss_hot and ff_cold with the bias cell as it is ("timestep too small" on a bias reference
   HBT, CI); it ran with the bias rework that was taken out (setup 398 / 447 / 345 ps, hold
   134 / 65 / 201 ps, duty 49.4 / 46.0 / 50.3 % at tt / ss_cold / ff_cold). Not mended.
+- Bench demux15 stopped at 5.77 ns at tt ("timestep too small") and found no operating point
+  at ss_hot and ff_cold (gmin and source stepping failed), each time naming the reference HBT
+  of the bias cell's ctle line, which feeds nothing in this deck. That device only comes first
+  in the deck: once the solution holds a NaN, ngspice names the first HBT that fails its
+  convergence test. With the bias instance moved to the end of the same deck the tt run
+  stopped at the same 5.77 ns naming xslave.xqdp (scratch run). The thirteen lines that feed
+  nothing make the operating point harder: with only the three it feeds (div, dmx, c2c) the
+  deck converges at every corner, and an operating point alone at ss_hot converges with the
+  three and fails with all sixteen (scratch runs). It stays marginal at ff_cold, where only
+  source stepping finds it (an operating point alone fails there with three lines, with
+  sixteen, and with rshunt at 1 Gohm). The NaN at 5.77 ns came with the 10 ps largest step
+  that `.tran 10p 36n` implies; at 5 ps the same deck ran on (scratch run to 7 ns), as the
+  lane's passes do (Lane, below). Fix, in the bench: the three lines and a 5 ps largest step.
+  Every row now has a figure (signoff sim): setup 398 / 457 / 346 / 448 ps, hold 134 / 47 /
+  200 / 64 ps, CK/4 duty 49.5 / 47.5 / 50.4 / 46.0 % at tt / ss_hot / ff_cold / ss_cold, 0
+  errors in 6 words at each. At ss_cold the 5 ps step moved setup by 0.6 ps and hold by 0.03
+  ps. The input margins are now vector operations (the same figures on one run at tt). CPU 698
+  / 793 / 853 / 712 s a corner, against 576 s at ss_cold at the 10 ps step.
+- demux15_hold misses at ss_hot (47 ps) and ss_cold (64 ps) against 100 ps, and the worst
+  lanes differ. At ss_hot those taken on the rise of ckin (d4 to d7) are worst: 99 to 105 ps
+  against about 248 ps for d0 to d3 on ckinb over the first 16 ns (scratch run); ckin rises
+  about 213 ps after ck4 (the CK buffer into 43 flip-flops) and lands late in their bit (setup
+  about 660 ps). At ss_cold d0 to d3 on ckinb are worst, 64 to 69 ps against 112 to 114 ps for
+  d4 to d7 (setup 490 and 448 ps). Attempts, each a scratch copy of demux15 in the bench: (1)
+  the CK buffer's three inverters at twice the width: 60 ps at ss_cold, CK/4 duty 45.2 %,
+  because the wider first inverter loads the converter's output more than it speeds the buffer
+  (CK/4 to ckin 876 ps against 826 ps); at ss_hot no operating point. (2) two inverters (0.3u
+  and 0.6u, 10 fF each) on d4 to d7 ahead of their first flip-flops, margins taken there: 64.4
+  ps at ss_cold, set by d0 to d3. (3) the same on all eight lanes: at ss_cold hold 342 ps but
+  setup 0 to 85 ps (the pair delays about 280 ps there, far more than the 100 ps wanted), 0
+  errors; at ss_hot no operating point. Not mended. A delay of about 100 ps on every lane
+  ahead of the first flip-flops (one pair of inverters without the added load, sized at
+  ss_cold and ff_cold) would centre the sampling at both slow corners; the bench's margins
+  must then be taken at those flip-flops' inputs. The bench's operating point is marginal at
+  ss_hot and ff_cold (above), and two of these changes lost it at ss_hot.
 - Bench demux re-simulated its whole deck at CK periods of 149 and 119 ps to check the
   dividers (a third of its CPU), and found every crossing with ngspice loops over the 2 ps
   grid (about 70 CPU s a corner). The top-band check is now bench divider: both dividers with
