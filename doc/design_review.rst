@@ -47,7 +47,7 @@ lane (`make lane`) and CI's `signoff run`.
    * - R5
      - band search could clock the logic at 8.4 GHz
      - binding rows (slack)
-     - dividers run at 6.7 and 8.4 GHz in bench `demux` (`div_fmax_ok`); the logic's band
+     - dividers run at 6.7 and 8.4 GHz in bench `divider` (row divider_top_band); the logic's band
        search walks upward from band 0 and stops at the first band that reaches the target
      - bench model prints the highest VCO frequency of the search: 5.16 / 5.01 / 5.19 / 5.16
        GHz at tt / ss_hot / ff_cold / ss_cold (CI, model); the flow's slack at 3.5 ns not yet
@@ -140,7 +140,7 @@ lane (`make lane`) and CI's `signoff run`.
        runs them together: it met the CK/4 converter's faults on its real drive (F6, F9).
      - benches `demux` and `demux15` at every corner in CI with rows demux_s1_setup/hold (50
        ps), demux_s2_setup/hold (100 ps), demux_ck_duty, demux15_setup/hold, demux15_ck_duty
-       (45 to 55 %); demux15_hold 65 ps at ss_cold (pending)
+       (45 to 55 %); demux15_hold 47 ps at ss_hot and 64 ps at ss_cold (pending)
    * - R16
      - The rl bench's operating point failed at tt, so return_loss failed in every CI run.
      - binding row (return loss)

@@ -47,6 +47,25 @@ from the schematic unless stated.
     VCE under 1.6 V at light load and the helpers out of saturation at full load.
   The cell is as before; rows vce_max (ff_cold) and bias_settle stay pending with these
   attempts, and the rework is kept out of the product until it converges in every deck.
+- Every deck carried the whole bias cell, sixteen tail lines, whatever it fed, and an unloaded
+  line (its helper at the 2.5 uA bleed) costs about as much as a loaded one: bench vco took
+  338 CPU s at tt with sixteen lines and 155 s with the three it feeds (f_mid 60 ppm,
+  overlap 0.5 MHz and I/Q error 0.006 deg apart, the step sequence's own scatter). Fix: the
+  cell is a core (reference, gate line pg, vtt, power-down) and a bias_line cell instantiated
+  once a line, with the same devices, sizes, filters and comments. Decks hold the lines they
+  feed; rx_top, the bias and vce benches and the model's block decks (benches/blocks.py)
+  hold all sixteen. With all sixteen the bias bench (four corners) and the vce bench (ss_cold)
+  print the same figures as before, the model's block runs go through at four corners and give
+  the same parameters at ff_cold, and the whole receiver's start (the five groups of
+  benches/start.py at tt) composes the same state within 2 nV on every node, tail lines and pg
+  included (scratch runs).
+- The rl bench's operating point then failed at tt (gmin and source stepping), with sixteen
+  lines as with the four it feeds: the split reorders the matrix, and the latched sampler on
+  the CTLE, its clocks held, has several near-balanced solutions. gminfactor 2 or 10, or 30
+  gmin steps, did not help. Fix: a .nodeset latches the sampler's five latches (bench ctle,
+  with the same loads, has it too). With sixteen lines the figures are as before at every
+  corner (15.50 / 14.60 / 15.91 / 14.89 dB); with the four lines it feeds the guess still
+  failed at ff_cold, so rl keeps sixteen (its whole run costs 7 to 40 CPU s).
 - Power-down leaves 18 % of the tail current at ss_hot: the hv nMOS clamps with 1.14 V on
   their gates can't hold the mirror nodes against the pMOS mirrors hot. Not mended.
 - Mixer RF follower tail at 1.62 V at ff_cold with full channel swing. Fix: 3 kohm in series
@@ -112,6 +131,51 @@ from the schematic unless stated.
   ss_hot and ff_cold with the bias cell as it is ("timestep too small" on a bias reference
   HBT, CI); it ran with the bias rework that was taken out (setup 398 / 447 / 345 ps, hold
   134 / 65 / 201 ps, duty 49.4 / 46.0 / 50.3 % at tt / ss_cold / ff_cold). Not mended.
+- Bench demux15 stopped at 5.77 ns at tt ("timestep too small") and found no operating point
+  at ss_hot and ff_cold (gmin and source stepping failed), each time naming the reference HBT
+  of the bias cell's ctle line, which feeds nothing in this deck. That device only comes first
+  in the deck: once the solution holds a NaN, ngspice names the first HBT that fails its
+  convergence test. With the bias instance moved to the end of the same deck the tt run
+  stopped at the same 5.77 ns naming xslave.xqdp (scratch run). The thirteen lines that feed
+  nothing make the operating point harder: with only the three it feeds (div, dmx, c2c) the
+  deck converges at every corner, and an operating point alone at ss_hot converges with the
+  three and fails with all sixteen (scratch runs). It stays marginal at ff_cold, where only
+  source stepping finds it (an operating point alone fails there with three lines, with
+  sixteen, and with rshunt at 1 Gohm). The NaN at 5.77 ns came with the 10 ps largest step
+  that `.tran 10p 36n` implies; at 5 ps the same deck ran on (scratch run to 7 ns), as the
+  lane's passes do (Lane, below). Fix, in the bench: the three lines and a 5 ps largest step.
+  Every row now has a figure (signoff sim): setup 398 / 457 / 346 / 448 ps, hold 134 / 47 /
+  200 / 64 ps, CK/4 duty 49.5 / 47.5 / 50.4 / 46.0 % at tt / ss_hot / ff_cold / ss_cold, 0
+  errors in 6 words at each. At ss_cold the 5 ps step moved setup by 0.6 ps and hold by 0.03
+  ps. The input margins are now vector operations (the same figures on one run at tt). CPU 698
+  / 793 / 853 / 712 s a corner, against 576 s at ss_cold at the 10 ps step.
+- demux15_hold misses at ss_hot (47 ps) and ss_cold (64 ps) against 100 ps, and the worst
+  lanes differ. At ss_hot those taken on the rise of ckin (d4 to d7) are worst: 99 to 105 ps
+  against about 248 ps for d0 to d3 on ckinb over the first 16 ns (scratch run); ckin rises
+  about 213 ps after ck4 (the CK buffer into 43 flip-flops) and lands late in their bit (setup
+  about 660 ps). At ss_cold d0 to d3 on ckinb are worst, 64 to 69 ps against 112 to 114 ps for
+  d4 to d7 (setup 490 and 448 ps). Attempts, each a scratch copy of demux15 in the bench: (1)
+  the CK buffer's three inverters at twice the width: 60 ps at ss_cold, CK/4 duty 45.2 %,
+  because the wider first inverter loads the converter's output more than it speeds the buffer
+  (CK/4 to ckin 876 ps against 826 ps); at ss_hot no operating point. (2) two inverters (0.3u
+  and 0.6u, 10 fF each) on d4 to d7 ahead of their first flip-flops, margins taken there: 64.4
+  ps at ss_cold, set by d0 to d3. (3) the same on all eight lanes: at ss_cold hold 342 ps but
+  setup 0 to 85 ps (the pair delays about 280 ps there, far more than the 100 ps wanted), 0
+  errors; at ss_hot no operating point. Not mended. A delay of about 100 ps on every lane
+  ahead of the first flip-flops (one pair of inverters without the added load, sized at
+  ss_cold and ff_cold) would centre the sampling at both slow corners; the bench's margins
+  must then be taken at those flip-flops' inputs. The bench's operating point is marginal at
+  ss_hot and ff_cold (above), and two of these changes lost it at ss_hot.
+- Bench demux re-simulated its whole deck at CK periods of 149 and 119 ps to check the
+  dividers (a third of its CPU), and found every crossing with ngspice loops over the 2 ps
+  grid (about 70 CPU s a corner). The top-band check is now bench divider: both dividers with
+  what they drive (demux14, the CK/4 converter and its load) and the sampler on CK, whose load
+  slows CK's edges, data held. It had no row, so CI ran it without judging it; it now has a
+  project row (divider_top_band). The crossings are vector operations with one loop a clock
+  edge (the same figures to ten digits on one run at tt), and the deck holds the four bias
+  lines it feeds (margins within 0.01 ps, duty within 0.12 %). CPU a corner at tt / ss_hot /
+  ff_cold / ss_cold: demux 442 / 534 / 533 / 452 s before, demux 167 / 266 / 271 / 250 s and
+  divider 38 / 84 / 42 / 54 s now.
 - Bench pi read CK's duty as 44 % at code 0 and 56 % at code 15: its clock sources started
   at one level, so the operating point charged every AC coupling of the CK loads (216 fF into
   5 kohm a latch), and their discharge offset CK over the measuring window, odd about mid
@@ -639,4 +703,6 @@ from the schematic unless stated.
 | block | architecture's ports | ports now | reason |
 |---|---|---|---|
 | idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
+| bias | iref pd ib_* vtt vcc vdd gnd | iref pd pg vtt vcc vdd gnd | the sixteen tail lines moved into bias_line, so that a deck holds only the lines it feeds. pg is the mirrors' gate line |
+| bias_line | not given (part of bias) | ib pg iref pd vcc gnd | one tail line with its mirror, reference HBT, beta helper, bleed, power-down switches and line filter, as in the bias cell before |
 | rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
