@@ -89,7 +89,9 @@ class Blocks:
     def supplies(self):
         return "\n".join([
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
-            f"xbias iref pd {BIAS_LINES} vtt vcc vdd 0 bias", self.start_up_guess("xbias.")])
+            "xbias iref pd pg vtt vcc vdd 0 bias",
+            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()],
+            self.start_up_guess("xbias.")])
 
     @staticmethod
     def start_up_guess(prefix):

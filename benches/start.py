@@ -19,14 +19,14 @@ import re
 
 from spice import ROOT, SimulationError
 
-CLOCK = ["xbias", "xlsh_*", "xidac", "xvco", "xclkbuf", "xpii", "xpiq", "xpick"]
+CLOCK = ["xbias*", "xlsh_*", "xidac", "xvco", "xclkbuf", "xpii", "xpiq", "xpick"]
 
 # name, instances kept, nets held: {earlier group: [nets]}
 GROUPS = [
     ("front", CLOCK + ["xterm", "xctle"], {}),
     ("sampler", CLOCK + ["xsampler"], {"front": ["yp", "yn"]}),
     ("dividers", CLOCK + ["xdiv1", "xdiv2", "xdemux14"], {"sampler": ["s0p", "s0n", "s1p", "s1n"]}),
-    ("deserialiser", ["xbias", "xc2c*", "xdemux15"],
+    ("deserialiser", ["xbias*", "xc2c*", "xdemux15"],
      {"dividers": [f"m{k}{side}" for k in range(8) for side in "pn"] + ["c4p", "c4n"]}),
     ("recovery", CLOCK + ["xmix*", "xbb*", "xcomb", "xvref", "xcmp_*"],
      {"front": ["yp", "yn"], "deserialiser": ["clk250"]}),
