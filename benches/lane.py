@@ -48,7 +48,7 @@ class Lane(Blocks):
             nets = dict(zip(ports, words[1:-1]))
             for inner in cell.split("\n"):
                 parts = inner.split()
-                if parts and parts[-1] in ("slatch", "dlatch"):
+                if parts and parts[-1] in ("slatch", "rlatch", "dlatch"):
                     for port, level in ((parts[5], self.vcc - 0.05), (parts[6], self.vcc - 0.35)):
                         node = f"xdut.{nets[port]}" if port in nets else f"xdut.{words[0]}.{port}"
                         guesses.setdefault(node, level)

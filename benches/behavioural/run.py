@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ["term", "ctle", "mixer", "bbamp", "combiner", "cmp", "vrefgen", "vco", "idac", "clkbuf", "pi", "slatch",
+LEAVES = ["term", "ctle", "mixer", "bbamp", "combiner", "cmp", "vrefgen", "vco", "idac", "clkbuf", "pi", "slatch", "rlatch",
           "dlatch", "cml2cmos", "demux15", "bias", "lsh"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 

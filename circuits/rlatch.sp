@@ -1,0 +1,52 @@
+* rlatch: the sampler's slave and retime latch, two-level HBT CML, 1.2 mA
+.subckt rlatch dp dn ckp ckn qp qn ib vcc gnd
+
+* LOADS
+xrlp vcc qp gnd rppd w=2u l=1.5u ; 229 ohm, 0.27 V swing at 1.2 mA, for VCE headroom
+xrln vcc qn gnd rppd w=2u l=1.5u
+cwqp qp gnd 10f ; wire est, route to the next latch
+cwqn qn gnd 10f ; wire est, route to the next latch
+
+* DATA PAIR
+* One device a side: a full-swing latch output drives it, so its offset does not
+* matter, and 1.2 mA in one emitter gives about 70 mV more VBE than in four. At
+* ss_cold its VCE is VBE less the swing, which four emitters left under 0.6 V.
+xqdp qn dp sd gnd npn13G2 Nx=1 ; 1.2 mA, fT about 315 GHz in the npn13G2 Nx 1 table
+xqdn qp dn sd gnd npn13G2 Nx=1
+cwsd sd gnd 4f ; wire est
+
+* HOLD PAIR
+xqhp qn qp sh gnd npn13G2 Nx=1 ; loop gain gm R about 10
+xqhn qp qn sh gnd npn13G2 Nx=1
+cwsh sh gnd 3f ; wire est
+
+* CLOCK PAIR
+xqcp sd ckbp tail gnd npn13G2 Nx=2 ; 0.6 mA per emitter
+xqcn sh ckbn tail gnd npn13G2 Nx=2
+cwtail tail gnd 3f ; wire est
+
+* CLOCK COUPLING
+* The clock pair sits one VBE under the data pair, so its bases are AC-coupled
+* and biased from a divider at about 0.63 vcc. The coupling capacitor and the
+* capacitor across the bases pass about 0.15 V of the 0.3 V clock a side: the tail
+* node dips less at each crossing, and the charge that refills it afterwards
+* (through the pair turning on, out of its load) pulls the low output less far.
+xccp ckp ckbp cap_cmim w=5.16u l=5.16u ; 40 fF, a divider of about 0.5 with xcd and the base
+xccn ckn ckbn cap_cmim w=5.16u l=5.16u
+xcd ckbp ckbn cap_cmim w=2.4u l=2.4u ; 8.6 fF
+xrbp ckbp cm gnd rppd w=1u l=57u ; 15 kohm, high-pass corner about 150 MHz
+xrbn ckbn cm gnd rppd w=1u l=57u
+xrtop vcc cm gnd rhigh w=0.5u l=9u ; divider, 17 uA, stiff against the clock pair's base current
+xrbot cm gnd gnd rhigh w=0.5u l=16.5u
+xccm cm gnd cap_cmim w=5u l=5u
+cwckbp ckbp gnd 3f ; wire est
+cwckbn ckbn gnd 3f ; wire est
+
+* TAIL
+xqt tail bt et gnd npn13G2 Nx=8 m=3 ; 24 x 50 uA
+xret et gnd gnd rppd w=1u l=7u m=24
+* The filter keeps the tail's collector kick off the shared bias line, whose
+* follower in the bias cell can only source current.
+xrbt ib bt gnd rppd w=1u l=3.7u ; 1 kohm
+xcbt bt gnd cap_cmim w=12u l=12u ; 216 fF
+.ends rlatch
