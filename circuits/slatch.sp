@@ -32,14 +32,14 @@ cwtail tail gnd 3f ; wire est
 * CLOCK COUPLING
 * The clock pair sits one VBE under the data pair, so its bases are AC-coupled
 * and biased from a divider at about 0.63 vcc. The coupling capacitor and the
-* capacitor across the bases pass about 0.15 V of the 0.3 V clock a side: the tail
-* node dips less at each crossing, and the charge that refills it afterwards
-* (through the pair turning on, out of its load) pulls the low output less far.
-xccp ckp ckbp cap_cmim w=5.16u l=5.16u ; 40 fF, a divider of about 0.5 with xcd and the base
-xccn ckn ckbn cap_cmim w=5.16u l=5.16u
-xcd ckbp ckbn cap_cmim w=2.4u l=2.4u ; 8.6 fF
-xrbp ckbp cm gnd rppd w=1u l=57u ; 15 kohm, high-pass corner about 150 MHz
-xrbn ckbn cm gnd rppd w=1u l=57u
+* capacitor across the bases pass two thirds of the clock: the tail node dips less
+* at each crossing, and the charge that refills it afterwards (through the pair
+* turning on, out of its load) pulls the low output less far.
+xccp ckp ckbp cap_cmim w=4.47u l=4.47u ; 30 fF, with xcd and the base a divider of two thirds
+xccn ckn ckbn cap_cmim w=4.47u l=4.47u
+xcd ckbp ckbn cap_cmim w=1.69u l=1.69u ; 4.3 fF
+xrbp ckbp cm gnd rppd w=1u l=76u ; 20 kohm, high-pass corner about 150 MHz
+xrbn ckbn cm gnd rppd w=1u l=76u
 xrtop vcc cm gnd rhigh w=0.5u l=9u ; divider, 17 uA, stiff against the clock pair's base current
 xrbot cm gnd gnd rhigh w=0.5u l=16.5u
 xccm cm gnd cap_cmim w=5u l=5u
