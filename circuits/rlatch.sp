@@ -34,8 +34,8 @@ cwtail tail gnd 3f ; wire est
 xccp ckp ckbp cap_cmim w=4.47u l=4.47u ; 30 fF, with xcd and the base a divider of two thirds
 xccn ckn ckbn cap_cmim w=4.47u l=4.47u
 xcd ckbp ckbn cap_cmim w=1.69u l=1.69u ; 4.3 fF
-xrbp ckbp cm gnd rppd w=1u l=76u ; 20 kohm, high-pass corner about 150 MHz
-xrbn ckbn cm gnd rppd w=1u l=76u
+xrbp ckbp cm gnd rppd w=1u l=57u ; 15 kohm, high-pass corner about 200 MHz
+xrbn ckbn cm gnd rppd w=1u l=57u
 xrtop vcc cm gnd rhigh w=0.5u l=9u ; divider, 17 uA, stiff against the clock pair's base current
 xrbot cm gnd gnd rhigh w=0.5u l=16.5u
 xccm cm gnd cap_cmim w=5u l=5u
