@@ -37,8 +37,9 @@ lane (`make lane`) and CI's `signoff run`.
      - binding rows (PRBS, eye)
      - at most two switching levels; clocks of the two-level latches AC-coupled inside the
        latch (see F1); every CML bench prints its least and largest VCE
-     - tt met except a few devices carrying no current; ss_cold misses of 0.6 V: sampler 0.555
-       V, pi 0.517 V, vco 0.597 V (open, listed as pending); lane at ss_cold not yet
+     - tt met except a few devices carrying no current; ss_cold misses of 0.6 V: pi 0.517 V,
+       vco 0.597 V (open, listed as pending); the sampler at full channel swing 0.619 V, tails
+       0.498 V (bench `vce`, see R14); lane at ss_cold not yet
    * - R4
      - VCO span too narrow for the rppd corners
      - binding rows (VCO range)
@@ -125,13 +126,17 @@ lane (`make lane`) and CI's `signoff run`.
      - At ss_cold the latches' clock pair and tail share about 1.13 V: VCE 0.559 V against 0.6
        V; pi 0.517 V, vco 0.597 V.
      - binding rows at ss_cold (PRBS)
-     - The sampler's least VCE is on its data pairs (0.551 V), not its clock pair (0.637 V or
-       more) or tail (0.464 V): VBE at 0.15 mA less the load drop, so the divider can't help.
-       Three attempts recorded in the notes (divider by analysis, 200 and 190 ohm loads: 0.585
-       and 0.598 V, the latter not applied as it cuts the swing by 15 %). pi and vco not
-       reworked. The lane carries PRBS7 at ss_cold without error all the same.
-     - bench `vce` at ss_cold: rows vce_min_switch (0.298 V on the baseband amplifier's input
-       pair at full swing, pending) and vce_min_tail (0.466 V, met); pending r3-ss-cold
+     - At full channel swing the sampler's least VCE (0.501 V) was on the slaves' and the
+       retime latch's data pairs, whose VCE is their VBE less the swing, and each clock crossing
+       took 50 to 60 mV more (the tail node refilled through the loads). The slaves and the
+       retime latch are now rlatch, one data device a side (70 mV more VBE); two thirds of the
+       clock reach the latch bases (a shallower tail dip, and room for the masters' clock
+       pairs); the clock bias divider is stiffer, at about 0.63 vcc (notes, Sampler and
+       demultiplexer). pi and vco not reworked.
+     - bench `vce`: the sampler 0.619 V switching and 0.498 V tails at ss_cold, 1.040 V
+       largest at ff_cold; row vce_min_switch still pending on the mixer and baseband
+       amplifier; benches `sampler`, `demux` and `pi` in the notes; pending r3-ss-cold for
+       pi and vco
    * - R15
      - demux14, cml2cmos and demux15 never simulated with their real neighbours.
      - binding rows (PRBS)

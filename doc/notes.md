@@ -118,6 +118,77 @@ from the schematic unless stated.
   code because CK is I at code 0 and -Q at code 15. Run to 12 ns, or with the sources
   starting at mid level, CK sits at 49.6 to 50.5 %. The sources now start at mid level.
 
+- The sampler's least VCE at full channel swing was 0.501 V at ss_cold (bench vce), under the
+  0.6 V of R3 in the design review. Split by device on copies of the vce deck (CTLE output 290
+  and 527 mVppd at boosts 0 and 7, clock sources from mid level, see below): the slaves' and the
+  retime latch's data pairs were least (0.554 V), then their hold pairs (0.593 V), the masters'
+  clock pairs (0.577 V), and the tails (0.471 V, at each clock crossing). A slave's data pair is
+  driven from a latch output at vcc, so its VCE is its own VBE less its swing, 0.893 - 0.285 =
+  0.608 V at rest with four emitters, and the clock edges take 50 to 60 mV more. At each crossing
+  the tail node dips about 0.1 V (the clock bases cross at mid level), and refilling its 71 fF
+  (the 24-emitter tail's collector) afterwards draws about 0.5 mA for 15 ps through the pair
+  that turns on, out of its load.
+- What moves it (scratch decks at ss_cold): the CTLE's output common mode 49 mV lower lifts the
+  masters' data pairs by 48 mV and lowers the masters' clock pairs by 49 mV, and leaves the
+  slaves, hold pairs and tails where they were, so it is no lever for the least device; the
+  CTLE's swing from 290 to 527 mVppd (boost 0 to 7) takes about 20 mV off the masters' data
+  pairs (0.697 to 0.677 V) and nothing off the slaves, which see a latch's swing; latch
+  loads 10 % higher take 20 to 30 mV off the data and hold pairs; the clock bias 30 mV higher
+  lifts the tails and lowers the clock pairs by 30 mV. Tails of twice and three times the
+  emitter density (36 and 24 fF) gave 15 and 28 mV, but their current against the bias cell's
+  unit falls 10 and 17 % from -40 to 105 C, so they were not used. One data device a side in
+  the slaves gave 40 mV; the clock cut from 0.28 to 0.19 V a side at the bases gave 22 mV on
+  the slaves and 87 mV on the masters' clock pairs, and took 13 mV off the tails (15 kohm bias
+  resistors). Lower swing is not used: it is the swing into demux14.
+- Fix: the slaves and the retime latch are a leaf of their own, rlatch, with one data device a
+  side (a full-swing latch output drives it, so its offset does not matter); two thirds of the
+  clock reach the latch bases (30 fF coupling, 4.3 fF across the bases, 15 kohm to the bias),
+  and the bias divider draws 17 uA (stiffer against the base current) at about 0.63 vcc. Bench
+  vce: the sampler's least VCE 0.619 V and tails 0.498 V at ss_cold (0.501 and 0.470 V before),
+  largest 1.040 V at ff_cold. Versions tried on the way, all with rlatch and the divider:
+  - the clock at the bases cut to 0.62 of the source (48 fF coupling, 6 fF across, 15 kohm,
+    the divider's lower resistor 16 um) read 0.601 V and 0.485 V, a thin margin;
+  - cut to 0.53 (40 fF and 8.6 fF, 15 kohm) read 0.615 V and 0.499 V, but loaded CK more:
+    bench pi at tt put CK 5.6 ps later at code 0 (10.6 against 5.0 ps) with its least swing
+    0.222 V, which leaves about 0.12 V at the bases;
+  - two thirds with 20 kohm bias resistors read 0.614 V and 0.495 V, but bench demux's
+    operating point failed at tt (gmin and source stepping, then the transient operating
+    point, with NaN from the self-heating limiter). With 15 kohm it converges as before the
+    change (true gmin stepping after dynamic gmin stepping fails, as the deck did already).
+  The version kept moves CK 2.7 ps later at code 0 (7.7 ps) and raises CK's least swing over
+  the codes to 0.249 V (0.225 V before), about 0.17 V at the bases; CK duty 49.86 to 50.11 %
+  over the codes (49.58 to 50.54 % before), largest step 7.8 ps (8.3 ps), bench pi at tt. The
+  swing into demux14 is kept (0.282 and 0.284 V on q0 and q1 at ss_cold, against 0.288 V).
+- Bench vce starts its CK and LO sources at one level (a pulse from its low value), so the
+  operating point charges every latch's clock coupling with the whole clock, and the offset
+  decays with the coupling's time constant (about 1.1 ns before, 0.8 ns after) into the window
+  that opens at 1.3 ns: the two clock phases then hold the tail at different levels, and the
+  first crossings refill more. With the sources started at mid level, as benches demux and pi
+  do, the sampler reads 0.554 V before the fix (bench 0.501 V) and 0.635 V after it (bench
+  0.619 V). Its CK of 0.3 V a side is also more than the interpolator gave before the fix
+  (0.23 to 0.27 V over the codes, 0.25 to 0.31 V after, bench pi at tt). Not changed here: the
+  bench is the vce row's.
+- Bench sampler and bench demux at every corner, before and after the fix:
+
+  | figure | tt | ss_hot | ff_cold | ss_cold |
+  |---|---|---|---|---|
+  | aperture rise / fall, before | -7.5 / -8.3 ps | -8.9 / -9.0 ps | -6.9 / -7.1 ps | -10.0 / -10.8 ps |
+  | aperture rise / fall, after | -4.0 / -4.7 ps | -4.0 / -4.7 ps | -4.0 / -4.6 ps | -4.7 / -5.4 ps |
+  | least zero read between ones, before / after | 14.5 / 6.6 mV | 19.1 / 8.2 mV | 10.9 / 5.9 mV | 15.2 / 7.0 mV |
+  | demux14 stage 1 setup / hold, after | 123.1 / 76.0 ps | 124.4 / 72.5 ps | 119.2 / 80.2 ps | 122.6 / 74.2 ps |
+  | demux14 stage 2 setup / hold, after | 146.6 / 175.4 ps | 152.9 / 173.0 ps | 139.5 / 178.9 ps | 149.1 / 174.3 ps |
+  | CK/4 duty, after | 49.8 % | 47.8 % | 50.7 % | 46.1 % |
+
+  Bench demux before the fix: 119.1 / 76.2 / 145.5 / 174.2 ps at ss_cold, and at the other
+  corners as in the README; 0 bit errors before and after. The sampling instant moved 4 to 6 ps
+  later against CK's crossing (the block measurements for the model take it at the corner),
+  and the least zero read between ones halved. With the interpolator's least CK swing (0.22 V a
+  side) at ss_hot, bench sampler's deck gives -4.1 / -4.1 ps and 8.2 mV (before: -7.4 / -8.2 ps
+  and 17.2 mV). The sampler's own bench drives it between vcc and 0.3 V below, so its data high
+  level sits about 65 mV above the CTLE's highest output (vcc - 0.067 V at boost 7, ss_cold),
+  and its least VCE (the masters' data pairs, 0.576 V at ss_cold after the fix) reads lower
+  than in the receiver.
+
 ## Clock recovery baseband
 
 - The comparator trim stepped 6 mV, past +-80 mV over its codes; a fixed 30 fF MIM on each
@@ -407,3 +478,4 @@ from the schematic unless stated.
 |---|---|---|---|
 | idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
 | rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
+| rlatch (new leaf), sampler | sampler of 5 slatch | rlatch dp dn ckp ckn qp qn ib vcc gnd, as slatch; sampler of 2 slatch (the masters) and 3 rlatch (the slaves and the retime latch), its ports unchanged | at ss_cold a slave's data pair has VCE of its VBE less the swing: one device a side instead of four gives the 70 mV that 0.6 V needs, and only the masters' pairs need four instances for matching (R10) |
