@@ -35,13 +35,13 @@ rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
 * LO
-* 5 GHz upper level through 50 Ohm a side, tanh-limited sines with about 24 ps 10-90 %
-* edges and no breakpoints. LO I is high (lop > lon) for 0 < t mod 200 ps < 100 ps, so
-* LO I = sgn(sin(2 pi f_lo t)); LO Q lags it by 50 ps.
-bloip loips 0 v = {vcc} - 0.2 + 0.15*tanh(3*sin(2*pi*{f_lo}*time))
-bloin loins 0 v = {vcc} - 0.2 - 0.15*tanh(3*sin(2*pi*{f_lo}*time))
-bloqp loqps 0 v = {vcc} - 0.2 - 0.15*tanh(3*cos(2*pi*{f_lo}*time))
-bloqn loqns 0 v = {vcc} - 0.2 + 0.15*tanh(3*cos(2*pi*{f_lo}*time))
+* 5 GHz at the interpolators' output levels through 50 Ohm a side, tanh-limited sines
+* with about 24 ps 10-90 % edges and no breakpoints. LO I is high (lop > lon) for
+* 0 < t mod 200 ps < 100 ps, so LO I = sgn(sin(2 pi f_lo t)); LO Q lags it by 50 ps.
+bloip loips 0 v = {vcc} - 0.19 + 0.17*tanh(3*sin(2*pi*{f_lo}*time))
+bloin loins 0 v = {vcc} - 0.19 - 0.17*tanh(3*sin(2*pi*{f_lo}*time))
+bloqp loqps 0 v = {vcc} - 0.19 - 0.17*tanh(3*cos(2*pi*{f_lo}*time))
+bloqn loqns 0 v = {vcc} - 0.19 + 0.17*tanh(3*cos(2*pi*{f_lo}*time))
 rloip loips loip 50
 rloin loins loin 50
 rloqp loqps loqp 50
@@ -83,508 +83,325 @@ xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
 xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
 xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
+
 .control
 set num_threads=1
+define least(a, b) ((a lt b)*a+(a ge b)*b)
+define most(a, b) ((a gt b)*a+(a le b)*b)
 let w0 = 2*pi*5e9
 let wd = 2*pi*200e6
 let lvmax = 0
 let vcemin = 10
 let vcemax = 0
 let vcelin = 10
+let vdsmin = 10
 let pap = 0
-let pbp = 0
 let gain = 0
-let vref = 0
-let psi = 0
-let errors = 0
-let unsure = 0
-let margin = 1
-let ripple = 0
-let ripplepp = 0
+let tstop = 0
+let tread = 0
 
 * VREF PER CODE
-alterparam code0 = 0
-alterparam code1 = 0
-alterparam code2 = 0
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c0 = $&vr"
-alterparam code0 = 1
-alterparam code1 = 0
-alterparam code2 = 0
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c1 = $&vr"
-alterparam code0 = 0
-alterparam code1 = 1
-alterparam code2 = 0
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c2 = $&vr"
-alterparam code0 = 1
-alterparam code1 = 1
-alterparam code2 = 0
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c3 = $&vr"
-alterparam code0 = 0
-alterparam code1 = 0
-alterparam code2 = 1
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c4 = $&vr"
-alterparam code0 = 1
-alterparam code1 = 0
-alterparam code2 = 1
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c5 = $&vr"
-alterparam code0 = 0
-alterparam code1 = 1
-alterparam code2 = 1
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c6 = $&vr"
-alterparam code0 = 1
-alterparam code1 = 1
-alterparam code2 = 1
-reset
-op
-let vr = 1000*(v(thp) - v(thn))
-echo "vref_mv_c7 = $&vr"
-alterparam code0 = 1
-alterparam code1 = 1
-alterparam code2 = 0
-
-* RUN 1: DC TONE AT F_LO, GAINS FROM 5 TO 7 NS
-alterparam df = 0
-reset
-tran 2p 7n 5n
-let x = 1000*mean(i(vamixi))
-echo "i_mixer_ma = $&x"
-let x = 1000*mean(i(vabbi))
-echo "i_bbamp_ma = $&x"
-let x = 1000*mean(i(vavref))
-echo "i_vrefgen_ma = $&x"
-let x = 1000*mean(i(vacmp))
-echo "i_cmp_ma = $&x"
-let x = mean(v(ap) + v(an))/2
-echo "cm_a_v = $&x"
-let x = mean(v(bp) + v(bn))/2
-echo "cm_b_v = $&x"
-let x = mean(v(dp) + v(dn))/2
-echo "cm_d_v = $&x"
-let x = mean(v(thp) + v(thn))/2
-echo "cm_th_v = $&x"
-let x = mean(v(bbpi) + v(bbni))/2
-echo "cm_mix_v = $&x"
-let vref = mean(v(thp) - v(thn))
-let x = 1000*vref
-echo "vref_mv_run = $&x"
-let lvn = vecmax(v(vdd))
-let lvn = max(lvn, max(vecmax(v(ap)), vecmax(v(an))))
-let lvn = max(lvn, max(vecmax(v(bp)), vecmax(v(bn))))
-let lvn = max(lvn, max(vecmax(v(dp)), vecmax(v(dn))))
-let lvn = max(lvn, max(vecmax(v(sp)), vecmax(v(sn))))
-let lvn = max(lvn, max(vecmax(v(thp)), vecmax(v(thn))))
-let lvn = max(lvn, vecmax(v(xvref.up7)))
-let lvn = max(lvn, vecmax(v(vdd) - v(ap)))
-let lvn = max(lvn, vecmax(v(vdd) - v(an)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bp)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bn)))
-let lvn = max(lvn, vecmax(v(vdd) - v(xvref.dn7)))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
-let lvn = max(lvn, max(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
-let lvmax = max(lvmax, lvn)
-let vq = vecmin(v(bbpi) - v(xmixi.ea))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.ea)))
-let vq = min(vq, vecmin(v(bbpi) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.eb)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.eb)))
-let vcemin = min(vcemin, vq)
-let vl = vecmin(v(xmixi.ea) - v(xmixi.er1))
-let vl = min(vl, vecmin(v(xmixi.eb) - v(xmixi.er5)))
-let vl = min(vl, vecmin(v(xmixi.tail) - v(xmixi.et1)))
-let vl = min(vl, vecmin(v(xbbi.cn) - v(xbbi.ei1)))
-let vl = min(vl, vecmin(v(xbbi.cp) - v(xbbi.ei5)))
-let vl = min(vl, vecmin(v(xbbi.tail) - v(xbbi.et)))
-let vcelin = min(vcelin, vl)
-let vx = max(vecmax(v(bbpi) - v(xmixi.ea)), vecmax(v(bbni) - v(xmixi.eb)))
-let vx = max(vx, vecmax(v(xmixi.ea) - v(xmixi.er1)))
-let vx = max(vx, vecmax(v(xmixi.tail) - v(xmixi.et1)))
-let vx = max(vx, vecmax(v(vcc_mixi) - v(xmixi.efp)))
-let vx = max(vx, vecmax(v(xmixi.efp) - v(xmixi.etfp)))
-let vx = max(vx, vecmax(v(xbbi.cn) - v(xbbi.ei1)))
-let vx = max(vx, vecmax(v(xbbi.tail) - v(xbbi.et)))
-let vx = max(vx, vecmax(v(vcc_bbi) - v(xbbi.efp)))
-let vx = max(vx, vecmax(v(xvref.rc) - v(xvref.ec)))
-let vx = max(vx, vecmax(v(xvref.ec) - v(xvref.et)))
-let vx = max(vx, vecmax(v(vcc_vref) - v(xvref.ef)))
-let vcemax = max(vcemax, vx)
-linearize v(ap) v(an) v(bp) v(bn) v(bbpi) v(bbni) v(bbpq) v(bbnq) v(rfp) v(rfn)
-let rf = v(rfp) - v(rfn)
-let rfamp = 2*sqrt(mean(rf*cos(w0*time))^2 + mean(rf*sin(w0*time))^2)
-let a0 = mean(v(ap) - v(an))
-let b0 = mean(v(bp) - v(bn))
-let mix = sqrt(mean(v(bbpi) - v(bbni))^2 + mean(v(bbpq) - v(bbnq))^2)
-let x = mix/rfamp
-echo "conv_gain = $&x"
-let gain = sqrt(a0^2 + b0^2)/rfamp
-let x = gain*rfamp/mix
-echo "bb_gain = $&x"
-echo "conv_gain_total = $&gain"
-let psi = ph(a0 + j(b0))
-
-* RUN 2: TONE AT F_LO + 200 MHZ, ONE BEAT FROM 3 TO 8 NS
-alterparam df = 200e6
-reset
-tran 2p 8n 3n
-let lvn = vecmax(v(vdd))
-let lvn = max(lvn, max(vecmax(v(ap)), vecmax(v(an))))
-let lvn = max(lvn, max(vecmax(v(bp)), vecmax(v(bn))))
-let lvn = max(lvn, max(vecmax(v(dp)), vecmax(v(dn))))
-let lvn = max(lvn, max(vecmax(v(sp)), vecmax(v(sn))))
-let lvn = max(lvn, max(vecmax(v(thp)), vecmax(v(thn))))
-let lvn = max(lvn, vecmax(v(xvref.up7)))
-let lvn = max(lvn, vecmax(v(vdd) - v(ap)))
-let lvn = max(lvn, vecmax(v(vdd) - v(an)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bp)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bn)))
-let lvn = max(lvn, vecmax(v(vdd) - v(xvref.dn7)))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
-let lvn = max(lvn, max(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
-let lvmax = max(lvmax, lvn)
-let vq = vecmin(v(bbpi) - v(xmixi.ea))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.ea)))
-let vq = min(vq, vecmin(v(bbpi) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.eb)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.eb)))
-let vcemin = min(vcemin, vq)
-let vl = vecmin(v(xmixi.ea) - v(xmixi.er1))
-let vl = min(vl, vecmin(v(xmixi.eb) - v(xmixi.er5)))
-let vl = min(vl, vecmin(v(xmixi.tail) - v(xmixi.et1)))
-let vl = min(vl, vecmin(v(xbbi.cn) - v(xbbi.ei1)))
-let vl = min(vl, vecmin(v(xbbi.cp) - v(xbbi.ei5)))
-let vl = min(vl, vecmin(v(xbbi.tail) - v(xbbi.et)))
-let vcelin = min(vcelin, vl)
-let vx = max(vecmax(v(bbpi) - v(xmixi.ea)), vecmax(v(bbni) - v(xmixi.eb)))
-let vx = max(vx, vecmax(v(xmixi.ea) - v(xmixi.er1)))
-let vx = max(vx, vecmax(v(xmixi.tail) - v(xmixi.et1)))
-let vx = max(vx, vecmax(v(vcc_mixi) - v(xmixi.efp)))
-let vx = max(vx, vecmax(v(xmixi.efp) - v(xmixi.etfp)))
-let vx = max(vx, vecmax(v(xbbi.cn) - v(xbbi.ei1)))
-let vx = max(vx, vecmax(v(xbbi.tail) - v(xbbi.et)))
-let vx = max(vx, vecmax(v(vcc_bbi) - v(xbbi.efp)))
-let vx = max(vx, vecmax(v(xvref.rc) - v(xvref.ec)))
-let vx = max(vx, vecmax(v(xvref.ec) - v(xvref.et)))
-let vx = max(vx, vecmax(v(vcc_vref) - v(xvref.ef)))
-let vcemax = max(vcemax, vx)
-linearize v(ap) v(an) v(bp) v(bn)
-let aa = v(ap) - v(an)
-let bb = v(bp) - v(bn)
-let pap = ph(mean(aa*cos(wd*time)) - j(mean(aa*sin(wd*time))))
-let pbp = ph(mean(bb*cos(wd*time)) - j(mean(bb*sin(wd*time))))
-let iq = pbp - pap
-let iq = iq - 2*pi*floor((iq + pi)/(2*pi))
-let x = 180*iq/pi
-echo "iq_phase_deg = $&x"
-
-* RUN 3: TONE AT F_LO - 200 MHZ
-* The baseband poles' phase flips sign with df and cancels in the difference. What is
-* left is the delay from the RF source to the switching quad less that from the LO
-* source: an RF pulse is converted as if it arrived conv_delay_ps later.
-alterparam df = -200e6
-reset
-tran 2p 8n 3n
-let lvn = vecmax(v(vdd))
-let lvn = max(lvn, max(vecmax(v(ap)), vecmax(v(an))))
-let lvn = max(lvn, max(vecmax(v(bp)), vecmax(v(bn))))
-let lvn = max(lvn, max(vecmax(v(dp)), vecmax(v(dn))))
-let lvn = max(lvn, max(vecmax(v(sp)), vecmax(v(sn))))
-let lvn = max(lvn, max(vecmax(v(thp)), vecmax(v(thn))))
-let lvn = max(lvn, vecmax(v(xvref.up7)))
-let lvn = max(lvn, vecmax(v(vdd) - v(ap)))
-let lvn = max(lvn, vecmax(v(vdd) - v(an)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bp)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bn)))
-let lvn = max(lvn, vecmax(v(vdd) - v(xvref.dn7)))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
-let lvn = max(lvn, max(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
-let lvmax = max(lvmax, lvn)
-let vq = vecmin(v(bbpi) - v(xmixi.ea))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.ea)))
-let vq = min(vq, vecmin(v(bbpi) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.eb)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.eb)))
-let vcemin = min(vcemin, vq)
-let vl = vecmin(v(xmixi.ea) - v(xmixi.er1))
-let vl = min(vl, vecmin(v(xmixi.eb) - v(xmixi.er5)))
-let vl = min(vl, vecmin(v(xmixi.tail) - v(xmixi.et1)))
-let vl = min(vl, vecmin(v(xbbi.cn) - v(xbbi.ei1)))
-let vl = min(vl, vecmin(v(xbbi.cp) - v(xbbi.ei5)))
-let vl = min(vl, vecmin(v(xbbi.tail) - v(xbbi.et)))
-let vcelin = min(vcelin, vl)
-let vx = max(vecmax(v(bbpi) - v(xmixi.ea)), vecmax(v(bbni) - v(xmixi.eb)))
-let vx = max(vx, vecmax(v(xmixi.ea) - v(xmixi.er1)))
-let vx = max(vx, vecmax(v(xmixi.tail) - v(xmixi.et1)))
-let vx = max(vx, vecmax(v(vcc_mixi) - v(xmixi.efp)))
-let vx = max(vx, vecmax(v(xmixi.efp) - v(xmixi.etfp)))
-let vx = max(vx, vecmax(v(xbbi.cn) - v(xbbi.ei1)))
-let vx = max(vx, vecmax(v(xbbi.tail) - v(xbbi.et)))
-let vx = max(vx, vecmax(v(vcc_bbi) - v(xbbi.efp)))
-let vx = max(vx, vecmax(v(xvref.rc) - v(xvref.ec)))
-let vx = max(vx, vecmax(v(xvref.ec) - v(xvref.et)))
-let vx = max(vx, vecmax(v(vcc_vref) - v(xvref.ef)))
-let vcemax = max(vcemax, vx)
-linearize v(ap) v(an)
-let aa = v(ap) - v(an)
-let pam = ph(mean(aa*cos(wd*time)) - j(mean(aa*sin(wd*time))))
-let dd = pi - (pap - pam)
-let dd = dd - 2*pi*floor((dd + pi)/(2*pi))
-let x = 1e12*dd/(2*w0)
-echo "conv_delay_ps = $&x"
-
-* RUN 4: RIPPLE FOR A LONG RUN
-* A long run after balanced data: the RF port steps from 0 to +0.3 V differential at 1 ns
-* (the AC-coupled RF pair sees what it would see); over 7 to 10 ns the comparator inputs
-* are detrended and their 5 GHz component taken.
-alterparam df = 0
-alterparam lf = 0.3
-alterparam e0 = 0
-alterparam e1 = 0
-reset
-tran 2p 10n 7n
-let lvn = vecmax(v(vdd))
-let lvn = max(lvn, max(vecmax(v(ap)), vecmax(v(an))))
-let lvn = max(lvn, max(vecmax(v(bp)), vecmax(v(bn))))
-let lvn = max(lvn, max(vecmax(v(dp)), vecmax(v(dn))))
-let lvn = max(lvn, max(vecmax(v(sp)), vecmax(v(sn))))
-let lvn = max(lvn, max(vecmax(v(thp)), vecmax(v(thn))))
-let lvn = max(lvn, vecmax(v(xvref.up7)))
-let lvn = max(lvn, vecmax(v(vdd) - v(ap)))
-let lvn = max(lvn, vecmax(v(vdd) - v(an)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bp)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bn)))
-let lvn = max(lvn, vecmax(v(vdd) - v(xvref.dn7)))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
-let lvn = max(lvn, max(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
-let lvmax = max(lvmax, lvn)
-let vq = vecmin(v(bbpi) - v(xmixi.ea))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.ea)))
-let vq = min(vq, vecmin(v(bbpi) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.eb)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.eb)))
-let vcemin = min(vcemin, vq)
-let vl = vecmin(v(xmixi.ea) - v(xmixi.er1))
-let vl = min(vl, vecmin(v(xmixi.eb) - v(xmixi.er5)))
-let vl = min(vl, vecmin(v(xmixi.tail) - v(xmixi.et1)))
-let vl = min(vl, vecmin(v(xbbi.cn) - v(xbbi.ei1)))
-let vl = min(vl, vecmin(v(xbbi.cp) - v(xbbi.ei5)))
-let vl = min(vl, vecmin(v(xbbi.tail) - v(xbbi.et)))
-let vcelin = min(vcelin, vl)
-let vx = max(vecmax(v(bbpi) - v(xmixi.ea)), vecmax(v(bbni) - v(xmixi.eb)))
-let vx = max(vx, vecmax(v(xmixi.ea) - v(xmixi.er1)))
-let vx = max(vx, vecmax(v(xmixi.tail) - v(xmixi.et1)))
-let vx = max(vx, vecmax(v(vcc_mixi) - v(xmixi.efp)))
-let vx = max(vx, vecmax(v(xmixi.efp) - v(xmixi.etfp)))
-let vx = max(vx, vecmax(v(xbbi.cn) - v(xbbi.ei1)))
-let vx = max(vx, vecmax(v(xbbi.tail) - v(xbbi.et)))
-let vx = max(vx, vecmax(v(vcc_bbi) - v(xbbi.efp)))
-let vx = max(vx, vecmax(v(xvref.rc) - v(xvref.ec)))
-let vx = max(vx, vecmax(v(xvref.ec) - v(xvref.et)))
-let vx = max(vx, vecmax(v(vcc_vref) - v(xvref.ef)))
-let vcemax = max(vcemax, vx)
-linearize v(ap) v(an) v(bp) v(bn)
-let y = v(ap) - v(an)
-let tm = mean(time)
-let ym = mean(y)
-let slope = mean((time - tm)*(y - ym))/mean((time - tm)^2)
-let res = y - ym - slope*(time - tm)
-let c5 = mean(res*cos(w0*time))
-let s5 = mean(res*sin(w0*time))
-let ripple = max(ripple, 2000*sqrt(c5^2 + s5^2))
-let ripplepp = max(ripplepp, 1000*(vecmax(res) - vecmin(res)))
-let y = v(bp) - v(bn)
-let tm = mean(time)
-let ym = mean(y)
-let slope = mean((time - tm)*(y - ym))/mean((time - tm)^2)
-let res = y - ym - slope*(time - tm)
-let c5 = mean(res*cos(w0*time))
-let s5 = mean(res*sin(w0*time))
-let ripple = max(ripple, 2000*sqrt(c5^2 + s5^2))
-let ripplepp = max(ripplepp, 1000*(vecmax(res) - vecmin(res)))
-echo "ripple_mv = $&ripple"
-echo "ripple_pp_mv = $&ripplepp"
-
-* RUN 5: COMPARATOR DECISIONS
-* The tone at f_lo is turned so that a = VREF + 3 mV and b = VREF - 3 mV, then from 9 ns
-* negated; decisions at the clk edges of 7 ns and 15 ns.
-alterparam lf = 0
-let orient = 1
-if sin(pap - pbp) lt 0
-  let orient = -1
+let code = 0
+repeat 8
+  let c0 = code - 2*floor(code/2)
+  let c1 = floor(code/2) - 2*floor(code/4)
+  let c2 = floor(code/4)
+  alterparam code0 = $&c0
+  alterparam code1 = $&c1
+  alterparam code2 = $&c2
+  reset
+  op
+  let vr = 1000*(v(thp) - v(thn))
+  let n = code
+  echo "vref_mv_c$&n = $&vr"
+  let code = code + 1
 end
-let ta = vref + 0.003
-let tb = vref - 0.003
-let theta = orient*(ph(ta + j(tb)) - psi)
-let l1 = sqrt(ta^2 + tb^2)/gain
-let l2 = -l1
-alterparam phase = $&theta
-alterparam e0 = $&l1
-alterparam e1 = $&l2
-reset
-tran 2p 18n
-let lvn = vecmax(v(vdd))
-let lvn = max(lvn, max(vecmax(v(ap)), vecmax(v(an))))
-let lvn = max(lvn, max(vecmax(v(bp)), vecmax(v(bn))))
-let lvn = max(lvn, max(vecmax(v(dp)), vecmax(v(dn))))
-let lvn = max(lvn, max(vecmax(v(sp)), vecmax(v(sn))))
-let lvn = max(lvn, max(vecmax(v(thp)), vecmax(v(thn))))
-let lvn = max(lvn, vecmax(v(xvref.up7)))
-let lvn = max(lvn, vecmax(v(vdd) - v(ap)))
-let lvn = max(lvn, vecmax(v(vdd) - v(an)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bp)))
-let lvn = max(lvn, vecmax(v(vdd) - v(bn)))
-let lvn = max(lvn, vecmax(v(vdd) - v(xvref.dn7)))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
-let lvn = max(lvn, max(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
-let lvn = max(lvn, max(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
-let lvmax = max(lvmax, lvn)
-let vq = vecmin(v(bbpi) - v(xmixi.ea))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.ea)))
-let vq = min(vq, vecmin(v(bbpi) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbni) - v(xmixi.eb)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.ea)))
-let vq = min(vq, vecmin(v(bbpq) - v(xmixq.eb)))
-let vq = min(vq, vecmin(v(bbnq) - v(xmixq.eb)))
-let vcemin = min(vcemin, vq)
-let vl = vecmin(v(xmixi.ea) - v(xmixi.er1))
-let vl = min(vl, vecmin(v(xmixi.eb) - v(xmixi.er5)))
-let vl = min(vl, vecmin(v(xmixi.tail) - v(xmixi.et1)))
-let vl = min(vl, vecmin(v(xbbi.cn) - v(xbbi.ei1)))
-let vl = min(vl, vecmin(v(xbbi.cp) - v(xbbi.ei5)))
-let vl = min(vl, vecmin(v(xbbi.tail) - v(xbbi.et)))
-let vcelin = min(vcelin, vl)
-let vx = max(vecmax(v(bbpi) - v(xmixi.ea)), vecmax(v(bbni) - v(xmixi.eb)))
-let vx = max(vx, vecmax(v(xmixi.ea) - v(xmixi.er1)))
-let vx = max(vx, vecmax(v(xmixi.tail) - v(xmixi.et1)))
-let vx = max(vx, vecmax(v(vcc_mixi) - v(xmixi.efp)))
-let vx = max(vx, vecmax(v(xmixi.efp) - v(xmixi.etfp)))
-let vx = max(vx, vecmax(v(xbbi.cn) - v(xbbi.ei1)))
-let vx = max(vx, vecmax(v(xbbi.tail) - v(xbbi.et)))
-let vx = max(vx, vecmax(v(vcc_bbi) - v(xbbi.efp)))
-let vx = max(vx, vecmax(v(xvref.rc) - v(xvref.ec)))
-let vx = max(vx, vecmax(v(xvref.ec) - v(xvref.et)))
-let vx = max(vx, vecmax(v(vcc_vref) - v(xvref.ef)))
-let vcemax = max(vcemax, vx)
-let a_d = v(ap) - v(an)
-let b_d = v(bp) - v(bn)
-let d_d = v(dp) - v(dn)
-let s_d = v(sp) - v(sn)
-let th_d = v(thp) - v(thn)
-let te = 7e-9
-let tq = te + 2.5e-9
-meas tran ma find a_d at=$&te
-meas tran mb find b_d at=$&te
-meas tran md find d_d at=$&te
-meas tran ms find s_d at=$&te
-meas tran mt find th_d at=$&te
-meas tran qap find v(q_ap) at=$&tq
-let xi = ma - mt
-let errors = errors + ((xi gt 0.001) and (qap lt 0.6)) + ((xi lt -0.001) and (qap gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qan find v(q_an) at=$&tq
-let xi = -ma - mt
-let errors = errors + ((xi gt 0.001) and (qan lt 0.6)) + ((xi lt -0.001) and (qan gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qbp find v(q_bp) at=$&tq
-let xi = mb - mt
-let errors = errors + ((xi gt 0.001) and (qbp lt 0.6)) + ((xi lt -0.001) and (qbp gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qbn find v(q_bn) at=$&tq
-let xi = -mb - mt
-let errors = errors + ((xi gt 0.001) and (qbn lt 0.6)) + ((xi lt -0.001) and (qbn gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qd find v(q_d) at=$&tq
-let xi = md
-let errors = errors + ((xi gt 0.001) and (qd lt 0.6)) + ((xi lt -0.001) and (qd gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-meas tran qs find v(q_s) at=$&tq
-let xi = ms
-let errors = errors + ((xi gt 0.001) and (qs lt 0.6)) + ((xi lt -0.001) and (qs gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let te = 15e-9
-let tq = te + 2.5e-9
-meas tran ma find a_d at=$&te
-meas tran mb find b_d at=$&te
-meas tran md find d_d at=$&te
-meas tran ms find s_d at=$&te
-meas tran mt find th_d at=$&te
-meas tran qap find v(q_ap) at=$&tq
-let xi = ma - mt
-let errors = errors + ((xi gt 0.001) and (qap lt 0.6)) + ((xi lt -0.001) and (qap gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qan find v(q_an) at=$&tq
-let xi = -ma - mt
-let errors = errors + ((xi gt 0.001) and (qan lt 0.6)) + ((xi lt -0.001) and (qan gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qbp find v(q_bp) at=$&tq
-let xi = mb - mt
-let errors = errors + ((xi gt 0.001) and (qbp lt 0.6)) + ((xi lt -0.001) and (qbp gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qbn find v(q_bn) at=$&tq
-let xi = -mb - mt
-let errors = errors + ((xi gt 0.001) and (qbn lt 0.6)) + ((xi lt -0.001) and (qbn gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let margin = min(margin, abs(xi))
-meas tran qd find v(q_d) at=$&tq
-let xi = md
-let errors = errors + ((xi gt 0.001) and (qd lt 0.6)) + ((xi lt -0.001) and (qd gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-meas tran qs find v(q_s) at=$&tq
-let xi = ms
-let errors = errors + ((xi gt 0.001) and (qs lt 0.6)) + ((xi lt -0.001) and (qs gt 0.6))
-let unsure = unsure + (abs(xi) le 0.001)
-let x = 1000*margin
-echo "cmp_errors = $&errors"
-echo "cmp_unsure = $&unsure"
-echo "cmp_margin_mv = $&x"
+alterparam code0 = 1
+alterparam code1 = 1
+alterparam code2 = 0
+
+* RUNS
+* gain: a tone at f_lo, DC at the comparators read over 6 to 10 ns (the LO shift in the
+* mixers settles in about 5 ns from the operating point, and a whole clk250 cycle
+* averages the comparators' kickback)
+* beat: a tone 200 MHz above f_lo, so a and b turn through every sign while the
+* comparators decide four times; I/Q phase over 5 to 10 ns, decisions and the outputs'
+* valid window against the clk250 edges
+* ripple: the RF port steps from 0 to +0.3 V differential at 1 ns (the AC-coupled RF
+* pair sees what it would see after a long run); over 4 to 7 ns the comparator inputs
+* are detrended and their 5 GHz component taken
+foreach run gain beat ripple
+  strcmp is_gain $run gain
+  strcmp is_beat $run beat
+  strcmp is_ripple $run ripple
+  if $is_gain eq 0
+    alterparam df = 0
+    let tstop = 10n
+    let tread = 6n
+  end
+  if $is_beat eq 0
+    alterparam df = 200e6
+    let tstop = 17.1n
+    let tread = 2.5n
+  end
+  if $is_ripple eq 0
+    alterparam df = 0
+    alterparam lf = 0.3
+    alterparam e0 = 0
+    alterparam e1 = 0
+    let tstop = 7n
+    let tread = 4n
+  end
+  reset
+  tran 5p $&tstop $&tread
+  let hide = 0*time
+
+  * HEADROOM AND LV DEVICES
+  let lvn = vecmax(v(vdd))
+  foreach node ap an bp bn dp dn sp sn thp thn xvref.up7 xvref.dn7
+    let lvn = most(lvn, vecmax(v($node)))
+    let lvn = most(lvn, vecmax(v(vdd) - v($node)))
+  end
+  let lvn = most(lvn, most(vecmax(v(vdd) - v(xcap.xa)), vecmax(v(vdd) - v(xcap.oa))))
+  let lvn = most(lvn, most(vecmax(v(xcap.tail)), vecmax(v(xcap.ob))))
+  let lvn = most(lvn, most(vecmax(v(vdd) - v(q_ap)), vecmax(v(q_ap))))
+  let lvmax = most(lvmax, lvn)
+  foreach mix xmixi.ea:bbpi:bbni xmixi.eb:bbpi:bbni xmixq.ea:bbpq:bbnq xmixq.eb:bbpq:bbnq
+    strslice e $mix 0 8
+    strslice c1 $mix 9 4
+    strslice c2 $mix 14 4
+    let vcemin = least(vcemin, vecmin(v($c1) - v($e) + hide))
+    let vcemin = least(vcemin, vecmin(v($c2) - v($e) + hide))
+    let vcemax = most(vcemax, vecmax(v($c1) - v($e) - hide))
+    let vcemax = most(vcemax, vecmax(v($c2) - v($e) - hide))
+  end
+  foreach m xmixi xmixq
+    let vcelin = least(vcelin, vecmin(v({$m}.ea) - v({$m}.er1) + hide))
+    let vcelin = least(vcelin, vecmin(v({$m}.eb) - v({$m}.er5) + hide))
+    let vdsmin = least(vdsmin, vecmin(v({$m}.tail) + hide))
+    let vcemax = most(vcemax, vecmax(v({$m}.ea) - v({$m}.er1) - hide))
+    let vcemax = most(vcemax, vecmax(v(vcc) - v({$m}.efp) - hide))
+    let vcemax = most(vcemax, vecmax(v({$m}.dfp) - v({$m}.etfp) - hide))
+    let vcemax = most(vcemax, vecmax(v({$m}.ctr) - v({$m}.etr) - hide))
+  end
+  foreach bb xbbi xbbq
+    let vcelin = least(vcelin, vecmin(v({$bb}.cn) - v({$bb}.ei1) + hide))
+    let vcelin = least(vcelin, vecmin(v({$bb}.cp) - v({$bb}.ei5) + hide))
+    let vcelin = least(vcelin, vecmin(v({$bb}.tail) - v({$bb}.et) + hide))
+    let vcemax = most(vcemax, vecmax(v({$bb}.cn) - v({$bb}.ei1) - hide))
+    let vcemax = most(vcemax, vecmax(v({$bb}.tail) - v({$bb}.et) - hide))
+    let vcemax = most(vcemax, vecmax(v(vcc) - v({$bb}.efp) - hide))
+  end
+  let vcemax = most(vcemax, vecmax(v(xvref.rc) - v(xvref.ec)))
+  let vcemax = most(vcemax, vecmax(v(xvref.ec) - v(xvref.et)))
+  let vcemax = most(vcemax, vecmax(v(vcc) - v(xvref.ef)))
+
+  if $is_gain eq 0
+    let x = 1000*mean(i(vamixi))
+    echo "i_mixer_ma = $&x"
+    let x = 1000*mean(i(vabbi))
+    echo "i_bbamp_ma = $&x"
+    let x = 1000*mean(i(vavref))
+    echo "i_vrefgen_ma = $&x"
+    let x = 1000*mean(i(vacmp))
+    echo "i_cmp_ma = $&x"
+    let x = mean(v(ap) + v(an))/2
+    echo "cm_a_v = $&x"
+    let x = mean(v(bp) + v(bn))/2
+    echo "cm_b_v = $&x"
+    let x = mean(v(dp) + v(dn))/2
+    echo "cm_d_v = $&x"
+    let x = mean(v(thp) + v(thn))/2
+    echo "cm_th_v = $&x"
+    let x = mean(v(bbpi) + v(bbni))/2
+    echo "cm_mix_v = $&x"
+    * VREF as the comparators take it, just before the clk250 rise
+    let vmid = vecmax(v(vdd))/2
+    let thd = v(thp) - v(thn)
+    meas tran trise when v(clk)=$&vmid rise=1
+    let tv = trise - 10p
+    meas tran vr find thd at=$&tv
+    let x = 1000*vr
+    echo "vref_mv_run = $&x"
+    linearize v(ap) v(an) v(bp) v(bn) v(bbpi) v(bbni) v(bbpq) v(bbnq) v(rfp) v(rfn)
+    let rf = v(rfp) - v(rfn)
+    let rfamp = 2*sqrt(mean(rf*cos(w0*time))^2 + mean(rf*sin(w0*time))^2)
+    let a0 = mean(v(ap) - v(an))
+    let b0 = mean(v(bp) - v(bn))
+    let mix = sqrt(mean(v(bbpi) - v(bbni))^2 + mean(v(bbpq) - v(bbnq))^2)
+    let x = mix/rfamp
+    echo "conv_gain = $&x"
+    let gain = sqrt(a0^2 + b0^2)/rfamp
+    let x = gain*rfamp/mix
+    echo "bb_gain = $&x"
+    echo "conv_gain_total = $&gain"
+  end
+
+  if $is_beat eq 0
+    * decisions: each comparator's input less its threshold 50 ps after the clk250 rise,
+    * where its input pairs take it, against q at the following fall. A decision is not
+    * judged within 4 mV (at trim 16 a comparator sits 2 to 4 mV off its threshold) and
+    * what its input moves in 100 ps (the beat turns a and b fast).
+    let vmid = vecmax(v(vdd))/2
+    let ad = v(ap) - v(an)
+    let bd = v(bp) - v(bn)
+    let dd = v(dp) - v(dn)
+    let sd = v(sp) - v(sn)
+    let td = v(thp) - v(thn)
+    let sad = abs(deriv(ad))
+    let sbd = abs(deriv(bd))
+    let sdd = abs(deriv(dd))
+    let ssd = abs(deriv(sd))
+    let errors = 0
+    let judged = 0
+    let unsure = 0
+    let margin = 1
+    let k = 1
+    repeat 4
+      meas tran tr when v(clk)=$&vmid rise=$&k
+      meas tran tf when v(clk)=$&vmid fall=$&k
+      let ts = tr + 50p
+      meas tran xa find ad at=$&ts
+      meas tran xb find bd at=$&ts
+      meas tran xd find dd at=$&ts
+      meas tran xs find sd at=$&ts
+      meas tran xt find td at=$&ts
+      meas tran ya find sad at=$&ts
+      meas tran yb find sbd at=$&ts
+      meas tran yd find sdd at=$&ts
+      meas tran ys find ssd at=$&ts
+      let bands = vector(6)
+      let bands[0] = 0.004 + 100p*ya
+      let bands[1] = 0.004 + 100p*ya
+      let bands[2] = 0.004 + 100p*yb
+      let bands[3] = 0.004 + 100p*yb
+      let bands[4] = 0.004 + 100p*yd
+      let bands[5] = 0.004 + 100p*ys
+      let ods = vector(6)
+      let ods[0] = xa - xt
+      let ods[1] = -xa - xt
+      let ods[2] = xb - xt
+      let ods[3] = -xb - xt
+      let ods[4] = xd
+      let ods[5] = xs
+      let j = 0
+      foreach q q_ap q_an q_bp q_bn q_d q_s
+        meas tran qv find v($q) at=$&tf
+        let od = ods[j]
+        let sure = abs(od) gt bands[j]
+        let unsure = unsure + 1 - sure
+        let judged = judged + sure
+        let errors = errors + sure*(((od gt 0) and (qv lt vmid)) + ((od lt 0) and (qv gt vmid)))
+        let margin = least(margin, abs(od))
+        let j = j + 1
+      end
+      let k = k + 1
+    end
+    let x = 1000*margin
+    echo "cmp_errors = $&errors"
+    echo "cmp_judged = $&judged"
+    echo "cmp_unsure = $&unsure"
+    echo "cmp_margin_mv = $&x"
+
+    * valid window: the comparators decide on the clk250 rise and their SR latches hold q
+    * through the reset half, so every output changes within a cycle after its rise.
+    * Against the fall (a capture there): the least time from a fall back to the last
+    * change before it, and from a fall to the next change after it. Against the next
+    * rise (a capture there): the least time from the last change to the next rise, and
+    * from a rise to the first change after it. A change in the reset half is printed.
+    let fsetup = 1
+    let fhold = 1
+    let rsetup = 1
+    let rhold = 1
+    let changes = 0
+    let tnext = 1
+    let k = 4
+    repeat 4
+      meas tran tr when v(clk)=$&vmid rise=$&k
+      meas tran tf when v(clk)=$&vmid fall=$&k
+      let te = tr + 4n
+      let first = 1
+      foreach q q_ap q_an q_bp q_bn q_d q_s
+        meas tran hi max v($q) from=$&tr to=$&tf
+        meas tran lo min v($q) from=$&tr to=$&tf
+        if (hi gt vmid) and (lo lt vmid)
+          meas tran t1 when v($q)=$&vmid cross=1 from=$&tr to=$&tf
+          meas tran t2 when v($q)=$&vmid cross=LAST from=$&tr to=$&tf
+          let first = least(first, t1)
+          let rhold = least(rhold, t1 - tr)
+          let fsetup = least(fsetup, tf - t2)
+          let rsetup = least(rsetup, tr + 4n - t2)
+          let changes = changes + 1
+        end
+        if te lt tstop
+          meas tran hi max v($q) from=$&tf to=$&te
+          meas tran lo min v($q) from=$&tf to=$&te
+          if (hi gt vmid) and (lo lt vmid)
+            meas tran t1 when v($q)=$&vmid cross=1 from=$&tf to=$&te
+            meas tran t2 when v($q)=$&vmid cross=LAST from=$&tf to=$&te
+            echo "cmp_reset_change at $&t1 in $q"
+            let fhold = least(fhold, t1 - tf)
+            let rsetup = least(rsetup, te - t2)
+          end
+        end
+      end
+      let fhold = least(fhold, tnext - tf)
+      if first lt 1
+        let tnext = first
+      end
+      let k = k - 1
+    end
+    let x = 1e12*fsetup
+    echo "cmp_setup_ps = $&x"
+    let x = 1e12*fhold
+    echo "cmp_hold_ps = $&x"
+    let x = 1e12*rsetup
+    echo "cmp_rise_setup_ps = $&x"
+    let x = 1e12*rhold
+    echo "cmp_rise_hold_ps = $&x"
+    echo "cmp_output_changes = $&changes"
+
+    * I/Q phase at the mixers' outputs over two beats, where the comparators' kickback
+    * on a and b does not reach
+    linearize v(bbpi) v(bbni) v(bbpq) v(bbnq)
+    let win = (time ge 5n)*(time lt 15n)
+    let aa = (v(bbpi) - v(bbni))*win
+    let bb = (v(bbpq) - v(bbnq))*win
+    let pap = ph(mean(aa*cos(wd*time)) - j(mean(aa*sin(wd*time))))
+    let pbp = ph(mean(bb*cos(wd*time)) - j(mean(bb*sin(wd*time))))
+    let iq = pbp - pap
+    let iq = iq - 2*pi*floor((iq + pi)/(2*pi))
+    let x = 180*iq/pi
+    echo "iq_phase_deg = $&x"
+  end
+
+  if $is_ripple eq 0
+    linearize v(ap) v(an) v(bp) v(bn)
+    let ripple = 0
+    let ripplepp = 0
+    foreach pair ap:an bp:bn
+      strslice p $pair 0 2
+      strslice n $pair 3 2
+      let y = v($p) - v($n)
+      let tm = mean(time)
+      let ym = mean(y)
+      let slope = mean((time - tm)*(y - ym))/mean((time - tm)^2)
+      let res = y - ym - slope*(time - tm)
+      let c5 = mean(res*cos(w0*time))
+      let s5 = mean(res*sin(w0*time))
+      let ripple = most(ripple, 2000*sqrt(c5^2 + s5^2))
+      let ripplepp = most(ripplepp, 1000*(vecmax(res) - vecmin(res)))
+    end
+    echo "ripple_mv = $&ripple"
+    echo "ripple_pp_mv = $&ripplepp"
+  end
+end
 
 * HEADROOM AND LV FIGURES OVER ALL RUNS
 echo "lv_vmax = $&lvmax"
 echo "vce_min = $&vcemin"
 echo "vce_max = $&vcemax"
 echo "vce_min_linear = $&vcelin"
+echo "vds_min_mix_tail = $&vdsmin"
 .endc
 .end

@@ -1,4 +1,4 @@
-vce bench: largest and least VCE of every stage at full channel swing, boost 0 then 7
+vce bench: largest and least VCE of every stage, and the baseband's level, on PRBS7 at full channel swing, boost 0 then 7
 .include ../circuits/sampler.sp
 .include ../channel/channel.sp
 
@@ -11,30 +11,18 @@ xbias iref pd ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clk
 + ib_pii ib_piq ib_pick ib_smp ib_div ib_dmx ib_c2c vtt vcc vdd 0 bias
 
 * FAR END
-* The first 44 bits of PRBS7 (x^7 + x^6 + 1), repeated: its longest runs of ones and
-* zeros and its isolated bits. 10 Gb/s, 30 ps 10-90 % edges, 1.6 Vppd open circuit
-* behind 50 ohm a side: 800 mVppd into a matched load.
+* PRBS7 at 10 Gb/s from mid level, 30 ps 10-90 % edges, 1.6 Vppd open circuit behind
+* 50 ohm a side: 800 mVppd into a matched load
 vfcm fcm 0 {0.8*vcc}
-vfp fp fcm pwl(
-+ 0p 0.4 700p 0.4 737.5p -0.4 1300p -0.4 1337.5p 0.4 1400p 0.4 1437.5p -0.4 1900p -0.4
-+ 1937.5p 0.4 2100p 0.4 2137.5p -0.4 2500p -0.4 2537.5p 0.4 2600p 0.4 2637.5p -0.4 2700p -0.4
-+ 2737.5p 0.4 2800p 0.4 2837.5p -0.4 3100p -0.4 3137.5p 0.4 3500p 0.4 3537.5p -0.4 3700p -0.4
-+ 3737.5p 0.4 3800p 0.4 3837.5p -0.4 4100p -0.4 4137.5p 0.4 4200p 0.4 4237.5p -0.4 4300p -0.4
-+ 4337.5p 0.4 4400p 0.4 r=0)
-vfn fn fcm pwl(
-+ 0p -0.4 700p -0.4 737.5p 0.4 1300p 0.4 1337.5p -0.4 1400p -0.4 1437.5p 0.4 1900p 0.4
-+ 1937.5p -0.4 2100p -0.4 2137.5p 0.4 2500p 0.4 2537.5p -0.4 2600p -0.4 2637.5p 0.4 2700p 0.4
-+ 2737.5p -0.4 2800p -0.4 2837.5p 0.4 3100p 0.4 3137.5p -0.4 3500p -0.4 3537.5p 0.4 3700p 0.4
-+ 3737.5p -0.4 3800p -0.4 3837.5p 0.4 4100p 0.4 4137.5p -0.4 4200p -0.4 4237.5p 0.4 4300p 0.4
-+ 4337.5p -0.4 4400p -0.4 r=0)
+.include far_end_prbs7.sp
 rfp fp chp 50
 rfn fn chn 50
 xch chp chn padp padn 0 channel
 xterm padp padn rxp rxn vtt vcc 0 term
 
 * BOOST
-* Code 0 up to 6 ns, code 7 after, each held over a whole pattern period
-vb bsrc 0 pwl(0 0 6n 0 6.1n {vcc})
+* Code 0 up to 18 ns, code 7 after: a whole pattern period settled at each
+vb bsrc 0 pwl(0 0 18n 0 18.1n {vcc})
 rb0 bsrc b0h 1k
 rb1 bsrc b1h 1k
 rb2 bsrc b2h 1k
@@ -56,11 +44,12 @@ xa1 s1p s1n ck2n ck2p a1p a1n ib_dmx vcc 0 dlatch
 xb1 s1p s1n ck2p ck2n b1p b1n ib_dmx vcc 0 dlatch
 
 * MIXERS AND BASEBAND
-* LO I and Q at 5 GHz, Q 50 ps behind I, 25 ps edges through 50 ohm
-vloip loips 0 pulse({vcc-0.35} {vcc-0.05} 0 25p 25p 75p 200p)
-vloin loins 0 pulse({vcc-0.05} {vcc-0.35} 0 25p 25p 75p 200p)
-vloqp loqps 0 pulse({vcc-0.35} {vcc-0.05} 50p 25p 25p 75p 200p)
-vloqn loqns 0 pulse({vcc-0.05} {vcc-0.35} 50p 25p 25p 75p 200p)
+* LO I and Q at exactly 5 GHz at the interpolators' output levels, Q 50 ps behind I,
+* 25 ps edges through 50 ohm
+vloip loips 0 pulse({vcc-0.36} {vcc-0.02} 0 25p 25p 75p 200p)
+vloin loins 0 pulse({vcc-0.02} {vcc-0.36} 0 25p 25p 75p 200p)
+vloqp loqps 0 pulse({vcc-0.36} {vcc-0.02} 50p 25p 25p 75p 200p)
+vloqn loqns 0 pulse({vcc-0.02} {vcc-0.36} 50p 25p 25p 75p 200p)
 rloip loips loip 50
 rloin loins loin 50
 rloqp loqps loqp 50
@@ -70,6 +59,29 @@ xmixq yp yn loqp loqn bip bin ib_mixq vcc 0 mixer
 xbbi aip ain ap an ib_bbi vcc 0 bbamp
 xbbq bip bin bp bn ib_bbq vcc 0 bbamp
 xcomb ap an bp bn dp dn sp sn combiner
+
+* THRESHOLDS AND COMPARATORS
+* VREF code 3, trims at mid code 16, clk250 from a 1.2 V source with 100 ps edges
+* through 100 ohm rising at 3 ns + k x 4 ns; both sign comparators on thn, as in the receiver
+vcodeh codeh 0 {vdd}
+rv0 codeh v0 1k
+rv1 codeh v1 1k
+rv2 0 v2 1k
+xvref v0 v1 v2 thp thn ib_vref vcc vdd 0 vrefgen
+vthi thi 0 {vdd}
+rt0 0 t0 1k
+rt1 0 t1 1k
+rt2 0 t2 1k
+rt3 0 t3 1k
+rt4 thi t4 1k
+vclk clks 0 pulse(0 {vdd} 2.95n 100p 100p 1.9n 4n)
+rclk clks clk 100
+xcap ap an thp thn t0 t1 t2 t3 t4 clk q_ap qb_ap vdd 0 cmp
+xcan an ap thp thn t0 t1 t2 t3 t4 clk q_an qb_an vdd 0 cmp
+xcbp bp bn thp thn t0 t1 t2 t3 t4 clk q_bp qb_bp vdd 0 cmp
+xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
+xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
+xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
 * The latched sampler on the CTLE has several near-balanced DC solutions (rl bench).
 .options gminfactor=3
@@ -105,14 +117,8 @@ set devices = (
 + mix_rf s xmixi.eb xmixi.er5
 + mix_rf s xmixq.ea xmixq.er1
 + mix_rf s xmixq.eb xmixq.er5
-+ mix_tail t xmixi.tail xmixi.et1
-+ mix_tail t xmixi.tail xmixi.et2
-+ mix_tail t xmixi.tail xmixi.et3
-+ mix_tail t xmixi.tail xmixi.et4
-+ mix_tail t xmixq.tail xmixq.et1
-+ mix_tail t xmixq.tail xmixq.et2
-+ mix_tail t xmixq.tail xmixq.et3
-+ mix_tail t xmixq.tail xmixq.et4
++ mix_tail_reference t xmixi.ctr xmixi.etr
++ mix_tail_reference t xmixq.ctr xmixq.etr
 + mix_quad s ain xmixi.ea
 + mix_quad s aip xmixi.ea
 + mix_quad s aip xmixi.eb
@@ -131,6 +137,9 @@ set devices = (
 + bb_follower f vcc xbbi.efn
 + bb_follower f vcc xbbq.efp
 + bb_follower f vcc xbbq.efn
++ vref_tail t xvref.ec xvref.et
++ vref_cascode f xvref.rc xvref.ec
++ vref_follower f vcc xvref.ef
 + smp_tail t xsmp.xmr.tail xsmp.xmr.et
 + smp_tail t xsmp.xsr.tail xsmp.xsr.et
 + smp_tail t xsmp.xmf.tail xsmp.xmf.et
@@ -173,9 +182,10 @@ set latches = ( xmr yp yn xsmp.mrp xsmp.mrn xsr xsmp.mrp xsmp.mrn s0p s0n
 + xmf yp yn xsmp.mfp xsmp.mfn xsf xsmp.mfp xsmp.mfn xsmp.sfp xsmp.sfn
 + xrt xsmp.sfp xsmp.sfn s1p s1n )
 
-tran 5p 12n
-* windows: one whole pattern period at each boost, past the channel's delay
-let w = (time gt 1.3n)*(time lt 6n) + (time gt 7.3n)
+let vref_sum = 0
+tran 5p 35.1n
+* windows: past the channel's delay, and past the boost step
+let w = (time gt 1.5n)*(time lt 18n) + (time gt 19.3n)
 let hide = 9*(1 - w)
 
 let vce_max = 0
@@ -280,5 +290,48 @@ echo vce_max = $&vce_max
 echo vce_min_switch = $&vce_min_switch
 echo vce_min_tail = $&vce_min_tail
 echo vce_min_follower = $&vce_min_follower
+
+* MIXER TAILS
+* nMOS tails, which keep about 0.2 V of saturation: their least drain voltage
+let vds_min_mix_tail = least(vecmin(v(xmixi.tail) + hide), vecmin(v(xmixq.tail) + hide))
+echo vds_min_mix_tail = $&vds_min_mix_tail
+
+* BASEBAND LEVEL
+* a_rms = sqrt((var(a) + var(b)) / 2) at the comparator inputs over one pattern period at
+* each boost. 127 bits hold 63.5 LO periods, so the baseband of PRBS7 turns sign every
+* period and a one-period mean holds half a cycle of its slowest line (39 MHz): the
+* variance is taken about the offset at rest, read before the data arrives.
+* VREF as the comparators take it: just before each clk250 rise in the window at boost 0
+* (the kickback pulls it down while they decide, and it recovers while they reset)
+let vmid = vecmax(v(vdd))/2
+let thd = v(thp) - v(thn)
+let k = 2
+repeat 3
+  meas tran trise when v(clk)=$&vmid rise=$&k
+  let tv = trise - 10p
+  meas tran vr find thd at=$&tv
+  let vref_sum = vref_sum + vr
+  let k = k + 1
+end
+linearize v(ap) v(an) v(bp) v(bn) v(thp) v(thn)
+let ad = v(ap) - v(an)
+let bd = v(bp) - v(bn)
+let rest = (time gt 0.1n)*(time lt 1n)
+let w0 = (time ge 5.2n)*(time lt 17.9n)
+let w7 = (time ge 22.4n)*(time lt 35.1n)
+let a0 = mean(ad*rest)/mean(rest)
+let b0 = mean(bd*rest)/mean(rest)
+let a_rms_mv = 1000*sqrt(mean(((ad - a0)^2 + (bd - b0)^2)*w0)/(2*mean(w0)))
+let a_rms_b7_mv = 1000*sqrt(mean(((ad - a0)^2 + (bd - b0)^2)*w7)/(2*mean(w7)))
+let vref_mv = 1000*vref_sum/3
+let vref_ratio = vref_mv/a_rms_mv
+let cm_ab_v = mean((v(ap) + v(an) + v(bp) + v(bn))*w0)/(4*mean(w0))
+let cm_th_v = mean((v(thp) + v(thn))*w0)/(2*mean(w0))
+echo a_rms_mv = $&a_rms_mv
+echo a_rms_b7_mv = $&a_rms_b7_mv
+echo vref_mv = $&vref_mv
+echo vref_ratio = $&vref_ratio
+echo cm_ab_v = $&cm_ab_v
+echo cm_th_v = $&cm_th_v
 .endc
 .end

@@ -1,49 +1,63 @@
-* bbamp: baseband gain stage, shift to the comparators' 0.6 V common mode, pole 2
+* bbamp: baseband gain stage, shift to the comparators' common mode, poles 2 and 3
 .subckt bbamp inp inn outp outn ib vcc gnd
 
+* INPUT SHIFT
+* 0.1 V under the mixer's output, so the pair keeps 0.6 V VCE when it limits hot
+xrip inp bp gnd rppd w=1u l=15.9u ; 4.2 kOhm at 24 uA
+xrin inn bn gnd rppd w=1u l=15.9u
+xcip inp bp cap_cmim w=36.5u l=36.5u ; 2 pF keeps the path flat through the baseband
+xcin inn bn cap_cmim w=36.5u l=36.5u
+xmip bp gy gnd gnd sg13_hv_nmos w=16u l=4u
+xmin bn gy gnd gnd sg13_hv_nmos w=16u l=4u
+
 * INPUT PAIR
-* Four instances a side (matching), 60 Ohm a side
-xqi1 cn inp ei1 gnd npn13G2 Nx=1
-xqi2 cn inp ei2 gnd npn13G2 Nx=1
-xqi3 cn inp ei3 gnd npn13G2 Nx=1
-xqi4 cn inp ei4 gnd npn13G2 Nx=1
-xqi5 cp inn ei5 gnd npn13G2 Nx=1
-xqi6 cp inn ei6 gnd npn13G2 Nx=1
-xqi7 cp inn ei7 gnd npn13G2 Nx=1
-xqi8 cp inn ei8 gnd npn13G2 Nx=1
-xre1 ei1 tail gnd rppd w=1u l=0.65u
-xre2 ei2 tail gnd rppd w=1u l=0.65u
-xre3 ei3 tail gnd rppd w=1u l=0.65u
-xre4 ei4 tail gnd rppd w=1u l=0.65u
-xre5 ei5 tail gnd rppd w=1u l=0.65u
-xre6 ei6 tail gnd rppd w=1u l=0.65u
-xre7 ei7 tail gnd rppd w=1u l=0.65u
-xre8 ei8 tail gnd rppd w=1u l=0.65u
+* Four instances a side (matching), 30 Ohm a side
+xqi1 cn bp ei1 gnd npn13G2 Nx=1
+xqi2 cn bp ei2 gnd npn13G2 Nx=1
+xqi3 cn bp ei3 gnd npn13G2 Nx=1
+xqi4 cn bp ei4 gnd npn13G2 Nx=1
+xqi5 cp bn ei5 gnd npn13G2 Nx=1
+xqi6 cp bn ei6 gnd npn13G2 Nx=1
+xqi7 cp bn ei7 gnd npn13G2 Nx=1
+xqi8 cp bn ei8 gnd npn13G2 Nx=1
+xre1 ei1 tail gnd rppd w=2u l=0.65u
+xre2 ei2 tail gnd rppd w=2u l=0.65u
+xre3 ei3 tail gnd rppd w=2u l=0.65u
+xre4 ei4 tail gnd rppd w=2u l=0.65u
+xre5 ei5 tail gnd rppd w=2u l=0.65u
+xre6 ei6 tail gnd rppd w=2u l=0.65u
+xre7 ei7 tail gnd rppd w=2u l=0.65u
+xre8 ei8 tail gnd rppd w=2u l=0.65u
 cwtail tail gnd 3f ; wire est
 
 * TAIL
 xqt tail ib et gnd npn13G2 Nx=6 ; 300 uA
 xret et gnd gnd rppd w=1u l=7u m=6
 
-* LOADS
-* 0.4 V drop: the gain is 15 before the shift, the pair keeps 0.6 V VCE
-xrlp vcc cp gnd rppd w=1u l=10u ; about 2.67 kOhm
-xrln vcc cn gnd rppd w=1u l=10u
-xclp vcc cp cap_cmim w=8u l=8u ; 96 fF: third pole near 600 MHz against LO ripple
-xcln vcc cn cap_cmim w=8u l=8u
+* LOADS AND POLE 3
+* 0.22 V drop: the pair keeps 0.6 V VCE cold with the mixer's 0.3 V drop above it,
+* also when it limits (collector at VCC - 0.44 V)
+xrlp vcc cp gnd rppd w=2u l=10.8u ; about 1.47 kOhm
+xrln vcc cn gnd rppd w=2u l=10.8u
+xclp vcc cp cap_cmim w=10u l=10u ; 150 fF: pole 3 near 600 MHz against LO ripple
+xcln vcc cn cap_cmim w=10u l=10u
 cwcp cp gnd 4f ; wire est
 cwcn cn gnd 4f ; wire est
 
-* SHIFT TO 0.6 V AND POLE 2
-* The divider sets the common mode as 0.45 of (VCC - 0.4 V - VBE); vrefgen copies it
-xqfp vcc cp efp gnd npn13G2 Nx=3 ; 150 uA through the divider
-xqfn vcc cn efn gnd npn13G2 Nx=3
-xrtp efp outp gnd rppd w=1u l=18.5u ; about 4.9 kOhm
-xrtn efn outn gnd rppd w=1u l=18.5u
-xrbp outp gnd gnd rppd w=1u l=15.1u ; about 4.0 kOhm
-xrbn outn gnd gnd rppd w=1u l=15.1u
-xcfp outp gnd cap_cmim w=15.5u l=15.5u ; 360 fF with 2.2 kOhm: pole 2 near 200 MHz
-xcfn outn gnd cap_cmim w=15.5u l=15.5u
+* SHIFT AND POLE 2
+* A constant-drop shift keeps the gain that a divider would lose. The sinks draw
+* (VCC - VGS) / 65 kOhm times six, so the drop over 7.9 kOhm grows with VCC and the
+* output sits near 0.3 V at every corner; vrefgen copies this half.
+xqfp vcc cp efp gnd npn13G2 Nx=2 ; about 140 uA
+xqfn vcc cn efn gnd npn13G2 Nx=2
+xrsp efp outp gnd rppd w=2u l=60u ; about 7.9 kOhm, wide against mismatch
+xrsn efn outn gnd rppd w=2u l=60u
+xcop outp gnd cap_cmim w=7u l=7u ; 74 fF with the loads: pole 2 near 200 MHz
+xcon outn gnd cap_cmim w=7u l=7u
+xry vcc gy gnd rppd w=0.5u l=125u ; about 65 kOhm
+xmy gy gy gnd gnd sg13_hv_nmos w=16u l=4u
+xmsp outp gy gnd gnd sg13_hv_nmos w=16u l=4u m=6 ; long and large against mismatch
+xmsn outn gy gnd gnd sg13_hv_nmos w=16u l=4u m=6
 cwefp efp gnd 3f ; wire est
 cwefn efn gnd 3f ; wire est
 cwoutp outp gnd 15f ; wire est, route to the comparators

@@ -20,18 +20,35 @@ cwefp efp gnd 3f ; wire est
 cwefn efn gnd 3f ; wire est
 
 * RF COUPLING AND BIAS
-xccp efp rbp cap_cmim w=36u l=36u ; 1.9 pF with 50 kOhm: 16 MHz corner, 100 ns sag
-xccn efn rbn cap_cmim w=36u l=36u
-xrbp rbp rfbias gnd rppd w=0.5u l=95u ; about 50 kOhm
-xrbn rbn rfbias gnd rppd w=0.5u l=95u
-xrdt vcc rfbias gnd rppd w=1u l=57u ; 0.7 vcc divider, about 50 uA
-xrdb rfbias gnd gnd rppd w=1u l=134u
-xcdb rfbias gnd cap_cmim w=20u l=20u
+* vb sits one VBE and a quarter of the rest of VCC above ground: the tail keeps about
+* 0.3 V at the lowest supply and the RF pair keeps 0.6 V VCE at the LO crossing
+xccp efp rbp cap_cmim w=50u l=50u ; 3.75 pF with 7.5 kOhm: 5.7 MHz corner
+xccn efn rbn cap_cmim w=50u l=50u
+xrbp rbp vb gnd rppd w=0.5u l=14.4u ; about 7.5 kOhm, little base current drop hot
+xrbn rbn vb gnd rppd w=0.5u l=14.4u
+xrvt vcc vb gnd rppd w=0.5u l=24.9u ; about 13 kOhm
+xrvx vb vx gnd rppd w=0.5u l=8.2u ; about 4.3 kOhm
+xqvd vx vx gnd gnd npn13G2 Nx=1
+xcvb vb gnd cap_cmim w=20u l=20u
 cwrbp rbp gnd 4f ; wire est
 cwrbn rbn gnd 4f ; wire est
 
+* LO SHIFT
+* The quad bases sit about 0.2 V under the LO's common mode and see 0.56 of its swing, so
+* the quad keeps 0.6 V VCE under the 0.33 V load drop; the capacitors pass the LO edges.
+* The quad's margin shrinks hot (lower VBE) and the RF pair's cold, so the shift is an
+* rsil resistor (+3100 ppm/K): about 0.19 V at ss_cold and 0.3 V at ss_hot.
+xrlsp lop lbp gnd rsil w=0.5u l=150u ; 2.1 kOhm at 27 C, 100 uA
+xrlsn lon lbn gnd rsil w=0.5u l=150u
+xclsp lop lbp cap_cmim w=14u l=14u ; 0.3 pF, settling in about 1 ns with 2.1 kOhm
+xclsn lon lbn cap_cmim w=14u l=14u
+xcgsp lbp gnd cap_cmim w=10u l=10u ; 0.15 pF: about 0.56 of the LO swing reaches the quad
+xcgsn lbn gnd cap_cmim w=10u l=10u
+xmlsp lbp gt gnd gnd sg13_hv_nmos w=20u l=1u m=2 ; 100 uA
+xmlsn lbn gt gnd gnd sg13_hv_nmos w=20u l=1u m=2
+
 * RF PAIR
-* Four instances a side (matching), 150 Ohm each: 38 Ohm a side, linear to about 0.08 V
+* Four instances a side (matching), 100 Ohm each: 25 Ohm a side
 xqr1 ea rbp er1 gnd npn13G2 Nx=1
 xqr2 ea rbp er2 gnd npn13G2 Nx=1
 xqr3 ea rbp er3 gnd npn13G2 Nx=1
@@ -40,55 +57,57 @@ xqr5 eb rbn er5 gnd npn13G2 Nx=1
 xqr6 eb rbn er6 gnd npn13G2 Nx=1
 xqr7 eb rbn er7 gnd npn13G2 Nx=1
 xqr8 eb rbn er8 gnd npn13G2 Nx=1
-xre1 er1 tail gnd rppd w=2u l=0.9u
-xre2 er2 tail gnd rppd w=2u l=0.9u
-xre3 er3 tail gnd rppd w=2u l=0.9u
-xre4 er4 tail gnd rppd w=2u l=0.9u
-xre5 er5 tail gnd rppd w=2u l=0.9u
-xre6 er6 tail gnd rppd w=2u l=0.9u
-xre7 er7 tail gnd rppd w=2u l=0.9u
-xre8 er8 tail gnd rppd w=2u l=0.9u
+xre1 er1 tail gnd rppd w=2u l=0.5u
+xre2 er2 tail gnd rppd w=2u l=0.5u
+xre3 er3 tail gnd rppd w=2u l=0.5u
+xre4 er4 tail gnd rppd w=2u l=0.5u
+xre5 er5 tail gnd rppd w=2u l=0.5u
+xre6 er6 tail gnd rppd w=2u l=0.5u
+xre7 er7 tail gnd rppd w=2u l=0.5u
+xre8 er8 tail gnd rppd w=2u l=0.5u
 cwea ea gnd 5f ; wire est
 cweb eb gnd 5f ; wire est
 cwtail tail gnd 3f ; wire est
 
 * TAIL
-xqt1 tail ib et1 gnd npn13G2 Nx=10 ; 4 x 10 units, 2.0 mA
-xqt2 tail ib et2 gnd npn13G2 Nx=10
-xqt3 tail ib et3 gnd npn13G2 Nx=10
-xqt4 tail ib et4 gnd npn13G2 Nx=10
-xret1 et1 gnd gnd rppd w=1u l=7u m=10
-xret2 et2 gnd gnd rppd w=1u l=7u m=10
-xret3 et3 gnd gnd rppd w=1u l=7u m=10
-xret4 et4 gnd gnd rppd w=1u l=7u m=10
+* An nMOS tail needs about 0.3 V where an HBT tail over the bias line's degeneration
+* needs 0.54 V; the headroom goes to the RF pair and the quad.
+xqtr ctr ib etr gnd npn13G2 Nx=1 ; 50 uA reference
+xretr etr gnd gnd rppd w=1u l=7u
+xrctr gp ctr gnd rppd w=0.5u l=12u ; 6 kOhm keeps the reference under 1.6 V VCE
+xmpd gp gp vcc vcc sg13_hv_pmos w=10u l=1u m=2
+xmpm gt gp vcc vcc sg13_hv_pmos w=10u l=1u m=2
+xmnd gt gt gnd gnd sg13_hv_nmos w=20u l=1u ; 50 uA
+xmt tail gt gnd gnd sg13_hv_nmos w=20u l=1u m=43 ; 2.0 mA at 0.4 V against the diode's 0.8 V, about 0.2 V of saturation
+cwgt gt gnd 5f ; wire est
 
 * LO QUAD
 * bbp - bbn follows +(rfp - rfn) while lop > lon
-xqa1 bbn lop ea gnd npn13G2 Nx=1
-xqa2 bbn lop ea gnd npn13G2 Nx=1
-xqa3 bbn lop ea gnd npn13G2 Nx=1
-xqa4 bbn lop ea gnd npn13G2 Nx=1
-xqb1 bbp lon ea gnd npn13G2 Nx=1
-xqb2 bbp lon ea gnd npn13G2 Nx=1
-xqb3 bbp lon ea gnd npn13G2 Nx=1
-xqb4 bbp lon ea gnd npn13G2 Nx=1
-xqc1 bbp lop eb gnd npn13G2 Nx=1
-xqc2 bbp lop eb gnd npn13G2 Nx=1
-xqc3 bbp lop eb gnd npn13G2 Nx=1
-xqc4 bbp lop eb gnd npn13G2 Nx=1
-xqd1 bbn lon eb gnd npn13G2 Nx=1
-xqd2 bbn lon eb gnd npn13G2 Nx=1
-xqd3 bbn lon eb gnd npn13G2 Nx=1
-xqd4 bbn lon eb gnd npn13G2 Nx=1
-cwlop lop gnd 5f ; wire est
-cwlon lon gnd 5f ; wire est
+xqa1 bbn lbp ea gnd npn13G2 Nx=1
+xqa2 bbn lbp ea gnd npn13G2 Nx=1
+xqa3 bbn lbp ea gnd npn13G2 Nx=1
+xqa4 bbn lbp ea gnd npn13G2 Nx=1
+xqb1 bbp lbn ea gnd npn13G2 Nx=1
+xqb2 bbp lbn ea gnd npn13G2 Nx=1
+xqb3 bbp lbn ea gnd npn13G2 Nx=1
+xqb4 bbp lbn ea gnd npn13G2 Nx=1
+xqc1 bbp lbp eb gnd npn13G2 Nx=1
+xqc2 bbp lbp eb gnd npn13G2 Nx=1
+xqc3 bbp lbp eb gnd npn13G2 Nx=1
+xqc4 bbp lbp eb gnd npn13G2 Nx=1
+xqd1 bbn lbn eb gnd npn13G2 Nx=1
+xqd2 bbn lbn eb gnd npn13G2 Nx=1
+xqd3 bbn lbn eb gnd npn13G2 Nx=1
+xqd4 bbn lbn eb gnd npn13G2 Nx=1
+cwlbp lbp gnd 5f ; wire est
+cwlbn lbn gnd 5f ; wire est
 
 * LOADS AND POLE 1
-* 1 mA a side keeps the drop at 0.3 V, so the quad holds 0.6 V VCE cold
-xrlp vcc bbp gnd rppd w=2u l=2u ; about 295 Ohm
-xrln vcc bbn gnd rppd w=2u l=2u
-xclp vcc bbp cap_cmim w=42u l=42u ; 2.65 pF: pole 1 near 200 MHz
-xcln vcc bbn cap_cmim w=42u l=42u
+* 1 mA a side, 0.33 V drop; wide loads against mismatch, which bbamp's gain carries to a and b
+xrlp vcc bbp gnd rppd w=6u l=6.9u ; about 335 Ohm
+xrln vcc bbn gnd rppd w=6u l=6.9u
+xclp vcc bbp cap_cmim w=39.5u l=39.5u ; 2.34 pF: pole 1 near 200 MHz
+xcln vcc bbn cap_cmim w=39.5u l=39.5u
 cwbbp bbp gnd 15f ; wire est, route to bbamp
 cwbbn bbn gnd 15f ; wire est, route to bbamp
 .ends mixer

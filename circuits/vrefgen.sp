@@ -1,41 +1,44 @@
-* vrefgen: comparator thresholds around a replica of the bbamp common mode
+* vrefgen: comparator thresholds around a replica of one bbamp output half
+* 0.15 mA against the plan's 0.1 mA: the replica's shift runs at half of bbamp's current,
+* because at a quarter the comparators' kickback lifted the thresholds' common mode 46 mV.
 .subckt vrefgen v0 v1 v2 thp thn ib vcc vdd gnd
 
-* REPLICA OF ONE BBAMP HALF AT A THIRD OF ITS CURRENT
-* load, follower density and divider ratio as in bbamp, so the common mode tracks its 0.45 (VCC - 0.4 V - VBE)
-xrl1 vcc rl1 gnd rppd w=1u l=10u ; 3 x 2.67 kOhm at 50 uA: bbamp's 0.4 V drop
-xrl2 rl1 rl2 gnd rppd w=1u l=10u
-xrl3 rl2 rc gnd rppd w=1u l=10u
+* REPLICA OF ONE BBAMP HALF
+* load drop, follower density and shift as in bbamp, so that the thresholds' common
+* mode is a and b's at every corner; the load at a third of bbamp's current, the
+* follower and shift at half
+xrl1 vcc rl1 gnd rppd w=2u l=10.8u ; 3 x 1.47 kOhm at 50 uA: bbamp's 0.22 V drop
+xrl2 rl1 rl2 gnd rppd w=2u l=10.8u
+xrl3 rl2 rc gnd rppd w=2u l=10.8u
 xqc rc rc ec gnd npn13G2 Nx=1 ; diode cascode keeps the tail under 1.6 V VCE
 xqt ec ib et gnd npn13G2 Nx=1 ; 50 uA
 xret et gnd gnd rppd w=1u l=7u
-xqf vcc rc ef gnd npn13G2 Nx=1 ; 50 uA, bbamp's follower density
-xrt1 ef rt1 gnd rppd w=1u l=18.5u ; 3 x 4.9 kOhm less half the ladder
-xrt2 rt1 rt2 gnd rppd w=1u l=18.5u
-xrt3 rt2 up7 gnd rppd w=1u l=17.3u
-xrb1 dn7 rb1 gnd rppd w=1u l=13.9u ; 3 x 4.0 kOhm less half the ladder
-xrb2 rb1 rb2 gnd rppd w=1u l=15.1u
-xrb3 rb2 gnd gnd rppd w=1u l=15.1u
+xqf vcc rc ef gnd npn13G2 Nx=1 ; about 70 uA, bbamp's follower density
+xrt ef up7 gnd rppd w=1u l=59.2u ; twice bbamp's 7.9 kOhm less half the ladder
+xry vcc gy gnd rppd w=0.5u l=125u ; bbamp's sink reference
+xmy gy gy gnd gnd sg13_hv_nmos w=16u l=4u
+xms dn7 gy gnd gnd sg13_hv_nmos w=16u l=4u m=3 ; half of a bbamp sink
 cwrc rc gnd 3f ; wire est
 
 * LADDER
-* 40 Ohm units at 50 uA: VREF = (code + 1) x 4 mV
-xru7 up7 up6 gnd rppd w=10u l=1.27u
-xru6 up6 up5 gnd rppd w=10u l=1.27u
-xru5 up5 up4 gnd rppd w=10u l=1.27u
-xru4 up4 up3 gnd rppd w=10u l=1.27u
-xru3 up3 up2 gnd rppd w=10u l=1.27u
-xru2 up2 up1 gnd rppd w=10u l=1.27u
-xru1 up1 up0 gnd rppd w=10u l=1.27u
-xru0 up0 mid gnd rppd w=10u l=1.27u
-xrd0 mid dn0 gnd rppd w=10u l=1.27u
-xrd1 dn0 dn1 gnd rppd w=10u l=1.27u
-xrd2 dn1 dn2 gnd rppd w=10u l=1.27u
-xrd3 dn2 dn3 gnd rppd w=10u l=1.27u
-xrd4 dn3 dn4 gnd rppd w=10u l=1.27u
-xrd5 dn4 dn5 gnd rppd w=10u l=1.27u
-xrd6 dn5 dn6 gnd rppd w=10u l=1.27u
-xrd7 dn6 dn7 gnd rppd w=10u l=1.27u
+* 28 Ohm units at 70 uA: VREF = (code + 1) x 3.9 mV. rhigh falls 2300 ppm/K against
+* rppd's rise of 170, so VREF rises cold and falls hot as the baseband's gain does.
+xr_up7_up6 up7 up6 gnd rhigh w=60u l=1.1u
+xr_up6_up5 up6 up5 gnd rhigh w=60u l=1.1u
+xr_up5_up4 up5 up4 gnd rhigh w=60u l=1.1u
+xr_up4_up3 up4 up3 gnd rhigh w=60u l=1.1u
+xr_up3_up2 up3 up2 gnd rhigh w=60u l=1.1u
+xr_up2_up1 up2 up1 gnd rhigh w=60u l=1.1u
+xr_up1_up0 up1 up0 gnd rhigh w=60u l=1.1u
+xr_up0_mid up0 mid gnd rhigh w=60u l=1.1u
+xr_mid_dn0 mid dn0 gnd rhigh w=60u l=1.1u
+xr_dn0_dn1 dn0 dn1 gnd rhigh w=60u l=1.1u
+xr_dn1_dn2 dn1 dn2 gnd rhigh w=60u l=1.1u
+xr_dn2_dn3 dn2 dn3 gnd rhigh w=60u l=1.1u
+xr_dn3_dn4 dn3 dn4 gnd rhigh w=60u l=1.1u
+xr_dn4_dn5 dn4 dn5 gnd rhigh w=60u l=1.1u
+xr_dn5_dn6 dn5 dn6 gnd rhigh w=60u l=1.1u
+xr_dn6_dn7 dn6 dn7 gnd rhigh w=60u l=1.1u
 xcmid mid gnd cap_cmim w=20u l=20u
 
 * CODE INVERTERS
@@ -46,65 +49,40 @@ xpv1 v1b v1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnv2 v2b v2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xpv2 v2b v2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
+* The taps sit near 0.3 V, where nMOS pass gates alone conduct well. thn carries the
+* sign comparators' four inputs besides four of the threshold comparators', so its
+* switches are twice as wide: the kickback's mean current then moves thp and thn alike.
 * THP SELECT
-xnp00a up0 v0b p1_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpp00a up0 v0 p1_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnp00b up1 v0 p1_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpp00b up1 v0b p1_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnp02a up2 v0b p1_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpp02a up2 v0 p1_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnp02b up3 v0 p1_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpp02b up3 v0b p1_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnp04a up4 v0b p1_2 gnd sg13_lv_nmos w=1u l=0.13u
-xpp04a up4 v0 p1_2 vdd sg13_lv_pmos w=2u l=0.13u
-xnp04b up5 v0 p1_2 gnd sg13_lv_nmos w=1u l=0.13u
-xpp04b up5 v0b p1_2 vdd sg13_lv_pmos w=2u l=0.13u
-xnp06a up6 v0b p1_3 gnd sg13_lv_nmos w=1u l=0.13u
-xpp06a up6 v0 p1_3 vdd sg13_lv_pmos w=2u l=0.13u
-xnp06b up7 v0 p1_3 gnd sg13_lv_nmos w=1u l=0.13u
-xpp06b up7 v0b p1_3 vdd sg13_lv_pmos w=2u l=0.13u
-xnp10a p1_0 v1b p2_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpp10a p1_0 v1 p2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnp10b p1_1 v1 p2_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpp10b p1_1 v1b p2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnp12a p1_2 v1b p2_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpp12a p1_2 v1 p2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnp12b p1_3 v1 p2_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpp12b p1_3 v1b p2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnp20a p2_0 v2b thp gnd sg13_lv_nmos w=1u l=0.13u
-xpp20a p2_0 v2 thp vdd sg13_lv_pmos w=2u l=0.13u
-xnp20b p2_1 v2 thp gnd sg13_lv_nmos w=1u l=0.13u
-xpp20b p2_1 v2b thp vdd sg13_lv_pmos w=2u l=0.13u
+xnp00a up0 v0b np1_0 gnd sg13_lv_nmos w=2u l=0.13u
+xnp00b up1 v0 np1_0 gnd sg13_lv_nmos w=2u l=0.13u
+xnp01a up2 v0b np1_1 gnd sg13_lv_nmos w=2u l=0.13u
+xnp01b up3 v0 np1_1 gnd sg13_lv_nmos w=2u l=0.13u
+xnp02a up4 v0b np1_2 gnd sg13_lv_nmos w=2u l=0.13u
+xnp02b up5 v0 np1_2 gnd sg13_lv_nmos w=2u l=0.13u
+xnp03a up6 v0b np1_3 gnd sg13_lv_nmos w=2u l=0.13u
+xnp03b up7 v0 np1_3 gnd sg13_lv_nmos w=2u l=0.13u
+xnp10a np1_0 v1b np2_0 gnd sg13_lv_nmos w=2u l=0.13u
+xnp10b np1_1 v1 np2_0 gnd sg13_lv_nmos w=2u l=0.13u
+xnp11a np1_2 v1b np2_1 gnd sg13_lv_nmos w=2u l=0.13u
+xnp11b np1_3 v1 np2_1 gnd sg13_lv_nmos w=2u l=0.13u
+xnp20a np2_0 v2b thp gnd sg13_lv_nmos w=2u l=0.13u
+xnp20b np2_1 v2 thp gnd sg13_lv_nmos w=2u l=0.13u
 
 * THN SELECT
-xnn00a dn0 v0b n1_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpn00a dn0 v0 n1_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnn00b dn1 v0 n1_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpn00b dn1 v0b n1_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnn02a dn2 v0b n1_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpn02a dn2 v0 n1_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnn02b dn3 v0 n1_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpn02b dn3 v0b n1_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnn04a dn4 v0b n1_2 gnd sg13_lv_nmos w=1u l=0.13u
-xpn04a dn4 v0 n1_2 vdd sg13_lv_pmos w=2u l=0.13u
-xnn04b dn5 v0 n1_2 gnd sg13_lv_nmos w=1u l=0.13u
-xpn04b dn5 v0b n1_2 vdd sg13_lv_pmos w=2u l=0.13u
-xnn06a dn6 v0b n1_3 gnd sg13_lv_nmos w=1u l=0.13u
-xpn06a dn6 v0 n1_3 vdd sg13_lv_pmos w=2u l=0.13u
-xnn06b dn7 v0 n1_3 gnd sg13_lv_nmos w=1u l=0.13u
-xpn06b dn7 v0b n1_3 vdd sg13_lv_pmos w=2u l=0.13u
-xnn10a n1_0 v1b n2_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpn10a n1_0 v1 n2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnn10b n1_1 v1 n2_0 gnd sg13_lv_nmos w=1u l=0.13u
-xpn10b n1_1 v1b n2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xnn12a n1_2 v1b n2_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpn12a n1_2 v1 n2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnn12b n1_3 v1 n2_1 gnd sg13_lv_nmos w=1u l=0.13u
-xpn12b n1_3 v1b n2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xnn20a n2_0 v2b thn gnd sg13_lv_nmos w=1u l=0.13u
-xpn20a n2_0 v2 thn vdd sg13_lv_pmos w=2u l=0.13u
-xnn20b n2_1 v2 thn gnd sg13_lv_nmos w=1u l=0.13u
-xpn20b n2_1 v2b thn vdd sg13_lv_pmos w=2u l=0.13u
+xnn00a dn0 v0b nn1_0 gnd sg13_lv_nmos w=4u l=0.13u
+xnn00b dn1 v0 nn1_0 gnd sg13_lv_nmos w=4u l=0.13u
+xnn01a dn2 v0b nn1_1 gnd sg13_lv_nmos w=4u l=0.13u
+xnn01b dn3 v0 nn1_1 gnd sg13_lv_nmos w=4u l=0.13u
+xnn02a dn4 v0b nn1_2 gnd sg13_lv_nmos w=4u l=0.13u
+xnn02b dn5 v0 nn1_2 gnd sg13_lv_nmos w=4u l=0.13u
+xnn03a dn6 v0b nn1_3 gnd sg13_lv_nmos w=4u l=0.13u
+xnn03b dn7 v0 nn1_3 gnd sg13_lv_nmos w=4u l=0.13u
+xnn10a nn1_0 v1b nn2_0 gnd sg13_lv_nmos w=4u l=0.13u
+xnn10b nn1_1 v1 nn2_0 gnd sg13_lv_nmos w=4u l=0.13u
+xnn11a nn1_2 v1b nn2_1 gnd sg13_lv_nmos w=4u l=0.13u
+xnn11b nn1_3 v1 nn2_1 gnd sg13_lv_nmos w=4u l=0.13u
+xnn20a nn2_0 v2b thn gnd sg13_lv_nmos w=4u l=0.13u
+xnn20b nn2_1 v2 thn gnd sg13_lv_nmos w=4u l=0.13u
 
 * HOLD CAPACITORS
 * absorb the comparators' kickback behind the select switches
