@@ -125,8 +125,8 @@ alterparam code2 = 0
 * mixers settles in about 5 ns from the operating point, and a whole clk250 cycle
 * averages the comparators' kickback)
 * beat: a tone 200 MHz above f_lo, so a and b turn through every sign while the
-* comparators decide four times; I/Q phase over 5 to 10 ns, decisions and the outputs'
-* valid window against the clk250 edges
+* comparators decide four times; I/Q phase at the mixers over 5 to 15 ns, decisions and
+* the outputs' valid window against the clk250 edges
 * ripple: the RF port steps from 0 to +0.3 V differential at 1 ns (the AC-coupled RF
 * pair sees what it would see after a long run); over 4 to 7 ns the comparator inputs
 * are detrended and their 5 GHz component taken
@@ -240,8 +240,9 @@ foreach run gain beat ripple
   if $is_beat eq 0
     * decisions: each comparator's input less its threshold 50 ps after the clk250 rise,
     * where its input pairs take it, against q at the following fall. A decision is not
-    * judged within 4 mV (at trim 16 a comparator sits 2 to 4 mV off its threshold) and
-    * what its input moves in 100 ps (the beat turns a and b fast).
+    * judged within 10 mV (at trim 16 a comparator sits up to about 8 mV off its
+    * threshold, at ss_hot) and what its input moves in 100 ps (the beat turns a and b
+    * fast).
     let vmid = vecmax(v(vdd))/2
     let ad = v(ap) - v(an)
     let bd = v(bp) - v(bn)
@@ -271,12 +272,12 @@ foreach run gain beat ripple
       meas tran yd find sdd at=$&ts
       meas tran ys find ssd at=$&ts
       let bands = vector(6)
-      let bands[0] = 0.004 + 100p*ya
-      let bands[1] = 0.004 + 100p*ya
-      let bands[2] = 0.004 + 100p*yb
-      let bands[3] = 0.004 + 100p*yb
-      let bands[4] = 0.004 + 100p*yd
-      let bands[5] = 0.004 + 100p*ys
+      let bands[0] = 0.01 + 100p*ya
+      let bands[1] = 0.01 + 100p*ya
+      let bands[2] = 0.01 + 100p*yb
+      let bands[3] = 0.01 + 100p*yb
+      let bands[4] = 0.01 + 100p*yd
+      let bands[5] = 0.01 + 100p*ys
       let ods = vector(6)
       let ods[0] = xa - xt
       let ods[1] = -xa - xt

@@ -83,8 +83,10 @@ xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
 xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
 xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
-* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench).
-.options gminfactor=3
+* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench). With
+* gmin stepping at a factor of 3 the operating point failed at ss_hot (sparse) and at
+* ff_cold (KLU), both on a bias reference HBT; at 2 it converges at the four corners.
+.options gminfactor=2 klu
 
 .control
 set num_threads=1

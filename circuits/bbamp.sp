@@ -39,8 +39,8 @@ xret et gnd gnd rppd w=1u l=7u m=6
 * also when it limits (collector at VCC - 0.44 V)
 xrlp vcc cp gnd rppd w=2u l=10.8u ; about 1.47 kOhm
 xrln vcc cn gnd rppd w=2u l=10.8u
-xclp vcc cp cap_cmim w=10u l=10u ; 150 fF: pole 3 near 600 MHz against LO ripple
-xcln vcc cn cap_cmim w=10u l=10u
+xclp vcc cp cap_cmim w=12u l=12u ; 216 fF: pole 3 near 450 MHz against the LO ripple
+xcln vcc cn cap_cmim w=12u l=12u
 cwcp cp gnd 4f ; wire est
 cwcn cn gnd 4f ; wire est
 
