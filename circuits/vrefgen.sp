@@ -21,25 +21,25 @@ xms dn7 gy gnd gnd sg13_hv_nmos w=16u l=4u m=3 ; half of a bbamp sink
 cwrc rc gnd 3f ; wire est
 
 * LADDER
-* 25 Ohm units at 70 uA: VREF = (code + 1) x 3.5 mV at rest, about 10 % more under the
+* 23 Ohm units at 70 uA: VREF = (code + 1) x 3.2 mV at rest, about 10 % more under the
 * comparators' kickback. rhigh falls 2300 ppm/K against rppd's rise of 170, so VREF
 * rises cold and falls hot as the baseband's gain does.
-xr_up7_up6 up7 up6 gnd rhigh w=60u l=0.98u
-xr_up6_up5 up6 up5 gnd rhigh w=60u l=0.98u
-xr_up5_up4 up5 up4 gnd rhigh w=60u l=0.98u
-xr_up4_up3 up4 up3 gnd rhigh w=60u l=0.98u
-xr_up3_up2 up3 up2 gnd rhigh w=60u l=0.98u
-xr_up2_up1 up2 up1 gnd rhigh w=60u l=0.98u
-xr_up1_up0 up1 up0 gnd rhigh w=60u l=0.98u
-xr_up0_mid up0 mid gnd rhigh w=60u l=0.98u
-xr_mid_dn0 mid dn0 gnd rhigh w=60u l=0.98u
-xr_dn0_dn1 dn0 dn1 gnd rhigh w=60u l=0.98u
-xr_dn1_dn2 dn1 dn2 gnd rhigh w=60u l=0.98u
-xr_dn2_dn3 dn2 dn3 gnd rhigh w=60u l=0.98u
-xr_dn3_dn4 dn3 dn4 gnd rhigh w=60u l=0.98u
-xr_dn4_dn5 dn4 dn5 gnd rhigh w=60u l=0.98u
-xr_dn5_dn6 dn5 dn6 gnd rhigh w=60u l=0.98u
-xr_dn6_dn7 dn6 dn7 gnd rhigh w=60u l=0.98u
+xr_up7_up6 up7 up6 gnd rhigh w=60u l=0.89u
+xr_up6_up5 up6 up5 gnd rhigh w=60u l=0.89u
+xr_up5_up4 up5 up4 gnd rhigh w=60u l=0.89u
+xr_up4_up3 up4 up3 gnd rhigh w=60u l=0.89u
+xr_up3_up2 up3 up2 gnd rhigh w=60u l=0.89u
+xr_up2_up1 up2 up1 gnd rhigh w=60u l=0.89u
+xr_up1_up0 up1 up0 gnd rhigh w=60u l=0.89u
+xr_up0_mid up0 mid gnd rhigh w=60u l=0.89u
+xr_mid_dn0 mid dn0 gnd rhigh w=60u l=0.89u
+xr_dn0_dn1 dn0 dn1 gnd rhigh w=60u l=0.89u
+xr_dn1_dn2 dn1 dn2 gnd rhigh w=60u l=0.89u
+xr_dn2_dn3 dn2 dn3 gnd rhigh w=60u l=0.89u
+xr_dn3_dn4 dn3 dn4 gnd rhigh w=60u l=0.89u
+xr_dn4_dn5 dn4 dn5 gnd rhigh w=60u l=0.89u
+xr_dn5_dn6 dn5 dn6 gnd rhigh w=60u l=0.89u
+xr_dn6_dn7 dn6 dn7 gnd rhigh w=60u l=0.89u
 xcmid mid gnd cap_cmim w=20u l=20u
 
 * CODE INVERTERS

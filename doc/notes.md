@@ -129,8 +129,63 @@ from the schematic unless stated.
   switch tree). 2 pF hold capacitors, wider switches, and one sign comparator on thp and
   one on thn hold it at 16.27 mV.
 - Mixer gain was 1.91 with 50 ohm emitter degeneration; 38 ohm gives 2.22.
-- Still open: two comparator errors at 3 mV at ss_cold (slow regeneration), and the mixer
-  RF follower tail at 1.58 V VCE at tt (likely over 1.6 V at ff_cold).
+- The baseband's level had been seen on the model only (about 20 mV of a_rms at tt). Bench
+  vce now measures it on transistors: PRBS7 from the far end through the channel, term and
+  CTLE at boost 0 with its real loads, both mixers with LOs at exactly 5 GHz, bbamps,
+  combiner, vrefgen at code 3 and the six comparators clocking. On the blocks as they were
+  (bench vce's deck, scratch runs) a_rms was 39.5 / 27.1 / 50.1 mV at tt / ss_hot / ss_cold,
+  VREF in use 13.8 / 12.8 / 11.1 mV, so VREF sat at 0.35 / 0.47 / 0.22 of a_rms, outside 0.25
+  to 0.4 at both ends.
+- a_rms taken as the variance over one pattern period came out 15 % low. 127 bits hold
+  63.5 LO periods, so at an exact 5 GHz LO the baseband of PRBS7 turns sign every period, and
+  a mean over one period holds half a cycle of its slowest line (39.4 MHz). The bench takes
+  the variance about the offset at rest, read before the data arrives.
+- With its inputs at 0.5 V the comparator (trim 16) took 2.1 ns from the clk250 rise to
+  decide about 1 mV at ss_cold, and at 0.6 V it did not decide at all; at 0.2 to 0.4 V it took
+  1.2 to 1.4 ns. bbamp's divider put a and b at 0.50 to 0.60 V. They now sit at 0.31 to
+  0.41 V over the corners.
+- A constant-drop shift from a constant current moves with VCC, with VBE and with the
+  rppd corner, so bbamp's output would have spread over about 0.5 V across the corners
+  (estimate). bbamp's sinks draw (VCC - VGS) / 65 kOhm times six: the drop over 7.9 kOhm
+  grows with VCC and the output stays within 0.1 V (0.31 to 0.41 V).
+- At ss_cold with the channel's full swing at boost 7 the mixer's RF pair, an HBT tail and
+  the quad could not all keep their VCE: the RF pair's least VCE falls at the LO crossing with
+  its input at a peak, the quad's on the side whose RF current is cut off, and an HBT tail
+  over the bias line's degeneration needs 0.54 V. Fix: an nMOS tail (saturated from about
+  0.25 V), the RF pair's bias one VBE and a quarter of the rest of VCC above ground, and the
+  quad's bases shifted about 0.2 V below the LO's common mode with 0.56 of its swing, by an
+  rsil resistor (its +3100 ppm/K gives the quad more shift hot, where its VBE is lower, and
+  the RF pair more room cold). Bench vce at ss_cold: RF pair 0.660 V, quad 0.614 V, mixer tail
+  0.307 V of VDS (was 0.43, 0.46 and 0.55 V on an HBT tail).
+- bbamp's input pair saturated where it limited at boost 7 (0.50 V at ss_hot, 0.53 V at tt in
+  scratch runs): its collector falls to VCC - 2 x 0.22 V while its base rises with the mixer's
+  output. Its inputs now sit 0.1 V under the mixer's output (4.2 kOhm with 2 pF across and a
+  sink): 0.680 V at ss_cold.
+- VREF fell from 16.3 to 13.8 / 11.1 mV (tt / ss_cold) while the comparators clocked: thn
+  carries eight comparator inputs (four of them the sign comparators') and thp four, so the
+  kickback's mean current moved thn more through the select switches. thn's switches are now
+  twice as wide as thp's. Under clocking VREF dips by up to 7 mV while the comparators decide
+  and recovers while they reset; as they take it, just before the clk250 rise, it sits about
+  10 % above its value at rest.
+- With rppd ladder units VREF was 13.1 / 12.9 mV at ss_cold / ss_hot against a_rms of 63 /
+  34 mV (0.20 and 0.37): the baseband's gain rises cold (VT in both pairs' degeneration) and
+  falls hot, while the sinks' current falls at the low supply. The units are now rhigh
+  (-2300 ppm/K against rppd's +170 in the sinks' reference), so VREF rises cold and falls hot.
+- With the replica's shift at a quarter of bbamp's current (to fit vrefgen's 0.1 mA), the
+  comparators' kickback lifted the thresholds' common mode 46 mV above a and b's. It runs at
+  half (0.15 mA).
+- The mixers' LO shift (2.1 kOhm with its capacitors) settled in 2 ns from the operating
+  point, and bench mixbb read the gain before it had (1.98 at 4 to 6 ns against 2.70 later).
+  The capacitors are halved (about 1 ns) and the gain is read over 6 to 10 ns.
+- Bench mixbb judged its decisions at inputs 50 ps after the clk250 rise while a 200 MHz
+  beat moved them by up to 4 mV in that time, and at trim 16 a comparator sits up to about
+  8 mV off its threshold at ss_hot: one decision 8 mV from threshold was counted wrong. A
+  decision is now judged outside 10 mV and what its input moves in 100 ps.
+- The LO ripple at the comparators was 0.98 mV at ff_cold, where the gain is highest. bbamp's
+  load pole is now near 450 MHz (was 600).
+- Bench vce's operating point failed at ss_hot with gmin stepping at a factor of 3 (sparse)
+  and at ff_cold with KLU, both on a bias reference HBT; at a factor of 2 it converges at the
+  four corners with KLU, which takes a third less CPU.
 
 ## Channel
 
