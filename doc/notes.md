@@ -183,6 +183,13 @@ from the schematic unless stated.
   decision is now judged outside 10 mV and what its input moves in 100 ps.
 - The LO ripple at the comparators was 0.98 mV at ff_cold, where the gain is highest. bbamp's
   load pole is now near 450 MHz (was 600).
+- The comparators' outputs change 0.4 to 1.5 ns after the clk250 rise and hold through the
+  reset half at every corner (bench mixbb: no change while clk250 is low), so against the
+  fall the hold time is 2.4 to 3.1 ns. The setup time against the fall is not bounded: a
+  decision that lands near its threshold regenerates slowly, and at ss_hot one 0.9 mV from
+  it changed 1.75 ns after the rise (256 ps before the fall). Against the next rise the
+  least setup is 2.26 ns and the least hold, the fastest clock-to-q, 0.41 ns (ff_cold). No
+  row holds the setup time against the fall.
 - Bench vce's operating point failed at ss_hot with gmin stepping at a factor of 3 (sparse)
   and at ff_cold with KLU, both on a bias reference HBT; at a factor of 2 it converges at the
   four corners with KLU, which takes a third less CPU.
