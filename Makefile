@@ -15,8 +15,8 @@ channel:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the typical transistor lane, with its figures and the eye plot
-lane:
+# the typical transistor lane, with its figures and the eye plot; the lane trains the logic on the model first
+lane: model/alfiq_model
 	LANE_PLOT=$(CURDIR)/doc/eye_tt.png signoff sim $(CONFIG) lane --corner tt
 
 # the lane on behavioural stand-ins (never in CI); TRANSISTOR="ctle vco" swaps blocks in

@@ -1,4 +1,4 @@
-"""Arithmetic of the lane: pulse responses, the lock-phase relation, eye, alignment, balance."""
+"""Arithmetic of the lane: pulse responses, the lock-phase relation, launch times, eye and margins, alignment, balance."""
 import numpy as np
 
 from spice import crossings
@@ -67,6 +67,87 @@ def inner_eye(values, bits):
     if not (bits == 1).any() or not (bits == 0).any():
         raise ValueError("the eye needs ones and zeros")
     return values[bits == 1].min() - values[bits == 0].max()
+
+
+def edge_time(edges, index):
+    """Time of CK edge number index (fractional allowed) on measured rising edges, linear between them.
+
+    Beyond the measured edges the first or last ten periods are extended at their mean period.
+    """
+    edges, index = np.asarray(edges, dtype=float), np.asarray(index, dtype=float)
+    if edges.size < 11 or np.any(np.diff(edges) <= 0):
+        raise ValueError("at least 11 increasing CK edges are needed")
+    last = edges.size - 1
+    inside = np.interp(index, np.arange(edges.size), edges)
+    before = edges[0] + index * (edges[10] - edges[0]) / 10
+    after = edges[-1] + (index - last) * (edges[-1] - edges[-11]) / 10
+    return np.where(index < 0, before, np.where(index > last, after, inside))
+
+
+def launch_times(edges, lead, count, earliest):
+    """Launch time of each of count bits: bit n leaves lead before CK edge h0 + n / 2, h0 the first half index
+    whose launch comes at or after earliest. Odd half indices fall midway between two rising edges, so the
+    bits follow the CK's own drift and the fall sampler keeps the CK's duty error."""
+    halves = np.arange(-4 * count, 4 * count) / 2
+    times = edge_time(edges, halves) - lead
+    first = int(np.argmax(times >= earliest))
+    if times[first] < earliest:
+        raise ValueError("no launch after the earliest time")
+    return edge_time(edges, halves[first] + np.arange(count) / 2) - lead
+
+
+def ck_drift(reference, edges, start, stop):
+    """Largest distance of the CK edges in [start, stop) from the nearest reference edge (pass 1's own)."""
+    reference, edges = np.asarray(reference, dtype=float), np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size == 0:
+        raise ValueError("no CK edge in the window")
+    if reference.size < 2 or reference[0] > start or reference[-1] < stop - (reference[-1] - reference[-2]):
+        raise ValueError("the reference edges do not span the window")
+    after = np.clip(np.searchsorted(reference, edges), 1, reference.size - 1)
+    return float(np.max(np.minimum(np.abs(edges - reference[after - 1]), np.abs(edges - reference[after]))))
+
+
+def eye_margins(time, signal, instants, bits, reach, resolution=0.25e-12):
+    """How far every sampling instant can move earlier and later together before the inner eye closes: (early, late).
+
+    The eye closes at the least shift with an inner eye of zero or less, found on a grid of resolution and
+    then by bisection. Both are zero when the eye is closed at the instants themselves.
+    """
+    instants, bits = np.asarray(instants, dtype=float), np.asarray(bits)
+    if instants.size != bits.size or instants.size == 0:
+        raise ValueError("one bit is needed for every instant")
+    if instants.min() - reach < time[0] or instants.max() + reach > time[-1]:
+        raise ValueError("the instants moved by the reach leave the waveform")
+
+    def is_open(shift):
+        return inner_eye(sample(time, signal, instants + shift), bits) > 0
+
+    if not is_open(0.0):
+        return 0.0, 0.0
+    margins = []
+    for sign in (-1, 1):
+        inside = 0.0
+        for shift in np.arange(resolution, reach + resolution / 2, resolution):
+            if not is_open(sign * shift):
+                closed = shift
+                break
+            inside = shift
+        else:
+            raise ValueError(f"the eye stays open over {reach * 1e12:.0f} ps")
+        for _ in range(12):
+            middle = (inside + closed) / 2
+            inside, closed = (middle, closed) if is_open(sign * middle) else (inside, middle)
+        margins.append(inside)
+    return margins[0], margins[1]
+
+
+def baseband_rms(a, b):
+    """sqrt((var(a) + var(b)) / 2) of the two baseband signals on one time grid."""
+    a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+    if a.size < 2 or a.size != b.size or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a and b need the same number of finite samples")
+    return float(np.sqrt((np.var(a) + np.var(b)) / 2))
 
 
 def align(received, sent, period=127):

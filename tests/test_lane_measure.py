@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lanecalc import align, conversion_delay, eye_centre, integral, inner_eye, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap  # noqa: E402
+from lanecalc import (align, baseband_rms, ck_drift, conversion_delay, edge_time, eye_centre, eye_margins, integral,  # noqa: E402
+                      inner_eye, launch_times, lock_offset, pd_balance, phase_of, pulse_from_ac, wrap)
 from spice import SimulationError, crossings, prbs7, read_raw  # noqa: E402
 
 UI = 100e-12
@@ -176,3 +177,102 @@ def test_conversion_delay_sign_and_size():
     # a late LO looks like an early RF
     late_lo = (_product(0, 0, lo_delay=9e-12), _product(np.pi / 2, 0, lo_delay=9e-12))
     assert conversion_delay(late_lo, ideal, 5e9) == pytest.approx(-9e-12, abs=0.05e-12)
+
+
+def _drifting_edges(count=60, period=200e-12, slope=0.02e-12, first=1e-9):
+    """Rising CK edges whose period grows by slope each period."""
+    periods = period + slope * np.arange(count)
+    return first + np.concatenate([[0.0], np.cumsum(periods[:-1])])
+
+
+def test_edge_time_follows_the_edges_and_extends_both_ends():
+    edges = _drifting_edges()
+    assert edge_time(edges, 7) == pytest.approx(edges[7])
+    assert edge_time(edges, 7.5) == pytest.approx((edges[7] + edges[8]) / 2)
+    assert edge_time(edges, -2) == pytest.approx(edges[0] - 2 * (edges[10] - edges[0]) / 10)
+    assert edge_time(edges, 61) == pytest.approx(edges[-1] + 2 * (edges[-1] - edges[-11]) / 10)
+    with pytest.raises(ValueError):
+        edge_time(edges[:5], 1)
+    with pytest.raises(ValueError):
+        edge_time(edges[::-1], 1)
+
+
+def test_launches_follow_a_drifting_ck():
+    edges = _drifting_edges()
+    lead = 113e-12
+    launches = launch_times(edges, lead, 40, 1.1e-9)
+    assert launches[0] >= 1.1e-9 and launches[0] - 100e-12 < 1.1e-9
+    # each bit leaves lead before an edge or before the midpoint of two
+    sampled = launches + lead
+    on_edges = sampled[0::2] if np.min(np.abs(edges - sampled[0])) < 1e-18 else sampled[1::2]
+    first = int(np.argmin(np.abs(edges - on_edges[0])))
+    assert on_edges == pytest.approx(edges[first:first + 20], abs=1e-18)
+    midpoints = sampled[1::2] if on_edges[0] == sampled[0] else sampled[0::2]
+    assert np.all(np.abs(np.subtract.outer(midpoints, (edges[1:] + edges[:-1]) / 2)).min(axis=1) < 1e-18)
+    # the spacing grows with the CK's period, where a straight line would keep it
+    gaps = np.diff(launches)
+    assert gaps[-1] - gaps[0] == pytest.approx(0.01e-12 * 19, abs=0.011e-12)
+    # before the first edge the first ten periods go on
+    early = launch_times(edges, lead, 4, 0.3e-9)
+    assert np.diff(early) == pytest.approx(np.full(3, (edges[10] - edges[0]) / 20), abs=1e-18)
+    with pytest.raises(ValueError):
+        launch_times(edges, lead, 40, 1e-6)
+
+
+def test_ck_drift_counts_the_largest_move_either_way():
+    reference = _drifting_edges()
+    moved = reference.copy()
+    moved[20] += 0.7e-12
+    moved[30] -= 1.3e-12
+    assert ck_drift(reference, moved, reference[2], reference[50]) == pytest.approx(1.3e-12, abs=1e-16)
+    assert ck_drift(reference, moved[::-1].copy()[::-1], reference[2], reference[25]) == pytest.approx(0.7e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        ck_drift(reference[:20], moved, reference[2], reference[50])
+    with pytest.raises(ValueError):
+        ck_drift(reference, moved, 1.0, 2.0)
+
+
+def _nrz(bits, ui, ramp, delay, step=0.05e-12):
+    """NRZ of +-1 with linear edges of width ramp centred on the bit boundaries, delayed by delay."""
+    t = np.arange(0.0, (len(bits) + 2) * ui, step)
+    levels = 2.0 * np.asarray(bits) - 1
+    boundaries = delay + np.arange(1, len(bits)) * ui
+    signal = np.full(t.size, levels[0])
+    for k, at in enumerate(boundaries):
+        signal += (levels[k + 1] - levels[k]) * np.clip((t - at) / ramp + 0.5, 0, 1)
+    return t, signal
+
+
+def test_eye_margins_of_a_known_nrz():
+    bits = prbs7(60)
+    ramp, delay = 20e-12, 30e-12
+    t, signal = _nrz(bits, UI, ramp, delay)
+    # instants 12 ps after each bit's centre: the eye closes where an edge crosses zero, at the bit boundaries
+    n = np.arange(5, 55)
+    instants = delay + (n + 0.5) * UI + 12e-12
+    early, late = eye_margins(t, signal, instants, bits[n], UI)
+    assert early == pytest.approx(UI / 2 + 12e-12, abs=0.1e-12)
+    assert late == pytest.approx(UI / 2 - 12e-12, abs=0.1e-12)
+    # the other way round, and a signal of half the size closes at the same instants
+    early, late = eye_margins(t, 0.5 * signal, instants - 24e-12, bits[n], UI)
+    assert (early, late) == (pytest.approx(UI / 2 - 12e-12, abs=0.1e-12), pytest.approx(UI / 2 + 12e-12, abs=0.1e-12))
+    # an inverted signal is closed at once
+    assert eye_margins(t, -signal, instants, bits[n], UI) == (0.0, 0.0)
+    with pytest.raises(ValueError):
+        eye_margins(t, signal, instants, bits[n][:-1], UI)
+    with pytest.raises(ValueError):
+        eye_margins(t, signal, instants[:3] - 500e-12, bits[n][:3], UI)
+
+
+def test_baseband_rms_of_known_tones():
+    t = np.linspace(0, 1e-6, 100001)[:-1]
+    a = 0.3 + 0.040 * np.sin(2 * np.pi * 5e6 * t)
+    b = -0.1 + 0.030 * np.cos(2 * np.pi * 5e6 * t)
+    # var of a sine of amplitude A is A^2 / 2
+    assert baseband_rms(a, b) == pytest.approx(np.sqrt((0.040 ** 2 / 2 + 0.030 ** 2 / 2) / 2), rel=1e-4)
+    assert baseband_rms(b, a) == pytest.approx(baseband_rms(a, b))
+    assert baseband_rms(2 * a, 2 * b) == pytest.approx(2 * baseband_rms(a, b))
+    with pytest.raises(ValueError):
+        baseband_rms(a, b[:-1])
+    with pytest.raises(ValueError):
+        baseband_rms(a, np.full_like(b, np.nan))
