@@ -5,16 +5,18 @@ import os
 import re
 import sys
 import time as clock
+from fnmatch import fnmatch
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from blocks import DAC_BITS, EDGE, IREF, SWING, Blocks, measure as measure_blocks, write_params  # noqa: E402
-from lanecalc import align, eye_centre, inner_eye, integral, lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap  # noqa: E402
+from lanecalc import (align, baseband_rms, ck_drift, eye_centre, eye_margins, inner_eye, integral, launch_times,  # noqa: E402
+                      lock_offset, pd_balance, phase_of, pulse_from_ac, sample, wrap)
 from model import model_run  # noqa: E402
 from spice import ROOT, SimulationError, crossings, fail, prbs7  # noqa: E402
-from start import compose  # noqa: E402
+from start import compose, group_top, instances as start_instances, ties, within  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from channel import gen_channel  # noqa: E402,F401  (the channel must exist)
@@ -22,11 +24,16 @@ from channel import gen_channel  # noqa: E402,F401  (the channel must exist)
 COMPARATORS = ("ah", "al", "bh", "bl", "d", "s")
 STEP = "10p"                   # output grid; the truncation-error control sets the step under it
 MAX_STEP = "5p"                # whole receiver: at 10 ps steps pass 2 stopped on a NaN (notes, Lane)
-PASS1_STOP = 7e-9
-RESET_RELEASE = 3.5e-9         # demux15's rstn
-SETTLING_WORDS = 2             # the first word spans the reset; at ss_hot the second still held one error
-PASS2_STOP = 30.5e-9           # the first word clock comes 5 to 6 ns after release; then two more and four compared
+EARLIEST_LAUNCH = 0.3e-9       # the far end's first bit; it reaches the sampler about 1.1 ns later
+RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
+SETTLING_WORDS = 2             # the first word spans the reset; at ss_hot the second held one error when released late
 WORDS = 4                      # 160 bits
+# the first word clock comes 4.4 ns (tt) to about 4.7 ns after release, then one every 4 ns: six words and margin
+PASS2_STOP = 25.3e-9
+PASS1_STOP = PASS2_STOP        # pass 1 spans pass 2, so every bit is launched from pass 1's own CK edges
+SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
+# pass 1 measures CK alone: the blocks that neither carry nor load the clock path stay out of its deck
+PASS1_LEFT_OUT = ("xc2c*", "xdemux15", "xcmp_*", "xvref")
 SHIFTED = ["b0", "b1", "b2", "sq", "s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3"]
 
 
@@ -68,7 +75,6 @@ class Lane(Blocks):
             values += self.code(codes[f"trim_{name}"], 5)
         lines = [
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
-            self.start_up_guess("xdut.xbias."),
             f"vrst rst0 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {self.vdd})", "rrst rst0 rstn 1k",
             self.bits(names, values),
             data_source,
@@ -90,14 +96,13 @@ class Lane(Blocks):
                 self.latch_state()]
         return "\n".join(lines)
 
-    def far_end(self, start, ui, bits):
-        """PRBS from the far end: bit n launched at start + n ui, 30 ps edges, 1.6 Vppd open circuit behind 50 ohm."""
+    def far_end(self, launches, bits):
+        """PRBS from the far end: bit n launched at launches[n], 30 ps edges, 1.6 Vppd open circuit behind 50 ohm."""
         ramp = EDGE / 0.8
         points, level = [(0.0, -1)], -1
-        for n, bit in enumerate(bits):
+        for at, bit in zip(launches, bits):
             new = 1 if bit else -1
             if new != level:
-                at = start + n * ui
                 points += [(at, level), (at + ramp, new)]
                 level = new
         sources = []
@@ -106,7 +111,6 @@ class Lane(Blocks):
             rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
             sources.append(f"{name} 0 pwl(" + "\n+ ".join(rows) + ")")
         return "\n".join(sources)
-
 
 
 def periodic(time, signal, period, start, stop):
@@ -152,6 +156,7 @@ def measure(lane, plot):
     path = Path(lane.folder) / "params.txt"
     write_params(params, path, f"link model parameters at {lane.corner}, written by benches/blocks.py")
     aperture = dict(zip(("rise", "fall"), params["aperture"]))
+    print(f"blocks_cpu_s = {sum(lane.cpu.values()):.0f}")
 
     # CODES AND LOCK PHASE: the logic trained on the model
     trained, text = model_run(path, "train")
@@ -166,60 +171,63 @@ def measure(lane, plot):
 
     # START: every node tied to the composed operating points of the receiver's groups
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
-    held = compose(lane, lane.receiver(codes, idle))
+    state = compose(lane, lane.receiver(codes, idle))
     start_cpu = sum(cpu for name, cpu in lane.cpu.items() if name.startswith("start_"))
     print(f"start_cpu_s = {start_cpu:.0f}")
 
-    # PASS 1: CK from the fixed start, no data
-    body = lane.receiver(codes, idle, held) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
+    # PASS 1: CK from the fixed start, no data, over pass 2's whole span, on the blocks that carry or load the clock
+    kept = [name for name in receiver_instances() if not any(fnmatch(name, pattern) for pattern in PASS1_LEFT_OUT)]
+    top = lane.folder / "rx_top_pass1.sp"
+    top.write_text(group_top(kept, {}))
+    body = lane.receiver(codes, idle, ties(within(state, kept))) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=15)
+    first = lane.sim("pass1", body, vectors, minutes=30, top=top)
     t = first["time"]
-    ck = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
-    ck = ck[ck > 3e-9]
-    if len(ck) < 5:
+    edges = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
+    edges = edges[edges > 0.1e-9]
+    running = edges[edges > 3e-9]
+    if len(running) < 20:
         raise SimulationError("pass 1: CK does not run")
-    period, phase = np.polyfit(np.arange(len(ck)), ck, 1)
+    period, phase = np.polyfit(np.arange(len(running)), running, 1)
     ui = period / 2
     print(f"f_ck_ghz = {1 / period / 1e9:.5f}")
-    # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
+    # the far end from pass 1's CK, each bit launched lock_phase before the CK edge (or midpoint) that samples it
     body = lane.front_end(boost, ("ac 0.5", "ac -0.5")) + "\n.ac dec 40 1e7 40e9"
     response = lane.sim("ctle_trained", body, ["v(yp)", "v(yn)"])
     pulse_time, pulse = pulse_from_ac(response["frequency"].real, response["v(yp)"] - response["v(yn)"], ui, EDGE)
     centre, _ = eye_centre(pulse_time, pulse, ui)
-    tau = phase - lock_phase
-    start = tau + np.ceil((0.3e-9 - tau) / ui) * ui
+    count = int((PASS2_STOP - EARLIEST_LAUNCH) / ui) + 2
+    sent = prbs7(count)
+    launches = launch_times(edges, lock_phase, count, EARLIEST_LAUNCH)
     # the same relation from the transistor LO of pass 1 and the pulse (R6): u at 45 degrees
     lo_i_wave = periodic(t, first["v(xdut.loip)"] - first["v(xdut.loin)"], period, 3e-9, PASS1_STOP)
     lo_q_wave = periodic(t, first["v(xdut.loqp)"] - first["v(xdut.loqn)"], period, 3e-9, PASS1_STOP)
     taus, *_ = lock_offset(pulse_time, pulse, lo_i_wave, lo_q_wave, ui, params["mixer_delay"])
     if taus:
-        print(f"lock_phase_vs_relation_ps = {wrap(tau - taus[0], ui) * 1e12:.2f}")
-    sampling_error = wrap(phase + aperture["rise"] - start - centre, ui)
-    print(f"sampling_offset_ps = {sampling_error * 1e12:.2f}")
+        print(f"lock_phase_vs_relation_ps = {wrap(phase - lock_phase - taus[0], ui) * 1e12:.2f}")
+    # the first bit's own CK edge: the phase the model's eye run applies
+    first_edge = edges[np.argmax(edges >= launches[0])]
+    applied = (first_edge - launches[0]) % (2 * ui)
+    print(f"sampling_offset_ps = {wrap(applied + aperture['rise'] - centre, ui) * 1e12:.2f}")
 
-    # PASS 2: PRBS7 at that rate and lock phase
-    count = int((PASS2_STOP - start) / ui) + 2
-    sent = prbs7(count)
-    body = lane.receiver(codes, lane.far_end(start, ui, sent), held) + f"\n.tran {STEP} {PASS2_STOP} 0 {MAX_STEP}\n.options method=gear"
+    # PASS 2: PRBS7 from those launches on the whole receiver, from the same start
+    body = lane.receiver(codes, lane.far_end(launches, sent), ties(state)) + f"\n.tran {STEP} {PASS2_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]
-    second = lane.sim("pass2", body, vectors, minutes=40)
+    second = lane.sim("pass2", body, vectors, minutes=60)
     t = second["time"]
 
-    # CK DRIFT (R7)
+    # CK DRIFT (R7): pass 2's CK against pass 1's own edges
     ck2 = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"])
-    ck2 = ck2[ck2 > 3e-9]
-    index = np.round((ck2 - phase) / period)
-    drift = np.max(np.abs(ck2 - (phase + index * period)))
-    print(f"ck_drift_ps = {drift * 1e12:.3f}")
+    print(f"ck_drift_ps = {ck_drift(edges, ck2, 1e-9, PASS1_STOP) * 1e12:.3f}")
 
     # BITS AT DEMUX15
     clk = crossings(t, second["v(clk250)"], level=lane.vdd / 2)
     clk = clk[(clk > RESET_RELEASE) & (clk < PASS2_STOP - 0.2e-9)][SETTLING_WORDS:]
     if len(clk) < WORDS:
         raise ValueError(f"only {len(clk)} word clocks after the first {SETTLING_WORDS}")
+    clk = clk[:WORDS]
     positions = serial_order()
     words = []
     for edge in clk:
@@ -237,27 +245,18 @@ def measure(lane, plot):
     print(f"bit_errors = {errors_best}")
     print(f"bits_checked = {received.size}")
 
-    # EYE AT THE SAMPLER INPUT
-    instants = np.concatenate([ck2 + aperture["rise"],
-                               crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"], rising=False) + aperture["fall"]])
-    instants = np.sort(instants[(instants > 6e-9) & (instants < PASS2_STOP - 0.1e-9)])
-    bit_index = np.round((instants - start - centre) / ui).astype(int)
-    valid = (bit_index >= 0) & (bit_index < len(sent))
-    values = sample(t, second["v(xdut.yp)"] - second["v(xdut.yn)"], instants[valid])
-    eye = inner_eye(values, sent[bit_index[valid]])
+    # EYE AND MARGINS AT THE SAMPLER INPUT, from the settled part
+    settled = launches[0] + centre + SETTLE
+    ck2_fall = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"], rising=False)
+    instants = np.sort(np.concatenate([ck2 + aperture["rise"], ck2_fall + aperture["fall"]]))
+    instants = instants[(instants > settled) & (instants < PASS2_STOP - ui - 0.1e-9)]
+    bit_index = np.round(np.interp(instants - centre, launches, np.arange(len(launches)))).astype(int)
+    y = second["v(xdut.yp)"] - second["v(xdut.yn)"]
+    eye = inner_eye(sample(t, y, instants), sent[bit_index])
     print(f"eye_mv = {eye * 1e3:.2f}")
-
-    # THE MODEL'S EYE ON THE SAME BITS AND CK (R7): open loop, no noise or jitter
-    sent_file = Path(lane.folder) / "sent.txt"
-    sent_file.write_text("".join(str(bit) for bit in sent) + "\n")
-    applied = (phase - start) % (2 * ui)
-    figures, text = model_run(path, "eye", "--ck-period", f"{period:.9e}", "--lock-phase", f"{applied:.9e}",
-                              "--boost", str(boost), "--bits", str(sent_file), "--jitter-fs", "0", "--noise-mv", "0")
-    print("\n".join(f"lane: model eye run: {line.replace(' = ', ': ')}" for line in text.splitlines()))
-    if "model_eye_mv" not in figures:
-        raise ValueError("the model printed no eye")
-    print(f"model_eye_mv = {figures['model_eye_mv']:.2f}")
-    print(f"model_eye_err_pct = {abs(figures['model_eye_mv'] - eye * 1e3) / (eye * 1e3) * 100:.2f}")
+    early, late = eye_margins(t, y, instants, sent[bit_index], ui)
+    print(f"margin_early_ps = {early * 1e12:.2f}")
+    print(f"margin_late_ps = {late * 1e12:.2f}")
 
     # ENERGY
     window = (t >= clk[0]) & (t <= PASS2_STOP)
@@ -267,36 +266,70 @@ def measure(lane, plot):
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"energy_pj = {power * ui * 1e12:.3f}")
 
-    # PD BALANCE AT THE APPLIED PHASE (R6)
-    grid = np.arange(8e-9, PASS2_STOP, 25e-12)
+    # PD BALANCE AT THE APPLIED PHASE (R6) AND THE BASEBAND (R32), from the settled part
+    grid = np.arange(settled, PASS2_STOP, 25e-12)
     a = np.interp(grid, t, second["v(xdut.ap)"] - second["v(xdut.an)"])
     b = np.interp(grid, t, second["v(xdut.bp)"] - second["v(xdut.bn)"])
     vref = abs(np.mean(np.interp(grid, t, second["v(xdut.thp)"] - second["v(xdut.thn)"])))
-    balance, kept = pd_balance(a, b, vref)
+    balance, kept_samples = pd_balance(a, b, vref)
     angle = phase_of(a - a.mean(), b - b.mean())
     print(f"pd_balance = {balance:.3f}")
-    print(f"pd_samples = {kept}")
+    print(f"pd_samples = {kept_samples}")
     print(f"pd_phase_err_ps = {wrap(angle - np.pi / 4, np.pi) / (np.pi / ui) * 1e12:.2f}")
     print(f"vref_mv = {vref * 1e3:.2f}")
-    print(f"a_rms_mv = {np.std(a) * 1e3:.2f}")
+    a_rms = baseband_rms(a, b)
+    print(f"a_rms_mv = {a_rms * 1e3:.2f}")
 
     # COST
     bits_simulated = PASS2_STOP / ui
+    print(f"pass1_cpu_s = {lane.cpu['pass1']:.0f}")
+    print(f"pass2_cpu_s = {lane.cpu['pass2']:.0f}")
     print(f"cpu_s_per_bit = {lane.cpu['pass2'] / bits_simulated:.3f}")
     print(f"cpu_s_total = {sum(v for v in lane.cpu.values() if np.isfinite(v)):.0f}")
 
     if plot:
-        plot_eye(plot, t, second["v(xdut.yp)"] - second["v(xdut.yn)"], ck2, aperture["rise"], ui, lane.corner)
+        plot_eye(plot, t, y, ck2, aperture["rise"], ui, lane.corner, settled)
+
+    # THE MODEL ON THE SAME BITS AND CK (R7, R32): open loop, no noise or jitter
+    sent_file = Path(lane.folder) / "sent.txt"
+    sent_file.write_text("".join(str(bit) for bit in sent) + "\n")
+    common = ["--ck-period", f"{period:.9e}", "--lock-phase", f"{applied:.9e}", "--boost", str(boost),
+              "--bits", str(sent_file), "--jitter-fs", "0", "--noise-mv", "0"]
+    figures, text = model_run(path, "eye", *common)
+    print("\n".join(f"lane: model eye run: {line.replace(' = ', ': ')}" for line in text.splitlines()))
+    if "model_eye_mv" not in figures:
+        raise ValueError("the model printed no eye")
+    print(f"model_eye_mv = {figures['model_eye_mv']:.2f}")
+    print(f"model_eye_err_pct = {abs(figures['model_eye_mv'] - eye * 1e3) / (eye * 1e3) * 100:.2f}")
+    # the LO where the transistor's is: the interpolator's code places CK against LO I. Without this run the row
+    # on a_rms_err_pct has no figure and fails; the lane's other figures stand.
+    try:
+        figures, text = model_run(path, "eye", *common, "--pi-code", str(codes["pi"]))
+    except SimulationError as error:
+        print(f"lane: no model_a_rms_mv, hence no a_rms_err_pct: {error}")
+        return
+    print("\n".join(f"lane: model baseband run: {line.replace(' = ', ': ')}" for line in text.splitlines()))
+    if "model_a_rms_mv" not in figures:
+        print("lane: the model's eye run printed no model_a_rms_mv, hence no a_rms_err_pct")
+        return
+    print(f"model_a_rms_mv = {figures['model_a_rms_mv']:.2f}")
+    print(f"a_rms_err_pct = {abs(figures['model_a_rms_mv'] - a_rms * 1e3) / (a_rms * 1e3) * 100:.2f}")
 
 
-def plot_eye(path, t, signal, ck, aperture, ui, corner):
+def receiver_instances():
+    """Instance names of rx_top, in order."""
+    return [line.split()[0] for line in start_instances((ROOT / "circuits" / "rx_top.sp").read_text())[1]
+            if line.split() and line.split()[0].lower().startswith("x")]
+
+
+def plot_eye(path, t, signal, ck, aperture, ui, corner, settled):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     reference = ck[0] + aperture
     for start in np.arange(reference - ui, t[-1] - 2 * ui, ui):
-        if start < 6e-9:
+        if start < settled:
             continue
         window = (t >= start) & (t <= start + 2 * ui)
         axes.plot((t[window] - start) * 1e12, signal[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)

@@ -6,13 +6,22 @@ converges on its own. The lane therefore computes each group's operating point i
 receiver's own hierarchy (rx_top with the other instances left out, the nets that they
 drive held at the values found before), and starts the whole receiver with every one of
 its nodes tied to those values through 1 ohm. With the nodes tied, the operating point
-converges in about 110 iterations; the ties open over 1 ps from 1 ps on and the transient
-settles what the composition left out. No circuit is changed.
+converges; the ties open at 1 ps and the transient settles what the composition left out.
+No circuit is changed.
 
-The ties are bench elements, not .ic: ngspice holds an .ic node by zeroing its matrix row
-against every node of the circuit at every iteration, about 70 million element searches
-an iteration for the 2,900 nodes of the receiver, so a held operating point ran for 6 to
-over 30 minutes. Open, a tie is 1 Tohm to its source, under the 1 Gohm of rshunt.
+The clock path (bias, shifters, DAC, VCO, clock buffer, interpolators) is solved once, in
+the first group; the later groups hold its outputs and bias lines at those values, which
+are the values the composition keeps for them.
+
+The ties are bench elements, not .ic or .nodeset: ngspice holds such a node by zeroing its
+matrix row against every node of the circuit at every iteration (for a nodeset, at every
+iteration until the held circuit converges), about 70 million element searches an
+iteration for the 2,900 nodes of the receiver, so a held operating point ran for 6 to over
+30 minutes. A tie is a switch to ground and a current source in parallel (the Norton form
+of 1 ohm to the node's value), so it adds no node and no equation; open, the switch is
+1 Tohm, under the 1 Gohm of rshunt, and the source is zero. The switches are given closed for
+the operating point: ngspice otherwise opens them in its first iteration, where their control
+still reads 0 V, and the sources alone drive amperes into the nodes (a singular matrix).
 """
 import fnmatch
 import re
@@ -20,15 +29,17 @@ import re
 from spice import ROOT, SimulationError
 
 CLOCK = ["xbias", "xlsh_*", "xidac", "xvco", "xclkbuf", "xpii", "xpiq", "xpick"]
+CLOCK_GROUP = "front"
 
-# name, instances kept, nets held: {earlier group: [nets]}
+# name, instances kept, nets held: {earlier group: [nets]}; a group without the clock path also holds
+# every net it shares with the clock path at the value of CLOCK_GROUP
 GROUPS = [
-    ("front", CLOCK + ["xterm", "xctle"], {}),
-    ("sampler", CLOCK + ["xsampler"], {"front": ["yp", "yn"]}),
-    ("dividers", CLOCK + ["xdiv1", "xdiv2", "xdemux14"], {"sampler": ["s0p", "s0n", "s1p", "s1n"]}),
-    ("deserialiser", ["xbias", "xc2c*", "xdemux15"],
+    (CLOCK_GROUP, CLOCK + ["xterm", "xctle"], {}),
+    ("sampler", ["xsampler"], {"front": ["yp", "yn"]}),
+    ("dividers", ["xdiv1", "xdiv2", "xdemux14"], {"sampler": ["s0p", "s0n", "s1p", "s1n"]}),
+    ("deserialiser", ["xc2c*", "xdemux15"],
      {"dividers": [f"m{k}{side}" for k in range(8) for side in "pn"] + ["c4p", "c4n"]}),
-    ("recovery", CLOCK + ["xmix*", "xbb*", "xcomb", "xvref", "xcmp_*"],
+    ("recovery", ["xmix*", "xbb*", "xcomb", "xvref", "xcmp_*"],
      {"front": ["yp", "yn"], "deserialiser": ["clk250"]}),
 ]
 
@@ -37,9 +48,11 @@ OUTPUTS = [f"q{k}" for k in range(40)] + ["clk250", "cah", "cal", "cbh", "cbl", 
 
 # the whole receiver's operating point with every node tied
 WHOLE_OPTIONS = ".options gminfactor=3 rshunt=1e9 klu"
-TIE_OHM = 1                    # closed: the node follows its source within the composition's errors
+TIE_OHM = 1                    # closed: the node follows its value within the composition's errors
 TIE_OPEN_OHM = 1e12            # open: under the 1 Gohm of rshunt on every node
-TIE_RELEASE = ("1p", "2p")     # the ties open on a 1 ps ramp of their control
+# Switches and sources change together: the control falls in 1e-18 s, under ngspice's least breakpoint spacing,
+# so no time point falls inside it (a point inside met a switch still closed on a source already falling).
+TIE_RELEASE = ("1p", "1.000001p")
 
 
 def instances(text):
@@ -50,18 +63,40 @@ def instances(text):
     return lines[:start + 1], lines[start + 1:end], lines[end:]
 
 
-def group_top(keep, held):
-    """rx_top with only the instances matching keep, held nets on sources and floating outputs on 1 MOhm."""
-    head, body, tail = instances((ROOT / "circuits" / "rx_top.sp").read_text())
-    kept = []
+def rx_top_text():
+    return (ROOT / "circuits" / "rx_top.sp").read_text()
+
+
+def kept(name, keep):
+    return any(fnmatch.fnmatch(name, pattern) for pattern in keep)
+
+
+def shared_nets(keep, others, text=None):
+    """Nets of rx_top on an instance matching keep and on one matching others, its ports left out."""
+    head, body, _ = instances(text or rx_top_text())
+    ports = set(head[-1].split()[2:])
+    nets = {True: set(), False: set()}
     for line in body:
         words = line.split()
-        if words and words[0].lower().startswith("x") and not any(fnmatch.fnmatch(words[0], p) for p in keep):
+        if words and words[0].lower().startswith("x"):
+            for side, patterns in ((True, keep), (False, others)):
+                if kept(words[0], patterns):
+                    nets[side].update(words[1:-1])
+    return sorted((nets[True] & nets[False]) - ports)
+
+
+def group_top(keep, held, text=None):
+    """rx_top with only the instances matching keep, held nets on sources and floating outputs on 1 MOhm."""
+    head, body, tail = instances(text or rx_top_text())
+    lines = []
+    for line in body:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and not kept(words[0], keep):
             continue
-        kept.append(line)
+        lines.append(line)
     added = [f"vhold_{net} {net} gnd {value:.9f}" for net, value in held.items()]
     added += [f"rfloat_{net} {net} gnd 1meg" for net in OUTPUTS]
-    return "\n".join(head + kept + added + tail) + "\n"
+    return "\n".join(head + lines + added + tail) + "\n"
 
 
 def node_voltages(data):
@@ -82,16 +117,24 @@ def value(result, net):
     return None
 
 
-def compose(lane, body):
-    """The held values for every receiver node, from one operating point per group.
+def held_nets(name, keep, sources):
+    """{earlier group: [nets]} that a group holds: its own list, and the clock path's nets when it leaves it out."""
+    held = {group: list(nets) for group, nets in sources.items()}
+    if name != CLOCK_GROUP and not any(pattern in keep for pattern in CLOCK):
+        held.setdefault(CLOCK_GROUP, [])
+        held[CLOCK_GROUP] += [net for net in shared_nets(keep, CLOCK) if net not in held[CLOCK_GROUP]]
+    return held
 
-    body: the receiver's bench (supplies, bits, far end at rest, forced latch and VCO
-    states). Returns the bench lines that tie the whole receiver to the composed state.
+
+def compose(lane, body):
+    """Every receiver node's composed value, from one operating point per group: {node: volts}.
+
+    body: the receiver's bench (supplies, bits, far end at rest, forced latch and VCO states).
     """
     results = {}
     for name, keep, sources in GROUPS:
         held = {}
-        for group, nets in sources.items():
+        for group, nets in held_nets(name, keep, sources).items():
             for net in nets:
                 held[net] = value(results[group], net)
                 if held[net] is None:
@@ -103,22 +146,44 @@ def compose(lane, body):
         results[name] = node_voltages(data)
         if not results[name]:
             raise SimulationError(f"group {name}: no node voltages in its result")
-    held = {}
+    state = {}
     for name, _, _ in GROUPS:
         for node, volts in results[name].items():
             if node.startswith("xdut."):
-                held.setdefault(node, volts)
-    return ties(held) + "\n" + WHOLE_OPTIONS
+                state.setdefault(node, volts)
+    return state
+
+
+def within(state, keep, text=None):
+    """The nodes of state that exist in rx_top with only the instances matching keep."""
+    _, body, _ = instances(text or rx_top_text())
+    names, nets = set(), set()
+    for line in body:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and kept(words[0], keep):
+            names.add(words[0].lower())
+            nets.update(word.lower() for word in words[1:-1])
+    found = {}
+    for node, volts in state.items():
+        parts = node.split(".")
+        if parts[0] == "xdut" and (parts[1] in names if len(parts) > 2 else parts[1] in nets):
+            found[node] = volts
+    return found
 
 
 def ties(held):
-    """Bench lines that tie every node to its value through TIE_OHM until TIE_RELEASE."""
+    """Bench lines that tie every node to its value through TIE_OHM until TIE_RELEASE, and the options of its
+    operating point."""
+    current = 1 / TIE_OHM
     lines = ["* START TIES",
-             "* Each receiver node is tied to its composed value for the operating point, and",
-             f"* released from {TIE_RELEASE[0]} to {TIE_RELEASE[1]}. Not .ic: ngspice searches every node's",
-             "* matrix column for each held node at each iteration, minutes for the whole receiver.",
+             "* Each receiver node is tied to its composed value for the operating point: a switch of",
+             f"* {TIE_OHM} ohm to ground and a source of the value over {TIE_OHM} ohm into the node, both off from "
+             f"{TIE_RELEASE[1]}.",
+             "* Not .ic or .nodeset: ngspice searches every node's matrix column for each held node at each iteration.",
              f".model tie sw vt=0.5 vh=0 ron={TIE_OHM} roff={TIE_OPEN_OHM:g}",
              f"vtie_ctl tie_ctl 0 pwl(0 1 {TIE_RELEASE[0]} 1 {TIE_RELEASE[1]} 0)"]
     for k, (node, volts) in enumerate(held.items()):
-        lines += [f"vtie{k} tie{k} 0 {volts:.9g}", f"stie{k} {node} tie{k} tie_ctl 0 tie"]
-    return "\n".join(lines)
+        amps = f"{volts * current:.9g}"
+        lines += [f"stie{k} {node} 0 tie_ctl 0 tie on",
+                  f"itie{k} 0 {node} pwl(0 {amps} {TIE_RELEASE[0]} {amps} {TIE_RELEASE[1]} 0)"]
+    return "\n".join(lines + [WHOLE_OPTIONS])
