@@ -23,16 +23,19 @@ from channel import gen_channel  # noqa: E402,F401  (the channel must exist)
 
 COMPARATORS = ("ah", "al", "bh", "bl", "d", "s")
 STEP = "10p"                   # output grid; the truncation-error control sets the step under it
-MAX_STEP = "5p"                # whole receiver: at 10 ps steps pass 2 stopped on a NaN (notes, Lane)
+# both passes: at 10 ps CK moved by 9 to 13 ps and the sampler input by 12 mV rms against 5 ps (notes, Lane)
+MAX_STEP = "5p"
 EARLIEST_LAUNCH = 0.3e-9       # the far end's first bit; it reaches the sampler about 1.1 ns later
 RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
-SETTLING_WORDS = 2             # the first word spans the reset; at ss_hot the second held one error when released late
+# From the composed start div2 and the CK/4 converter toggle from about 1.3 and 2.6 ns (tt), and the first word
+# clock comes about 7.1 ns, then one every 4 ns. Its word spans the start; the next is whole (tt).
+SETTLING_WORDS = 1
 WORDS = 4                      # 160 bits
-# the first word clock comes 4.4 ns (tt) to about 4.7 ns after release, then one every 4 ns: six words and margin
-PASS2_STOP = 25.3e-9
+PASS2_STOP = 24e-9             # five word clocks and 0.9 ns (tt) for the slower corners
 PASS1_STOP = PASS2_STOP        # pass 1 spans pass 2, so every bit is launched from pass 1's own CK edges
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
-# pass 1 measures CK alone: the blocks that neither carry nor load the clock path stay out of its deck
+# Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the
+# converters, or demux15, or the comparators, CK moved under 0.03 ps over 10 ns (tt).
 PASS1_LEFT_OUT = ("xc2c*", "xdemux15", "xcmp_*", "xvref")
 SHIFTED = ["b0", "b1", "b2", "sq", "s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3"]
 
@@ -306,7 +309,7 @@ def measure(lane, plot):
     try:
         figures, text = model_run(path, "eye", *common, "--pi-code", str(codes["pi"]))
     except SimulationError as error:
-        print(f"lane: no model_a_rms_mv, hence no a_rms_err_pct: {error}")
+        print(f"lane: no model_a_rms_mv, hence no a_rms_err_pct: the model's eye run with --pi-code failed ({error})")
         return
     print("\n".join(f"lane: model baseband run: {line.replace(' = ', ': ')}" for line in text.splitlines()))
     if "model_a_rms_mv" not in figures:
