@@ -194,13 +194,14 @@ def measure(lane, plot):
     period, phase = np.polyfit(np.arange(len(running)), running, 1)
     ui = period / 2
     print(f"f_ck_ghz = {1 / period / 1e9:.5f}")
-    # the far end from pass 1's CK, each bit launched lock_phase before the CK edge (or midpoint) that samples it
+    # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
     body = lane.front_end(boost, ("ac 0.5", "ac -0.5")) + "\n.ac dec 40 1e7 40e9"
     response = lane.sim("ctle_trained", body, ["v(yp)", "v(yn)"])
     pulse_time, pulse = pulse_from_ac(response["frequency"].real, response["v(yp)"] - response["v(yn)"], ui, EDGE)
     centre, _ = eye_centre(pulse_time, pulse, ui)
     count = int((PASS2_STOP - EARLIEST_LAUNCH) / ui) + 2
     sent = prbs7(count)
+    # from pass 1's own CK edges: a bit sampled on a falling edge leaves before the midpoint of two rising ones
     launches = launch_times(edges, lock_phase, count, EARLIEST_LAUNCH)
     # the same relation from the transistor LO of pass 1 and the pulse (R6): u at 45 degrees
     lo_i_wave = periodic(t, first["v(xdut.loip)"] - first["v(xdut.loin)"], period, 3e-9, PASS1_STOP)

@@ -225,7 +225,12 @@ def test_ck_drift_counts_the_largest_move_either_way():
     moved[20] += 0.7e-12
     moved[30] -= 1.3e-12
     assert ck_drift(reference, moved, reference[2], reference[50]) == pytest.approx(1.3e-12, abs=1e-16)
-    assert ck_drift(reference, moved[::-1].copy()[::-1], reference[2], reference[25]) == pytest.approx(0.7e-12, abs=1e-16)
+    assert ck_drift(reference, moved, reference[2], reference[25]) == pytest.approx(0.7e-12, abs=1e-16)
+    # the larger move first
+    swapped = reference.copy()
+    swapped[20] -= 1.3e-12
+    swapped[30] += 0.7e-12
+    assert ck_drift(reference, swapped, reference[2], reference[50]) == pytest.approx(1.3e-12, abs=1e-16)
     with pytest.raises(ValueError):
         ck_drift(reference[:20], moved, reference[2], reference[50])
     with pytest.raises(ValueError):

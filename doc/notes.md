@@ -270,6 +270,69 @@ from the schematic unless stated.
   at tt and 2.7 ps at ss_cold. Not explained yet; the thermal nodes of the self-heated HBTs
   start from the composed operating point and are a first suspect.
 
+- Where the lane's time goes, from perf and ngspice's own counts on 1 ns of pass 1 from the
+  tied start (tt, KLU, gear, 5 ps step limit, scratch runs on the shared machine). A time point cost
+  0.18 CPU s, 4.2 Newton iterations of about 43 ms. The PSP MOS model took 45 % of the samples
+  and the maths library it calls another 15 %, the r3_cmc resistors 2 %, and ngspice itself 36 %
+  (VBIC, the ties, integration, the matrix). ngspice counted 80 % of the transient in loading
+  the devices, 8.5 % in factoring and 3 % in solving. The time goes to the 2,000 MOS (1,008 of
+  them in demux15, 414 in the comparators, 252 in the converters), not to the matrix.
+- The old ties (a switch and a source each) cost about 14 % of every iteration. A second set of
+  2,956 open ties on the same deck raised an iteration from 41.7 to 47.5 ms (the two runs side
+  by side) and the equations from 24,327 to 30,241. The whole receiver's operating point took
+  1,734 iterations (the direct Newton fails on a NaN from the VBIC temperature limiter, then
+  dynamic gmin stepping), about 80 CPU s in each pass, and parsing 22 s a deck.
+- Starts that leave nothing in the matrix, tried on the same deck at tt. `.nodeset` of every
+  node at its composed value was stopped after 10 CPU minutes still in the held iterations
+  (90 % of the samples in the row-zeroing loop): ngspice holds nodesets until the held circuit
+  converges, and it did not. `.ic` at the exact operating point of the tied receiver was
+  stopped after 5 CPU minutes in the same loop. `uic` with `.ic` on every tied node and the ties
+  closed stopped at the first time point ("timestep too small" at xbias.xqr_ctle), and `.ic`
+  cannot reach the devices' internal nodes ("IC on non-existent node" for n.*#di).
+- Fix: each tie is now a switch of 1 ohm to ground and a current source of its value over 1 ohm
+  in parallel, the Norton form of the old tie. It adds no node and no equation (18,415 against
+  24,327), and the operating point took 773 iterations. Two failures on the way. Without an
+  initial state the switches are open in the first iteration, where their control still reads
+  0 V, and the sources drove amperes into the nodes (singular matrix, no operating point), so
+  the switches are given `on`. With the release ramped over 1 fs, pass 1 stopped at 1.001 ps
+  (timestep too small): a time point inside the ramp met a closed switch on a falling source,
+  which pulls the node towards ground. The control and the sources now fall in 1e-18 s, and no
+  time point falls inside.
+- The later groups of the start no longer carry the clock path (bias, shifters, DAC, VCO,
+  clock buffer, interpolators). They hold its outputs and bias lines at the first group's
+  values, which are the values the composition kept for them before. The start costs 74 CPU s
+  against 259 (tt), and the sampler and divider groups converge without gmin stepping.
+- A larger step limit is not a lever. On 8 ns of pass 2 (tt) a 10 ps limit took 1,291 time
+  points against 1,887 and 20 % less CPU, but CK moved by 8.6 to 13.5 ps and the sampler
+  input by 11.8 mV rms (42 mV at most) against the 5 ps run. The simulated VCO frequency
+  carries a numerical error of that order: on the idle pass 1, a 4 ps limit ran CK about
+  400 ppm faster than 5 ps, and trapezoidal integration about 900 ppm faster than gear.
+  Both passes keep the 5 ps limit and gear. Looser tolerances (vntol 1e-4, abstol 1e-10) took
+  4.04 Newton iterations a point against 4.14 and were not kept.
+- Pass 1 now runs as long as pass 2 and the far end launches every bit from its own CK edges
+  (the review of the corners, R33): bit n leaves the lock phase before CK edge h0 + n / 2, an
+  odd half index falling midway between two rising edges. Pass 1 runs on the receiver less
+  the converters, demux15, the comparators and vrefgen. With or without the converters, or
+  demux15, or the comparators, its CK moved under 0.03 ps over 10 to 24 ns (tt), and it costs
+  289 CPU s for 24 ns against about 300 s for 7 ns of the whole receiver.
+- CK drift between the passes is now 7.7 ps at tt (scratch runs on the block parameters of a
+  lane run at tt), and what differs between the passes is the data. From the data's arrival at 1.4 ns pass 2's CK falls behind pass 1's by about 1 ps a ns, to 7 ps at
+  8 ns, then holds within 0.6 ps. The VCO's own output lags by the same amount, while its bias
+  line, the DAC's output and the bias gate line differ by under 0.07 mV between the passes.
+  It is not the step: the data pass takes 20 % more time points, and a smaller step makes the
+  VCO faster, not slower. The data reaches the VCO through its loads (clock buffer,
+  interpolators, the mixers' LO ports and the sampler), or through the self-heating of the
+  devices it moves. Not yet mended: R7 asks under 1 ps.
+- Pass 2 is 24 ns long against 30.5. demux15's reset is released at 0.2 ns, and the data
+  leaves the far end at 0.3 ns. From the composed start div2 toggles from 1.3 ns and the CK/4
+  converter from 2.6 ns, so the first word clock comes at 7.1 ns (tt) whatever the release.
+  Its word spans the start (10 errors in 40 bits at tt). The next four are compared, the first
+  of them whole at tt (0 errors in word 2 in a 25 ns scratch run with two settling words).
+- Cost of the lane at tt, scratch runs on the block parameters of a lane run at tt on the same
+  machine. The start took 74, pass 1 289 and pass 2 913 CPU s (3.81 CPU s a simulated bit)
+  against 259, about 300 and 1,397 (4.58 a bit) before. The block runs (about 600 CPU s at tt)
+  are the model bench's.
+
 - At ff_cold the logic on the model reaches no lock at -300 ppm and no training at 0 ppm:
   the phase-lock step times out (+300 ppm locks in 15.3 us). The lane therefore gets no
   codes there and stops. Not yet understood; no attempt recorded.
