@@ -291,12 +291,17 @@ def measure(lane, plot):
     print(f"cpu_s_per_bit = {lane.cpu['pass2'] / bits_simulated:.3f}")
     print(f"cpu_s_total = {sum(v for v in lane.cpu.values() if np.isfinite(v)):.0f}")
 
-    if plot:
-        plot_eye(plot, t, y, ck2, aperture["rise"], ui, lane.corner, settled)
-
     # THE MODEL ON THE SAME BITS AND CK (R7, R32): open loop, no noise or jitter
     sent_file = Path(lane.folder) / "sent.txt"
     sent_file.write_text("".join(str(bit) for bit in sent) + "\n")
+    compare_model(path, sent_file, period, applied, boost, codes["pi"], eye, a_rms)
+
+    if plot:
+        plot_eye(plot, t, y, ck2, aperture["rise"], ui, lane.corner, settled)
+
+
+def compare_model(path, sent_file, period, applied, boost, pi_code, eye, a_rms):
+    """The model's open-loop eye and baseband on the lane's bits, CK period and applied phase, and their errors."""
     common = ["--ck-period", f"{period:.9e}", "--lock-phase", f"{applied:.9e}", "--boost", str(boost),
               "--bits", str(sent_file), "--jitter-fs", "0", "--noise-mv", "0"]
     figures, text = model_run(path, "eye", *common)
@@ -308,7 +313,7 @@ def measure(lane, plot):
     # the LO where the transistor's is: the interpolator's code places CK against LO I. Without this run the row
     # on a_rms_err_pct has no figure and fails; the lane's other figures stand.
     try:
-        figures, text = model_run(path, "eye", *common, "--pi-code", str(codes["pi"]))
+        figures, text = model_run(path, "eye", *common, "--pi-code", str(pi_code))
     except SimulationError as error:
         print(f"lane: no model_a_rms_mv, hence no a_rms_err_pct: the model's eye run with --pi-code failed ({error})")
         return

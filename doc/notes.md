@@ -297,7 +297,8 @@ from the schematic unless stated.
   the switches are given `on`. With the release ramped over 1 fs, pass 1 stopped at 1.001 ps
   (timestep too small): a time point inside the ramp met a closed switch on a falling source,
   which pulls the node towards ground. The control and the sources now fall in 1e-18 s, and no
-  time point falls inside.
+  time point falls inside. Open, the ties still cost about 8 % of an iteration: a second set of
+  2,956 open Norton ties on pass 2 raised it from 46.3 to 50.1 ms (the two runs side by side).
 - The later groups of the start no longer carry the clock path (bias, shifters, DAC, VCO,
   clock buffer, interpolators). They hold its outputs and bias lines at the first group's
   values, which are the values the composition kept for them before. The start costs 74 CPU s
