@@ -17,11 +17,11 @@ The ties are bench elements, not .ic or .nodeset: ngspice holds such a node by z
 matrix row against every node of the circuit at every iteration (for a nodeset, at every
 iteration until the held circuit converges), about 70 million element searches an
 iteration for the 2,900 nodes of the receiver, so a held operating point ran for 6 to over
-30 minutes. A tie is a switch to ground and a current source in parallel (the Norton form
-of 1 ohm to the node's value), so it adds no node and no equation; open, the switch is
-1 Tohm, under the 1 Gohm of rshunt, and the source is zero. The switches are given closed for
-the operating point: ngspice otherwise opens them in its first iteration, where their control
-still reads 0 V, and the sources alone drive amperes into the nodes (a singular matrix).
+30 minutes. Open, a tie is 1 Tohm to its source, under the 1 Gohm of rshunt. The ties stay
+in the matrix through the transient (a node and a source each, about 14 % of an iteration):
+the Norton form (a switch to ground and a current source, no node of its own) cost 8 % and
+stopped at the release at ss_hot, since a switch reads its control from the previous
+iteration and so met a source already off.
 """
 import fnmatch
 import re
@@ -48,12 +48,9 @@ OUTPUTS = [f"q{k}" for k in range(40)] + ["clk250", "cah", "cal", "cbh", "cbl", 
 
 # the whole receiver's operating point with every node tied
 WHOLE_OPTIONS = ".options gminfactor=3 rshunt=1e9 klu"
-TIE_OHM = 1                    # closed: the node follows its value within the composition's errors
+TIE_OHM = 1                    # closed: the node follows its source within the composition's errors
 TIE_OPEN_OHM = 1e12            # open: under the 1 Gohm of rshunt on every node
-# Switches and sources change together: the control falls in 1e-18 s, under ngspice's least breakpoint spacing,
-# so no time point falls inside it (a point inside met a switch still closed on a source already falling).
-TIE_RELEASE = ("1p", "1.000001p")
-
+TIE_RELEASE = ("1p", "2p")     # the ties open on a 1 ps ramp of their control
 
 def instances(text):
     """rx_top's text with continuation lines joined: (header lines, instance lines, footer lines)."""
@@ -174,16 +171,12 @@ def within(state, keep, text=None):
 def ties(held):
     """Bench lines that tie every node to its value through TIE_OHM until TIE_RELEASE, and the options of its
     operating point."""
-    current = 1 / TIE_OHM
     lines = ["* START TIES",
-             "* Each receiver node is tied to its composed value for the operating point: a switch of",
-             f"* {TIE_OHM} ohm to ground and a source of the value over {TIE_OHM} ohm into the node, both off from "
-             f"{TIE_RELEASE[1]}.",
-             "* Not .ic or .nodeset: ngspice searches every node's matrix column for each held node at each iteration.",
+             "* Each receiver node is tied to its composed value for the operating point, and",
+             f"* released from {TIE_RELEASE[0]} to {TIE_RELEASE[1]}. Not .ic or .nodeset: ngspice searches every node's",
+             "* matrix column for each held node at each iteration, minutes for the whole receiver.",
              f".model tie sw vt=0.5 vh=0 ron={TIE_OHM} roff={TIE_OPEN_OHM:g}",
              f"vtie_ctl tie_ctl 0 pwl(0 1 {TIE_RELEASE[0]} 1 {TIE_RELEASE[1]} 0)"]
     for k, (node, volts) in enumerate(held.items()):
-        amps = f"{volts * current:.9g}"
-        lines += [f"stie{k} {node} 0 tie_ctl 0 tie on",
-                  f"itie{k} 0 {node} pwl(0 {amps} {TIE_RELEASE[0]} {amps} {TIE_RELEASE[1]} 0)"]
+        lines += [f"vtie{k} tie{k} 0 {volts:.9g}", f"stie{k} {node} tie{k} tie_ctl 0 tie"]
     return "\n".join(lines + [WHOLE_OPTIONS])

@@ -120,10 +120,9 @@ def test_only_the_nodes_of_the_kept_instances_are_tied():
 def test_every_node_is_tied_to_its_value_until_the_ties_open():
     text = start.ties({"xdut.yp": 2.3, "xdut.xbias.pg": 1.4})
     lines = text.split("\n")
-    # Norton form: 1 ohm to ground and value / 1 ohm into the node, both gone at the same step
-    assert "stie0 xdut.yp 0 tie_ctl 0 tie on" in lines and "itie0 0 xdut.yp pwl(0 2.3 1p 2.3 1.000001p 0)" in lines
-    assert "stie1 xdut.xbias.pg 0 tie_ctl 0 tie on" in lines and "itie1 0 xdut.xbias.pg pwl(0 1.4 1p 1.4 1.000001p 0)" in lines
+    assert "vtie0 tie0 0 2.3" in lines and "stie0 xdut.yp tie0 tie_ctl 0 tie" in lines
+    assert "vtie1 tie1 0 1.4" in lines and "stie1 xdut.xbias.pg tie1 tie_ctl 0 tie" in lines
     assert ".model tie sw vt=0.5 vh=0 ron=1 roff=1e+12" in lines
-    assert "vtie_ctl tie_ctl 0 pwl(0 1 1p 1 1.000001p 0)" in lines
+    assert "vtie_ctl tie_ctl 0 pwl(0 1 1p 1 2p 0)" in lines
     assert lines[-1] == start.WHOLE_OPTIONS
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
