@@ -28,10 +28,11 @@ MAX_STEP = "5p"
 EARLIEST_LAUNCH = 0.3e-9       # the far end's first bit; it reaches the sampler about 1.1 ns later
 RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
 # From the composed start div2 and the CK/4 converter toggle from about 1.3 and 2.6 ns (tt), and the first word
-# clock comes about 7.1 ns, then one every 4 ns. Its word spans the start; the next is whole (tt).
-SETTLING_WORDS = 1
+# clock comes at 7.1 (tt), 7.4 (ss_cold) or 8.2 ns (ss_hot), then one every 4 ns. Its word spans the start, and
+# at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
+SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
-PASS2_STOP = 24e-9             # five word clocks and 0.9 ns (tt) for the slower corners
+PASS2_STOP = 28.6e-9           # the sixth word clock at ss_hot and 0.4 ns
 PASS1_STOP = PASS2_STOP        # pass 1 spans pass 2, so every bit is launched from pass 1's own CK edges
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
 # Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the

@@ -289,16 +289,23 @@ from the schematic unless stated.
   stopped after 5 CPU minutes in the same loop. `uic` with `.ic` on every tied node and the ties
   closed stopped at the first time point ("timestep too small" at xbias.xqr_ctle), and `.ic`
   cannot reach the devices' internal nodes ("IC on non-existent node" for n.*#di).
-- Fix: each tie is now a switch of 1 ohm to ground and a current source of its value over 1 ohm
-  in parallel, the Norton form of the old tie. It adds no node and no equation (18,415 against
-  24,327), and the operating point took 773 iterations. Two failures on the way. Without an
-  initial state the switches are open in the first iteration, where their control still reads
-  0 V, and the sources drove amperes into the nodes (singular matrix, no operating point), so
-  the switches are given `on`. With the release ramped over 1 fs, pass 1 stopped at 1.001 ps
-  (timestep too small): a time point inside the ramp met a closed switch on a falling source,
-  which pulls the node towards ground. The control and the sources now fall in 1e-18 s, and no
-  time point falls inside. Open, the ties still cost about 8 % of an iteration: a second set of
-  2,956 open Norton ties on pass 2 raised it from 46.3 to 50.1 ms (the two runs side by side).
+- The Norton form of the tie (a switch of 1 ohm to ground and a current source of the value
+  over 1 ohm in parallel) adds no node and no equation (18,415 against 24,327), and the
+  operating point took 773 iterations. Open, it still cost 8 % of an iteration (a second set
+  of 2,956 raised it from 46.3 to 50.1 ms, the two runs side by side). Three failures. Without
+  an initial state the switches are open in the first iteration, where their control still
+  reads 0 V, and the sources drove amperes into the nodes (singular matrix), so they were
+  given `on`. With the release ramped over 1 fs pass 1 stopped at 1.001 ps (timestep too
+  small), as a time point inside the ramp met a closed switch on a falling source. With a
+  release of 1e-18 s it ran at tt and ss_cold and stopped at the release at ss_hot ("timestep
+  too small" at 1 ps, xvco.xqi3, also with the release at 5 ps). Cause: a switch reads its
+  control from the previous Newton iteration, so the first iteration after the release meets
+  the switch still closed on a source already off, and every tied node is pulled towards
+  ground. The old form loses only the switch there and stays.
+- A switch to a current source behind 1 ohm on its own node (no branch equation) released
+  cleanly at ss_hot and took 203 operating-point iterations on pass 2 at tt against 3,505 for
+  the old form, but an iteration cost 41.8 ms against 34.5 (side by side), so it was not kept.
+  The ties stay as they were.
 - The later groups of the start no longer carry the clock path (bias, shifters, DAC, VCO,
   clock buffer, interpolators). They hold its outputs and bias lines at the first group's
   values, which are the values the composition kept for them before. The start costs 74 CPU s
@@ -324,11 +331,15 @@ from the schematic unless stated.
   VCO faster, not slower. The data reaches the VCO through its loads (clock buffer,
   interpolators, the mixers' LO ports and the sampler), or through the self-heating of the
   devices it moves. Not yet mended: R7 asks under 1 ps.
-- Pass 2 is 24 ns long against 30.5. demux15's reset is released at 0.2 ns, and the data
+- Pass 2 is 28.6 ns long against 30.5. demux15's reset is released at 0.2 ns, and the data
   leaves the far end at 0.3 ns. From the composed start div2 toggles from 1.3 ns and the CK/4
-  converter from 2.6 ns, so the first word clock comes at 7.1 ns (tt) whatever the release.
-  Its word spans the start (10 errors in 40 bits at tt). The next four are compared, the first
-  of them whole at tt (0 errors in word 2 in a 25 ns scratch run with two settling words).
+  converter from 2.6 ns (tt), so the first word clock comes at 7.1 ns at tt, 7.4 at ss_cold
+  and 8.2 at ss_hot whatever the release, and the release buys about 0.8 ns. Its word spans
+  the start (10 errors in 40 bits at tt). One settling word was tried (pass 2 of 24 ns): the
+  second word was whole at tt and ss_cold, and at ss_hot it held one error (lane through
+  sign-off), while every sample at the sampler input from 1.5 ns on lay 45 mV or more on its
+  bit's side. The error comes from the deserialiser's first words, not the eye, so two words
+  settle, as before.
 - Cost of the lane at tt, scratch runs on the block parameters of a lane run at tt on the same
   machine. The start took 74, pass 1 289 and pass 2 913 CPU s (3.81 CPU s a simulated bit)
   against 259, about 300 and 1,397 (4.58 a bit) before. The block runs (about 600 CPU s at tt)
