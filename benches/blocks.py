@@ -90,13 +90,7 @@ class Blocks:
         return "\n".join([
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
             "xbias iref pd pg vtt vcc vdd 0 bias",
-            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()],
-            self.start_up_guess("xbias.")])
-
-    @staticmethod
-    def start_up_guess(prefix):
-        """The bias start-up's gate low, as in operation: its loop otherwise stalls gmin and source stepping."""
-        return f".nodeset v({prefix}st)=0"
+            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()]])
 
     def mixer_guess(self, *instances):
         """The RF pair's bases near the 0.7 vcc divider behind their 50 kOhm: with no guess the operating point of a
