@@ -96,9 +96,10 @@ class Blocks:
             *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()]])
 
     def mixer_guess(self, *instances):
-        """The RF pair's bases near the 0.7 vcc divider behind their 50 kOhm: with no guess the operating point of a
-        deck holding mixers falls back on gmin stepping."""
-        level = 0.7 * self.vcc - 0.06
+        """The RF pair's bases near vb, one VBE and a quarter of the rest of vcc (the mixer's bias divider): with no
+        guess the operating point of a deck holding mixers falls back on gmin stepping, and with the guess of the
+        earlier 0.7 vcc divider it fails at ff_cold."""
+        level = 0.85 + (self.vcc - 0.85) / 4
         return ".nodeset " + " ".join(f"v({name}.{node})={level:.3f}" for name in instances for node in ("rbp", "rbn"))
 
     def bits(self, names, values):
