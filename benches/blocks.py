@@ -268,6 +268,19 @@ class Blocks:
         above = freqs >= POLES_FROM
         return fit_two_poles(freqs[above], (data["v(ap)"] - data["v(an)"])[above], low=POLES_FROM)
 
+    def mixer_rest(self):
+        """The baseband's offset at rest (a and b at the operating point, LO held one way, RF pair balanced): what a
+        schematic without mismatch carries to the comparators. The clock-phase run's fit leaves a mean that follows
+        the chain's compression on data (31 to 43 mV on b at tt and ss_cold), which is no offset."""
+        body = "\n".join([
+            self.supplies(),
+            "vlop lop0 0 {vcc-0.05}", "vlon lon0 0 {vcc-0.35}", "rlop lop0 lop 50", "rlon lon0 lon 50",
+            "vlqp lqp0 0 {vcc-0.05}", "vlqn lqn0 0 {vcc-0.35}", "rlqp lqp0 lqp 50", "rlqn lqn0 lqn 50",
+            "vrfp rfp0 0 dc {vcc-0.2}", "vrfn rfn0 0 dc {vcc-0.2}", "rrfp rfp0 rfp 50", "rrfn rfn0 rfn 50",
+            self.baseband(), ".op", ".options rshunt=1e9"])
+        data = self.sim("mixer_rest", body, ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
+        return float(data["v(ap)"][0] - data["v(an)"][0]), float(data["v(bp)"][0] - data["v(bn)"][0])
+
     # THRESHOLDS
     def vref_table(self):
         """VREF per code, each from its own operating point (the hold capacitors settle in tens of ns), and the
@@ -718,7 +731,8 @@ def measure_here(blocks, log=print, channel="channel"):
 
     with ThreadPoolExecutor(max_workers=8) as pool:
         runs = {"vco": pool.submit(blocks.vco_table), "pulses": pool.submit(blocks.pulses, ui, channel),
-                "poles": pool.submit(blocks.mixer_poles), "vref": pool.submit(blocks.vref_table),
+                "poles": pool.submit(blocks.mixer_poles), "rest": pool.submit(blocks.mixer_rest),
+                "vref": pool.submit(blocks.vref_table),
                 "aperture": pool.submit(blocks.aperture, ui)}
         runs["comparator"] = pool.submit(lambda: blocks.comparator(runs["vref"].result()[1]))
         runs["corrected"] = pool.submit(corrected)
@@ -731,12 +745,15 @@ def measure_here(blocks, log=print, channel="channel"):
     aperture, phases = done["aperture"], done["phases"]
     # the mixer ran on the AC pulses: its amplitudes take the front end's gain at the specified swing
     mixer = {"tones": [(amplitude * response["gain"], gain, delay) for amplitude, gain, delay in phases["tones"]],
-             "offset": phases["offset"]}
+             "offset": done["rest"]}
     log("blocks: VCO " + ", ".join(f"band {b} dac {d}: {f / 1e9:.4f} GHz" for (b, d), f in sorted(vco.items())))
     log(f"blocks: front end on PRBS7 at the specified swing against its AC pulse: {response['delay'] * 1e12:+.2f} ps, "
         f"gain {response['gain']:.4f}, offset {response['offset'] * 1e3:+.2f} mV (boost 0)")
     band, dac = lock_point(vco)
     log(f"blocks: clock phases at band {band} dac {dac}, LO period {phases['period'] * 1e12:.2f} ps")
+    log(f"blocks: baseband offset at rest a {done['rest'][0] * 1e3:+.3f} mV, b {done['rest'][1] * 1e3:+.3f} mV; the "
+        f"clock-phase fit's residual mean on data (not used) a {phases['offset'][0] * 1e3:+.2f}, "
+        f"b {phases['offset'][1] * 1e3:+.2f} mV")
     for amplitude, gain, delay in mixer["tones"]:
         log(f"blocks: mixer on data of tone amplitude {amplitude * 1e3:.1f} mV: gain {gain:.3f}, "
             f"delay {delay * 1e12:.2f} ps")
