@@ -685,7 +685,8 @@ def inputs_key(blocks, channel):
     files = [Path(blocks.header), Path(blocks.netlist)] + [ROOT / name for name in SOURCES]
     files += [Path(line.split('"')[1]) for line in blocks.includes(channel=channel).splitlines()]
     for path in files:
-        digest.update(path.read_bytes())
+        # comment lines left out: the cells' first line names the bench that wrote them
+        digest.update("".join(line for line in path.read_text().splitlines(True) if not line.startswith("*")).encode())
     digest.update(f"{blocks.corner} {blocks.vcc} {blocks.vdd} {channel}".encode())
     return digest.hexdigest()[:16]
 

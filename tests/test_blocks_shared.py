@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
 
 
-def corner_files(tmp_path, cells="* cells\n"):
+def corner_files(tmp_path, cells="* The cells of bench model\nr1 a b 1k\n"):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n.temp 27\n")
     netlist.write_text(cells)
@@ -21,10 +21,10 @@ def test_key_follows_the_cells_and_the_corner(tmp_path):
     assert blocks.inputs_key(first, "channel") == blocks.inputs_key(again, "channel")
     hot = blocks.Blocks(header, netlist, tmp_path / "spec/lane/tt", 2.375, 1.14, "ss_hot")
     assert blocks.inputs_key(hot, "channel") != blocks.inputs_key(first, "channel")
-    netlist.write_text("* cells, one resistor changed\n")
-    changed = blocks.inputs_key(again, "channel")
-    netlist.write_text("* cells\n")
-    assert changed != blocks.inputs_key(again, "channel")
+    netlist.write_text("* The cells of bench lane\nr1 a b 1k\n")
+    assert blocks.inputs_key(again, "channel") == blocks.inputs_key(first, "channel")
+    netlist.write_text("* The cells of bench lane\nr1 a b 2k\n")
+    assert blocks.inputs_key(again, "channel") != blocks.inputs_key(first, "channel")
 
 
 def test_second_bench_takes_the_first_runs(tmp_path, monkeypatch):
