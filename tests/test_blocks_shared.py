@@ -21,10 +21,11 @@ def test_key_follows_the_cells_and_the_corner(tmp_path):
     assert blocks.inputs_key(first, "channel") == blocks.inputs_key(again, "channel")
     hot = blocks.Blocks(header, netlist, tmp_path / "spec/lane/tt", 2.375, 1.14, "ss_hot")
     assert blocks.inputs_key(hot, "channel") != blocks.inputs_key(first, "channel")
+    key = blocks.inputs_key(first, "channel")
     netlist.write_text("* The cells of bench lane\nr1 a b 1k\n")
-    assert blocks.inputs_key(again, "channel") == blocks.inputs_key(first, "channel")
+    assert blocks.inputs_key(again, "channel") == key
     netlist.write_text("* The cells of bench lane\nr1 a b 2k\n")
-    assert blocks.inputs_key(again, "channel") != blocks.inputs_key(first, "channel")
+    assert blocks.inputs_key(again, "channel") != key
 
 
 def test_second_bench_takes_the_first_runs(tmp_path, monkeypatch):
