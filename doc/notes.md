@@ -323,8 +323,10 @@ from the schematic unless stated.
   fall the hold time is 2.4 to 3.1 ns. The setup time against the fall is not bounded: a
   decision that lands near its threshold regenerates slowly, and at ss_hot one 0.9 mV from
   it changed 1.75 ns after the rise (256 ps before the fall). Against the next rise the
-  least setup is 2.26 ns and the least hold, the fastest clock-to-q, 0.41 ns (ff_cold). No
-  row holds the setup time against the fall.
+  least setup is 2.26 ns and the least hold, the fastest clock-to-q, 0.41 ns (ff_cold). The
+  logic captures them on the next rise (Logic), so that window is the one that counts; bench
+  mixbb prints it as cmp_rise_setup_ps and cmp_rise_hold_ps, and no row holds the setup time
+  against the fall.
 - Bench vce's operating point failed at ss_hot with gmin stepping at a factor of 3 (sparse)
   and at ff_cold with KLU, both on a bias reference HBT; at a factor of 2 it converges at the
   four corners with KLU, which takes a third less CPU.
