@@ -411,11 +411,16 @@ class Blocks:
         u0 = two_poles(y * np.sin(phase_i), 1e-12, poles) + 1j * two_poles(y * np.sin(phase_q), 1e-12, poles)
         late = np.interp(grid - 5e-12, grid, y)
         u5 = two_poles(late * np.sin(phase_i), 1e-12, poles) + 1j * two_poles(late * np.sin(phase_q), 1e-12, poles)
+        # the gain from the whole run: PRBS7's lines 39 MHz either side of the LO hold most of a 3 ns window's
+        # baseband, so a window's gain came out anywhere from 3.2 to 12.2 at boost 0 (ss_hot, tt) where the whole
+        # run gives 10.7 and 15.3; the delay stays a window's
+        everything = grid >= windows[0]
+        gain, _ = baseband_fit(u[everything], u0[everything], u5[everything], 5e-12)
         tones = []
         first = (grid > windows[0]) & (grid < windows[1])
         for boost, start, end in zip(MIXER_BOOSTS, windows[:-1], windows[1:]):
             used = (grid >= max(start, end - MIXER_READ)) & (grid < end)
-            gain, delay = baseband_fit(u[used], u0[used], u5[used], 5e-12)
+            _, delay = baseband_fit(u[used], u0[used], u5[used], 5e-12)
             tones.append((pulse_amplitude(pulses[boost], step, ui), gain, delay))
         # the offsets: what the fit leaves in the mean over the first window
         k = tones[0][1] * np.exp(1j * np.angle(np.vdot(u0[first], u5[first])) * tones[0][2] / 5e-12)
