@@ -2,8 +2,10 @@ Design review
 =============
 
 One table for every finding: R1 to R11 from the review of the plan, R12 to R19 from the
-review of the first lane, F1 to F12 found while building, and S1 and S2 from the second
-review of the plan, which worked two cases through by reading and simulated nothing.
+review of the first lane, F1 to F12 found while building, S1 and S2 from the second
+review of the plan, which worked two cases through by reading and simulated nothing, R20 to
+R33 from the review of the corners and P1 to P5 from the review of the revised plan
+(corners); R25, R27 to R29 and P2 wait for the bias, sampler and offsets work.
 Figures are from the schematic at the typical corner unless a corner is named. The runs
 are the block benches (`signoff sim signoff/alfiq.toml BENCH --corner CORNER`), the
 lane (`make lane`) and CI's `signoff run`.
@@ -302,3 +304,138 @@ lane (`make lane`) and CI's `signoff run`.
      - Bench ``vco``; the model's drift run (0.1 K/us over 78 K while locked): held at tt
        (DAC 2219 to 3500); drifting towards -40 C on the hand-made file drops lock twice
        (pending drift-lock)
+   * - R20
+     - VREF sat at 0.8 to 0.85 of a_rms at boost 0 on the measured blocks, so few decisions
+       passed the dead zone, the FD aliased, ff_cold never locked at -300 ppm and more channel
+       loss stopped lock.
+     - binding rows (cold lock, PRBS at ff_cold)
+     - a_rms raised rather than VREF lowered (P1): the mixer and bbamp out of saturation with
+       the gain made up after the shift (R26), thresholds 10 % lower, on rhigh so that VREF
+       tracks the baseband's gain over temperature (notes, Clock recovery baseband)
+     - bench model prints cold_vref_ratio, vref_ratio, fd_pullin_ppm and the cold lock of five
+       seeds at +300 and -300 ppm, each run; project rows vref_ratio (0.25 to 0.4, every
+       corner) and cold_lock_18db (tt); bench vce prints a_rms and vref_ratio on transistors.
+       RESULT_R20
+   * - R21
+     - The logic bench ran on one hand-made parameter file with 2.7 times the measured a_rms.
+     - binding rows (lock)
+     - The lock cases also run on measured files of tt and ff_cold, committed as generated
+       test inputs (tests/cases, with their generator and the run that made them).
+     - bench logic (CI): 0 failures in its cases on all three files
+   * - R22
+     - The model's pulses were 7 to 12 % low: linear interpolation of an AC sweep 296 MHz apart
+       near 5 GHz, where the channel's delay turns the phase 110 degrees between points.
+     - row model_eye
+     - Bulk delay out before interpolation, magnitude and phase interpolated, a 16 ns FFT; the
+       front end's delay and gain at the specified swing from a PRBS7 transient (notes, Link
+       model). The lane's trained pulse is built the same way.
+     - unit test on a delayed two-pole response (0.04 % against 8.5 % before); row model_eye.
+       RESULT_R22
+   * - R23
+     - Interpolator and LO Q delays were wrapped at 200 ps and applied in seconds at the
+       model's frequency.
+     - binding rows (lock phase, eye)
+     - Phases kept as fractions of the measured LO period and applied at the model's own
+       frequency; all sixteen codes measured in one run at the lock band.
+     - unit test with a 193.8 ps period; the model's parameter files carry pi_phase for every
+       code
+   * - R24
+     - The mixer's conversion delay came from one small tone where the chain is linear; the
+       transistor PD sat 8 to 16 ps from the model's lock phase.
+     - binding rows (lock phase)
+     - The model's mixer carries delay against RF amplitude from PRBS7 at the CTLE outputs of
+       boosts 0, 3 and 7 on the interpolators' LO; the gain is taken over the whole run (a 3 ns
+       window's gain followed PRBS7's lines beside the LO; notes, Link model).
+     - project rows pd_balance (within +-0.2) and pd_phase_err (under one interpolator step) at
+       every lane corner. RESULT_R24
+   * - R25
+     - Bias beta-helpers at VCE 1.73 V and references at 1.66 V at ff_cold; references at 1.68
+       V at ss_cold, where no row looks.
+     - row vce_max
+     - Not yet: a collector drop met the rule but broke the block decks' operating points in
+       three attempts (F10); the bias work takes it.
+     - row vce_max at ff_cold (pending); a project row for ss_cold is not built yet
+   * - R26
+     - Mixer and bbamp saturated at the specified input (bbamp input pair 0.31 V, RF pair 0.43
+       V, quad 0.46 V at ss_cold).
+     - rows vce_min_switch, vce_min_tail
+     - nMOS mixer tail, the RF pair's bias one VBE and a quarter of the rest of vcc, the quad's
+       bases shifted 0.2 V under the LO by rsil; bbamp's inputs 0.1 V under the mixer's output
+       (notes, Clock recovery baseband)
+     - bench vce at ss_cold and ff_cold (CI); bench mixbb rows bb_ripple and cmp_hold at every
+       corner. RESULT_R26
+   * - R27
+     - The data sampler remembers its last decision (24 mV wide with no mismatch at tt).
+     - rows sampler_offset, eye
+     - Not yet: neutralisation in slatch is the sampler work's.
+     - row sampler_offset (pending)
+   * - R28
+     - The trim search's residual is one-sided, doubled on a - b and a + b by the combiner.
+     - row pd_offset
+     - Not yet: the nearest-code choice and d and s at unit gain are the offsets work's.
+     - row pd_offset (pending)
+   * - R29
+     - Rows sampler_offset and pd_offset are judged by no CI run (1.5 CPU hours a sample).
+     - rows sampler_offset, pd_offset
+     - Not yet: the offset bench by parts is the offsets work's.
+     - both rows in CI at 16 samples (pending)
+   * - R30
+     - CI's CPU did not fit two cores (19,070 CPU s).
+     - CI limit
+     - A start with fewer ties, a short pass 1 on the clock's blocks, pass 2 from an early reset
+       with two settling words; benches demux and demux15 on the bias lines they use; block
+       runs once a build and corner, shared by benches model and lane (the review asked for
+       them cheap rather than shared: they are both, as far as done, and sharing takes
+       nothing from either bench's rows)
+     - .ci/run prints its CPU seconds; the README's budget table. RESULT_R30
+   * - R31
+     - The decoder captured the comparators on the clk250 fall, where they start to reset.
+     - binding rows (lock)
+     - The logic captures on the next clk250 rise (a timing rule in the logic's README); the
+       model holds q from the measured clock-to-q after a rise to the same after the next.
+     - bench mixbb prints the comparators' window against that rise at every corner
+       (cmp_rise_setup_ps, cmp_rise_hold_ps; CI). RESULT_R31
+   * - R32
+     - The lane's baseband and the model's differed (a_rms 37 / 18 / 58 mV at tt / ss_hot /
+       ss_cold on the lane against about 20 mV on the model).
+     - binding rows (lock)
+     - The lane takes a_rms on the settled part of a and b as sqrt((var a + var b) / 2); the
+       model's eye run at the lane's bits, CK period, phase and interpolator code prints its
+       own.
+     - project row a_rms_err (within 20 %) at every lane corner. RESULT_R32
+   * - R33
+     - The far end was clocked from a line fitted to pass 1's CK while the VCO drifted.
+     - binding rows (PRBS, eye)
+     - Each bit launched from pass 1's own CK edges.
+     - lane.ck_drift_ps then measures what differs between the passes; unit tests of the
+       launch times. RESULT_R33
+   * - P1
+     - Lowering VREF to 0.3 of a_rms would leave pd_offset out of reach.
+     - rows pd_offset, cold_lock
+     - a_rms raised, VREF kept near 15 mV (R20); d and s at unit gain and a nearest-code trim
+       belong to the offsets' work.
+     - rows vref_ratio and cold_lock (CI); pd_offset waits for the offset bench in CI
+       (pending)
+   * - P2
+     - The by-parts offset bench would compute the residual as a difference of large values.
+     - row pd_offset
+     - Not yet: with the offset bench by parts (R29).
+     - pd_offset in CI and a recorded whole-chain cross-check (pending)
+   * - P3
+     - 9,000 CPU s cannot hold the whole specification at the lane's cost a step.
+     - CI limit
+     - As R30; the budget item by item in the README.
+     - .ci/run's CPU seconds. RESULT_P3
+   * - P4
+     - One PD zero at one boost cannot serve cold lock at boost 0 and the trained boost.
+     - binding rows (lock phase)
+     - The mixer's delay against RF amplitude (R24); the PD zero at the trained boost is the
+       lane's check.
+     - project rows pd_balance and pd_phase_err at every lane corner (as R24)
+   * - P5
+     - A VREF trained at wake-up does not fit re-lock in 2 us.
+     - row relock
+     - Idle keeps the VREF code and the trims with band, integrator and boost; re-lock checks
+       nothing that was kept; a pull-in mode (proportional path only) during the wake's bias
+       step.
+     - logic bench checks that idle keeps them; row relock at every corner. RESULT_P5

@@ -907,6 +907,33 @@ from the schematic unless stated.
   boost 0 read 7.6 from a first window without lead-in, gave the model an a_rms of about 15 mV against
   VREF code 3's 14.9 mV, and cold lock timed out in the phase step at both +-300 ppm (run
   after_ss_hot2).
+- With the baseband reworked (Clock recovery baseband), the block runs' clock-phase deck had no
+  operating point at ff_cold ("timestep too small" on a bias line's reference HBT): the mixers'
+  RF-bias guess still sat at the old 0.7 vcc divider (1.78 V) where the new one gives about
+  1.29 V. The guess now follows the divider (one VBE and a quarter of the rest of vcc); the
+  same deck then starts (scratch run of the failed deck with the guess alone changed).
+- The model's mixer offset came from what the clock-phase fit left in its mean over the first
+  window, on data. After the rework that was 31 / 30 / 43 mV on b at tt / ss_hot / ss_cold (0.3 mV
+  before), it followed the chain's compression, not an offset, and at ss_cold it took the
+  comparators' trims past their reach: the model's calibration failed at every seed. The offset
+  is now read at the operating point with the LO held one way (deck mixer_rest): a schematic
+  without mismatch carries under 1 nV there, as it should; mismatch is the offset bench's.
+- The mixer's gain on data came out 3.2 at boost 0 at ss_hot (12.2 at tt), and the model's
+  a_rms at boost 0 fell to 5.8 mV, so no seed locked and training found no codes there. Each
+  boost's window holds 3 ns of PRBS7, whose lines 39 MHz either side of the 5 GHz LO hold most
+  of the baseband (1 ns means of a and b swing by up to 150 mV), so a window's fit is set by
+  one or two lines and their phase through the RF coupling. Over the whole run (11 ns, three
+  boosts) the fit gives 15.3 / 10.7 / 20.1 at tt / ss_hot / ss_cold, in the ratio bench vce
+  finds on transistors between tt and ss_hot (0.70 against 0.69). The gain is now the whole
+  run's, one value for the three amplitudes, and the delay stays each window's. The model
+  carries no gain against amplitude until a run long enough to resolve it (a few of PRBS7's
+  12.7 ns periods at each boost) is paid for.
+- Benches model and lane ran the same block runs at each corner (440 to 620 CPU s each). They
+  now run once a build and corner: the first bench to get there runs them and leaves the
+  parameters under build/blocks, keyed by a digest of every input they read (the corner's
+  header, the cells, the included circuits and channel, the bench sources, the supplies); the
+  other waits on a file lock and takes them, printing where they came from. The cells' first
+  line names the bench that wrote them, so comment lines are left out of the digest.
 
 ## Port changes
 
