@@ -35,14 +35,22 @@ public:
                 state = ((state << 1) | next) & 0x7f;
             }
             history[generated & (HISTORY - 1)] = static_cast<int8_t>(bit);
+            signs[generated & (HISTORY - 1)] = bit ? 1.0 : -1.0;
             ++generated;
         }
     }
 
     int bit(int64_t k) const {
-        if (k < 0 || k >= generated || generated - k > HISTORY) throw std::out_of_range("far-end bit out of reach");
+        reach(k, k);
         return history[k & (HISTORY - 1)];
     }
+
+    // s_k of bits first to last, checked once by reach
+    void reach(int64_t first, int64_t last) const {
+        if (first < 0 || last >= generated || generated - first > HISTORY)
+            throw std::out_of_range("far-end bit out of reach");
+    }
+    double sign(int64_t k) const { return signs[k & (HISTORY - 1)]; }
 
 private:
     static constexpr int64_t HISTORY = 8192;
@@ -51,5 +59,6 @@ private:
     unsigned state = 0x7f;
     int64_t generated = 0;
     std::vector<int8_t> history;
+    std::vector<double> signs = std::vector<double>(HISTORY, -1.0);
     std::vector<int> pattern;
 };

@@ -147,7 +147,7 @@ void Link::step() {
         double lo_i, lo_cos;
         sincos(phi, &lo_i, &lo_cos);
         double lo_q = lo_i * quadrature_cos - lo_cos * quadrature_sin;
-        mixer.step(front.output(now - mixer.delay(), far), lo_i, lo_q);
+        mixer.step(front.output_at_step(steps, dt, mixer.delay(), far), lo_i, lo_q);
 
         double previous = theta;
         theta = ck_phase(phi);

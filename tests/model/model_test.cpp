@@ -187,6 +187,36 @@ int main(int argc, char **argv) {
         check(front.output(50e-12, far) == 0.0, "squelch gives 0");
     }
 
+    // FRONT END ON THE LINK'S STEPS: the samples ahead against the sum at each instant
+    {
+        FrontEnd stepped(parameters), direct(parameters);
+        FarEnd far(100e-12, 300.0);
+        double dt = 3.125e-12, worst = 0.0, largest = 0.0;
+        int squelched = 0;
+        for (int64_t n = 1; n < 40000; ++n) {
+            int boost = n < 15000 ? 0 : 7;                    // a new boost rebuilds the samples ahead
+            double lag = n < 25000 ? 10e-12 : -5e-12;           // so does a new lag
+            bool squelch = n >= 38000;
+            if (n == 30000) n += 17;                            // and a step out of turn
+            far.advance_to(n * dt + 1e-9 + 5e-12);
+            stepped.set(boost, squelch);
+            direct.set(boost, squelch);
+            double y = stepped.output_at_step(n, dt, lag, far);
+            worst = std::max(worst, std::abs(y - direct.output(n * dt - lag, far)));
+            largest = std::max(largest, std::abs(y));
+            squelched += squelch && y != 0.0;
+        }
+        check(largest > 0.05 && worst < 1e-12, "stepped front end as the sum at each instant, boost, lag and skip");
+        check(squelched == 0, "stepped front end squelched gives 0");
+        FarEnd late(100e-12, 0.0);
+        late.advance_to(4e-12);
+        FrontEnd front(parameters);
+        for (int64_t n = 1; n < 100; ++n) front.output_at_step(n, dt, 0.0, late);
+        late.advance_to(400e-12);
+        check(throws([&] { front.output_at_step(100, dt, 0.0, late); }),
+              "stepped front end: a bit launched after its pulse began fails");
+    }
+
     // MIXER
     {
         double dt = 3.125e-12, f = 5e9, amplitude = 0.02;
