@@ -15,7 +15,7 @@ from spice import ROOT, SimulationError, fail  # noqa: E402
 
 MODEL = ROOT / "model" / "alfiq_model"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-RUNS = ("cold", "pullin", "relock", "drift", "train")
+RUNS = ("cold", "pullin", "relock", "train-drift")   # train-drift: train and drift from one training
 LOSSIER = "channel_18db"       # the second ladder, 18 dB at 5 GHz, for the loss margin at tt
 
 
@@ -112,7 +112,7 @@ def main():
         for run in RUNS:
             _, text, cpu = timed_run(path, run)
             print(text, end="")
-            print(f"model_cpu_{run}_s = {cpu:.1f}", flush=True)
+            print(f"model_cpu_{run.replace('-', '_')}_s = {cpu:.1f}", flush=True)
             total += cpu
         if blocks.corner == "tt":
             lossier = lossier_parameters(blocks, path)

@@ -7,6 +7,9 @@
 #include <string>
 #include <vector>
 
+#include <sys/wait.h>
+#include <unistd.h>
+
 #include "eye.h"
 #include "parameters.h"
 #include "session.h"
@@ -35,6 +38,7 @@ const char *USAGE =
     "  relock  re-lock from idle over phases        (--ppm 300 --phases 9 --idle-us 1 --trace FILE)\n"
     "  drift   temperature drift while locked       (--ppm-per-kelvin -596 --kelvin-per-us 0.1 --kelvin 78)\n"
     "  train   codes, lock phase and VREF over a_rms after training  (--ppm 0)\n"
+    "  train-drift  train and drift from one cold start and training, their figures\n"
     "  eye     open-loop noiseless eye and baseband (--ck-period S --lock-phase S --boost N --pi-code N\n"
     "                                               --bits FILE | --bit-count N)\n"
     "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1 (cold: the seeds it runs)\n";
@@ -203,45 +207,73 @@ int cold(const Options &options, const Parameters &parameters) {
 // a cold start at 0 ppm; when the FD step begins, the VCO is moved so that it runs the trial's offset off the data,
 // and the trial passes when locked rises before the logic's own time-outs with CK within 100 ppm of the data over
 // the next 0.5 us; offsets grow by --pullin-step up to --pullin-max on each side until one fails
+// every trial's cold start is the same run (same seed, 0 ppm) up to the FD step: it runs once, and each trial goes
+// on in a child process forked there, a copy of the whole state (the Verilated logic included)
+bool pullin_trial(Session &session, double trial, double timeout) {
+    Link &link = session.link();
+    double found = link.frequency_error_ppm();
+    link.set_vco_drift((1.0 + trial * 1e-6) / (1.0 + found * 1e-6) - 1.0);
+    double fd_start = link.time();
+    session.wait_for(mask(STEP_FAILED), fd_start + timeout, true);
+    bool locked = link.locked();
+    double lock_time = link.time() - fd_start;
+    double error = 0.0;
+    if (locked) {
+        link.start_measurement();
+        link.run_for(0.5e-6);
+        error = (2.0 * link.ck_frequency() / link.data_rate() - 1.0) * 1e6;
+    }
+    bool pass = locked && std::abs(error) < 100.0;
+    std::string tag = ppm_tag(trial);
+    std::printf("model: pull-in trial at %+.0f ppm (search left %+.0f ppm): %s\n", trial, found,
+                !locked ? "no lock before the logic's time-outs"
+                        : pass ? "locked at the data rate" : "locked off the data rate");
+    figure("fd_pullin_" + tag + "_us", locked ? lock_time * 1e6 : timeout * 1e6);
+    figure("fd_pullin_" + tag + "_error_ppm", locked ? error : trial);
+    figure("fd_pullin_" + tag + "_pass", pass ? 1 : 0);
+    return pass;
+}
+
+// the trial in a child process: 0 passed, 1 failed
+bool forked_trial(Session &session, double trial, double timeout) {
+    std::fflush(stdout);
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed for the pull-in trial");
+    if (child == 0) {
+        int code = 3;
+        try {
+            code = pullin_trial(session, trial, timeout) ? 0 : 1;
+        } catch (const std::exception &error) {
+            std::fprintf(stderr, "alfiq_model: pull-in trial at %+.0f ppm: %s\n", trial, error.what());
+        }
+        std::fflush(stdout);
+        std::fflush(stderr);
+        _exit(code);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) != child || !WIFEXITED(status) || WEXITSTATUS(status) > 1)
+        throw std::runtime_error("the pull-in trial at " + std::to_string(trial) + " ppm did not complete");
+    return WEXITSTATUS(status) == 0;
+}
+
 int pullin(const Options &options, const Parameters &parameters) {
     double step_ppm = options.value.at("pullin-step"), largest = options.value.at("pullin-max");
     if (step_ppm <= 0 || largest < step_ppm) throw UsageError("--pullin-step must be positive and under --pullin-max");
     double timeout = options.value.at("timeout-us") * 1e-6;
     double reach[2] = {0.0, 0.0};
+    Session session(parameters, settings_from(options, 0.0));
+    double begin = session.start();
+    int step = session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
     for (int side = 0; side < 2; ++side) {
         double sign = side == 0 ? 1.0 : -1.0;
         for (double offset = step_ppm; offset <= largest + 1e-9; offset += step_ppm) {
             double trial = sign * offset;
-            Session session(parameters, settings_from(options, 0.0));
-            Link &link = session.link();
-            double begin = session.start();
-            int step = session.wait_for(mask(STEP_FREQUENCY) | mask(STEP_FAILED), begin + timeout);
             if (step != STEP_FREQUENCY) {
                 std::printf("model: pull-in trial at %+.0f ppm: the logic never reached the FD step (step %s)\n",
                             trial, step_name(step));
                 break;
             }
-            double found = link.frequency_error_ppm();
-            link.set_vco_drift((1.0 + trial * 1e-6) / (1.0 + found * 1e-6) - 1.0);
-            double fd_start = link.time();
-            session.wait_for(mask(STEP_FAILED), fd_start + timeout, true);
-            bool locked = link.locked();
-            double lock_time = link.time() - fd_start;
-            double error = 0.0;
-            if (locked) {
-                link.start_measurement();
-                link.run_for(0.5e-6);
-                error = (2.0 * link.ck_frequency() / link.data_rate() - 1.0) * 1e6;
-            }
-            bool pass = locked && std::abs(error) < 100.0;
-            std::string tag = ppm_tag(trial);
-            std::printf("model: pull-in trial at %+.0f ppm (search left %+.0f ppm): %s\n", trial, found,
-                        !locked ? "no lock before the logic's time-outs"
-                                : pass ? "locked at the data rate" : "locked off the data rate");
-            figure("fd_pullin_" + tag + "_us", locked ? lock_time * 1e6 : timeout * 1e6);
-            figure("fd_pullin_" + tag + "_error_ppm", locked ? error : trial);
-            figure("fd_pullin_" + tag + "_pass", pass ? 1 : 0);
-            if (!pass) break;
+            if (!forked_trial(session, trial, timeout)) break;
             reach[side] = offset;
         }
     }
@@ -302,26 +334,26 @@ int relock(const Options &options, const Parameters &parameters) {
     return 0;
 }
 
-int drift(const Options &options, const Parameters &parameters) {
-    double timeout = options.value.at("timeout-us") * 1e-6;
-    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
-    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
+// the drift's header line; returns false when the options give no span
+void drift_header(const Options &options, double rate, double span) {
     std::printf("model: VCO drift %.0f ppm/K at fixed codes (the vco bench's band 15 moves -4.65 %% from 27 to 105 C"
                 " and +3.49 %% from 27 to -40 C), %.2f K/us over %+.0f K: %.0f ppm/us for %.1f us\n",
                 options.value.at("ppm-per-kelvin"), options.value.at("kelvin-per-us"), options.value.at("kelvin"), rate,
                 span * 1e6);
     if (span <= 0) throw UsageError("drift needs --kelvin and --kelvin-per-us of the same sign");
-    LinkSettings settings = settings_from(options, 0.0);
-    if (!options.trace.empty()) settings.trace_interval = 10e-9;
-    Session session(parameters, settings);
+}
+
+// lock and training from a cold start; false when not reached
+bool trained(Session &session, const Options &options, double begin) {
     Link &link = session.link();
-    double begin = session.start();
-    if (lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6) < 0 ||
-        session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) != STEP_RUN) {
-        std::printf("model: lock and training before the drift not reached\n");
-        figure("drift_lock_held", 0);
-        return 0;
-    }
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    return lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6) >= 0 &&
+           session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) == STEP_RUN;
+}
+
+// the VCO drifts while locked, from the end of training
+void drift_from(Session &session, const Options &options, double begin, double rate, double span) {
+    Link &link = session.link();
     int falls = link.lock_falls();
     link.start_measurement();
     double start = link.time();
@@ -347,22 +379,31 @@ int drift(const Options &options, const Parameters &parameters) {
     figure("drift_band", link.pins().band);
     figure("drift_held_kelvin", held_for * 1e6 * options.value.at("kelvin-per-us"));
     write_trace(options.trace, link, begin);
+}
+
+void drift_not_reached() {
+    std::printf("model: lock and training before the drift not reached\n");
+    figure("drift_lock_held", 0);
+}
+
+int drift(const Options &options, const Parameters &parameters) {
+    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
+    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
+    drift_header(options, rate, span);
+    LinkSettings settings = settings_from(options, 0.0);
+    if (!options.trace.empty()) settings.trace_interval = 10e-9;
+    Session session(parameters, settings);
+    double begin = session.start();
+    if (!trained(session, options, begin))
+        drift_not_reached();
+    else
+        drift_from(session, options, begin, rate, span);
     return 0;
 }
 
-int train(const Options &options, const Parameters &parameters) {
-    double timeout = options.value.at("timeout-us") * 1e-6;
-    double ppm = options.given.count("ppm") ? options.value.at("ppm") : 0.0;
-    Session session(parameters, settings_from(options, ppm));
+// the codes and the baseband over 2 us after training, then the word check over 2 us
+void train_from(Session &session, double begin) {
     Link &link = session.link();
-    double begin = session.start();
-    if (lock_and_hold(session, begin + timeout, options.value.at("hold-us") * 1e-6) < 0 ||
-        session.wait_for(mask(STEP_RUN) | mask(STEP_FAILED), link.time() + SWEEP_TIMEOUT) != STEP_RUN) {
-        std::printf("model: lock and training at %+.0f ppm not reached in %.0f us: no codes; the time-out is printed"
-                    " as the figure\n", ppm, (timeout + SWEEP_TIMEOUT) * 1e6);
-        figure("train_us", (timeout + SWEEP_TIMEOUT) * 1e6);
-        return 0;
-    }
     figure("train_us", (link.time() - begin) * 1e6);
     link.start_measurement();
     link.run_for(2e-6);
@@ -392,6 +433,64 @@ int train(const Options &options, const Parameters &parameters) {
     link.run_for(2e-6);
     figure("word_bits_checked", link.word_checker().checked);
     figure("word_bit_errors", link.word_checker().errors);
+}
+
+void train_not_reached(const Options &options, double ppm) {
+    double timeout = options.value.at("timeout-us") * 1e-6;
+    std::printf("model: lock and training at %+.0f ppm not reached in %.0f us: no codes; the time-out is printed"
+                " as the figure\n", ppm, (timeout + SWEEP_TIMEOUT) * 1e6);
+    figure("train_us", (timeout + SWEEP_TIMEOUT) * 1e6);
+}
+
+int train(const Options &options, const Parameters &parameters) {
+    double ppm = options.given.count("ppm") ? options.value.at("ppm") : 0.0;
+    Session session(parameters, settings_from(options, ppm));
+    double begin = session.start();
+    if (!trained(session, options, begin))
+        train_not_reached(options, ppm);
+    else
+        train_from(session, begin);
+    return 0;
+}
+
+// TRAIN AND DRIFT
+// runs train and drift at 0 ppm share their whole cold start and training (same seed): it runs once, train's
+// measurement goes on in a child process forked there (a copy of the whole state), then the drift; the figures
+// are those of the two runs
+int train_drift(const Options &options, const Parameters &parameters) {
+    if (options.given.count("ppm") && options.value.at("ppm") != 0)
+        throw UsageError("train-drift runs at 0 ppm");
+    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
+    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
+    drift_header(options, rate, span);
+    LinkSettings settings = settings_from(options, 0.0);
+    if (!options.trace.empty()) settings.trace_interval = 10e-9;
+    Session session(parameters, settings);
+    double begin = session.start();
+    if (!trained(session, options, begin)) {
+        train_not_reached(options, 0.0);
+        drift_not_reached();
+        return 0;
+    }
+    std::fflush(stdout);
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed for the training figures");
+    if (child == 0) {
+        int code = 0;
+        try {
+            train_from(session, begin);
+        } catch (const std::exception &error) {
+            std::fprintf(stderr, "alfiq_model: training figures: %s\n", error.what());
+            code = 3;
+        }
+        std::fflush(stdout);
+        std::fflush(stderr);
+        _exit(code);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) != child || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("the training figures did not complete");
+    drift_from(session, options, begin, rate, span);
     return 0;
 }
 
@@ -458,6 +557,7 @@ int main(int argc, char **argv) {
         if (options.run == "relock") return relock(options, parameters);
         if (options.run == "drift") return drift(options, parameters);
         if (options.run == "train") return train(options, parameters);
+        if (options.run == "train-drift") return train_drift(options, parameters);
         if (options.run == "eye") return eye(options, parameters);
         throw UsageError("unknown run " + options.run);
     } catch (const UsageError &error) {
