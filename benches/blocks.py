@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lanecalc import conversion_delay, pulse_from_ac, wrap
-from spice import ROOT, SimulationError, crossings, prbs7, run
+from spice import ROOT, SimulationError, crossings, prbs7, read_raw, run
 
 UI_NOMINAL = 100e-12
 EDGE = 30e-12                  # far end, 10-90 %
@@ -24,11 +24,14 @@ PULSE_SPAN = 3e-9              # the channel's delay is about 1 ns; 2 ns of tail
 # decks run side by side, one ngspice thread each; ALFIQ_SPICE_RUNS sets fewer on a shared machine
 SWEEP_RUNS = int(os.environ.get("ALFIQ_SPICE_RUNS", "4"))
 PULSE_SWEEP = ".ac dec 40 1e7 40e9"     # with the delay out, 40 a decade resolve what remains (design notes, Link model)
+# KLU in the front end's, VCO's and clock-phase decks: 20 to 30 % less CPU than Sparse 1.3, the same waveforms
+# (design notes, Link model); in the aperture's deck it saved nothing
 MAX_STEP = "5p"                # as the whole receiver's passes: the VCO moved 50 ppm against a 2 ps limit at tt
 VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a read from 1.5 to 3 ns: the ring's swing settles for ns
 FIRST_BANDS = (0, 8)           # the band walk starts at 0; ln f between them places the target's bands
 DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's launch, from the demux's stages (estimate)
 HIER = ["sampler", "div2", "demux14", "rx_top"]
+CLOCK_LINES = ("vco", "dac", "clkbuf", "pii", "piq", "pick")
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
 MIXER_BOOSTS = (0, 3, 7)       # CTLE outputs spanning the boosts' amplitudes, a third of the clock-phase run each
@@ -73,6 +76,11 @@ class Blocks:
         return "\n".join(f'.include "{path}"' for path in files)
 
     def sim(self, name, body, vectors, minutes=60, top=None, channel="channel"):
+        if "bias_line" in body:
+            fed = set(re.findall(r"(?m)^xbias_\w+ (ib_\w+) ", body))
+            unfed = sorted(set(re.findall(r"\b(ib_\w+)\b", body)) - fed)
+            if unfed:
+                raise SimulationError(f"{name}: no bias line for {', '.join(unfed)}")
         with self.runs:
             data, log, cpu = run(self.folder, name, self.includes(top, channel) + "\n" + body, self.header,
                                  self.netlist, vectors, minutes)
@@ -89,11 +97,17 @@ class Blocks:
         """pd held low through a 1 kOhm source: the receiver is awake."""
         return "vpd pd0 0 0\nrpd pd0 pd 1k"
 
-    def supplies(self):
+    def supplies(self, *lines):
+        """Supplies, reference current, the bias core and the tail lines named (ctle, vco, ...), all sixteen if none
+        are: an unused line costs about as much as a loaded one (design notes, Input and bias)."""
+        nets = [f"ib_{line}" for line in lines] or BIAS_LINES.split()
+        unknown = set(nets) - set(BIAS_LINES.split())
+        if unknown:
+            raise ValueError(f"no bias line {', '.join(sorted(unknown))}")
         return "\n".join([
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
             "xbias iref pd pg vtt vcc vdd 0 bias",
-            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()]])
+            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in nets]])
 
     def mixer_guess(self, *instances):
         """The RF pair's bases near the 0.7 vcc divider behind their 50 kOhm: with no guess the operating point of a
@@ -161,6 +175,8 @@ class Blocks:
         """Far end through the channel (subckt `channel`, file channel/CHANNEL.sp), term and CTLE, loaded by the
         sampler and both mixers; analysis: the far end's two sources' own analysis words."""
         return "\n".join([
+            # all sixteen lines: their pMOS mirrors load the gate line pg, which the tails' signal reaches; with the
+            # four this deck feeds the AC response moved up to 1.2 % near 8 GHz (0.3 % of the pulse's peak, tt)
             self.supplies(),
             self.shifted(["b0", "b1", "b2", "sq"], self.code(boost, 3) + [0]),
             f"vfp fp 0 dc {{0.8*vcc}} {analysis[0]}", f"vfn fn 0 dc {{0.8*vcc}} {analysis[1]}",
@@ -188,8 +204,8 @@ class Blocks:
     def vco_frequency(self, band, dac):
         if (band, dac) in self.frequencies:
             return self.frequencies[band, dac]
-        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
-                          ".options method=gear rshunt=1e9"])
+        body = "\n".join([self.supplies(*CLOCK_LINES), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
+                          ".options method=gear rshunt=1e9 klu"])
         data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"])
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
@@ -232,6 +248,9 @@ class Blocks:
         name = name or (f"ctle_b{boost}" if channel == "channel" else f"ctle_{channel}_b{boost}")
         body = self.front_end(boost, ("ac 0.5", "ac -0.5"), channel) + "\n" + PULSE_SWEEP
         data = self.sim(name, body, ["v(yp)", "v(yn)"], channel=channel)
+        return self.pulse_from_sweep(data, ui)
+
+    def pulse_from_sweep(self, data, ui):
         time, pulse = pulse_from_ac(data["frequency"].real, data["v(yp)"] - data["v(yn)"], ui, EDGE)
         kept = time < 5e-9
         time, pulse = time[kept], pulse[kept]
@@ -241,12 +260,31 @@ class Blocks:
             pulse = shifted_pulse(pulse, time[1] - time[0], self.correction["delay"], self.correction["gain"])
         return time, pulse
 
+    def pulse_sweeps(self, channel="channel"):
+        """The AC sweeps of every boost from one deck: its netlist at boost 0, then a control loop that sets each
+        other boost's bits and sweeps again (the level shifters follow at DC), so that the kit's models load once
+        and each operating point starts from the last; returns {boost: vectors}."""
+        name = "ctle_sweeps" if channel == "channel" else f"ctle_{channel}_sweeps"
+        files = {boost: f"{name}_b{boost}.raw" for boost in range(1, 8)}
+        loop = [".control", "set filetype=binary"]
+        for boost in range(1, 8):
+            loop += [f"alter vs_b{k} dc = {self.vdd if bit else 0}" for k, bit in enumerate(self.code(boost, 3))]
+            loop += [PULSE_SWEEP[1:], f"write {files[boost]} v(yp) v(yn)"]
+        loop += [f"alter vs_b{k} dc = 0" for k in range(3)] + [".endc"]
+        for file in files.values():
+            (self.folder / file).unlink(missing_ok=True)
+        body = "\n".join([self.front_end(0, ("ac 0.5", "ac -0.5"), channel), PULSE_SWEEP, ".options klu", *loop])
+        sweeps = {0: self.sim(name, body, ["v(yp)", "v(yn)"], channel=channel)}
+        for boost, file in files.items():
+            sweeps[boost] = read_raw(self.folder / file)
+        return sweeps
+
     def pulses(self, ui, channel="channel"):
         """Differential CTLE output for one far-end UI pulse of 0.8 V open circuit (0.4 V into the line), per boost."""
         grid = np.arange(0.0, PULSE_SPAN, ui / SAMPLES_PER_UI)
         result = {}
-        for boost, (t, pulse) in zip(range(8), self.parallel(lambda b: self.pulse_response(b, ui, channel=channel),
-                                                              range(8))):
+        for boost, data in sorted(self.pulse_sweeps(channel).items()):
+            t, pulse = self.pulse_from_sweep(data, ui)
             result[boost] = SWING * np.interp(grid, t, pulse)
         return grid, result
 
@@ -270,14 +308,23 @@ class Blocks:
     # THRESHOLDS
     def vref_table(self):
         """VREF per code, each from its own operating point (the hold capacitors settle in tens of ns), and the
-        thresholds' common mode, which is the comparators' input common mode (vrefgen replicates bbamp's)."""
-        def one(code):
-            body = "\n".join([self.supplies(), self.bits(["v0", "v1", "v2"], self.code(code, 3)),
-                              "xvref v0 v1 v2 thp thn ib_vref vcc vdd 0 vrefgen", ".op", ".options rshunt=1e9"])
-            data = self.sim(f"vref_c{code}", body, ["v(thp)", "v(thn)"])
-            return float(data["v(thp)"][0] - data["v(thn)"][0]), float(data["v(thp)"][0] + data["v(thn)"][0]) / 2
-
-        levels = self.parallel(one, range(8))
+        thresholds' common mode, which is the comparators' input common mode (vrefgen replicates bbamp's); one
+        deck, its netlist at code 0 and a control loop over the other codes."""
+        files = {code: f"vref_c{code}.raw" for code in range(1, 8)}
+        loop = [".control", "set filetype=binary"]
+        for code in range(1, 8):
+            loop += [f"alter vs_v{k} dc = {self.vdd if bit else 0}" for k, bit in enumerate(self.code(code, 3))]
+            loop += ["op", f"write {files[code]} v(thp) v(thn)"]
+        loop += [f"alter vs_v{k} dc = 0" for k in range(3)] + [".endc"]
+        for file in files.values():
+            (self.folder / file).unlink(missing_ok=True)
+        body = "\n".join([self.supplies("vref"), self.bits(["v0", "v1", "v2"], self.code(0, 3)),
+                          "xvref v0 v1 v2 thp thn ib_vref vcc vdd 0 vrefgen", ".op", ".options rshunt=1e9", *loop])
+        points = {0: self.sim("vref", body, ["v(thp)", "v(thn)"])}
+        for code, file in files.items():
+            points[code] = read_raw(self.folder / file)
+        levels = [(float(d["v(thp)"][0] - d["v(thn)"][0]), float(d["v(thp)"][0] + d["v(thn)"][0]) / 2)
+                  for _, d in sorted(points.items())]
         return [vref for vref, _ in levels], levels[0][1]
 
     def comparator(self, common):
@@ -355,6 +402,7 @@ class Blocks:
         path = re.sub(r"(?m)^\.ic .*$", f".ic v(vip)={self.vcc - 0.15} v(vin)={self.vcc - 0.17}",
                       self.clock_path(band, dac, None))
         loads = [line for line in self.clock_loads().split("\n") if not line.startswith(("vyp", "vyn"))]
+        # all sixteen lines: with the four it does not feed left out, this deck's operating point failed (tt)
         lines = [self.supplies(), path, *loads,
                  "xbb aip ain ap an ib_bbi vcc 0 bbamp", "xbbq bip bin bp bn ib_bbq vcc 0 bbamp",
                  "xcomb ap an bp bn dp dn sp sn combiner", "vycp ypc 0 {vcc-0.2}", "vycn ync 0 {vcc-0.2}"]
@@ -372,7 +420,7 @@ class Blocks:
                     points.append(f"{at:.4e} {self.vcc * level:.3f} {at + 20e-12:.4e} {self.vcc * bit:.3f}")
                     level = bit
             lines += [f"vs_c{k}h src_c{k}h 0 pwl({' '.join(points)})", f"rs_c{k}h src_c{k}h c{k}h 200"]
-        lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3"]
+        lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3 klu"]
         data = self.sim("clock_phases", "\n".join(lines), ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)",
                                                            "v(ckn)", "v(yp)", "v(yn)", "v(ap)", "v(an)", "v(bp)",
                                                            "v(bn)"])
@@ -438,7 +486,7 @@ class Blocks:
             data = (f"0 {low} {up - ramp / 2:.5e} {low} {up + ramp / 2:.5e} {high} {down - ramp / 2:.5e} {high} "
                     f"{down + ramp / 2:.5e} {low}")
             body = "\n".join([
-                self.supplies(),
+                self.supplies("smp", "div"),
                 f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
                 f"vdp dp0 0 pwl({data})",
                 f"vdn dn0 0 pwl({data.replace(low, 'LOW').replace(high, low).replace('LOW', high)})",
@@ -491,7 +539,7 @@ class Blocks:
             pairs = [f"{t_:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t_, v in far]
             lines.append(f"{name} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")")
         lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
-                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
+                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear klu"]
         data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"])
         grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
         measured = np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"])

@@ -227,3 +227,21 @@ def test_clock_to_q_without_an_edge_fails():
         clock_to_q(t, clock, q, 0.6)
     with pytest.raises(SimulationError):
         clock_to_q(t, np.zeros_like(t), q, 0.6)
+
+
+def test_supplies_hold_the_lines_named():
+    from blocks import Blocks
+    deck = Blocks("h", "n", "f", 2.5, 1.2, "tt")
+    assert deck.supplies("ctle", "smp").count("bias_line") == 2
+    assert "xbias_smp ib_smp pg" in deck.supplies("ctle", "smp")
+    assert deck.supplies().count("bias_line") == 16
+    with pytest.raises(ValueError):
+        deck.supplies("ctel")
+
+
+def test_a_deck_with_a_tail_on_no_line_fails(tmp_path):
+    from blocks import Blocks
+    deck = Blocks("h", "n", tmp_path, 2.5, 1.2, "tt")
+    body = deck.supplies("ctle") + "\nxmix rfp rfn lop lon bbp bbn ib_mixi vcc 0 mixer"
+    with pytest.raises(SimulationError, match="ib_mixi"):
+        deck.sim("unfed", body, ["v(bbp)"])
