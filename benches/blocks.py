@@ -24,8 +24,6 @@ PULSE_SPAN = 3e-9              # the channel's delay is about 1 ns; 2 ns of tail
 # decks run side by side, one ngspice thread each; ALFIQ_SPICE_RUNS sets fewer on a shared machine
 SWEEP_RUNS = int(os.environ.get("ALFIQ_SPICE_RUNS", "4"))
 PULSE_SWEEP = ".ac dec 40 1e7 40e9"     # with the delay out, 40 a decade resolve what remains (design notes, Link model)
-# KLU in the front end's, VCO's and clock-phase decks: 20 to 30 % less CPU than Sparse 1.3, the same waveforms
-# (design notes, Link model); in the aperture's deck it saved nothing
 MAX_STEP = "5p"                # as the whole receiver's passes: the VCO moved 50 ppm against a 2 ps limit at tt
 VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a read from 1.5 to 3 ns: the ring's swing settles for ns
 FIRST_BANDS = (0, 8)           # the band walk starts at 0; ln f between them places the target's bands
@@ -75,7 +73,17 @@ class Blocks:
             files.append(ROOT / "channel" / f"{channel}.sp")
         return "\n".join(f'.include "{path}"' for path in files)
 
-    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel"):
+    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel", klu=False):
+        """One deck; klu: with KLU, and as NAME_sparse with Sparse 1.3 if KLU's operating point fails (an HBT
+        operating point can fail under KLU: the 18 dB front end's AC deck at tt did). The failed run's CPU is not
+        counted here (spice.run gives none on a failure)."""
+        if klu:
+            try:
+                return self.sim(name, body + "\n.options klu", vectors, minutes, top, channel)
+            except SimulationError as error:
+                if not re.search(r"operating point|timestep too small|op failed", str(error), re.I):
+                    raise
+                name += "_sparse"
         if "bias_line" in body:
             fed = set(re.findall(r"(?m)^xbias_\w+ (ib_\w+) ", body))
             unfed = sorted(set(re.findall(r"\b(ib_\w+)\b", body)) - fed)
@@ -205,8 +213,8 @@ class Blocks:
         if (band, dac) in self.frequencies:
             return self.frequencies[band, dac]
         body = "\n".join([self.supplies(*CLOCK_LINES), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
-                          ".options method=gear rshunt=1e9 klu"])
-        data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"])
+                          ".options method=gear rshunt=1e9"])
+        data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"], klu=True)
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
         edges = edges[edges > VCO_READ]
@@ -260,31 +268,12 @@ class Blocks:
             pulse = shifted_pulse(pulse, time[1] - time[0], self.correction["delay"], self.correction["gain"])
         return time, pulse
 
-    def pulse_sweeps(self, channel="channel"):
-        """The AC sweeps of every boost from one deck: its netlist at boost 0, then a control loop that sets each
-        other boost's bits and sweeps again (the level shifters follow at DC), so that the kit's models load once
-        and each operating point starts from the last; returns {boost: vectors}."""
-        name = "ctle_sweeps" if channel == "channel" else f"ctle_{channel}_sweeps"
-        files = {boost: f"{name}_b{boost}.raw" for boost in range(1, 8)}
-        loop = [".control", "set filetype=binary"]
-        for boost in range(1, 8):
-            loop += [f"alter vs_b{k} dc = {self.vdd if bit else 0}" for k, bit in enumerate(self.code(boost, 3))]
-            loop += [PULSE_SWEEP[1:], f"write {files[boost]} v(yp) v(yn)"]
-        loop += [f"alter vs_b{k} dc = 0" for k in range(3)] + [".endc"]
-        for file in files.values():
-            (self.folder / file).unlink(missing_ok=True)
-        body = "\n".join([self.front_end(0, ("ac 0.5", "ac -0.5"), channel), PULSE_SWEEP, ".options klu", *loop])
-        sweeps = {0: self.sim(name, body, ["v(yp)", "v(yn)"], channel=channel)}
-        for boost, file in files.items():
-            sweeps[boost] = read_raw(self.folder / file)
-        return sweeps
-
     def pulses(self, ui, channel="channel"):
         """Differential CTLE output for one far-end UI pulse of 0.8 V open circuit (0.4 V into the line), per boost."""
         grid = np.arange(0.0, PULSE_SPAN, ui / SAMPLES_PER_UI)
         result = {}
-        for boost, data in sorted(self.pulse_sweeps(channel).items()):
-            t, pulse = self.pulse_from_sweep(data, ui)
+        for boost, (t, pulse) in zip(range(8), self.parallel(lambda b: self.pulse_response(b, ui, channel=channel),
+                                                              range(8))):
             result[boost] = SWING * np.interp(grid, t, pulse)
         return grid, result
 
@@ -420,10 +409,10 @@ class Blocks:
                     points.append(f"{at:.4e} {self.vcc * level:.3f} {at + 20e-12:.4e} {self.vcc * bit:.3f}")
                     level = bit
             lines += [f"vs_c{k}h src_c{k}h 0 pwl({' '.join(points)})", f"rs_c{k}h src_c{k}h c{k}h 200"]
-        lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3 klu"]
+        lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3"]
         data = self.sim("clock_phases", "\n".join(lines), ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)",
                                                            "v(ckn)", "v(yp)", "v(yn)", "v(ap)", "v(an)", "v(bp)",
-                                                           "v(bn)"])
+                                                           "v(bn)"], klu=True)
         t = data["time"]
         lo_i = crossings(t, data["v(loip)"] - data["v(loin)"])
         lo_q = crossings(t, data["v(loqp)"] - data["v(loqn)"])
@@ -539,8 +528,8 @@ class Blocks:
             pairs = [f"{t_:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t_, v in far]
             lines.append(f"{name} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")")
         lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
-                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear klu"]
-        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"])
+                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
+        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"], klu=True)
         grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
         measured = np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"])
         # the far end rests at -1 before the first bit

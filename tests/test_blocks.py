@@ -245,3 +245,32 @@ def test_a_deck_with_a_tail_on_no_line_fails(tmp_path):
     body = deck.supplies("ctle") + "\nxmix rfp rfn lop lon bbp bbn ib_mixi vcc 0 mixer"
     with pytest.raises(SimulationError, match="ib_mixi"):
         deck.sim("unfed", body, ["v(bbp)"])
+
+
+def test_klu_falls_back_on_a_failed_operating_point(tmp_path, monkeypatch):
+    import blocks
+    calls = []
+
+    def fake_run(folder, name, body, header, netlist, vectors, minutes):
+        calls.append((name, ".options klu" in body))
+        if ".options klu" in body:
+            raise SimulationError(f"{name}: ngspice failed (Error: The operating point could not be simulated)")
+        return {"v(x)": np.zeros(2)}, "", 1.5
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    deck = blocks.Blocks("h", "n", tmp_path, 2.5, 1.2, "tt")
+    deck.sim("vco", "r1 a 0 1", ["v(x)"], klu=True)
+    assert calls == [("vco", True), ("vco_sparse", False)]
+    assert deck.cpu == {"vco_sparse": 1.5}
+
+
+def test_klu_does_not_hide_other_failures(tmp_path, monkeypatch):
+    import blocks
+
+    def fake_run(folder, name, body, header, netlist, vectors, minutes):
+        raise SimulationError(f"{name}: ngspice failed (no such vector v(x))")
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    deck = blocks.Blocks("h", "n", tmp_path, 2.5, 1.2, "tt")
+    with pytest.raises(SimulationError, match="no such vector"):
+        deck.sim("vco", "r1 a 0 1", ["v(x)"], klu=True)
