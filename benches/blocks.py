@@ -29,7 +29,6 @@ VCO_STOP, VCO_READ = 2.0e-9, 1.0e-9     # about 0.15 % under a read from 1.5 to 
 FIRST_BANDS = (0, 8)           # the band walk starts at 0; ln f between them places the target's bands
 DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's launch, from the demux's stages (estimate)
 HIER = ["sampler", "div2", "demux14", "rx_top"]
-CLOCK_LINES = ("vco", "dac", "clkbuf", "pii", "piq", "pick")
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
 MIXER_BOOSTS = (0, 3, 7)       # CTLE outputs spanning the boosts' amplitudes, a third of the clock-phase run each
@@ -212,7 +211,9 @@ class Blocks:
     def vco_frequency(self, band, dac):
         if (band, dac) in self.frequencies:
             return self.frequencies[band, dac]
-        body = "\n".join([self.supplies(*CLOCK_LINES), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
+        # all sixteen lines: with the six it feeds the VCO ran 16 to 50 ppm faster, within the read's own accuracy,
+        # but enough to move the model's worst cold lock on the 18 dB ladder by 1.1 us (design notes, Link model)
+        body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
                           ".options method=gear rshunt=1e9"])
         data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"], klu=True)
         t = data["time"]
@@ -391,7 +392,8 @@ class Blocks:
         path = re.sub(r"(?m)^\.ic .*$", f".ic v(vip)={self.vcc - 0.15} v(vin)={self.vcc - 0.17}",
                       self.clock_path(band, dac, None))
         loads = [line for line in self.clock_loads().split("\n") if not line.startswith(("vyp", "vyn"))]
-        # all sixteen lines: with the four it does not feed left out, this deck's operating point failed (tt)
+        # all sixteen lines: with the four it does not feed left out, this deck's operating point failed (tt); no
+        # KLU: it saved 23 % but moved the first window's mixer gain by 1.2 % (design notes, Link model)
         lines = [self.supplies(), path, *loads,
                  "xbb aip ain ap an ib_bbi vcc 0 bbamp", "xbbq bip bin bp bn ib_bbq vcc 0 bbamp",
                  "xcomb ap an bp bn dp dn sp sn combiner", "vycp ypc 0 {vcc-0.2}", "vycn ync 0 {vcc-0.2}"]
@@ -412,7 +414,7 @@ class Blocks:
         lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3"]
         data = self.sim("clock_phases", "\n".join(lines), ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)",
                                                            "v(ckn)", "v(yp)", "v(yn)", "v(ap)", "v(an)", "v(bp)",
-                                                           "v(bn)"], klu=True)
+                                                           "v(bn)"])
         t = data["time"]
         lo_i = crossings(t, data["v(loip)"] - data["v(loin)"])
         lo_q = crossings(t, data["v(loqp)"] - data["v(loqn)"])
