@@ -906,6 +906,68 @@ from the schematic unless stated.
   VREF code 3's 14.9 mV, and cold lock timed out in the phase step at both +-300 ppm (run
   after_ss_hot2).
 
+- Bench model's CPU against the second budget (R30, P3), runs /work/runs/cpumodel/before_tt and
+  before_ss_hot (the code as it was) and final_tt and final_ss_hot (now), signoff sim with one or two
+  ngspice runs at a time beside other simulations, so a deck's CPU moves by up to 20 % between repeats.
+  Block runs at tt from 429 CPU s (396 and 33 for the 18 dB pulses) to 383 (353 and 30), at ss_hot from
+  582 to 487; model runs at tt from 231 to 106, at ss_hot from 61 to 31 (every cold run times out there,
+  before and after). The bench as a whole at tt from 671 to 493 CPU s, at ss_hot from 656 to 522. Every
+  parameter is as it was within 5e-6 (VREF, from its one line) and 0.2 fs (apertures), and every row's
+  figure is the same (cold lock 12.76 us, re-lock, cold lock on the 18 dB ladder 16.07 us at tt). Short of
+  the 250 and 100 asked: the clock-phase run alone takes 178 to 215 CPU s and is unchanged (below), and
+  the drift holds its 780 us of model time.
+
+  | CPU s | tt before | tt now | ss_hot before | ss_hot now |
+  |---|---|---|---|---|
+  | clock phases and mixer | 178 | 183 | 206 | 215 |
+  | VCO (5 decks at tt, 7 at ss_hot) | 80 | 59 | 152 | 115 |
+  | front end AC, 8 boosts | 31 | 30 | 62 | 63 |
+  | front end on PRBS7 | 36 | 32 | 78 | 41 |
+  | apertures | 34 | 17 | 33 | 18 |
+  | comparator trims | 28 | 30 | 28 | 29 |
+  | VREF | 8 | 2 | 20 | 2 |
+  | baseband poles | 2 | 2 | 2 | 2 |
+  | 18 dB pulses (tt) | 33 | 30 | | |
+  | model: cold, pull-in, re-lock | 62 | 25 | 54 | 29 |
+  | model: drift and train (one run now) | 144 | 65 | 7 | 2 |
+  | model: cold on the 18 dB ladder | 24 | 15 | | |
+
+- The model's time step spent 63 % of its CPU in the front end's sum over the 30 bits a pulse spans (perf,
+  drift run at tt) and under 1 % in the Verilated logic, so the drift run's 130 s were the analog side's.
+  The link steps on the pulse's own sample grid (ui / 32 both), so each bit's pulse now goes once into the
+  samples ahead when it is launched (overlap-add) and a step reads one sample. The pull-in trials share
+  their cold start up to the FD step, and train and drift share their lock and training (same seed, 0 ppm):
+  the model runs these once and forks a child process there for each trial and for train's measurement.
+  Every figure of every run is the same to its last printed digit on the same parameter file (210 figures
+  at tt). The drift keeps its 78 K at 0.1 K/us: its DAC range is what it tests.
+- In the block decks, KLU cost 20 to 30 % less than Sparse 1.3 in the VCO's and the front end's transients
+  with the same waveforms (1e-12 of the VCO's frequency, 1e-7 of the front end's gain), and they now use it.
+  The 18 dB front end's AC deck failed its operating point under KLU at tt, so the AC decks stay on Sparse
+  1.3 and a KLU deck whose operating point fails runs again without it. In the clock-phase run KLU saved
+  23 % but moved the first window's mixer gain from 12.19 to 12.33 (the other windows and every
+  interpolator code within 0.03 %), so that run stays on Sparse 1.3.
+- A deck with only the bias lines it feeds is cheaper, but the lines' pMOS mirrors load the gate line pg,
+  which the tails' signal reaches: the front end's AC response moved up to 1.2 % near 8 GHz with four
+  lines (0.3 % of the pulse's peak, against 0.03 % from a denser sweep), and the VCO ran 16 to 50 ppm
+  faster with six (30 % less CPU). The aperture decks (sampler and divider lines: instants within 0.2 fs,
+  half the CPU) and the VREF deck (its own line, 5e-6 of VREF) take only their lines; the others keep
+  sixteen. The clock-phase run without the four lines it does not feed failed its operating point.
+- The worst of the ten cold locks on the 18 dB ladder moved from 16.07 to 17.17 us with the six-line VCO
+  table alone, to 18.23 us with the KLU mixer gain alone, and to 18.93 us with both (runs
+  /work/runs/cpumodel/after_tt and after_ss_hot, block runs 323 CPU s at tt and 368 at ss_hot), while
+  VREF, aperture and clock-to-q changes of 1e-5 left all ten runs as they were. Lock times from the model
+  hold to about 2 us against parameter changes inside the parameters' own accuracy, not to their printed
+  ns, so both savings wait for a steadier figure.
+- At ss_hot the clock-phase run's first window gives a mixer gain of 3.18 at the boost 0 amplitude
+  against 10.96 and 12.45 at boosts 3 and 7 (12.19, 16.50 and 12.76 at tt), so the model's a_rms at boost
+  0 is 5.8 mV against VREF's 11.1 mV and every cold run, the pull-in and the training time out in the
+  phase step (runs /work/runs/cpumodel/before_ss_hot and final_ss_hot alike). Not yet looked into.
+- Tried and not kept: the pulses' eight AC sweeps as one deck with a control loop over the boosts cost as
+  much as eight decks (each sweep's operating point still went through gmin stepping), and over the VCO's
+  points it failed at a band change (the level shifters' .nodeset holds the first band); the clock-phase
+  run's data as a behavioural PWL without breakpoints took 2,661 steps for 6,404 and 40 % less CPU, but the
+  step then followed the 5 ps limit and the LO period moved 0.14 % and the mixer gains 4 to 7 %.
+
 ## Port changes
 
 | block | architecture's ports | ports now | reason |

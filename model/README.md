@@ -12,7 +12,7 @@ comes from the model and says so in its run's first lines.
 | block | class | equation |
 |---|---|---|
 | far end | `FarEnd` | PRBS7 (x^7 + x^6 + 1, first bit the register's top bit), bit k launched at t_k = k T, T = UI / (1 + ppm 1e-6), s_k = +-1 |
-| channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch; A_boost = sqrt(2 integral h_boost^2 dt / T), the tone of the power random bits give y |
+| channel, term, CTLE | `FrontEnd` | y(t) = sum_k s_k h_boost(t - t_k), h linear between its samples; y = 0 in squelch; A_boost = sqrt(2 integral h_boost^2 dt / T), the tone of the power random bits give y; on the link's steps (the pulse's own sample step) each bit's pulse goes once into the samples ahead when it is launched (overlap-add) |
 | mixers and bbamp | `Mixer` | a = G(A) LPF2[y(t - tau(A)) LO_I] + o_a, b alike with LO_Q; LPF2 = two real poles p1, p2; LO_I = sin(phi), LO_Q = sin(phi - 2 pi q); G and tau linear in A between the measured amplitudes, held beyond them; A = A_boost |
 | comparators | `Comparators` | ah: a > V(vref) - s (t_ah - 16) + o_ah + n; al on -a, bh and bl on b alike; d: a - b > -s (t_d - 16) + o_d + n; s: a + b > -s (t_s - 16) + o_s + n; on a and b at the clk250 rise, q from the rise + t_cq to the next rise + t_cq |
 | VCO | `Vco` | f(band, dac) from the measured points (below); phi += 2 pi f (1 + drift) dt + 2 pi f sigma_T sqrt(f dt) n |
@@ -58,29 +58,29 @@ at the swing the block sees in the receiver.
 
 | measurement | runs | what it gives |
 |---|---|---|
-| VCO | band 0 and 8 at mid code; the bands either side of 5 GHz by ln f; both DAC ends of the one the logic keeps; 2 ns each at a 5 ps step limit, read from 1 ns | `vco` |
-| front end | AC per boost (channel, term, CTLE, sampler and mixers as loads); one transient at boost 0 with PRBS7 at the specified swing and the sampler's CK running | `pulse_b0` .. `pulse_b7` |
+| VCO | band 0 and 8 at mid code; the bands either side of 5 GHz by ln f; both DAC ends of the one the logic keeps; 2 ns each at a 5 ps step limit, read from 1 ns, KLU | `vco` |
+| front end | AC per boost (channel, term, CTLE, sampler and mixers as loads); one transient at boost 0 with PRBS7 at the specified swing and the sampler's CK running (KLU) | `pulse_b0` .. `pulse_b7` |
 | clock phases and mixer | one run at the kept band and the DAC code for 5 GHz, with the receiver's clock loads: codes 0 to 15 in Gray order, 0.7 ns each; y carries data through the pulses of boosts 0, 3 and 7 | `pi_phase`, `lo_q_phase`, `mixer_tone`, `mixer_offset` |
 | baseband poles | AC, RF to a, LO one way, fitted from 40 MHz | `mixer_poles` |
-| VREF | an operating point a code | `vref` |
+| VREF | an operating point a code, in one deck (a control loop over the codes) with vrefgen's own bias line | `vref` |
 | comparator | a ramp across +-60 mV at trims 16 and 20, 60 decisions at 250 MHz, step under 50 ps | `cmp_offset`, `trim_step` |
-| apertures | bisection, 5 runs, each a rise and a fall test from rest, CK from mid level | `aperture` |
+| apertures | bisection, 5 runs, each a rise and a fall test from rest, CK from mid level, with the sampler's and divider's bias lines | `aperture` |
 
-CPU of the block runs at tt, one thread a run, on a loaded machine (runs /work/runs/model/before_tt,
-four runs side by side, and /work/runs/model/final_tt, one at a time beside another corner's; a
-run's CPU moved by up to 20 % between repeats):
+CPU of the block runs at tt, one thread a run, on a loaded machine (a run's CPU moved by up to 20 %
+between repeats); the first two columns from runs /work/runs/model/before_tt and final_tt, the last from
+/work/runs/cpumodel/final_tt (design notes, Link model, for ss_hot and what was tried):
 
-| measurement | before: runs, CPU s | now: runs, CPU s |
-|---|---|---|
-| VCO | 10 x 3 ns, 225 | 5 x 2 ns, 74 (7 at ss_hot, where the first guess of the target's bands was one short) |
-| front end, AC | 8, 60 | 8, 49 |
-| front end at the specified swing | - | 1 x 5.4 ns, 50 |
-| mixer (tones) and baseband poles | 3 x 8 ns + 1 AC, 66 | in the clock-phase run; 1 AC, 1 |
-| clock phases | 4 codes, 4 x 2.5 ns, 152 | 16 codes and the mixer, 1 x 12.8 ns, 167 |
-| VREF | 8, 13 | 8, 10 |
-| comparator | 2 x 240 ns at a 20 ps step, 67 | 2 x 240 ns under 50 ps, 22 |
-| apertures | 10 x 2.6 ns, 106 | 5 x 2.3 ns, 34 |
-| all | 690 | 406 (582 at ss_hot, run /work/runs/model/final_ss_hot) |
+| measurement | first: runs, CPU s | then: runs, CPU s | now: runs, CPU s |
+|---|---|---|---|
+| VCO | 10 x 3 ns, 225 | 5 x 2 ns, 74 (7 at ss_hot, where the first guess of the target's bands was one short) | 5 x 2 ns with KLU, 59 |
+| front end, AC | 8, 60 | 8, 49 | 8, 30 |
+| front end at the specified swing | - | 1 x 5.4 ns, 50 | the same with KLU, 32 |
+| mixer (tones) and baseband poles | 3 x 8 ns + 1 AC, 66 | in the clock-phase run; 1 AC, 1 | the same, 2 |
+| clock phases | 4 codes, 4 x 2.5 ns, 152 | 16 codes and the mixer, 1 x 12.8 ns, 167 | the same, 183 |
+| VREF | 8, 13 | 8, 10 | 1 deck, 2 |
+| comparator | 2 x 240 ns at a 20 ps step, 67 | 2 x 240 ns under 50 ps, 22 | the same, 30 |
+| apertures | 10 x 2.6 ns, 106 | 5 x 2.3 ns, 34 | the same with two bias lines, 17 |
+| all | 690 | 406 (582 at ss_hot, run /work/runs/model/final_ss_hot) | 353 (487 at ss_hot, run /work/runs/cpumodel/final_ss_hot) |
 
 ## Noise and jitter
 
@@ -131,11 +131,12 @@ run could not complete (a missing parameter, an unreadable file, a bad option).
 
 | run | what it does | figures | CPU (tt, one core) |
 |---|---|---|---|
-| `cold` | reset, start, cold lock at +ppm and -ppm (`--ppm 300`) at seeds 1 to `--seeds 5`, CTLE at boost 0 as the logic leaves it; locked must rise and stay high over `--hold-us 2`; `--trace FILE` writes the +ppm run of seed 1 | `cold_lock_us` (worst of all), `cold_lock_p300_us` and `cold_lock_m300_us` (worst of the seeds), each run's `cold_lock_p300_s1_us` and `cold_lock_phase_<step>_p300_s1_us` for calibration, band, dac, fd and phase, `search_f_max_ghz` (highest VCO frequency up to the end of the DAC search), `cold_a_rms_mv`, `cold_vref_mv`, `cold_vref_ratio` (a and b at boost 0 from the FD's start until locked, mean over the runs) | 28 s |
-| `pullin` | the FD's pull-in: a cold start at 0 ppm, then at the FD step's start the VCO moved to run the trial's offset off the data; a trial passes when locked rises before the logic's own time-outs with CK within 100 ppm of the data over the next 0.5 us; offsets of `--pullin-step 1000` up to `--pullin-max 6000` ppm on each side, each side stopping at its first failure | each trial's `fd_pullin_<p,m>N_us` (FD start to lock), `_error_ppm`, `_pass`; `fd_pullin_ppm`, the largest offset passed on both sides | 16 s |
-| `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 18 s |
-| `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 170 s |
-| `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `a_rms_mv`, `vref_mv`, `vref_ratio` (VREF over a_rms at the trained codes), `pd_kept_share`, `fd_kept_share` (decisions with \|a\| or \|b\|, and both, over VREF), `word_bit_errors` in `word_bits_checked` | 14 s |
+| `cold` | reset, start, cold lock at +ppm and -ppm (`--ppm 300`) at seeds 1 to `--seeds 5`, CTLE at boost 0 as the logic leaves it; locked must rise and stay high over `--hold-us 2`; `--trace FILE` writes the +ppm run of seed 1 | `cold_lock_us` (worst of all), `cold_lock_p300_us` and `cold_lock_m300_us` (worst of the seeds), each run's `cold_lock_p300_s1_us` and `cold_lock_phase_<step>_p300_s1_us` for calibration, band, dac, fd and phase, `search_f_max_ghz` (highest VCO frequency up to the end of the DAC search), `cold_a_rms_mv`, `cold_vref_mv`, `cold_vref_ratio` (a and b at boost 0 from the FD's start until locked, mean over the runs) | 15 s |
+| `pullin` | the FD's pull-in: a cold start at 0 ppm, then at the FD step's start the VCO moved to run the trial's offset off the data; a trial passes when locked rises before the logic's own time-outs with CK within 100 ppm of the data over the next 0.5 us; offsets of `--pullin-step 1000` up to `--pullin-max 6000` ppm on each side, each side stopping at its first failure; the trials' cold start is one run (same seed, 0 ppm), and each trial goes on in a child process forked at the FD step | each trial's `fd_pullin_<p,m>N_us` (FD start to lock), `_error_ppm`, `_pass`; `fd_pullin_ppm`, the largest offset passed on both sides | 4 s |
+| `relock` | cold lock and training at +300 ppm, then `--phases 9` times: idle 1 us, wake with CK moved 0 to 180 degrees of a CK period from the phase held before idle; the logic takes idle in run only, so a lock lost before the idle command ends the run with the step it was in | `relock_us` (worst), `relock_<degrees>deg_us` | 7 s |
+| `drift` | lock and training at 0 ppm, then the VCO drifts at `--ppm-per-kelvin -596` times `--kelvin-per-us 0.1` over `--kelvin 78` (27 to 105 C) | `drift_lock_held`, `drift_held_kelvin`, `drift_dac_low`, `drift_dac_high`, `drift_band`, `drift_ppm_per_us` | 60 to 70 s |
+| `train` | lock, boost and interpolator sweep and run at 0 ppm, then 2 us measured | `code_band`, `code_dac` (mean), `code_boost`, `code_pi`, `code_vref`, `lock_phase_ps`, `lock_delay_ps`, `f_ck_hz`, `baseband_angle_deg`, `a_rms_mv`, `vref_mv`, `vref_ratio` (VREF over a_rms at the trained codes), `pd_kept_share`, `fd_kept_share` (decisions with \|a\| or \|b\|, and both, over VREF), `word_bit_errors` in `word_bits_checked` | 6 s |
+| `train-drift` | `train` and `drift` from one cold start and training (the same seed at 0 ppm): the training runs once, `train`'s measurement goes on in a child process forked there, then the drift | those of `train` and `drift` | 65 s |
 | `eye` | open-loop, noiseless: bits at `--ck-period` / 2, CK rises at `--lock-phase` + j P and falls half a period later, instants at the apertures, `--boost`; `--bits FILE` (0 and 1) or PRBS7 of `--bit-count 254`; the baseband on the same bits with LO I rising `--pi-code`'s interpolator phase before CK (phi = 2 pi (t - lock phase) / P + 2 pi d(code)), read from ten time constants of the slower baseband pole after the first instant all of whose bits lie in the sequence | `model_eye_mv`, `eye_instants`, `model_a_rms_mv` = sqrt((var(a) + var(b)) / 2) (the lane's and the baseband bench's definition), `model_baseband_angle_deg` (angle of u from the mean of u^2 with the means out, mod 180) | under 0.1 s |
 
 The drift of -596 ppm/K is the vco bench's band 15 at fixed codes between 27 and 105 C
@@ -151,7 +152,8 @@ CPU times are from bench model at tt (its run folder's `model_cpu_<run>_s`, on a
 loaded with other simulations, so upper figures); a run that never locks takes up to its
 time-out, about 6 s a run for `cold`. At tt the bench also runs `cold` on a copy of the
 parameter file whose pulses come through the ladder made with 18 dB at 5 GHz
-(`params_channel_18db.txt` in its run folder; figures `cold_lock_18db_...`, about 30 to 40 s).
+(`params_channel_18db.txt` in its run folder; figures `cold_lock_18db_...`, about 15 s). The bench runs
+`cold`, `pullin`, `relock` and `train-drift`.
 
 ### Lock phase
 
