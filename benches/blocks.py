@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lanecalc import conversion_delay, pulse_from_ac, wrap
-from spice import ROOT, SimulationError, crossings, prbs7, run
+from spice import ROOT, SimulationError, crossings, prbs7, read_raw, run
 
 UI_NOMINAL = 100e-12
 EDGE = 30e-12                  # far end, 10-90 %
@@ -72,7 +72,22 @@ class Blocks:
             files.append(ROOT / "channel" / f"{channel}.sp")
         return "\n".join(f'.include "{path}"' for path in files)
 
-    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel"):
+    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel", klu=False):
+        """One deck; klu: with KLU, and as NAME_sparse with Sparse 1.3 if KLU's operating point fails (an HBT
+        operating point can fail under KLU: the 18 dB front end's AC deck at tt did). The failed run's CPU is not
+        counted here (spice.run gives none on a failure)."""
+        if klu:
+            try:
+                return self.sim(name, body + "\n.options klu", vectors, minutes, top, channel)
+            except SimulationError as error:
+                if not re.search(r"operating point|timestep too small|op failed", str(error), re.I):
+                    raise
+                name += "_sparse"
+        if "bias_line" in body:
+            fed = set(re.findall(r"(?m)^xbias_\w+ (ib_\w+) ", body))
+            unfed = sorted(set(re.findall(r"\b(ib_\w+)\b", body)) - fed)
+            if unfed:
+                raise SimulationError(f"{name}: no bias line for {', '.join(unfed)}")
         with self.runs:
             data, log, cpu = run(self.folder, name, self.includes(top, channel) + "\n" + body, self.header,
                                  self.netlist, vectors, minutes)
@@ -89,11 +104,17 @@ class Blocks:
         """pd held low through a 1 kOhm source: the receiver is awake."""
         return "vpd pd0 0 0\nrpd pd0 pd 1k"
 
-    def supplies(self):
+    def supplies(self, *lines):
+        """Supplies, reference current, the bias core and the tail lines named (ctle, vco, ...), all sixteen if none
+        are: an unused line costs about as much as a loaded one (design notes, Input and bias)."""
+        nets = [f"ib_{line}" for line in lines] or BIAS_LINES.split()
+        unknown = set(nets) - set(BIAS_LINES.split())
+        if unknown:
+            raise ValueError(f"no bias line {', '.join(sorted(unknown))}")
         return "\n".join([
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
             "xbias iref pd pg vtt vcc vdd 0 bias",
-            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in BIAS_LINES.split()]])
+            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in nets]])
 
     def mixer_guess(self, *instances):
         """The RF pair's bases near vb, one VBE and a quarter of the rest of vcc (the mixer's bias divider): with no
@@ -162,6 +183,8 @@ class Blocks:
         """Far end through the channel (subckt `channel`, file channel/CHANNEL.sp), term and CTLE, loaded by the
         sampler and both mixers; analysis: the far end's two sources' own analysis words."""
         return "\n".join([
+            # all sixteen lines: their pMOS mirrors load the gate line pg, which the tails' signal reaches; with the
+            # four this deck feeds the AC response moved up to 1.2 % near 8 GHz (0.3 % of the pulse's peak, tt)
             self.supplies(),
             self.shifted(["b0", "b1", "b2", "sq"], self.code(boost, 3) + [0]),
             f"vfp fp 0 dc {{0.8*vcc}} {analysis[0]}", f"vfn fn 0 dc {{0.8*vcc}} {analysis[1]}",
@@ -189,9 +212,11 @@ class Blocks:
     def vco_frequency(self, band, dac):
         if (band, dac) in self.frequencies:
             return self.frequencies[band, dac]
+        # all sixteen lines: with the six it feeds the VCO ran 16 to 50 ppm faster, within the read's own accuracy,
+        # but enough to move the model's worst cold lock on the 18 dB ladder by 1.1 us (design notes, Link model)
         body = "\n".join([self.supplies(), self.clock_path(band, dac, 8), f".tran 10p {VCO_STOP} 0 {MAX_STEP}",
                           ".options method=gear rshunt=1e9"])
-        data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"])
+        data = self.sim(f"vco_b{band}_d{dac}", body, ["v(vip)", "v(vin)"], klu=True)
         t = data["time"]
         edges = crossings(t, data["v(vip)"] - data["v(vin)"])
         edges = edges[edges > VCO_READ]
@@ -233,6 +258,9 @@ class Blocks:
         name = name or (f"ctle_b{boost}" if channel == "channel" else f"ctle_{channel}_b{boost}")
         body = self.front_end(boost, ("ac 0.5", "ac -0.5"), channel) + "\n" + PULSE_SWEEP
         data = self.sim(name, body, ["v(yp)", "v(yn)"], channel=channel)
+        return self.pulse_from_sweep(data, ui)
+
+    def pulse_from_sweep(self, data, ui):
         time, pulse = pulse_from_ac(data["frequency"].real, data["v(yp)"] - data["v(yn)"], ui, EDGE)
         kept = time < 5e-9
         time, pulse = time[kept], pulse[kept]
@@ -284,14 +312,23 @@ class Blocks:
     # THRESHOLDS
     def vref_table(self):
         """VREF per code, each from its own operating point (the hold capacitors settle in tens of ns), and the
-        thresholds' common mode, which is the comparators' input common mode (vrefgen replicates bbamp's)."""
-        def one(code):
-            body = "\n".join([self.supplies(), self.bits(["v0", "v1", "v2"], self.code(code, 3)),
-                              "xvref v0 v1 v2 thp thn ib_vref vcc vdd 0 vrefgen", ".op", ".options rshunt=1e9"])
-            data = self.sim(f"vref_c{code}", body, ["v(thp)", "v(thn)"])
-            return float(data["v(thp)"][0] - data["v(thn)"][0]), float(data["v(thp)"][0] + data["v(thn)"][0]) / 2
-
-        levels = self.parallel(one, range(8))
+        thresholds' common mode, which is the comparators' input common mode (vrefgen replicates bbamp's); one
+        deck, its netlist at code 0 and a control loop over the other codes."""
+        files = {code: f"vref_c{code}.raw" for code in range(1, 8)}
+        loop = [".control", "set filetype=binary"]
+        for code in range(1, 8):
+            loop += [f"alter vs_v{k} dc = {self.vdd if bit else 0}" for k, bit in enumerate(self.code(code, 3))]
+            loop += ["op", f"write {files[code]} v(thp) v(thn)"]
+        loop += [f"alter vs_v{k} dc = 0" for k in range(3)] + [".endc"]
+        for file in files.values():
+            (self.folder / file).unlink(missing_ok=True)
+        body = "\n".join([self.supplies("vref"), self.bits(["v0", "v1", "v2"], self.code(0, 3)),
+                          "xvref v0 v1 v2 thp thn ib_vref vcc vdd 0 vrefgen", ".op", ".options rshunt=1e9", *loop])
+        points = {0: self.sim("vref", body, ["v(thp)", "v(thn)"])}
+        for code, file in files.items():
+            points[code] = read_raw(self.folder / file)
+        levels = [(float(d["v(thp)"][0] - d["v(thn)"][0]), float(d["v(thp)"][0] + d["v(thn)"][0]) / 2)
+                  for _, d in sorted(points.items())]
         return [vref for vref, _ in levels], levels[0][1]
 
     def comparator(self, common):
@@ -369,6 +406,8 @@ class Blocks:
         path = re.sub(r"(?m)^\.ic .*$", f".ic v(vip)={self.vcc - 0.15} v(vin)={self.vcc - 0.17}",
                       self.clock_path(band, dac, None))
         loads = [line for line in self.clock_loads().split("\n") if not line.startswith(("vyp", "vyn"))]
+        # all sixteen lines: with the four it does not feed left out, this deck's operating point failed (tt); no
+        # KLU: it saved 23 % but moved the first window's mixer gain by 1.2 % (design notes, Link model)
         lines = [self.supplies(), path, *loads,
                  "xbb aip ain ap an ib_bbi vcc 0 bbamp", "xbbq bip bin bp bn ib_bbq vcc 0 bbamp",
                  "xcomb ap an bp bn dp dn sp sn combiner", "vycp ypc 0 {vcc-0.2}", "vycn ync 0 {vcc-0.2}"]
@@ -457,7 +496,7 @@ class Blocks:
             data = (f"0 {low} {up - ramp / 2:.5e} {low} {up + ramp / 2:.5e} {high} {down - ramp / 2:.5e} {high} "
                     f"{down + ramp / 2:.5e} {low}")
             body = "\n".join([
-                self.supplies(),
+                self.supplies("smp", "div"),
                 f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
                 f"vdp dp0 0 pwl({data})",
                 f"vdn dn0 0 pwl({data.replace(low, 'LOW').replace(high, low).replace('LOW', high)})",
@@ -511,7 +550,7 @@ class Blocks:
             lines.append(f"{name} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")")
         lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
                   f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
-        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"])
+        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"], klu=True)
         grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
         measured = np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"])
         # the far end rests at -1 before the first bit
