@@ -98,10 +98,14 @@ xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
 xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
 xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
-* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench). With
-* gmin stepping at a factor of 3 the operating point failed at ss_hot (sparse) and at
-* ff_cold (KLU), both on a bias reference HBT; at 2 it converges at the four corners.
-.options gminfactor=2 klu
+* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench): a guess
+* latches it. With KLU the operating point failed at ff_cold and ss_cold (gmin and source
+* stepping, then the transient op) once the bias cell was split into lines; with the guess and
+* the sparse solver source stepping finds it.
+.nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(s0p)={vcc-0.05} v(s0n)={vcc-0.35}
++ v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
++ v(s1p)={vcc-0.05} v(s1n)={vcc-0.35}
+.options gminfactor=2
 
 .control
 set num_threads=1
