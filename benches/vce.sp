@@ -3,6 +3,8 @@ vce bench: largest and least VCE of every stage, and the baseband's level, on PR
 .include ../channel/channel.sp
 
 * SUPPLIES AND BIAS
+* The lines that feed a block of this deck. The other eight (vco, dac, clkbuf, pi I and Q,
+* pick, div, c2c) are the same cell and feed nothing here.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iref vcc iref 50u
@@ -14,16 +16,8 @@ xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
 xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
 xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
 xbias_vref ib_vref pg iref pd vcc 0 bias_line
-xbias_vco ib_vco pg iref pd vcc 0 bias_line
-xbias_dac ib_dac pg iref pd vcc 0 bias_line
-xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
-xbias_pii ib_pii pg iref pd vcc 0 bias_line
-xbias_piq ib_piq pg iref pd vcc 0 bias_line
-xbias_pick ib_pick pg iref pd vcc 0 bias_line
 xbias_smp ib_smp pg iref pd vcc 0 bias_line
-xbias_div ib_div pg iref pd vcc 0 bias_line
 xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
-xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * FAR END
 * PRBS7 at 10 Gb/s from mid level, 30 ps 10-90 % edges, 1.6 Vppd open circuit behind
@@ -45,9 +39,12 @@ vsq sqh 0 0
 xctle rxp rxn yp yn b0h b1h b2h sqh ib_ctle vcc 0 ctle
 
 * SAMPLER
-* CK at 5 GHz, upper level, 25 ps edges through 50 ohm
-vckp ckps 0 pulse({vcc-0.35} {vcc-0.05} 0 25p 25p 75p 200p)
-vckn ckns 0 pulse({vcc-0.05} {vcc-0.35} 0 25p 25p 75p 200p)
+* CK at 5 GHz, upper level, 25 ps edges through 50 ohm. The clocks are trapezoids written
+* as expressions: a pulse source's corners are breakpoints, which cut the step after each
+* of them, every 25 ps.
+.func trap(t) {min(1, max(0, (62.5e-12 - abs(t - 200e-12*floor(t/200e-12) - 62.5e-12))/25e-12))}
+bckp ckps 0 v = {vcc-0.35} + 0.3*trap(time)
+bckn ckns 0 v = {vcc-0.05} - 0.3*trap(time)
 rckp ckps ckp 50
 rckn ckns ckn 50
 xsmp yp yn ckp ckn s0p s0n s1p s1n ib_smp vcc 0 sampler
@@ -61,10 +58,10 @@ xb1 s1p s1n ck2p ck2n b1p b1n ib_dmx vcc 0 dlatch
 * MIXERS AND BASEBAND
 * LO I and Q at exactly 5 GHz at the interpolators' output levels, Q 50 ps behind I,
 * 25 ps edges through 50 ohm
-vloip loips 0 pulse({vcc-0.36} {vcc-0.02} 0 25p 25p 75p 200p)
-vloin loins 0 pulse({vcc-0.02} {vcc-0.36} 0 25p 25p 75p 200p)
-vloqp loqps 0 pulse({vcc-0.36} {vcc-0.02} 50p 25p 25p 75p 200p)
-vloqn loqns 0 pulse({vcc-0.02} {vcc-0.36} 50p 25p 25p 75p 200p)
+bloip loips 0 v = {vcc-0.36} + 0.34*trap(time)
+bloin loins 0 v = {vcc-0.02} - 0.34*trap(time)
+bloqp loqps 0 v = {vcc-0.36} + 0.34*trap(time - 50e-12)
+bloqn loqns 0 v = {vcc-0.02} - 0.34*trap(time - 50e-12)
 rloip loips loip 50
 rloin loins loin 50
 rloqp loqps loqp 50
@@ -98,13 +95,18 @@ xcbn bn bp thp thn t0 t1 t2 t3 t4 clk q_bn qb_bn vdd 0 cmp
 xcd dp dn thn thn t0 t1 t2 t3 t4 clk q_d qb_d vdd 0 cmp
 xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 
-* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench): a guess
-* latches it. With KLU the operating point failed at ff_cold and ss_cold (gmin and source
-* stepping, then the transient op) once the bias cell was split into lines; with the guess and
-* the sparse solver source stepping finds it.
+* The latched sampler on the CTLE has several near-balanced DC solutions (rl bench), and so
+* have the held demux latches and the comparators' SR latches: guesses latch them. With KLU
+* the operating point fails at ff_cold and ss_cold (gmin and source stepping, then the
+* transient op), with or without the guesses. With them the sparse solver finds it, by source
+* stepping at ff_cold and by the transient op at ss_cold.
 .nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(s0p)={vcc-0.05} v(s0n)={vcc-0.35}
 + v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
 + v(s1p)={vcc-0.05} v(s1n)={vcc-0.35}
++ v(a0p)={vcc-0.02} v(a0n)={vcc-0.3} v(b0p)={vcc-0.02} v(b0n)={vcc-0.3}
++ v(a1p)={vcc-0.02} v(a1n)={vcc-0.3} v(b1p)={vcc-0.02} v(b1n)={vcc-0.3}
++ v(q_ap)={vdd} v(qb_ap)=0 v(q_an)={vdd} v(qb_an)=0 v(q_bp)={vdd} v(qb_bp)=0
++ v(q_bn)={vdd} v(qb_bn)=0 v(q_d)={vdd} v(qb_d)=0 v(q_s)={vdd} v(qb_s)=0
 .options gminfactor=2
 
 .control
@@ -172,36 +174,36 @@ set devices = (
 + bias_helper f vcc ib_bbi
 + bias_helper f vcc ib_bbq
 + bias_helper f vcc ib_vref
-+ bias_helper f vcc ib_vco
-+ bias_helper f vcc ib_dac
-+ bias_helper f vcc ib_clkbuf
-+ bias_helper f vcc ib_pii
-+ bias_helper f vcc ib_piq
-+ bias_helper f vcc ib_pick
 + bias_helper f vcc ib_smp
-+ bias_helper f vcc ib_div
 + bias_helper f vcc ib_dmx
-+ bias_helper f vcc ib_c2c
 + bias_reference f xbias_ctle.c xbias_ctle.e
 + bias_reference f xbias_mixi.c xbias_mixi.e
 + bias_reference f xbias_mixq.c xbias_mixq.e
 + bias_reference f xbias_bbi.c xbias_bbi.e
 + bias_reference f xbias_bbq.c xbias_bbq.e
 + bias_reference f xbias_vref.c xbias_vref.e
-+ bias_reference f xbias_vco.c xbias_vco.e
-+ bias_reference f xbias_dac.c xbias_dac.e
-+ bias_reference f xbias_clkbuf.c xbias_clkbuf.e
-+ bias_reference f xbias_pii.c xbias_pii.e
-+ bias_reference f xbias_piq.c xbias_piq.e
-+ bias_reference f xbias_pick.c xbias_pick.e
 + bias_reference f xbias_smp.c xbias_smp.e
-+ bias_reference f xbias_div.c xbias_div.e
-+ bias_reference f xbias_dmx.c xbias_dmx.e
-+ bias_reference f xbias_c2c.c xbias_c2c.e )
++ bias_reference f xbias_dmx.c xbias_dmx.e )
 * latch, data inputs, outputs
 set latches = ( xmr yp yn xsmp.mrp xsmp.mrn xsr xsmp.mrp xsmp.mrn s0p s0n
 + xmf yp yn xsmp.mfp xsmp.mfn xsf xsmp.mfp xsmp.mfn xsmp.sfp xsmp.sfn
 + xrt xsmp.sfp xsmp.sfn s1p s1n )
+
+* SAVED NODES
+* every node the figures read
+let k = 3
+while k le $#devices
+  set n = "$&k"
+  let k = k + 1
+  set m = "$&k"
+  let k = k + 3
+  save $devices[$n] $devices[$m]
+end
+foreach l xmr xsr xmf xsf xrt
+  save xsmp.{$l}.ckbp xsmp.{$l}.ckbn xsmp.{$l}.sd xsmp.{$l}.sh xsmp.{$l}.tail
+end
+save yp yn s0p s0n s1p s1n xsmp.mrp xsmp.mrn xsmp.mfp xsmp.mfn xsmp.sfp xsmp.sfn
+save xmixi.tail xmixq.tail clk thp thn ap an bp bn vdd vcc
 
 let vref_sum = 0
 tran 5p 35.1n
