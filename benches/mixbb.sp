@@ -21,23 +21,13 @@ vacmp vdd vdd_cmp 0
 iref vcc iref 50u
 vpd pds 0 0
 rpd pds pd 1k
+* the lines that feed a block here
 xbias iref pd pg vtt vcc vdd 0 bias
-xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
 xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
 xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
 xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
 xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
 xbias_vref ib_vref pg iref pd vcc 0 bias_line
-xbias_vco ib_vco pg iref pd vcc 0 bias_line
-xbias_dac ib_dac pg iref pd vcc 0 bias_line
-xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line
-xbias_pii ib_pii pg iref pd vcc 0 bias_line
-xbias_piq ib_piq pg iref pd vcc 0 bias_line
-xbias_pick ib_pick pg iref pd vcc 0 bias_line
-xbias_smp ib_smp pg iref pd vcc 0 bias_line
-xbias_div ib_div pg iref pd vcc 0 bias_line
-xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
-xbias_c2c ib_c2c pg iref pd vcc 0 bias_line
 
 * RF
 * Upper level through 50 Ohm a side: a tone of amplitude v(env) at f_lo + df plus a
@@ -116,23 +106,23 @@ let tstop = 0
 let tread = 0
 
 * VREF PER CODE
+* one sweep of the two lower code bits at each upper bit: each point starts from the one
+* before, where an operating point from scratch for each code took gmin stepping
+let vhi = @vdd[dc]
 let code = 0
-repeat 8
-  let c0 = code - 2*floor(code/2)
-  let c1 = floor(code/2) - 2*floor(code/4)
-  let c2 = floor(code/4)
-  alterparam code0 = $&c0
-  alterparam code1 = $&c1
-  alterparam code2 = $&c2
+foreach c2 0 1
+  alterparam code2 = $c2
   reset
-  op
+  dc vc0 0 $&vhi $&vhi vc1 0 $&vhi $&vhi
   let vr = 1000*(v(thp) - v(thn))
-  let n = code
-  echo "vref_mv_c$&n = $&vr"
-  let code = code + 1
+  let n = 0
+  repeat 4
+    let x = vr[$&n]
+    echo "vref_mv_c$&code = $&x"
+    let n = n + 1
+    let code = code + 1
+  end
 end
-alterparam code0 = 1
-alterparam code1 = 1
 alterparam code2 = 0
 
 * RUNS
@@ -168,7 +158,8 @@ foreach run gain beat ripple
     let tread = 4n
   end
   reset
-  tran 5p $&tstop $&tread
+  * largest step 10 ps: at 5 ps the figures were the same within their resolution
+  tran 5p $&tstop $&tread 10p
   let hide = 0*time
 
   * HEADROOM AND LV DEVICES
