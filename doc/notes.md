@@ -328,6 +328,73 @@ from the schematic unless stated.
 - Bench vce's operating point failed at ss_hot with gmin stepping at a factor of 3 (sparse)
   and at ff_cold with KLU, both on a bias reference HBT; at a factor of 2 it converges at the
   four corners with KLU, which takes a third less CPU.
+- On the merged blocks (the bias cell split into lines, the rlatch sampler, the baseband at the
+  plan's level) bench vce found no operating point at ff_cold or ss_cold: with KLU, gmin and
+  source stepping failed and the transient operating point ran into NaN from the HBTs'
+  self-heating. Fix: guesses that latch the sampler's latches (as in benches rl and ctle), the
+  held demux latches and the comparators' SR latches, and the sparse solver. Source stepping
+  finds it at ff_cold and the transient operating point at ss_cold. With the guesses KLU
+  still fails at both corners (scratch runs), so the transient runs on the sparse solver.
+- CPU of benches vce and mixbb, each measured as `signoff sim` under /usr/bin/time on a machine
+  shared with a sign-off run (so upper figures). "Before" is mixbb as it was, and vce as it was
+  with only the guesses and the sparse solver (as it was it did not run): runs
+  /work/runs/cpubb/base_mixbb_CORNER, ref_vce_CORNER; "after" is fin_vce_CORNER,
+  fin_mixbb_CORNER (schematic).
+
+  | bench | corner | before CPU s | after CPU s | after / before |
+  |---|---|---|---|---|
+  | vce | ff_cold | 894 | 696 | 0.78 |
+  | vce | ss_cold | 1167 | 821 | 0.70 |
+  | mixbb | tt | 306 | 147 | 0.48 |
+  | mixbb | ss_hot | 349 | 201 | 0.58 |
+  | mixbb | ff_cold | 339 | 202 | 0.60 |
+  | mixbb | ss_cold | 382 | 220 | 0.58 |
+  | both, at the corners CI runs them | | 3437 | 2287 | 0.67 |
+
+- Bench vce now holds only the eight bias lines that feed a block of its deck (ctle, mixers,
+  bbamps, vrefgen, sampler, demux latches). The eight left out (vco, dac, clkbuf, pi I and Q,
+  pick, div, c2c) are the same cell with only the bleed on their helpers, and the deck still
+  judges the helpers and references of the eight it holds: the largest helper VCE moved by
+  0.14 mV (ff_cold) and 0.16 mV (ss_cold). CK and both LOs are
+  the same trapezoids as before written as expressions: a pulse source's corners are
+  breakpoints, and after each ngspice cuts the step to a tenth of the gap to the next, 0.5 ps
+  every 25 ps. The run saves only the nodes its figures read.
+- What sets bench vce's cost now (scratch run, ff_cold, 5 ns): 230 points a ns against the
+  200 of its 5 ps step limit, 4.4 Newton iterations a point, about 15 ms an iteration; the
+  operating point takes about 2,300 iterations at ff_cold and 3,500 at ss_cold. A 10 ps limit
+  failed at 126 ps at ff_cold (timestep too small on a bias reference HBT in the bench run, on
+  a helper in a scratch run), so the limit stays at 5 ps. The ngspice transient operating
+  point alone (optran with no stepping before it) ran past 5 CPU minutes at both corners.
+  Half of the CPU is not reached on vce.
+- Bench mixbb holds the five lines it feeds (it judges no bias HBT), takes VREF per code from
+  one DC sweep of the two lower code bits at each upper bit (eight operating points from
+  scratch each took gmin stepping; the figures are the same to the last printed digit), and
+  runs its transients at a 10 ps step limit (5 ps before).
+- The rows' figures before and after:
+
+  | row | corner | before | after |
+  |---|---|---|---|
+  | vce_max | ff_cold | 1.71791 V | 1.71777 V |
+  | vce_min_switch | ss_cold | 0.614633 V | 0.615526 V |
+  | vce_min_tail | ss_cold | 0.496304 V | 0.496201 V |
+  | bb_ripple | tt / ss_hot / ff_cold / ss_cold | 0.4146 / 0.3241 / 0.7241 / 0.3891 mV | 0.4075 / 0.3222 / 0.7110 / 0.3857 mV |
+  | cmp_hold | tt / ss_hot / ff_cold / ss_cold | 2630.0 / 3057.8 / 2405.2 / 2893.7 ps | 2630.5 / 3058.4 / 2405.9 / 2894.2 ps |
+
+  A least or largest VCE is read on the transient's own points, up to 5 ps apart, where a
+  switching device's VCE moves by several mV a ps at the LO crossing: we take 2 mV as its
+  resolution (the quad's least VCE at ff_cold, not a row there, moved 1.6 mV). The ripple is
+  the 5 GHz line of the comparator inputs linearized on a 5 ps grid: with points up to 10 ps
+  apart a 5 GHz line reads about 1 % low (0.3 % at 5 ps), and the Newton tolerance on these
+  0.4 V nodes (reltol 1e-3) is the ripple's own size, so we take 0.02 mV (the figures moved
+  0.002 to 0.013 mV, each lower). cmp_hold is a crossing time between points on a CMOS edge,
+  resolution about 1 ps (moved 0.5 to 0.7 ps).
+- Other figures that moved: a_rms 57.27 to 57.43 mV (ff_cold) and 60.37 to 60.64 mV (ss_cold),
+  vref_ratio 0.2938 to 0.2930 and 0.2771 to 0.2749, ctle_swing_vppd 0.418 to 0.426 V and 0.540
+  to 0.545 V; the trapezoids' corners now fall between points rather than on them. In bench
+  mixbb the comparators' decisions that land near their thresholds (inside the 10 mV band
+  the bench does not judge) move with the step: at ff_cold one output change fewer (10 of 11),
+  cmp_setup_ps 1322 to 1496 ps and i_cmp_ma 54.6 to 49.7 uA; at ss_hot cmp_rise_hold_ps 902 to
+  1018 ps; cmp_errors stays 0 with the same decisions judged at every corner.
 
 ## Channel
 
