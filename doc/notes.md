@@ -363,7 +363,10 @@ from the schematic unless stated.
   200 of its 5 ps step limit, 4.4 Newton iterations a point, about 15 ms an iteration; the
   operating point takes about 2,300 iterations at ff_cold and 3,500 at ss_cold. A 10 ps limit
   failed at 126 ps at ff_cold (timestep too small on a bias reference HBT in the bench run, on
-  a helper in a scratch run), so the limit stays at 5 ps. The ngspice transient operating
+  a helper in a scratch run), and so did 10 ps with gear integration (scratch). At 7 ps the
+  same 5 ns took 915 points but 4,961 iterations (1,152 and 5,090 at 5 ps, 76 against 79 s):
+  the Newton iterations, about 1,000 a simulated ns, set the cost, not the step limit, so
+  the limit stays at 5 ps. The ngspice transient operating
   point alone (optran with no stepping before it) ran past 5 CPU minutes at both corners.
   Half of the CPU is not reached on vce.
 - Bench mixbb holds the five lines it feeds (it judges no bias HBT), takes VREF per code from
