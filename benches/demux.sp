@@ -129,6 +129,11 @@ xldckn ldck ck4 0 0 sg13_lv_nmos w=2u l=0.13u
 xldckp ldck ck4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 cldck ldck 0 5f
 
+* At tt the operating point failed with gmin steps of a factor of 10 (dynamic and true gmin
+* stepping, source stepping, then the transient operating point); with a factor of 2 it
+* converges at every corner. KLU takes a sixth less CPU than Sparse here.
+.options gminfactor=2 klu
+
 .control
 set num_threads=1
 compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0
@@ -136,18 +141,8 @@ define least(a, b) ((a lt b)*a+(a ge b)*b)
 define most(a, b) ((a gt b)*a+(a le b)*b)
 define gate(a, b) (1-(a gt 0.05)*(b gt 0.05))
 
-* TEN GB/S RUN
-* 5 ps largest step, crossings found on a 2 ps grid
-tran 2p 17.2n 1.5n 5p
-let smp_ma = -1000*mean(i(vccsmp))
-let div_ma = -500*(mean(i(vccdiv1))+mean(i(vccdiv2)))
-let dmx_ma = -1000*mean(i(vccdmx))
-let c2c_ma = -1000*(mean(i(vccc2c))+mean(i(vddc2c)))/9
-
-* HEADROOM
-* Every latch with the nets of its data input and of its output. A pair conducts
-* when its clock side and its input are both more than 50 mV on; only then does its
-* VCE count towards the least.
+* HEADROOM LISTS
+* Every latch with the nets of its data input and of its output (section HEADROOM)
 set lat = ( xsmp.xmr xsmp.xsr xsmp.xmf xsmp.xsf xsmp.xrt xdiv1.xmaster xdiv1.xslave
 + xdiv2.xmaster xdiv2.xslave xdmx.xa0 xdmx.xb0 xdmx.xr0 xdmx.xa1 xdmx.xb1 xdmx.xr1
 + xdmx.xh0 xdmx.xh1 xdmx.xh2 xdmx.xh3 xdmx.xl4 xdmx.xl5 xdmx.xl6 xdmx.xl7 )
@@ -159,6 +154,25 @@ set outp = ( xsmp.mrp s0p xsmp.mfp xsmp.sfp s1p xdiv1.mp c2p xdiv2.mp c4p xdmx.a
 + xdmx.r0p xdmx.a1p xdmx.b1p xdmx.r1p o0p o1p o2p o3p o4p o5p o6p o7p )
 set outn = ( xsmp.mrn s0n xsmp.mfn xsmp.sfn s1n xdiv1.mn c2n xdiv2.mn c4n xdmx.a0n xdmx.b0n
 + xdmx.r0n xdmx.a1n xdmx.b1n xdmx.r1n o0n o1n o2n o3n o4n o5n o6n o7n )
+* SAVED VECTORS
+* Only what the figures read
+foreach inst $lat
+  save {$inst}.ckbp {$inst}.ckbn {$inst}.sd {$inst}.sh {$inst}.tail {$inst}.et
+end
+save $inp $inn $outp $outn ck4 i(vccsmp) i(vccdiv1) i(vccdiv2) i(vccdmx) i(vccc2c) i(vddc2c)
+
+* TEN GB/S RUN
+* 5 ps largest step, crossings found on a 2 ps grid
+tran 2p 17.2n 1.5n 5p
+let smp_ma = -1000*mean(i(vccsmp))
+let div_ma = -500*(mean(i(vccdiv1))+mean(i(vccdiv2)))
+let dmx_ma = -1000*mean(i(vccdmx))
+let c2c_ma = -1000*(mean(i(vccc2c))+mean(i(vddc2c)))/9
+
+* HEADROOM
+* Each latch of the lists above against its input and output. A pair conducts
+* when its clock side and its input are both more than 50 mV on; only then does its
+* VCE count towards the least.
 let vce_lo = 9
 let vce_hi = 0
 let tail_lo = 9

@@ -270,13 +270,28 @@ clshhi outhi 0 10f
 * The flip-flops' dynamic nodes float at DC, and at -40 C leakage no longer ties
 * them down, so every node gets a 1 Tohm shunt for the operating point.
 .option rshunt=1e12
+* KLU takes a fifth less CPU a time step than Sparse here
+.options klu
 
 .control
 set num_threads=1
 define least(a, b) ((a lt b)*a+(a ge b)*b)
 define most(a, b) ((a gt b)*a+(a le b)*b)
-* At a 10 ps largest step the solution met a NaN at 5.77 ns (tt); 5 ps, as the lane's passes
-tran 10p 36n 0 5p
+* SAVED VECTORS
+* Only what the figures read
+save ckp ck4 xdut.ckin xdut.ckinb xdut.launch clk250 vddd outhi outlo
+save dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 i(vvddd) i(vvccc) i(vvddc) i(vvccl)
+let k = 0
+while k < 40
+  save q$&k
+  let k = k + 1
+end
+foreach c xc2cck xc2c0 xc2c1 xc2c2 xc2c3 xc2c4 xc2c5 xc2c6 xc2c7
+  save {$c}.nl {$c}.nr
+end
+* At a 10 ps largest step the solution met a NaN at 5.77 ns (tt); 5 ps, as the lane's passes.
+* The run ends once the last input margin (a rise near 33.5 ns) and the last word are read.
+tran 10p 34.5n 0 5p
 
 * PATTERNS
 compose pat0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1
@@ -289,7 +304,7 @@ compose pat6 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 0 1 1 1 
 compose pat7 values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0
 let tper = 800p
 let tzero = 2n
-let tstop = 36n
+let tstop = 34.5n
 
 * CK/4 TO INTERNAL CLOCK DELAY
 * Measured in steady state at the 30th CK/4 rise, in two pieces that are each shorter
