@@ -129,10 +129,9 @@ xldckn ldck ck4 0 0 sg13_lv_nmos w=2u l=0.13u
 xldckp ldck ck4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 cldck ldck 0 5f
 
-* At tt the operating point failed with gmin steps of a factor of 10 (dynamic and true gmin
-* stepping, source stepping, then the transient operating point); with a factor of 2 it
-* converges at every corner. KLU takes a sixth less CPU than Sparse here.
-.options gminfactor=2 klu
+* With Sparse the operating point failed at tt (gmin and source stepping, then the
+* transient operating point); KLU finds it, and takes a sixth less CPU a time step.
+.options klu
 
 .control
 set num_threads=1

@@ -289,9 +289,10 @@ end
 foreach c xc2cck xc2c0 xc2c1 xc2c2 xc2c3 xc2c4 xc2c5 xc2c6 xc2c7
   save {$c}.nl {$c}.nr
 end
-* At a 10 ps largest step the solution met a NaN at 5.77 ns (tt); 5 ps, as the lane's passes.
+* 10 ps largest step: with sixteen bias lines it met a NaN at 5.77 ns (tt); with the three
+* lines it feeds it runs, and against 5 ps setup moves by 0.6 ps at most, hold by 0.11 ps.
 * The run ends once the last input margin (a rise near 33.5 ns) and the last word are read.
-tran 10p 34.5n 0 5p
+tran 10p 34.5n 0 10p
 
 * PATTERNS
 compose pat0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1
