@@ -130,8 +130,9 @@ xldckp ldck ck4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 cldck ldck 0 5f
 
 * With Sparse the operating point failed at tt (gmin and source stepping, then the
-* transient operating point); KLU finds it, and takes a sixth less CPU a time step.
-.options klu
+* transient operating point); KLU finds it there but not at ff_cold. KLU with gmin steps
+* of a factor of 2 finds it at every corner, and takes a sixth less CPU a time step.
+.options gminfactor=2 klu
 
 .control
 set num_threads=1
