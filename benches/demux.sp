@@ -131,7 +131,7 @@ cldck ldck 0 5f
 
 * With Sparse the operating point failed at tt (gmin and source stepping, then the
 * transient operating point); KLU finds it there but not at ff_cold. KLU with gmin steps
-* of a factor of 2 finds it at every corner, and takes a sixth less CPU a time step.
+* of a factor of 2 finds it at every corner, and takes a seventh less CPU.
 .options gminfactor=2 klu
 
 .control

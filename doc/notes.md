@@ -253,6 +253,65 @@ from the schematic unless stated.
   and its least VCE (the masters' data pairs, 0.576 V at ss_cold after the fix) reads lower
   than in the receiver.
 
+- Benches demux15 and demux took 620 to 850 and 170 to 270 CPU s a corner (R30 and P3 in the
+  design review). Where it went (tt, ngspice's own counts): demux15 ran 8,500 time points over
+  36 ns at a median step of 5 ps, the largest step, about 3 Newton iterations a point, 80 % of
+  the transient in device evaluation, and about 22 s in the operating point; demux 4,970 points
+  over 17.2 ns, 3.5 iterations a point, 71 % in device evaluation, and about 2 s reading its
+  figures.
+- Bench demux found no operating point at tt with the cells as they are (gmin and source
+  stepping, then the transient operating point, "timestep too small"), so its five rows had no
+  figure there. KLU finds it at tt but not at ff_cold; KLU with gmin steps of a factor of 2
+  finds it at every corner.
+- Where demux15's input margins come from (every rise of ckin and ckinb from 6 to 34 ns, one
+  scratch run a corner with the vectors written out): at every corner setup is least at a rise
+  of d5 or d7 between 26.5 and 28.5 ns and hold at one of d3 near 20 to 21.4 ns (at tt the one
+  at 33.5 ns, 0.6 ps under that at 19.9 ns), all in the PRBS7 part. The alternating part (6 to
+  18 ns) gives 37 to 48 ps more setup and 39 to 52 ps more hold and sets no figure. A run ending
+  at 29 ns moves hold at tt by 0.6 ps; ending at 23 ns moves setup by up to 1.1 ps (ss_hot and
+  ss_cold). So fewer words do not give the same figures: the words are the bit check, and the
+  margins are read at every clock rise.
+- The first 12 to 15 ns are a settle from the bench's start: CK/2 and the slave's data come
+  from sources that start at one level, so the operating point charges the latches' clock
+  couplings with the whole swing. CK/4's duty at the slave runs from 46.2 % (2 ns) to 49.9 %
+  (11.6 ns) and 50.0 % (18 ns) at tt, and d0's setup drifts by 24 ps from 6.5 to 14 ns at ss_hot.
+  Started from mid level (as benches demux and pi), the deck found no operating point with KLU
+  at tt (singular matrix on demux15's output flip-flops). Not pursued.
+- Changes: both decks solve with KLU (a fifth less CPU a time step in demux15, a seventh
+  in demux) and save only what their figures read (6 % in demux); demux15 ends at 34.5 ns (36 ns)
+  and takes a 10 ps largest step. The 10 ps step ran at every corner with the three bias lines
+  the deck feeds (the NaN at 5.77 ns was met with sixteen). Against 5 ps it moves setup by 0.05
+  to 0.62 ps, hold by 0.02 to 0.11 ps and the CK/4 duty by 0.03 % at most: within the 1 ps and
+  0.1 % to which the project gives these rows, but more than the read itself (the deck's 10 ps
+  grid against a 1 ps grid of the same run: 0.04 to 0.18 ps in setup, 0.02 to 0.09 ps in hold).
+  KLU, the saved vectors and the shorter run alone leave every demux15 figure as it was (tt and
+  ss_cold, 16 and 11 % less CPU). Bench demux at a 10 ps step moved stage 2 setup by 1.2 ps at
+  tt, at 7 ps by 0.75 ps for 5 % less CPU, and stays at 5 ps. With KLU demux's CK/4 duty at
+  ss_cold reads 46.20 % (46.09 % with Sparse): the duty is a mean over the cycles from 3 ns, and
+  the start the operating point leaves moves it; the margins agree within 0.01 ps.
+- Cost and figures, schematic, before and after (signoff sim; run folders under cpudmx:
+  before_d15_*, before_dmx_*, new2_d15_*, new1_dmx_* and new3_dmx_ff_cold; marked * ngspice on
+  the same deck, raw_* and bdmx_*):
+
+  | bench, corner | CPU s before | CPU s after | setup / hold / CK/4 duty before | after |
+  |---|---|---|---|---|
+  | demux15 tt | 618 | 328 | 397.93 / 133.68 ps / 49.479 % | 397.58 / 133.79 ps / 49.450 % |
+  | demux15 ss_hot | 560 * | 301 | 457.01 / 46.93 ps / 47.523 % | 456.96 / 46.86 ps / 47.525 % |
+  | demux15 ff_cold | 759 * | 395 | 345.84 / 200.19 ps / 50.394 % | 345.22 / 200.29 ps / 50.366 % |
+  | demux15 ss_cold | 646 | 378 | 448.09 / 64.36 ps / 46.046 % | 447.51 / 64.38 ps / 46.054 % |
+  | demux tt | 37, no operating point | 124 | none | 123.08 / 76.04, 146.58 / 175.44 ps, 49.807 % |
+  | demux ss_hot | 204 * | 133 | 124.35 / 72.50, 152.85 / 172.96 ps, 47.814 % | 124.35 / 72.50, 152.85 / 172.96 ps, 47.807 % |
+  | demux ff_cold | 199 * | 155 | 119.15 / 80.18, 139.47 / 178.85 ps, 50.655 % | 119.15 / 80.18, 139.46 / 178.85 ps, 50.655 % |
+  | demux ss_cold | 178 | 161 | 122.60 / 74.19, 149.09 / 174.31 ps, 46.087 % | 122.60 / 74.19, 149.09 / 174.31 ps, 46.200 % |
+
+  Demux's figures are stage 1 setup / hold, stage 2 setup / hold. Every other printed figure
+  moves as little (0 errors in 6 words and 136 bits at each corner). With Sparse and gmin steps
+  of 2, demux took 138 CPU s at tt (scratch). The CPU figures come from a machine shared with
+  other simulations and scatter by 10 % or more between runs of one deck. Neither bench reaches
+  half at every corner: demux15 takes 52 to 59 % of its cost and demux 65 to 90 %. What is left
+  is device evaluation at a step the figures need; a shorter demux15 stimulus moves the figures
+  (above), and in demux's 140 bits of PRBS7 neither stream carries a bit of the sequence twice.
+
 ## Clock recovery baseband
 
 - The comparator trim stepped 6 mV, past +-80 mV over its codes; a fixed 30 fF MIM on each
