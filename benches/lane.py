@@ -32,7 +32,7 @@ RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
 # at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
 SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
-PASS2_STOP = 28.6e-9           # the sixth word clock at ss_hot and 0.4 ns
+PASS2_STOP = 30.0e-9           # the sixth word clock at ss_hot (29.4 ns) and 0.6 ns
 PASS1_STOP = PASS2_STOP        # pass 1 spans pass 2, so every bit is launched from pass 1's own CK edges
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
 # Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the
