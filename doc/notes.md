@@ -673,10 +673,20 @@ from the schematic unless stated.
   against 259, about 300 and 1,397 (4.58 a bit) before. The block runs (about 600 CPU s at tt)
   are the model bench's.
 
-- At ff_cold the logic on the model reaches no lock at -300 ppm and no training at 0 ppm:
-  the phase-lock step times out (+300 ppm locks in 15.3 us). The lane therefore gets no
-  codes there and stops. Causes and the logic's mend under Logic: with it the model trains
-  at ff_cold (bench model); the lane at ff_cold has not been run on it yet.
+- At ff_cold the logic on the model reached no lock at -300 ppm and no training at 0 ppm:
+  the phase-lock step timed out (+300 ppm locked in 15.3 us). The lane therefore got no
+  codes there and stopped. Causes and the logic's mend under Logic; with the raised baseband
+  the model trains at ff_cold (band 1, DAC 2265, boost 4, interpolator 8) and the lane there
+  carries 0 errors in 160 bits (signoff sim at 2cfe17c).
+- With the baseband raised, pass 2 of 28.6 ns gave ss_hot only three word clocks after the
+  two settling ones: from the composed start its first word clock now comes at 9.4 ns
+  (7.1 ns at tt), so the sixth falls at 29.4 ns. Pass 2 (and pass 1, which spans it) is 30 ns.
+- The transistor PD does not balance where the model locks: pd_balance +0.85 / +0.89 / +0.83
+  and pd_phase_err -9.0 / -11.1 / -22.4 ps at tt / ss_cold / ff_cold (signoff sim at 2cfe17c;
+  -0.74 and +6.0 ps at tt before the baseband's rework), against +-0.2 and one interpolator
+  step. The sign turned with the rework: the model now locks late of the transistor's zero.
+  The model's lock phase rests on the mixer's delay per window, which the 3 ns windows set no
+  better than they set the gain (Link model). Not mended; pending.
 - Bench offset (16 mismatch samples, each with the comparators' trim search through mixers,
   bbamps, combiner and comparators) costs an estimated 1.5 CPU hours a sample, the chain at a
   20 ps step limit (2.8 CPU s a simulated ns) through 15 searches of 32 decisions at 4 ns:
