@@ -100,8 +100,8 @@ lane (`make lane`) and CI's `signoff run`.
      - binding row (cold lock)
      - band search upward over short windows, DAC search with windows lengthening as the step
        shrinks, stopping within +-3000 ppm; FD on u squared (F8)
-     - bench model prints each phase: cold lock 15.0 / 15.8 / 17.5 us at tt / ss_hot / ss_cold
-       (calibration 4.8 us of it); at ff_cold -300 ppm does not reach phase lock (pending)
+     - bench model prints each phase: cold lock, worst of ten runs, 12.2 / 10.1 / 8.6 / 11.4 us
+       at tt / ss_hot / ff_cold / ss_cold (calibration 2.5 to 3.4 us of it; CI at 4f2de77)
    * - R12
      - The whole receiver has no operating point; ngspice dropped rx_top's vdd port, so the 1.2
        V domain floated; group runs pointed at cml2cmos.
@@ -291,7 +291,7 @@ lane (`make lane`) and CI's `signoff run`.
      - The PD drops a sample only when both \|a\| and \|b\| are under VREF; the FD keeps the
        stricter rule (decoder in rtl/).
      - Row relock taken as the worst over nine starting phases spanning 180 degrees, on the
-       model: 1.74 / 1.74 / 1.48 / 1.48 us at tt / ss_hot / ff_cold / ss_cold (CI)
+       model: 1.216 us at every corner (CI at 4f2de77)
    * - S2
      - Bands 4 % apart and ten DAC bits at 60 ppm or less leave at most 1.1 % between a lock
        made mid-overlap at 27 C and the end of the DAC. Warming to 105 C slows the resistor-loaded
@@ -315,7 +315,7 @@ lane (`make lane`) and CI's `signoff run`.
      - bench model prints cold_vref_ratio, vref_ratio, fd_pullin_ppm and the cold lock of five
        seeds at +300 and -300 ppm, each run; project rows vref_ratio (0.25 to 0.4, every
        corner) and cold_lock_18db (tt); bench vce prints a_rms and vref_ratio on transistors.
-       RESULT_R20
+       CI at 4f2de77: cold lock 12.2 / 10.1 / 8.6 / 11.4 us at tt / ss_hot / ff_cold / ss_cold (ff_cold now locks at both ppm), 12.2 us on the 18 dB ladder (tt), FD pull-in 5000 to 6000 ppm; vref_ratio 0.38 / 0.56 / 0.31 / 0.33, missed at ss_hot (pending)
    * - R21
      - The logic bench ran on one hand-made parameter file with 2.7 times the measured a_rms.
      - binding rows (lock)
@@ -330,7 +330,7 @@ lane (`make lane`) and CI's `signoff run`.
        front end's delay and gain at the specified swing from a PRBS7 transient (notes, Link
        model). The lane's trained pulse is built the same way.
      - unit test on a delayed two-pole response (0.04 % against 8.5 % before); row model_eye.
-       RESULT_R22
+       CI at 4f2de77: model_eye 19.1 / 2.2 / 30.1 / 20.5 % at tt / ss_hot / ff_cold / ss_cold, missed at ff_cold and ss_cold (pending; F12)
    * - R23
      - Interpolator and LO Q delays were wrapped at 200 ps and applied in seconds at the
        model's frequency.
@@ -347,7 +347,7 @@ lane (`make lane`) and CI's `signoff run`.
        boosts 0, 3 and 7 on the interpolators' LO; the gain is taken over the whole run (a 3 ns
        window's gain followed PRBS7's lines beside the LO; notes, Link model).
      - project rows pd_balance (within +-0.2) and pd_phase_err (under one interpolator step) at
-       every lane corner. RESULT_R24
+       every lane corner. CI at 4f2de77: pd_balance +0.82 / -0.34 / +0.80 / +0.86 and pd_phase_err -9.0 / +5.6 / -22.4 / -11.1 ps at tt / ss_hot / ff_cold / ss_cold: missed everywhere (pending)
    * - R25
      - Bias beta-helpers at VCE 1.73 V and references at 1.66 V at ff_cold; references at 1.68
        V at ss_cold, where no row looks.
@@ -363,7 +363,7 @@ lane (`make lane`) and CI's `signoff run`.
        bases shifted 0.2 V under the LO by rsil; bbamp's inputs 0.1 V under the mixer's output
        (notes, Clock recovery baseband)
      - bench vce at ss_cold and ff_cold (CI); bench mixbb rows bb_ripple and cmp_hold at every
-       corner. RESULT_R26
+       corner. CI at 4f2de77: vce_min_switch 0.616 V and vce_min_tail 0.496 V at ss_cold (met); bb_ripple 0.32 to 0.71 mV (met)
    * - R27
      - The data sampler remembers its last decision (24 mV wide with no mismatch at tt).
      - rows sampler_offset, eye
@@ -387,14 +387,14 @@ lane (`make lane`) and CI's `signoff run`.
        runs once a build and corner, shared by benches model and lane (the review asked for
        them cheap rather than shared: they are both, as far as done, and sharing takes
        nothing from either bench's rows)
-     - .ci/run prints its CPU seconds; the README's budget table. RESULT_R30
+     - .ci/run prints its CPU seconds; the README's budget table. CI at 4f2de77: 13,483 CPU s (19,070 before), over the 8,000 asked (pending ci-2core)
    * - R31
      - The decoder captured the comparators on the clk250 fall, where they start to reset.
      - binding rows (lock)
      - The logic captures on the next clk250 rise (a timing rule in the logic's README); the
        model holds q from the measured clock-to-q after a rise to the same after the next.
      - bench mixbb prints the comparators' window against that rise at every corner
-       (cmp_rise_setup_ps, cmp_rise_hold_ps; CI). RESULT_R31
+       (cmp_rise_setup_ps, cmp_rise_hold_ps; CI). Setup 2.7 to 3.5 ns and hold 0.41 to 1.02 ns over the four corners (CI at 4f2de77)
    * - R32
      - The lane's baseband and the model's differed (a_rms 37 / 18 / 58 mV at tt / ss_hot /
        ss_cold on the lane against about 20 mV on the model).
@@ -402,13 +402,13 @@ lane (`make lane`) and CI's `signoff run`.
      - The lane takes a_rms on the settled part of a and b as sqrt((var a + var b) / 2); the
        model's eye run at the lane's bits, CK period, phase and interpolator code prints its
        own.
-     - project row a_rms_err (within 20 %) at every lane corner. RESULT_R32
+     - project row a_rms_err (within 20 %) at every lane corner. CI at 4f2de77: 12.8 / 9.9 / 33.2 / 6.1 % at tt / ss_hot / ff_cold / ss_cold, missed at ff_cold (pending)
    * - R33
      - The far end was clocked from a line fitted to pass 1's CK while the VCO drifted.
      - binding rows (PRBS, eye)
      - Each bit launched from pass 1's own CK edges.
      - lane.ck_drift_ps then measures what differs between the passes; unit tests of the
-       launch times. RESULT_R33
+       launch times. CI at 4f2de77: ck_drift 8.9 / 5.2 / 13.8 / 9.0 ps (pending ck-drift-ss-hot)
    * - P1
      - Lowering VREF to 0.3 of a_rms would leave pd_offset out of reach.
      - rows pd_offset, cold_lock
@@ -425,7 +425,7 @@ lane (`make lane`) and CI's `signoff run`.
      - 9,000 CPU s cannot hold the whole specification at the lane's cost a step.
      - CI limit
      - As R30; the budget item by item in the README.
-     - .ci/run's CPU seconds. RESULT_P3
+     - .ci/run's CPU seconds. 13,483 CPU s (pending ci-2core)
    * - P4
      - One PD zero at one boost cannot serve cold lock at boost 0 and the trained boost.
      - binding rows (lock phase)
@@ -438,4 +438,4 @@ lane (`make lane`) and CI's `signoff run`.
      - Idle keeps the VREF code and the trims with band, integrator and boost; re-lock checks
        nothing that was kept; a pull-in mode (proportional path only) during the wake's bias
        step.
-     - logic bench checks that idle keeps them; row relock at every corner. RESULT_P5
+     - logic bench checks that idle keeps them; row relock at every corner. CI at 4f2de77: re-lock 1.216 us at every corner and phase
