@@ -1136,6 +1136,16 @@ from the schematic unless stated.
   run's data as a behavioural PWL without breakpoints took 2,661 steps for 6,404 and 40 % less CPU, but the
   step then followed the 5 ps limit and the LO period moved 0.14 % and the mixer gains 4 to 7 %.
 
+- The lane's own a, b and y (pass 2 from 8 ns, 22 ns of PRBS7 at the trained boost, fitted
+  as the clock-phase run does; CI at 4f2de77) against the model's mixer from the clock-phase
+  run: gain 14.4 / 11.0 / 12.6 / 19.9 at tt / ss_hot / ff_cold / ss_cold against the model's
+  15.3 / 10.7 / 17.4 / 20.1, delay 6.7 / 10.7 / 0.9 / 5.3 ps against 9.0 / 17.5 / 11.2 / 9.5 ps
+  at the trained boost's amplitude. The gain at ff_cold, 38 % over, is where a_rms_err misses
+  (33 %); the delays run 2 to 10 ps late, the most at ff_cold, where pd_phase_err is worst
+  (-22.4 ps), though ss_hot's error has the other sign. The clock-phase run's 3 ns windows do
+  not resolve the mixer on PRBS7; a run as long as the lane's pass 2 at each boost, or the
+  mixer fitted over the lane's own kind of stimulus, is the next attempt (not made).
+
 ## Port changes
 
 | block | architecture's ports | ports now | reason |
