@@ -482,13 +482,7 @@ class Blocks:
         fall = rise + 1.1e-9                           # a CK fall
         stop = fall + 0.4e-9
         low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
-        corners, t = ["0 " + mid], 0.25 * period - 15.6e-12
-        while t < stop:
-            corners.append(f"{t:.5e} {low} {t + 31.25e-12:.5e} {high} {t + period / 2:.5e} {high} "
-                           f"{t + period / 2 + 31.25e-12:.5e} {low}")
-            t += period
-        clock = " ".join(corners)
-        inverse = clock.replace(low, "LOW").replace(high, low).replace("LOW", high)
+        clock, inverse = clock_pair(period, stop, low, high, mid)
         bounds = {"rise": [-APERTURE_SPAN, APERTURE_SPAN], "fall": [-APERTURE_SPAN, APERTURE_SPAN]}
         for round_ in range(APERTURE_ROUNDS):
             shift = {name: sum(bound) / 2 for name, bound in bounds.items()}
@@ -536,13 +530,7 @@ class Blocks:
         far = far_end_points(FE_START, ui, bits)
         low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
         stop = FE_START + FE_BITS * ui + 0.2e-9
-        corners, t = ["0 " + mid], 0.25 * period - 15.6e-12
-        while t < stop:
-            corners.append(f"{t:.5e} {low} {t + 31.25e-12:.5e} {high} {t + period / 2:.5e} {high} "
-                           f"{t + period / 2 + 31.25e-12:.5e} {low}")
-            t += period
-        clock = " ".join(corners)
-        inverse = clock.replace(low, "LOW").replace(high, low).replace("LOW", high)
+        clock, inverse = clock_pair(period, stop, low, high, mid)
         lines = [line for line in self.front_end(0, ("", "")).split("\n")
                  if not line.startswith(("vfp", "vfn", "vckp", "vckn"))]
         for name, sign in (("vfp fp", 1), ("vfn fn", -1)):
@@ -580,6 +568,18 @@ def two_poles(x, dt, poles):
         out[k] = two
     return out
 
+
+
+def clock_pair(period, stop, low, high, mid):
+    """PWL points of CK and of its inverse up to stop: from mid level, 31.25 ps edges, the first rise a quarter
+    period in."""
+    corners, t = ["0 " + mid], 0.25 * period - 15.6e-12
+    while t < stop:
+        corners.append(f"{t:.5e} {low} {t + 31.25e-12:.5e} {high} {t + period / 2:.5e} {high} "
+                       f"{t + period / 2 + 31.25e-12:.5e} {low}")
+        t += period
+    clock = " ".join(corners)
+    return clock, clock.replace(low, "LOW").replace(high, low).replace("LOW", high)
 
 def baseband_fit(u, u0, u_late, late):
     """Gain and delay of a measured baseband u = a + jb against the model's u0 of the same RF with no delay, by

@@ -334,13 +334,21 @@ int relock(const Options &options, const Parameters &parameters) {
     return 0;
 }
 
-// the drift's header line; returns false when the options give no span
-void drift_header(const Options &options, double rate, double span) {
+// the drift's rate (ppm/us) and span (s) from the options, with its header line
+struct DriftPlan {
+    double rate;
+    double span;
+};
+
+DriftPlan drift_plan(const Options &options) {
+    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
+    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
     std::printf("model: VCO drift %.0f ppm/K at fixed codes (the vco bench's band 15 moves -4.65 %% from 27 to 105 C"
                 " and +3.49 %% from 27 to -40 C), %.2f K/us over %+.0f K: %.0f ppm/us for %.1f us\n",
                 options.value.at("ppm-per-kelvin"), options.value.at("kelvin-per-us"), options.value.at("kelvin"), rate,
                 span * 1e6);
     if (span <= 0) throw UsageError("drift needs --kelvin and --kelvin-per-us of the same sign");
+    return {rate, span};
 }
 
 // lock and training from a cold start; false when not reached
@@ -387,9 +395,7 @@ void drift_not_reached() {
 }
 
 int drift(const Options &options, const Parameters &parameters) {
-    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
-    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
-    drift_header(options, rate, span);
+    DriftPlan plan = drift_plan(options);
     LinkSettings settings = settings_from(options, 0.0);
     if (!options.trace.empty()) settings.trace_interval = 10e-9;
     Session session(parameters, settings);
@@ -397,7 +403,7 @@ int drift(const Options &options, const Parameters &parameters) {
     if (!trained(session, options, begin))
         drift_not_reached();
     else
-        drift_from(session, options, begin, rate, span);
+        drift_from(session, options, begin, plan.rate, plan.span);
     return 0;
 }
 
@@ -460,9 +466,7 @@ int train(const Options &options, const Parameters &parameters) {
 int train_drift(const Options &options, const Parameters &parameters) {
     if (options.given.count("ppm") && options.value.at("ppm") != 0)
         throw UsageError("train-drift runs at 0 ppm");
-    double rate = options.value.at("ppm-per-kelvin") * options.value.at("kelvin-per-us");
-    double span = options.value.at("kelvin") / options.value.at("kelvin-per-us") * 1e-6;
-    drift_header(options, rate, span);
+    DriftPlan plan = drift_plan(options);
     LinkSettings settings = settings_from(options, 0.0);
     if (!options.trace.empty()) settings.trace_interval = 10e-9;
     Session session(parameters, settings);
@@ -490,7 +494,7 @@ int train_drift(const Options &options, const Parameters &parameters) {
     int status = 0;
     if (waitpid(child, &status, 0) != child || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("the training figures did not complete");
-    drift_from(session, options, begin, rate, span);
+    drift_from(session, options, begin, plan.rate, plan.span);
     return 0;
 }
 
