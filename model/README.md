@@ -60,7 +60,8 @@ at the swing the block sees in the receiver.
 |---|---|---|
 | VCO | band 0 and 8 at mid code; the bands either side of 5 GHz by ln f; both DAC ends of the one the logic keeps; 2 ns each at a 5 ps step limit, read from 1 ns, KLU | `vco` |
 | front end | AC per boost (channel, term, CTLE, sampler and mixers as loads); one transient at boost 0 with PRBS7 at the specified swing and the sampler's CK running (KLU) | `pulse_b0` .. `pulse_b7` |
-| clock phases and mixer | one run at the kept band and the DAC code for 5 GHz, with the receiver's clock loads: codes 0 to 15 in Gray order, 0.7 ns each; y carries data through the pulses of boosts 0, 3 and 7 | `pi_phase`, `lo_q_phase`, `mixer_tone`, `mixer_offset` |
+| clock phases and mixer | one run at the kept band and the DAC code for 5 GHz, with the receiver's clock loads: codes 0 to 15 in Gray order, 0.7 ns each; y carries data through the pulses of boosts 0, 3 and 7 (the gain fitted over the whole run, the delay over each boost's window) | `pi_phase`, `lo_q_phase`, `mixer_tone` |
+| baseband at rest | operating point of both mixers, bbamps and the combiner, LO held one way, RF pair balanced | `mixer_offset` |
 | baseband poles | AC, RF to a, LO one way, fitted from 40 MHz | `mixer_poles` |
 | VREF | an operating point a code, in one deck (a control loop over the codes) with vrefgen's own bias line | `vref` |
 | comparator | a ramp across +-60 mV at trims 16 and 20, 60 decisions at 250 MHz, step under 50 ps | `cmp_offset`, `trim_step` |
@@ -107,9 +108,9 @@ corner.
 | `corner` | name | |
 | `ui`, `pulse_step` | s | |
 | `pulse_b0` .. `pulse_b7` | differential CTLE output, V, for a one-UI pulse of +0.4 V at the far end, every `pulse_step` from its launch | channel, term and CTLE per boost (AC, delay out before interpolation), moved and scaled by the front end's delay and gain on PRBS7 at the specified swing |
-| `mixer_tone` | A, G, tau: the RF amplitude (V, the equal-power tone of a boost's CTLE output), the gain (V at the comparator input per V of y x LO) and the conversion delay (s) there; one line an amplitude, one or more | mixer and bbamp on the interpolators' LO, on data through the CTLE pulses of boosts 0, 3 and 7 |
+| `mixer_tone` | A, G, tau: the RF amplitude (V, the equal-power tone of a boost's CTLE output), the gain (V at the comparator input per V of y x LO) and the conversion delay (s) there; one line an amplitude, one or more | mixer and bbamp on the interpolators' LO, on data through the CTLE pulses of boosts 0, 3 and 7; the block runs write one gain for all amplitudes (a 3 ns window does not resolve it; design notes, Link model) |
 | `mixer_poles` | p1 p2, Hz | mixer and bbamp, RF to a with the LO switched one way, above the RF coupling's 16 MHz corner |
-| `mixer_offset` | o_a o_b, V at the comparator inputs | mixer and bbamp |
+| `mixer_offset` | o_a o_b, V at the comparator inputs | mixer and bbamp at rest (systematic part only; mismatch is the offset bench's) |
 | `lo_q_phase` | LO Q's rise after LO I's, LO periods (within one) | clkbuf and the LO interpolators, with the receiver's clock loads |
 | `vref` | 8 values, V | vrefgen |
 | `trim_step` | V a trim code | comparator |
