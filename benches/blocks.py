@@ -1,8 +1,5 @@
 """Block measurements at the corner, the link model's parameters, for benches model and lane."""
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -716,53 +713,7 @@ def fit_two_poles(freqs, response, low=1e6):
     return best_of(p1 * np.logspace(-0.06, 0.06, 25), p2 * np.logspace(-0.06, 0.06, 25))
 
 
-# benches model and lane need the same block runs at a corner: the first to get there runs them and leaves the
-# parameters here, keyed by every input they depend on; the other waits for it and takes them (one build's cache)
-SHARED = ROOT / "build" / "blocks"
-SOURCES = ["benches/blocks.py", "benches/spice.py", "benches/lanecalc.py"]
-
-
-def inputs_key(blocks, channel):
-    """A digest of what the block runs read: the corner's header, the cells, the included circuits and channel,
-    the bench sources, the supplies and the channel's name."""
-    digest = hashlib.sha256()
-    files = [Path(blocks.header), Path(blocks.netlist)] + [ROOT / name for name in SOURCES]
-    files += [Path(line.split('"')[1]) for line in blocks.includes(channel=channel).splitlines()]
-    for path in files:
-        # comment lines left out: the cells' first line names the bench that wrote them
-        digest.update("".join(line for line in path.read_text().splitlines(True) if not line.startswith("*")).encode())
-    digest.update(f"{blocks.corner} {blocks.vcc} {blocks.vdd} {channel}".encode())
-    return digest.hexdigest()[:16]
-
-
 def measure(blocks, log=print, channel="channel"):
-    """Every parameter of the link model at this corner, run once a build for both benches that need them."""
-    folder = SHARED / f"{blocks.corner}_{inputs_key(blocks, channel)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    stored = folder / "params.pickle"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            saved = pickle.loads(stored.read_bytes())
-            log(f"blocks: the block runs of bench {saved['bench']} in this build, on the same inputs "
-                f"({folder.name}; {saved['cpu']:.0f} CPU s there, none here); their log follows")
-            for line in saved["log"]:
-                log(line)
-            blocks.correction = saved["correction"]
-            return saved["params"]
-        lines = []
-
-        def both(line):
-            lines.append(line)
-            log(line)
-        params = measure_here(blocks, both, channel)
-        saved = {"bench": Path(blocks.folder).parent.name, "cpu": sum(blocks.cpu.values()), "log": lines,
-                 "correction": blocks.correction, "params": params}
-        stored.write_bytes(pickle.dumps(saved))
-        return params
-
-
-def measure_here(blocks, log=print, channel="channel"):
     """Every parameter of the link model at this corner; independent block runs go side by side."""
     ui = UI_NOMINAL
     step = ui / SAMPLES_PER_UI
