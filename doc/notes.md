@@ -1073,6 +1073,12 @@ from the schematic unless stated.
   header, the cells, the included circuits and channel, the bench sources, the supplies); the
   other waits on a file lock and takes them, printing where they came from. The cells' first
   line names the bench that wrote them, so comment lines are left out of the digest.
+- That sharing was taken out again (commit 3cd09e9): the project's tool facts for the sign-off
+  say that benches share no results and write no cache, and bench lane's figures then rested on
+  a file that bench model wrote. Each bench runs its own block runs again, about 253 CPU s at tt
+  (bench model, signoff sim at 3cd09e9 on an otherwise idle machine: clock phases 121, front end
+  on PRBS7 24, aperture 13, trims 12 and 11, five VCO runs 8 to 11, eight CTLE sweeps 2 to 3 each).
+  CI pays them twice a corner; their cost is cut in the runs themselves instead (below).
 
 - Bench model's CPU against the second budget (R30, P3), runs /work/runs/cpumodel/before_tt and
   before_ss_hot (the code as it was) and final_tt and final_ss_hot (now), signoff sim with one or two
