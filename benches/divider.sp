@@ -49,6 +49,10 @@ cldck ldck 0 5f
 xdiv1 ckn ckp c2p c2n ib_div vcc 0 div2
 xdiv2 c2p c2n c4p c4n ib_div vcc 0 div2
 
+* KLU with gmin steps of a factor of 2, as in bench demux: the operating point of each
+* frequency's run takes fewer iterations, and every crossing interval stays within 0.2 ps
+.options gminfactor=2 klu
+
 .control
 set num_threads=1
 

@@ -311,6 +311,75 @@ from the schematic unless stated.
   half at every corner: demux15 takes 52 to 59 % of its cost and demux 65 to 90 %. What is left
   is device evaluation at a step the figures need; a shorter demux15 stimulus moves the figures
   (above), and in demux's 140 bits of PRBS7 neither stream carries a bit of the sequence twice.
+- Second pass on the CPU of benches demux15 and demux (issue 14, goal half): no lever halves
+  either bench without moving its figures or stopping a run, and both decks stay as they are.
+  Baseline, schematic, signoff sim at commit 3cd09e9 (source from git archive), one run at a time
+  on a machine running eight ngspice processes on eight cores; run folders
+  /work/runs/dmxcpu/sig/base_<bench>_<corner>:
+
+  | bench | tt | ss_hot | ff_cold | ss_cold |
+  |---|---|---|---|---|
+  | demux15 CPU s | 379.7 | 329.8 | 453.4 | 436.6 |
+  | setup / hold | 397.575 / 133.788 ps | 456.962 / 46.858 ps | 345.222 / 200.286 ps | 447.510 / 64.385 ps |
+  | CK/4 duty / CK/4 to ckin | 49.450 % / 672.96 ps | 47.525 % / 862.46 ps | 50.366 % / 534.92 ps | 46.054 % / 826.12 ps |
+  | tco min / max | 42.21 / 110.16 ps | 69.61 / 160.63 ps | 24.55 / 78.37 ps | 67.00 / 158.47 ps |
+  | clk250 duty / period | 50.735 % / 4.0003 ns | 50.594 % / 3.9999 ns | 50.729 % / 3.9999 ns | 50.189 % / 4.0005 ns |
+  | demux15 / cml2cmos (of it vdd) / latch mA | 1.1815 / 0.2476 (0.1987) / 5.589 | 1.0935 / 0.2034 (0.1559) / 5.369 | 1.2803 / 0.3067 (0.2568) / 5.749 | 1.0886 / 0.1932 (0.1452) / 5.474 |
+  | demux CPU s | 139.8 | 138.9 | 178.0 | 179.9 |
+  | stage 1 setup / hold | 123.079 / 76.040 ps | 124.351 / 72.497 ps | 119.154 / 80.176 ps | 122.597 / 74.190 ps |
+  | stage 2 setup / hold | 146.576 / 175.439 ps | 152.848 / 172.962 ps | 139.462 / 178.850 ps | 149.093 / 174.311 ps |
+  | retime setup / hold | 311.487 / 11.797 ps | 311.655 / 15.759 ps | 310.106 / 8.641 ps | 311.812 / 13.310 ps |
+  | CK/4 duty / converter delay | 49.807 % / 520.57 ps | 47.807 % / 648.11 ps | 50.655 % / 422.95 ps | 46.200 % / 624.26 ps |
+  | tco min / max | 8.236 / 9.588 ps | 10.979 / 12.372 ps | 5.490 / 6.842 ps | 10.058 / 12.429 ps |
+  | vce min / max / tail min | 0.507 / 1.117 / 0.582 V | 0.452 / 1.139 / 0.490 V | 0.556 / 1.136 / 0.651 V | 0.557 / 1.071 / 0.427 V |
+  | sampler / div2 / demux14 / cml2cmos mA | 5.894 / 1.020 / 7.521 / 0.2446 | 5.575 / 0.980 / 7.221 / 0.2000 | 6.144 / 1.052 / 7.733 / 0.3022 | 5.709 / 0.993 / 7.350 / 0.1897 |
+
+  Every run: 0 bit errors (6 words in demux15, 136 bits in demux), lv_vmax at vdd, level
+  shifters at the rails. The demux15 figures are those of the pass above to the last digit given.
+- Where it goes (ngspice's counts, the same run.sp run by hand at tt, /work/runs/dmxcpu/exp/
+  d15_base_tt, 341 CPU s): demux15 takes 4,693 time points, 3,450 of them at the 10 ps limit,
+  17,911 Newton iterations in the transient (3.8 a point) and 1,269 for the operating point; the
+  device load is 89 % of the analysis (about a thousand PSP transistors in demux15 and its
+  converters), and reading the kit's model files about 8 s. Demux (/work/runs/dmxcpu/exp/
+  dmx_base_tt, 124 CPU s) takes 4,966 points, 3,440 at its 5 ps limit and the rest after the corners of
+  its sources' 25 ps edges (ngspice cuts the step to a tenth at each breakpoint), 3.5
+  iterations a point (17,594) and 834 for the operating point.
+- Levers tried (scratch decks and runs under /work/runs/dmxcpu/exp, same machine and load class):
+  - demux15 with a 20 ps largest step: ran at tt (262 against 341 CPU s; setup -0.24 ps, hold
+    -0.26 ps, CK/4 duty -0.115 %, CK/4 to ckin +1.1 ps), ff_cold (337 against 453; setup +1.25
+    ps) and ss_cold (317 against 437; setup +1.50 ps, hold -0.25 ps; these two against the
+    signoff sim baseline above); stopped at ss_hot at 2.97 ns ("timestep too small",
+    xbias_div.xqr). At 15 ps it stopped at tt at 2.57 ns (xslave.xqhp), at 30 ps at tt at 3.22
+    ns, and at 20 ps with gear integration at tt (2.97 ns) and ss_hot (3.57 ns). Every stop
+    falls in the first 7 ns, the start-up from sources that begin at one level, and the step at
+    the stop is about 1e-23 s, which suggests that a point whose state already held a NaN was
+    accepted (the HBT self-heating's "temperature limiting function received NaN" is printed in
+    every run, passing ones too). Which limit runs is not monotonic in the limit, so no limit
+    above 10 ps is safe with this start; 10 ps runs at all four corners.
+  - The sources as B sources with the same piecewise-linear values (checked equal to 1e-16 V),
+    which set no breakpoints: demux15 stopped at tt at 6.77 ns (at 4.77 ns with a 20 ps limit,
+    3.97 ns with gear). Demux ran at its step limit (3,449 points, 106 against 124 CPU s) but moved vce_max
+    by -93 mV, vce_tail_min by +77 mV, vce_min by +23 mV and stage 2 setup by +0.92 ps (the
+    headroom figures are extremes at the clock edges, and without breakpoints the steps across
+    those edges are longer).
+  - Newton tolerances, demux15 over its first 12 ns at tt against 5,838 transient iterations on
+    1,603 points: abstol 1e-9 5,762, vntol 1e-5 5,763, reltol 2e-3 5,731 (its operating point 831
+    iterations against 1,269). None moves the iterations a point by more than 2 %.
+  - Demux with trtol 14: 4,964 points and 17,587 iterations, figures within 0.07 ps: its steps are set by
+    the limit and the source corners, not the truncation error.
+  - demux15's operating point alone at tt: 1,269 iterations and 27.2 CPU s as it is (the 8 s of
+    reading the kit included); noopiter 1,266; gminfactor 2 1,173 (24.9 s); gminsteps 0 fails
+    (source stepping and the transient operating point). At most 2 s of about 340, and a new
+    start moves the step sequence, which the first item shows can stop the run.
+  - The span and the words: as in the pass above, the figures are set between 19 and 34 ns and
+    the margins are read at every clock rise from 6 ns, so a shorter run takes clock rises out
+    of the rows.
+  Next, if wanted: demux15's start (sources from one level, the settle that makes larger steps
+  fail) is the lever left; starting them at mid level lost the operating point (above). The
+  clocks start at 1.755 ns, so moving the whole stimulus 1.5 ns earlier would save about 4 %.
+  Bench divider was not changed: it reads the netlist again for each of its two frequencies
+  (alterparam and reset); if that costs what reading the kit costs demux15 (about 8 s, not
+  measured in divider), it is the first thing to measure there.
 
 ## Clock recovery baseband
 
