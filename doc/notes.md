@@ -341,9 +341,9 @@ from the schematic unless stated.
   17,911 Newton iterations in the transient (3.8 a point) and 1,269 for the operating point; the
   device load is 89 % of the analysis (about a thousand PSP transistors in demux15 and its
   converters), and reading the kit's model files about 8 s. Demux (/work/runs/dmxcpu/exp/
-  dmx_base_tt, 124 CPU s) takes 4,966 points, 3,440 at its 5 ps limit and the rest after the corners of
-  its sources' 25 ps edges (ngspice cuts the step to a tenth at each breakpoint), 3.5
-  iterations a point (17,594) and 834 for the operating point.
+  dmx_base_tt, 124 CPU s) takes 4,966 points, 3,440 at its 5 ps limit and the rest after the
+  corners of its sources' 25 ps edges (ngspice cuts the step to a tenth at each breakpoint),
+  17,594 iterations (3.5 a point) and 834 for the operating point.
 - Levers tried (scratch decks and runs under /work/runs/dmxcpu/exp, same machine and load class):
   - demux15 with a 20 ps largest step: ran at tt (262 against 341 CPU s; setup -0.24 ps, hold
     -0.26 ps, CK/4 duty -0.115 %, CK/4 to ckin +1.1 ps), ff_cold (337 against 453; setup +1.25
@@ -356,17 +356,17 @@ from the schematic unless stated.
     accepted (the HBT self-heating's "temperature limiting function received NaN" is printed in
     every run, passing ones too). Which limit runs is not monotonic in the limit, so no limit
     above 10 ps is safe with this start; 10 ps runs at all four corners.
-  - The sources as B sources with the same piecewise-linear values (checked equal to 1e-16 V),
-    which set no breakpoints: demux15 stopped at tt at 6.77 ns (at 4.77 ns with a 20 ps limit,
-    3.97 ns with gear). Demux ran at its step limit (3,449 points, 106 against 124 CPU s) but moved vce_max
-    by -93 mV, vce_tail_min by +77 mV, vce_min by +23 mV and stage 2 setup by +0.92 ps (the
-    headroom figures are extremes at the clock edges, and without breakpoints the steps across
-    those edges are longer).
+  - The sources as B sources with the same piecewise-linear values, which set no breakpoints
+    (demux's checked equal to the V sources' within 1e-16 V): demux15 stopped at tt at 6.77 ns
+    (at 4.77 ns with a 20 ps limit, 3.97 ns with gear). Demux ran at its step limit (3,449
+    points, 106 against 124 CPU s) but moved vce_max by -93 mV, vce_tail_min by +77 mV, vce_min
+    by +23 mV and stage 2 setup by +0.92 ps (the headroom figures are extremes at the clock
+    edges, and without breakpoints the steps across those edges are longer).
   - Newton tolerances, demux15 over its first 12 ns at tt against 5,838 transient iterations on
     1,603 points: abstol 1e-9 5,762, vntol 1e-5 5,763, reltol 2e-3 5,731 (its operating point 831
     iterations against 1,269). None moves the iterations a point by more than 2 %.
-  - Demux with trtol 14: 4,964 points and 17,587 iterations, figures within 0.07 ps: its steps are set by
-    the limit and the source corners, not the truncation error.
+  - Demux with trtol 14: 4,964 points and 17,587 iterations, figures within 0.07 ps: its steps
+    are set by the limit and the source corners, not the truncation error.
   - demux15's operating point alone at tt: 1,269 iterations and 27.2 CPU s as it is (the 8 s of
     reading the kit included); noopiter 1,266; gminfactor 2 1,173 (24.9 s); gminsteps 0 fails
     (source stepping and the transient operating point). At most 2 s of about 340, and a new
@@ -377,9 +377,19 @@ from the schematic unless stated.
   Next, if wanted: demux15's start (sources from one level, the settle that makes larger steps
   fail) is the lever left; starting them at mid level lost the operating point (above). The
   clocks start at 1.755 ns, so moving the whole stimulus 1.5 ns earlier would save about 4 %.
-  Bench divider was not changed: it reads the netlist again for each of its two frequencies
-  (alterparam and reset); if that costs what reading the kit costs demux15 (about 8 s, not
-  measured in divider), it is the first thing to measure there.
+- Bench divider solves with KLU and gmin steps of a factor of 2, as bench demux does (it used
+  Sparse): each frequency's operating point takes fewer iterations (4,102 against 5,391 in all
+  for the second run at tt), and the crossing intervals against CK, printed in scratch copies of
+  both decks (exp/div_diag_* and exp/div_klu_*), agree within 0.0017 CK periods (0.2 ps) at
+  every corner; div_fmax_ok is 1 at each. CPU s, signoff sim, before (3cd09e9) and after
+  (95bad42 plus this note, the deck as committed), the two runs of a corner side by side, run
+  folders /work/runs/dmxcpu/sig/{base,after}_divider_<corner>:
+
+  | divider | tt | ss_hot | ff_cold | ss_cold |
+  |---|---|---|---|---|
+  | CPU s before | 47.3 | 43.9 | 42.4 | 38.3 |
+  | CPU s after | 31.0 | 27.4 | 35.4 | 34.6 |
+
 
 ## Clock recovery baseband
 
