@@ -34,6 +34,8 @@ POLES_FROM = 40e6              # the mixer's RF coupling (1.9 pF, 50 kOhm) takes
 PHASE_START, PHASE_WINDOW = 1.5e-9, 0.7e-9  # clock phases: VCO start, then each interpolator code
 APERTURE_START, APERTURE_SPAN, APERTURE_ROUNDS = 0.6e-9, 24e-12, 5      # 1.5 ps from +-24 ps
 FE_START, FE_BITS, FE_READ = 0.2e-9, 50, 2.5e-9     # far end PRBS7, read once the sampler's clocks settle
+FE_WINDOW = (3, 5)             # UI before and after a pulse's peak that a PRBS7 transient corrects (front_end_pulse)
+FE_RIDGE = 1e-3               # the correction's ridge, a share of its normal matrix's mean diagonal
 
 
 def _dac_bits():
@@ -513,6 +515,27 @@ class Blocks:
         return result
 
     # FRONT END AT THE SPECIFIED SWING
+    def front_end_prbs(self, boost, ui, name):
+        """The CTLE output on PRBS7 at the specified swing at the given boost, with the sampler's CK running:
+        (grid from FE_READ every 1 ps, the output there, the bits sent from FE_START)."""
+        period = 2 * ui
+        bits = prbs7(FE_BITS)
+        far = far_end_points(FE_START, ui, bits)
+        low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
+        stop = FE_START + FE_BITS * ui + 0.2e-9
+        clock, inverse = clock_pair(period, stop, low, high, mid)
+        lines = [line for line in self.front_end(boost, ("", "")).split("\n")
+                 if not line.startswith(("vfp", "vfn", "vckp", "vckn"))]
+        for source, sign in (("vfp fp", 1), ("vfn fn", -1)):
+            pairs = [f"{t_:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t_, v in far]
+            lines.append(f"{source} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+                         + ")")
+        lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
+                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
+        data = self.sim(name, "\n".join(lines), ["v(yp)", "v(yn)"], klu=True)
+        grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
+        return grid, np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"]), bits
+
     def front_end_response(self, pulse, ui):
         """Delay, gain and offset of the front end's CTLE output on PRBS7 at the specified swing, with the
         sampler's CK running, against the linear sum of the given pulse (boost 0's, from the AC sweep).
@@ -521,27 +544,27 @@ class Blocks:
         (every latch between track and hold); with its clock running the sampler loads the CTLE output
         differently, and at tt the CTLE output came 10 ps later and 2 to 3 % lower (design notes, Link model).
         """
-        period = 2 * ui
-        bits = prbs7(FE_BITS)
         step = ui / SAMPLES_PER_UI
-        far = far_end_points(FE_START, ui, bits)
-        low, high, mid = "{vcc-0.35}", "{vcc-0.05}", "{vcc-0.2}"
-        stop = FE_START + FE_BITS * ui + 0.2e-9
-        clock, inverse = clock_pair(period, stop, low, high, mid)
-        lines = [line for line in self.front_end(0, ("", "")).split("\n")
-                 if not line.startswith(("vfp", "vfn", "vckp", "vckn"))]
-        for name, sign in (("vfp fp", 1), ("vfn fn", -1)):
-            pairs = [f"{t_:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t_, v in far]
-            lines.append(f"{name} 0 pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")")
-        lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
-                  f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
-        data = self.sim("front_end_prbs", "\n".join(lines), ["v(yp)", "v(yn)"], klu=True)
-        grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
-        measured = np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"])
+        grid, measured, bits = self.front_end_prbs(0, ui, "front_end_prbs")
         # the far end rests at -1 before the first bit
         history = np.r_[np.zeros(len(pulse) // SAMPLES_PER_UI + 2, dtype=int), bits]
         linear = data_wave(grid - FE_START + (len(history) - len(bits)) * ui, history, ui, pulse, step)
         return delay_gain_fit(measured, linear, 1e-12)
+
+    def front_end_pulse(self, boost, pulse, ui):
+        """The pulse at one boost (the AC sweep's, with the delay and gain of front_end_response) corrected by least
+        squares on PRBS7 at the specified swing at that boost, with the sampler's CK running: the samples from
+        FE_WINDOW[0] UI before its peak to FE_WINDOW[1] UI after it, the tail kept (pulse_correction).
+
+        At the trained boost the CTLE output on data is narrower than its AC pulse: the inner eye of the front end
+        alone, over 120 bits at its best phase, was 132 / 145 mV at tt (boost 3) / ff_cold (boost 4), where
+        the sum of the AC pulse gives 141 / 156 mV and the pulse corrected from this run's 27 bits 127 / 139
+        (design notes, Link model). Returns (pulse, rms of what the fit leaves, V)."""
+        grid, measured, bits = self.front_end_prbs(boost, ui, f"front_end_prbs_b{boost}")
+        history = len(pulse) // SAMPLES_PER_UI + 2
+        signs = np.r_[-np.ones(history), 2.0 * np.asarray(bits) - 1.0]
+        launches = FE_START + (np.arange(len(signs)) - history) * ui
+        return pulse_correction(grid, measured, launches, signs, pulse, ui / SAMPLES_PER_UI, ui, FE_WINDOW)
 
 
 def bracket(mids, target=F_TARGET):
@@ -607,6 +630,58 @@ def delay_gain_fit(measured, linear, dt, span=(-10e-12, 30e-12)):
         raise SimulationError(f"the front end's delay against its AC pulse lies outside {span[0] * 1e12:.0f} to "
                               f"{span[1] * 1e12:.0f} ps")
     return {"delay": best[1], "gain": best[2], "offset": best[3]}
+
+
+def pulse_correction(times, measured, launches, signs, pulse, step, ui, window, ridge=FE_RIDGE):
+    """A pulse h (sampled every step from launch) corrected so that offset + sum_k s_k h(t - t_k) comes closest
+    to measured(t) (least squares, h linear between its samples): only the samples from window[0] UI before h's
+    peak to window[1] UI after it move, with a small ridge towards the given pulse, so that a transient of a few
+    tens of bits fixes them and the tail beyond stays the AC sweep's. Returns (pulse, rms left, V)."""
+    times, measured, pulse = (np.asarray(v, dtype=float) for v in (times, measured, pulse))
+    peak = int(np.argmax(pulse))
+    low = max(peak - int(round(window[0] * ui / step)), 0)
+    high = min(peak + int(round(window[1] * ui / step)), len(pulse) - 1)
+    # y(t) = sum_k s_k [h_i (1 - f) + h_(i+1) f], i + f = (t - t_k) / step; columns low..high free, and the offset
+    free = np.zeros((len(times), high - low + 2))
+    free[:, -1] = 1.0
+    left = measured.copy()
+    rows = np.arange(len(times))
+    for sign, launch in zip(signs, launches):
+        position = (times - launch) / step
+        index = np.floor(position).astype(int)
+        fraction = position - index
+        inside = (index >= 0) & (index < len(pulse) - 1)
+        row, i, f = rows[inside], index[inside], fraction[inside]
+        left[row] -= sign * (pulse[i] * (1 - f) + pulse[i + 1] * f)
+        for column, weight in ((i, 1 - f), (i + 1, f)):
+            used = (column >= low) & (column <= high)
+            free[row[used], column[used] - low] += sign * weight[used]
+    # einsum and solve_positive rather than numpy's matrix product and solver: on a loaded machine OpenBLAS's threads
+    # took 7 CPU s for one 258-square solve that one thread does in 5 ms
+    normal = np.einsum("ij,ik->jk", free, free)
+    normal += ridge * np.trace(normal) / len(normal) * np.eye(len(normal))
+    change = solve_positive(normal, np.einsum("ij,i->j", free, left))
+    corrected = pulse.copy()
+    corrected[low:high + 1] += change[:-1]
+    return corrected, float(np.std(left - np.einsum("ij,j->i", free, change)))
+
+
+def solve_positive(matrix, vector):
+    """x with matrix x = vector for a symmetric positive definite matrix (Cholesky, in numpy's own loops)."""
+    lower = np.array(matrix, dtype=float)
+    size = len(lower)
+    for k in range(size):
+        if lower[k, k] <= 0:
+            raise ValueError("the matrix is not positive definite")
+        lower[k, k] = np.sqrt(lower[k, k])
+        lower[k + 1:, k] /= lower[k, k]
+        lower[k + 1:, k + 1:] -= np.multiply.outer(lower[k + 1:, k], lower[k + 1:, k])
+    x = np.array(vector, dtype=float)
+    for k in range(size):
+        x[k] = (x[k] - np.dot(lower[k, :k], x[:k])) / lower[k, k]
+    for k in reversed(range(size)):
+        x[k] = (x[k] - np.dot(lower[k + 1:, k], x[k + 1:])) / lower[k, k]
+    return x
 
 
 def data_wave(times, bits, ui, pulse, step):

@@ -173,6 +173,18 @@ def measure(lane, plot):
     lock_phase = trained["lock_phase_ps"] * 1e-12
     boost = codes["boost"]
 
+    # THE FRONT END AT THE TRAINED BOOST (F12): the model's eye and baseband runs below take that boost's pulse
+    # corrected on a PRBS7 transient of the front end at that boost (blocks.front_end_pulse)
+    name = f"front_end_prbs_b{boost}"
+    pulse, left = lane.front_end_pulse(boost, params["pulses"][boost], params["ui"])
+    print(f"lane: the front end on PRBS7 at boost {boost} against its pulse: peak {params['pulses'][boost].max() * 1e3:.1f}"
+          f" -> {pulse.max() * 1e3:.1f} mV, {left * 1e3:.2f} mV rms left by the fit")
+    print(f"front_end_trained_cpu_s = {sum(cpu for key, cpu in lane.cpu.items() if key.startswith(name)):.0f}")
+    eye_path = Path(lane.folder) / "params_eye.txt"
+    write_params(dict(params, pulses={**params["pulses"], boost: pulse}), eye_path,
+                 f"link model parameters at {lane.corner} with pulse_b{boost} corrected on PRBS7 at that boost, "
+                 "written by benches/lane.py for the model's eye and baseband runs")
+
     # START: every node tied to the composed operating points of the receiver's groups
     idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
     state = compose(lane, lane.receiver(codes, idle))
@@ -293,7 +305,7 @@ def measure(lane, plot):
     # THE MODEL ON THE SAME BITS AND CK (R7, R32): open loop, no noise or jitter
     sent_file = Path(lane.folder) / "sent.txt"
     sent_file.write_text("".join(str(bit) for bit in sent) + "\n")
-    compare_model(path, sent_file, period, applied, boost, codes["pi"], eye, a_rms)
+    compare_model(eye_path, sent_file, period, applied, boost, codes["pi"], eye, a_rms)
 
     if plot:
         plot_eye(plot, t, y, ck2, aperture["rise"], ui, lane.corner, settled)

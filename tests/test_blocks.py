@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from blocks import (DAC_MID, DAC_TOP, baseband_fit, bracket, data_wave, delay_gain_fit, fit_two_poles,  # noqa: E402
-                    lock_point, mixer_delay_at, phase_after, pulse_amplitude, shifted_pulse, two_poles, write_params)
+                    lock_point, mixer_delay_at, phase_after, pulse_amplitude, pulse_correction, shifted_pulse,
+                    solve_positive, two_poles, write_params)
 from spice import SimulationError  # noqa: E402
 
 
@@ -274,3 +275,35 @@ def test_klu_does_not_hide_other_failures(tmp_path, monkeypatch):
     deck = blocks.Blocks("h", "n", tmp_path, 2.5, 1.2, "tt")
     with pytest.raises(SimulationError, match="no such vector"):
         deck.sim("vco", "r1 a 0 1", ["v(x)"], klu=True)
+
+
+def test_solve_positive_matches_a_known_solution():
+    rng = np.random.default_rng(3)
+    square = rng.normal(size=(40, 40))
+    matrix = square @ square.T + 40 * np.eye(40)
+    x = rng.normal(size=40)
+    assert solve_positive(matrix, matrix @ x) == pytest.approx(x, rel=1e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        solve_positive(-np.eye(3), np.ones(3))
+
+
+def test_pulse_correction_recovers_the_pulse_under_a_transient():
+    """A transient of 50 PRBS7 bits made with a narrower, higher pulse and an offset: the AC-like pulse is corrected
+    to it around its peak, and its tail beyond the window stays as given."""
+    from spice import prbs7
+    ui, step = 100e-12, 100e-12 / 32
+    t = np.arange(960) * step
+    true = 0.1 * np.exp(-0.5 * ((t - 1.1e-9) / 40e-12) ** 2) + 0.01 * np.exp(-np.clip(t - 1.1e-9, 0, None) / 1e-9) * (t > 1.1e-9)
+    given = 0.09 * np.exp(-0.5 * ((t - 1.105e-9) / 48e-12) ** 2) + 0.01 * np.exp(-np.clip(t - 1.1e-9, 0, None) / 1e-9) * (t > 1.1e-9)
+    bits = prbs7(50)
+    history = len(given) // 32 + 2
+    signs = np.r_[-np.ones(history), 2.0 * bits - 1.0]
+    launches = 0.2e-9 + (np.arange(len(signs)) - history) * ui
+    times = np.arange(2.5e-9, 5.3e-9, 1e-12)
+    measured = -0.02 + sum(s * np.interp(times - tk, t, true, left=0.0, right=0.0) for s, tk in zip(signs, launches))
+    corrected, left = pulse_correction(times, measured, launches, signs, given, step, ui, (3, 5))
+    assert left < 1e-3
+    assert np.max(np.abs(corrected - true)) < 0.01 * true.max()
+    assert np.max(np.abs(given - true)) > 0.1 * true.max()
+    beyond = t > 1.1e-9 + 6 * ui
+    assert np.array_equal(corrected[beyond], given[beyond])
