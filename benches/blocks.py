@@ -62,6 +62,7 @@ class Blocks:
         self.frequencies = {}
         self.runs = threading.Semaphore(SWEEP_RUNS)
         self.correction = None      # the front end's delay and gain at the specified swing (front_end_response)
+        self.front_end_klu = True   # False once the front end's PRBS7 deck has failed its operating point under KLU
         self.books = threading.Lock()
 
     def includes(self, top=None, channel="channel"):
@@ -532,7 +533,10 @@ class Blocks:
                          + ")")
         lines += [f"vckp ckp0 0 pwl({clock})", f"vckn ckn0 0 pwl({inverse})", "rckp ckp0 ckp 50", "rckn ckn0 ckn 50",
                   f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear"]
-        data = self.sim(name, "\n".join(lines), ["v(yp)", "v(yn)"], klu=True)
+        # at ff_cold KLU's operating point fails on this deck and the failed try costs about 40 CPU s: a second deck
+        # goes straight to Sparse 1.3
+        data = self.sim(name, "\n".join(lines), ["v(yp)", "v(yn)"], klu=self.front_end_klu)
+        self.front_end_klu = self.front_end_klu and f"{name}_sparse" not in self.cpu
         grid = np.arange(FE_READ, stop - 0.1e-9, 1e-12)
         return grid, np.interp(grid, data["time"], data["v(yp)"] - data["v(yn)"]), bits
 
