@@ -1146,6 +1146,40 @@ from the schematic unless stated.
   not resolve the mixer on PRBS7; a run as long as the lane's pass 2 at each boost, or the
   mixer fitted over the lane's own kind of stimulus, is the next attempt (not made).
 
+- Row model_eye (review table F12): the model's eye sits above the transistor lane's at every corner,
+  141 / 137 / 155 / 122 mV against 118 / 134 / 119 / 101 mV at tt / ss_hot / ff_cold / ss_cold (CI at
+  4f2de77; the same at tt and ff_cold in the baseline lanes at 3cd09e9, runs /work/wt/base_tt and
+  /work/wt/base_ff), the other way round from F12's earlier run. Cause, at the trained boost: the CTLE output
+  on data is narrower than the sum of its AC pulse (which carries boost 0's delay and gain from the PRBS7
+  transient). Over 160 bits of PRBS7 at the specified swing through the front end alone (scratch runs of
+  the block deck at boost 3 at tt and boost 4 at ff_cold, schematic, /work/runs/eye/scratch_tt and
+  scratch_ff), the inner eye at its best phase is 132 / 145 mV where the AC pulse gives 141 / 156 mV, and
+  20 ps off that phase the AC pulse gives 18 to 43 mV more than the transistors. A memoryless cubic fitted
+  on the same runs expands (linear gain 0.80 to 0.86, positive cube), where the same fit at boost 0 is
+  nearly linear (gain 0.97): no law fitted at one boost carries to another, so the measurement is made at
+  the boost the eye is judged at. A least-squares pulse over 16 to 30 UI from 160 bits gives eyes 3 to 4 %
+  either side of the transistors' depending on its length (its long tail takes up what the few bits cannot
+  fix).
+- Fix (commits 431f5ed, 4feb34e): the lane runs the front end's PRBS7 deck (front_end_response's, 50 bits,
+  27 of them read) once more at the trained boost, and corrects that boost's pulse by least squares from
+  3 UI before its peak to 5 UI after it, with a small ridge towards it and its tail kept
+  (blocks.front_end_pulse); the model's eye and baseband runs read that pulse (params_eye.txt in the lane's
+  folder). On the scratch runs the pulse corrected from 27 bits gives 127 / 139 mV for the front end's
+  132 / 145 mV and follows its eye within 8 mV from 20 ps before to 20 ps after the best phase. On the
+  baseline lanes' bits and CK (the model's eye run on their parameter files with that pulse, scratch):
+  model_eye 141.0 to 125.3 mV at tt (error 19.1 to 5.9 %) and 155.1 to 136.2 mV at ff_cold (30.1 to
+  14.2 %); model a_rms 70.8 to 69.2 mV at tt (a_rms_err 12.8 to 10.3 %) and 104.2 to 98.7 mV at ff_cold
+  (33.2 to 26.2 %).
+- What is left at ff_cold is the lane's sampling instants, not the front end: the lane takes its eye at pass
+  2's own CK edges (CK drift 13.8 ps from pass 1 at ff_cold), while the model samples a regular CK at pass
+  1's period and the first bit's phase. The lane's own y gives 119.3 mV at its instants and 144.6 mV at the
+  model's (139.4 against 123.2 mV at tt); the corrected pulse gives 118.9 mV at the lane's instants.
+- Cost: one more deck in the lane, the front end at the trained boost (about 24 CPU s at tt, 41 at
+  ff_cold), and none in bench model. At ff_cold the front end's deck fails its operating point under KLU
+  and the failed try cost about 40 CPU s (scratch run); the second deck now goes straight to Sparse 1.3.
+  numpy's solver on the correction's 258 unknowns took 7 CPU s in OpenBLAS's threads on the loaded machine
+  (5 ms in one thread); the correction solves by its own Cholesky.
+
 ## Port changes
 
 | block | architecture's ports | ports now | reason |
