@@ -1173,7 +1173,8 @@ from the schematic unless stated.
 - What is left at ff_cold is the lane's sampling instants, not the front end: the lane takes its eye at pass
   2's own CK edges (CK drift 13.8 ps from pass 1 at ff_cold), while the model samples a regular CK at pass
   1's period and the first bit's phase. The lane's own y gives 119.3 mV at its instants and 144.6 mV at the
-  model's (139.4 against 123.2 mV at tt); the corrected pulse gives 118.9 mV at the lane's instants.
+  model's (at tt 118.4 and 123.2 mV); the corrected pulse gives 118.9 mV at the lane's instants, a cubic
+  of the AC pulse's sum fitted on the lane's own y 130.9 mV.
 - Cost: one more deck in the lane, the front end at the trained boost (about 24 CPU s at tt, 41 at
   ff_cold), and none in bench model. At ff_cold the front end's deck fails its operating point under KLU
   and the failed try cost about 40 CPU s (scratch run); the second deck now goes straight to Sparse 1.3.
