@@ -1170,14 +1170,18 @@ from the schematic unless stated.
   model_eye 141.0 to 125.3 mV at tt (error 19.1 to 5.9 %) and 155.1 to 136.2 mV at ff_cold (30.1 to
   14.2 %); model a_rms 70.8 to 69.2 mV at tt (a_rms_err 12.8 to 10.3 %) and 104.2 to 98.7 mV at ff_cold
   (33.2 to 26.2 %).
+  At ss_cold (boost 2, the scratch deck on the parameter file of bench model's run
+  build/signoff/alfiq.sim.model/spec/model/ss_cold at 4feb34e, /work/runs/eye/scratch_ss_cold) the front end
+  alone gives 115.6 mV at its best phase, the AC pulse 128.3 mV and the corrected pulse 113.9 mV; no ss_cold
+  lane was run, so the row there is not yet judged.
 - What is left at ff_cold is the lane's sampling instants, not the front end: the lane takes its eye at pass
   2's own CK edges (CK drift 13.8 ps from pass 1 at ff_cold), while the model samples a regular CK at pass
   1's period and the first bit's phase. The lane's own y gives 119.3 mV at its instants and 144.6 mV at the
   model's (at tt 118.4 and 123.2 mV); the corrected pulse gives 118.9 mV at the lane's instants, a cubic
   of the AC pulse's sum fitted on the lane's own y 130.9 mV.
 - Cost: one more deck in the lane, the front end at the trained boost (about 24 CPU s at tt, 41 at
-  ff_cold), and none in bench model. At ff_cold the front end's deck fails its operating point under KLU
-  and the failed try cost about 40 CPU s (scratch run); the second deck now goes straight to Sparse 1.3.
+  ff_cold), and none in bench model. At ff_cold and ss_cold the front end's deck fails its operating point
+  under KLU and the failed try cost about 40 CPU s at ff_cold (scratch run); the second deck now goes straight to Sparse 1.3.
   numpy's solver on the correction's 258 unknowns took 7 CPU s in OpenBLAS's threads on the loaded machine
   (5 ms in one thread); the correction solves by its own Cholesky.
 
