@@ -175,13 +175,13 @@ def measure(lane, plot):
 
     # THE FRONT END AT THE TRAINED BOOST (F12): the model's eye and baseband runs below take that boost's pulse
     # corrected on a PRBS7 transient of the front end at that boost (blocks.front_end_pulse)
-    name = f"front_end_prbs_b{boost}"
-    pulse, left = lane.front_end_pulse(boost, params["pulses"][boost], params["ui"])
+    deck = f"front_end_prbs_b{boost}"
+    trained_pulse, left = lane.front_end_pulse(boost, params["pulses"][boost], params["ui"])
     print(f"lane: the front end on PRBS7 at boost {boost} against its pulse: peak {params['pulses'][boost].max() * 1e3:.1f}"
-          f" -> {pulse.max() * 1e3:.1f} mV, {left * 1e3:.2f} mV rms left by the fit")
-    print(f"front_end_trained_cpu_s = {sum(cpu for key, cpu in lane.cpu.items() if key.startswith(name)):.0f}")
+          f" -> {trained_pulse.max() * 1e3:.1f} mV, {left * 1e3:.2f} mV rms left by the fit")
+    print(f"front_end_trained_cpu_s = {sum(cpu for key, cpu in lane.cpu.items() if key.startswith(deck)):.0f}")
     eye_path = Path(lane.folder) / "params_eye.txt"
-    write_params(dict(params, pulses={**params["pulses"], boost: pulse}), eye_path,
+    write_params(dict(params, pulses={**params["pulses"], boost: trained_pulse}), eye_path,
                  f"link model parameters at {lane.corner} with pulse_b{boost} corrected on PRBS7 at that boost, "
                  "written by benches/lane.py for the model's eye and baseband runs")
 
