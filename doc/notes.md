@@ -1174,13 +1174,22 @@ from the schematic unless stated.
   build/signoff/alfiq.sim.model/spec/model/ss_cold at 4feb34e, /work/runs/eye/scratch_ss_cold) the front end
   alone gives 115.6 mV at its best phase, the AC pulse 128.3 mV and the corrected pulse 113.9 mV; no ss_cold
   lane was run, so the row there is not yet judged.
+- Lane at ff_cold on the fix (signoff sim, commit 431f5ed, build/signoff/alfiq.sim.lane/spec/lane/ff_cold,
+  schematic and model): row model_eye met, 14.19 % (model 136.20 mV against the lane's 119.28 mV; 30.05 % and
+  155.12 mV in the baseline lane at 3cd09e9); 0 errors in 160 bits; the corrected pulse's peak 104.9 to
+  107.2 mV, 2.05 mV rms left by the fit; a_rms_err 33.24 to 26.21 % (model 104.23 to 98.74 mV, lane 78.23),
+  still missed (the mixer's gain, above); pd_balance and pd_phase_err as before (0.795, -22.35 ps: the
+  transistor lane is the same run, every transistor figure the same to its last digit).
 - What is left at ff_cold is the lane's sampling instants, not the front end: the lane takes its eye at pass
   2's own CK edges (CK drift 13.8 ps from pass 1 at ff_cold), while the model samples a regular CK at pass
   1's period and the first bit's phase. The lane's own y gives 119.3 mV at its instants and 144.6 mV at the
   model's (at tt 118.4 and 123.2 mV); the corrected pulse gives 118.9 mV at the lane's instants, a cubic
   of the AC pulse's sum fitted on the lane's own y 130.9 mV.
-- Cost: one more deck in the lane, the front end at the trained boost (about 24 CPU s at tt, 41 at
-  ff_cold), and none in bench model. At ff_cold and ss_cold the front end's deck fails its operating point
+- Cost: one more deck in the lane, the front end at the trained boost, and none in bench model. In the
+  ff_cold lane above it took 77 CPU s, as much as the boost 0 deck in the same run (77.5; 41.2 in the
+  baseline lane, a less loaded machine); about 24 CPU s at tt. The lane's ngspice runs summed 2,645 CPU s
+  against the baseline's 2,307 (blocks 500 / 322, clock phases 232 / 149 on the same decks: the load), and
+  the whole bench 2,762 CPU s (user and system, children included). At ff_cold and ss_cold the front end's deck fails its operating point
   under KLU and the failed try cost about 40 CPU s at ff_cold (scratch run); the second deck now goes straight to Sparse 1.3.
   numpy's solver on the correction's 258 unknowns took 7 CPU s in OpenBLAS's threads on the loaded machine
   (5 ms in one thread); the correction solves by its own Cholesky.
