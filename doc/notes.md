@@ -1172,8 +1172,12 @@ from the schematic unless stated.
   (33.2 to 26.2 %).
   At ss_cold (boost 2, the scratch deck on the parameter file of bench model's run
   build/signoff/alfiq.sim.model/spec/model/ss_cold at 4feb34e, /work/runs/eye/scratch_ss_cold) the front end
-  alone gives 115.6 mV at its best phase, the AC pulse 128.3 mV and the corrected pulse 113.9 mV; no ss_cold
-  lane was run, so the row there is not yet judged.
+  alone gives 115.6 mV at its best phase, the AC pulse 128.3 mV and the corrected pulse 113.9 mV; at ss_hot
+  (boost 3, bench model's run at 6b0dd80, /work/runs/eye/scratch_ss_hot) 140.4, 146.9 (10 ps late) and
+  135.5 mV. No ss_cold or ss_hot lane was run on the fix, so the row there is not yet judged: at ss_hot,
+  met at 2.2 % with the model over the lane, the corrected pulse should put the model a few % under it.
+  Bench model at ss_cold and ss_hot (runs at 4feb34e and 6b0dd80, which change nothing it runs): cold lock
+  11.408 / 10.112 us and vref_ratio 0.330 / 0.563 as in CI at 4f2de77; 604 / 616 CPU s in all.
 - Lane at ff_cold on the fix (signoff sim, commit 431f5ed, build/signoff/alfiq.sim.lane/spec/lane/ff_cold,
   schematic and model): row model_eye met, 14.19 % (model 136.20 mV against the lane's 119.28 mV; 30.05 % and
   155.12 mV in the baseline lane at 3cd09e9); 0 errors in 160 bits; the corrected pulse's peak 104.9 to
