@@ -177,8 +177,9 @@ def measure(lane, plot):
     # corrected on a PRBS7 transient of the front end at that boost (blocks.front_end_pulse)
     deck = f"front_end_prbs_b{boost}"
     trained_pulse, left = lane.front_end_pulse(boost, params["pulses"][boost], params["ui"])
-    print(f"lane: the front end on PRBS7 at boost {boost} against its pulse: peak {params['pulses'][boost].max() * 1e3:.1f}"
-          f" -> {trained_pulse.max() * 1e3:.1f} mV, {left * 1e3:.2f} mV rms left by the fit")
+    print(f"lane: the front end on PRBS7 at boost {boost} against its pulse: peak "
+          f"{params['pulses'][boost].max() * 1e3:.1f} -> {trained_pulse.max() * 1e3:.1f} mV, "
+          f"{left * 1e3:.2f} mV rms left by the fit")
     print(f"front_end_trained_cpu_s = {sum(cpu for key, cpu in lane.cpu.items() if key.startswith(deck)):.0f}")
     eye_path = Path(lane.folder) / "params_eye.txt"
     write_params(dict(params, pulses={**params["pulses"], boost: trained_pulse}), eye_path,

@@ -293,8 +293,9 @@ def test_pulse_correction_recovers_the_pulse_under_a_transient():
     from spice import prbs7
     ui, step = 100e-12, 100e-12 / 32
     t = np.arange(960) * step
-    true = 0.1 * np.exp(-0.5 * ((t - 1.1e-9) / 40e-12) ** 2) + 0.01 * np.exp(-np.clip(t - 1.1e-9, 0, None) / 1e-9) * (t > 1.1e-9)
-    given = 0.09 * np.exp(-0.5 * ((t - 1.105e-9) / 48e-12) ** 2) + 0.01 * np.exp(-np.clip(t - 1.1e-9, 0, None) / 1e-9) * (t > 1.1e-9)
+    tail = 0.01 * np.exp(-np.clip(t - 1.1e-9, 0, None) / 1e-9) * (t > 1.1e-9)
+    true = 0.1 * np.exp(-0.5 * ((t - 1.1e-9) / 40e-12) ** 2) + tail
+    given = 0.09 * np.exp(-0.5 * ((t - 1.105e-9) / 48e-12) ** 2) + tail
     bits = prbs7(50)
     history = len(given) // 32 + 2
     signs = np.r_[-np.ones(history), 2.0 * bits - 1.0]
