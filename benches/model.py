@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+# numpy's BLAS in one thread: a bench is one process a corner, and its threads cost CPU, not time (a 7 CPU s
+# solve in OpenBLAS's threads took 5 ms in one)
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from blocks import UI_NOMINAL, Blocks, measure, write_params  # noqa: E402
 from spice import ROOT, SimulationError, fail  # noqa: E402
