@@ -1230,6 +1230,48 @@ from the schematic unless stated.
   (-22.4 ps), though ss_hot's error has the other sign. The clock-phase run's 3 ns windows do
   not resolve the mixer on PRBS7; a run as long as the lane's pass 2 at each boost, or the
   mixer fitted over the lane's own kind of stimulus, is the next attempt (not made).
+- Mixer calibration, attempts 1 and 2 (branch wip-mixfit; runs /work/runs/mixfit, schematic, signoff sim with
+  ALFIQ_SPICE_RUNS=1 on a machine loaded by other simulations). What the lane reads of its own a, b and y
+  (baseline lane runs at 3cd09e9, pass 2 from 8 ns, trained boost 2 at tt and 4 at ff_cold): the fit
+  u = K u0 that the clock-phase run made gives 14.26 / 6.54 ps at tt and 12.76 / 0.96 ps at ff_cold over
+  21 ns, but 7.2 to 18.5 and -16.6 to 7.8 ps over its seven 3 ns windows; the ratio of the rms of u and u0
+  about their means (what a_rms reads) gives 13.55 and 12.62, 11.6 to 16.1 over the windows; the angle
+  between their mean squares (what the PD balances) gives 7.17 and 0.93 ps, 0.3 to 10.2 ps over the windows.
+  Over the windows that angle delay follows the angle u sits at (ff_cold: 0.3 to 9.2 ps as u sits at 4.9 to
+  23.4 degrees; tt 5.2 to 10.2 ps at 22 to 39 degrees), and the lane's u sat at 7.2 degrees at ff_cold
+  and 28.9 at tt, not at the 45 the model locks it to.
+- The clock-phase deck at ff_cold with boost 4 for the whole run (scratch run s_ff_b4, the deck of
+  3cd09e9 otherwise; y 88 mV rms against the lane's 89 mV) reads 14.54 and 8.65 ps in the lane's way,
+  with u at 39 to 43 degrees: 15 % more gain and 7.7 ps more delay than the lane at the same boost.
+  Not explained: the deck's loads (no comparators on a and b, the CK interpolator's code stepping
+  every 0.7 ns) and the angle u sits at are the suspects.
+- Attempt 1 (commit 7fa46ea, runs att1_tt, att1_ss_hot, att1_ff_cold): data a little faster than the LO
+  (u turning half a turn in each boost's read), a = G_I Re v and b = G_Q Im v fitted with a delay, and
+  the model's G and tau taken where |a| = |b|. G_Q / G_I came out 2.2 at tt and 0.57 at ff_cold (boost 4)
+  for two identical paths, and at ss_hot G_I came out negative (no fit: bench model failed); at ff_cold
+  vref_ratio missed (0.214). A general 2 x 2 map in its place left 14 to 16 mV of 24 to 31 mV
+  unexplained at boost 4 (scratch fits on the same runs). Taken out.
+- Attempt 2 (commit 1e3e78d, runs att2_tt, att2_ss_hot, att2_ff_cold, lane att2_lane_ff_cold): boosts 0
+  and 4, half the run each, each read over 4.35 ns (from 3 ns, and from 1 ns after the change), gain
+  from the rms and delay from the angle of the mean square (benches/blocks.py, baseband_match), data
+  locked to the LO as before; the data source's corners every 20 ps instead of 10.
+  Bench model (signoff sim, schematic): tt boost 0 / 4 gain 16.60 / 10.53, delay 11.80 / 6.34 ps, trained
+  boost 2, vref_ratio 0.347 (met; 0.38 at CI 4f2de77), cold lock 12.2 us; ss_hot 11.54 / 7.75, 13.16 / 21.48 ps,
+  trained boost 2 (4 before), vref_ratio 0.521 (missed; 0.56 before); ff_cold 24.87 / 13.96, 6.44 / 5.92
+  ps, trained boost 5 (4 before), vref_ratio 0.221 (missed; 0.31 before, met). cold_lock and relock met
+  at all three. The boost-0 read does not hold: its two halves gave 9.8 and 28.3 in the lane's way (5.3
+  and 25.6 by correlation) at tt, where boost 4's halves gave 11.9 and 10.4; the gain 24.9 at ff_cold is
+  what takes vref_ratio there below 0.25. The same deck run twice at tt (bench att2_tt and scratch
+  cpu_new_tt2, parameters rounded in the file between them) moved the delays by 2.5 to 2.9 ps and boost
+  4's gain by 3.5 %.
+- KLU in the clock-phase deck: the operating point failed at ff_cold ("timestep too small", scratch
+  run s_ff_klu), so the deck stays on Sparse 1.3. The data source's corners every 20 ps instead of 10
+  (scratch runs n_ff_10 and n_ff_20 at ff_cold, concurrent): 232 against 186 CPU s, the LO period
+  199.90 against 199.65 ps and CK at code 8 -0.1295 against -0.1324 LO periods, where the lane's pass
+  1 (5 ps step, no data; base_ff) gives 199.66 ps and -0.1314 to -0.1341; LO Q 0.2443 both. The
+  clock-phase deck's CPU, old (3cd09e9) against new, each pair run at once on the same loaded machine
+  (scratch runs cpu_old_tt2 / cpu_new_tt2 and cpu_old_ss / cpu_new_ss): 205.9 against 160.0 CPU s at tt,
+  196.9 against 153.3 at ss_hot (22 % less); the other block runs are unchanged.
 
 - Row model_eye (review table F12): the model's eye sits above the transistor lane's at every corner,
   141 / 137 / 155 / 122 mV against 118 / 134 / 119 / 101 mV at tt / ss_hot / ff_cold / ss_cold (CI at
