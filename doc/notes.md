@@ -1272,6 +1272,29 @@ from the schematic unless stated.
   clock-phase deck's CPU, old (3cd09e9) against new, each pair run at once on the same loaded machine
   (scratch runs cpu_old_tt2 / cpu_new_tt2 and cpu_old_ss / cpu_new_ss): 205.9 against 160.0 CPU s at tt,
   196.9 against 153.3 at ss_hot (22 % less); the other block runs are unchanged.
+- Attempt 2 in the lane at ff_cold (run /work/runs/mixfit/att2_lane_ff_cold, commit 1e3e78d, schematic,
+  against the baseline lane at 3cd09e9): the logic trained boost 5 (4 before); 0 errors in 160 bits; eye
+  115.3 mV (119.3), margins 53.1 / 29.7 ps (49.8 / 28.6); a_rms_err 21.6 % (33.2 %: model 101.1 mV against
+  the transistors' 83.1 mV), missed; pd_balance +0.783 (+0.795) and pd_phase_err -22.4 ps (-22.35),
+  missed, unmoved; model_eye 37.8 % (30.1 %), worse at the new boost; ck_drift 20.6 ps (13.8). The
+  lane's own a, b and y at boost 5 read 10.85 and -0.59 ps in the lane's way (u at 3.3 degrees) where
+  the model took 13.96 and 5.92 ps (boost 4's, held beyond its amplitude): 29 % and 6.5 ps over.
+  Rows a_rms_err, pd_balance and pd_phase_err are not met by this attempt.
+- Where pd_phase_err comes from at ff_cold: the model's baseband angle on the lane's bits, CK and phase
+  is 48.4 degrees with tau 5.92 ps (10.6 degrees), so its u0 lies at 37.8 degrees; the lane's u lies at
+  3.3 degrees with -0.59 ps, so its u0 (its own y on its own LO's crossings) lies at 4.4 degrees: 33
+  degrees (18.6 ps) apart before any mixer. At 3cd09e9 the same reading gives 28.4 against 5.5 degrees
+  (12.7 ps of the -22.35). The interpolator's and LO Q's phases agree with the lane's pass 1 within
+  1 ps (code 8: -0.1324 against -0.1314 to -0.1341 LO periods; LO Q 0.2443 against 0.2489) and the
+  sampling offset is -1.2 ps, so y's timing at the eye centre holds; what differs is where y's content
+  near 5 GHz sits against its eye centre, i.e. the front end's pulse shape on the model against the
+  transistors' (model_eye 30 to 38 % at ff_cold). The mixer's delay is the smaller part of the row;
+  the front end's shape (review table F12) is the next to look at for pd_phase_err.
+- Next for the mixer: the boost-0 read in the clock-phase deck is not resolved (its halves 9.8 and
+  28.3 at tt) and it took vref_ratio at ff_cold below 0.25; the deck reads 15 % more gain and 7 ps more
+  delay than the lane at boost 4 with the same y, for reasons not found (loads on a and b, the CK
+  code stepping, u's angle). Until then the gain at boost 4 and above is the part that moved the model
+  towards the lane (a_rms_err 33 to 22 %).
 
 - Row model_eye (review table F12): the model's eye sits above the transistor lane's at every corner,
   141 / 137 / 155 / 122 mV against 118 / 134 / 119 / 101 mV at tt / ss_hot / ff_cold / ss_cold (CI at
