@@ -395,8 +395,10 @@ class Blocks:
         # a lead-in first: the first window read low (9.9 for 13.9 at tt) while the ring and baseband started
         windows = np.linspace(MIXER_LEAD, stop, len(MIXER_BOOSTS) + 1)
         bits = prbs7(int(stop / ui) + 1)
-        # the source's corners every 10 ps: finer corners would set the simulator's step
-        time = np.arange(0.0, stop, 10e-12)
+        # the source's corners every 20 ps: at 10 ps they set the simulator's step (6,404 points over 12.8 ns), the
+        # run took 25 % more CPU and put the LO period at 199.90 ps where the lane's pass 1 gives 199.66 (20 ps:
+        # 199.65; ff_cold, design notes, Link model)
+        time = np.arange(0.0, stop, 20e-12)
         wave = np.zeros_like(time)
         for boost, start, end in zip(MIXER_BOOSTS, [0.0, *windows[1:-1]], windows[1:]):
             inside = (time >= start) & (time < end)

@@ -1295,6 +1295,12 @@ from the schematic unless stated.
   delay than the lane at boost 4 with the same y, for reasons not found (loads on a and b, the CK
   code stepping, u's angle). Until then the gain at boost 4 and above is the part that moved the model
   towards the lane (a_rms_err 33 to 22 %).
+- Neither attempt is on main: attempt 2 took vref_ratio at ff_cold out of its range (0.221) and
+  moved model_eye at ff_cold the wrong way (37.8 %), for a_rms_err still missed (21.6 %) and pd rows
+  unmoved. Main keeps the clock-phase run's fit of 3cd09e9 with the data source's corners every 20 ps
+  (its CPU saving and its LO period nearer pass 1's). Attempts recorded for a_rms_err: two; for
+  pd_balance and pd_phase_err: two (neither moved them; the front end's shape is the larger part);
+  for vref_ratio at ss_hot: two (0.56 to 0.52 with attempt 2, still missed).
 
 - Row model_eye (review table F12): the model's eye sits above the transistor lane's at every corner,
   141 / 137 / 155 / 122 mV against 118 / 134 / 119 / 101 mV at tt / ss_hot / ff_cold / ss_cold (CI at
