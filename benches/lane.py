@@ -27,26 +27,36 @@ STEP = "10p"                   # output grid; the truncation-error control sets 
 MAX_STEP = "5p"
 EARLIEST_LAUNCH = 0.3e-9       # the far end's first bit; it reaches the sampler about 1.1 ns later
 RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
-# From the composed start div2 and the CK/4 converter toggle from about 1.3 and 2.6 ns (tt), and the first word
-# clock comes at 7.1 (tt), 7.4 (ss_cold) or 8.2 ns (ss_hot), then one every 4 ns. Its word spans the start, and
-# at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
+# With the latches composed near balance the dividers toggle from the first CK edges, the CK/4 converter from
+# about 0.5 ns (tt), and the first word clock comes about 5 ns in, then one every 4 ns. Its word spans the start,
+# and at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
 SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
-PASS2_STOP = 30.0e-9           # the sixth word clock at ss_hot (29.4 ns) and 0.6 ns
-PASS1_STOP = PASS2_STOP        # pass 1 spans pass 2, so every bit is launched from pass 1's own CK edges
+# demux15 divides the CK/4 converter's clock by five from its reset: word clock n comes on the CK/4 rise
+# 1 + 5 n after the release. Pass 2 ends WORD_CLOCK_LAG after that rise in pass 1 (where the converter drives
+# no demux15 and leads by about 20 ps); the word clock lags the rise by about 0.43 ns at tt (buffer and set gate),
+# and the lane reads the words up to 0.2 ns before the end.
+WORD_CLOCK_LAG = 1.2e-9
+PASS1_STOP = 30.0e-9           # the sixth word clock at ss_hot came at 29.4 ns from the earlier start; pass 2 at most
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
 # Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the
-# converters, or demux15, or the comparators, CK moved under 0.03 ps over 10 ns (tt).
-PASS1_LEFT_OUT = ("xc2c*", "xdemux15", "xcmp_*", "xvref")
+# converters, or demux15, or the comparators, CK moved under 0.03 ps over 10 ns (tt). It keeps the CK/4
+# converter, whose rises set pass 2's end.
+PASS1_LEFT_OUT = ("xc2c[0-7]", "xdemux15", "xcmp_*", "xvref")
 SHIFTED = ["b0", "b1", "b2", "sq", "s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3"]
 
 
 class Lane(Blocks):
     def latch_state(self):
-        """Every CML latch of the receiver held latched with its p output high, the fixed start of both passes.
+        """Every CML latch of the receiver held near balance, its p output 20 mV low: the fixed start of both passes.
 
         Their clock inputs are AC-coupled, so at DC every latch is half tracking, half holding,
-        and a free operating point has many near-balanced solutions.
+        and a free operating point has many near-balanced solutions. Held a full swing apart (the earlier
+        start), each divider charged the next one's coupling capacitors to one side of its swing, so div2
+        and the CK/4 converter each missed their first clock periods and the first word clock came about
+        2 ns later (tt). Held near balance, every divider takes its state from the first CK edges (a divider
+        exactly at balance never starts in a noiseless run), and with p low the CK/4 converter rests reset
+        and sets on CK/4's first rise.
         """
         text = (ROOT / "circuits" / "rx_top.sp").read_text().replace("\n+", " ")
         guesses = {}
@@ -60,7 +70,7 @@ class Lane(Blocks):
             for inner in cell.split("\n"):
                 parts = inner.split()
                 if parts and parts[-1] in ("slatch", "rlatch", "dlatch"):
-                    for port, level in ((parts[5], self.vcc - 0.05), (parts[6], self.vcc - 0.35)):
+                    for port, level in ((parts[5], self.vcc - 0.21), (parts[6], self.vcc - 0.19)):
                         node = f"xdut.{nets[port]}" if port in nets else f"xdut.{words[0]}.{port}"
                         guesses.setdefault(node, level)
         return ".ic " + " ".join(f"v({node})={level:.3f}" for node, level in guesses.items())
@@ -101,7 +111,13 @@ class Lane(Blocks):
         return "\n".join(lines)
 
     def far_end(self, launches, bits):
-        """PRBS from the far end: bit n launched at launches[n], 30 ps edges, 1.6 Vppd open circuit behind 50 ohm."""
+        """PRBS from the far end: bit n launched at launches[n], 30 ps edges, 1.6 Vppd open circuit behind 50 ohm.
+
+        A B source's pwl of time, not a pwl source: ngspice puts a breakpoint at each corner of a pwl source and
+        cuts the step after it, so pass 2 took about 10 % more time points than the idle pass 1 and its CK fell
+        behind pass 1's by about 1 ps a ns (the simulated VCO's frequency depends on the steps); with the same
+        edges from a B source the two stayed within 0.3 ps over 3 ns (tt). The step limit resolves each edge.
+        """
         ramp = EDGE / 0.8
         points, level = [(0.0, -1)], -1
         for at, bit in zip(launches, bits):
@@ -109,12 +125,25 @@ class Lane(Blocks):
             if new != level:
                 points += [(at, level), (at + ramp, new)]
                 level = new
+        points.append((1.0, level))             # a B source's pwl goes on along its last segment: hold the level
         sources = []
-        for name, sign in (("vfp fp", 1), ("vfn fn", -1)):
-            pairs = [f"{t:.6e} {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t, v in points]
-            rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-            sources.append(f"{name} 0 pwl(" + "\n+ ".join(rows) + ")")
+        for name, sign in (("bfp fp", 1), ("bfn fn", -1)):
+            pairs = [f"{t:.6e}, {0.8 * self.vcc + sign * v * SWING / 2:.6f}" for t, v in points]
+            rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+            sources.append(f"{name} 0 v=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
         return "\n".join(sources)
+
+
+def word_clocks_end(time, ck4, vdd):
+    """Pass 2's end from pass 1's CK/4 converter: WORD_CLOCK_LAG after the rise that brings the last word clock
+    read, PASS1_STOP if pass 1 holds no such rise. A rise within 0.1 ns of the reset's release is not counted, so
+    a miscount can only make the end later."""
+    rises = crossings(time, ck4, level=vdd / 2)
+    rises = rises[rises > RESET_RELEASE + 0.1e-9]
+    needed = 1 + 5 * (SETTLING_WORDS + WORDS)
+    if len(rises) < needed:
+        return PASS1_STOP
+    return min(rises[needed - 1] + WORD_CLOCK_LAG, PASS1_STOP)
 
 
 def periodic(time, signal, period, start, stop):
@@ -185,8 +214,10 @@ def measure(lane, plot):
     top.write_text(group_top(kept, {}))
     body = lane.receiver(codes, idle, ties(within(state, kept))) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=30, top=top)
+    first = lane.sim("pass1", body, vectors + ["v(xdut.ck4)"], minutes=30, top=top)
     t = first["time"]
+    pass2_stop = word_clocks_end(t, first["v(xdut.ck4)"], lane.vdd)
+    print(f"pass2_stop_ns = {pass2_stop * 1e9:.2f}")
     edges = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     edges = edges[edges > 0.1e-9]
     running = edges[edges > 3e-9]
@@ -198,7 +229,7 @@ def measure(lane, plot):
     # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
     pulse_time, pulse = lane.pulse_response(boost, ui, name="ctle_trained")
     centre, _ = eye_centre(pulse_time, pulse, ui)
-    count = int((PASS2_STOP - EARLIEST_LAUNCH) / ui) + 2
+    count = int((pass2_stop - EARLIEST_LAUNCH) / ui) + 2
     sent = prbs7(count)
     # from pass 1's own CK edges: a bit sampled on a falling edge leaves before the midpoint of two rising ones
     launches = launch_times(edges, lock_phase, count, EARLIEST_LAUNCH)
@@ -214,7 +245,7 @@ def measure(lane, plot):
     print(f"sampling_offset_ps = {wrap(applied + aperture['rise'] - centre, ui) * 1e12:.2f}")
 
     # PASS 2: PRBS7 from those launches on the whole receiver, from the same start
-    body = lane.receiver(codes, lane.far_end(launches, sent), ties(state)) + f"\n.tran {STEP} {PASS2_STOP} 0 {MAX_STEP}\n.options method=gear"
+    body = lane.receiver(codes, lane.far_end(launches, sent), ties(state)) + f"\n.tran {STEP} {pass2_stop:.4e} 0 {MAX_STEP}\n.options method=gear"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]
@@ -223,11 +254,11 @@ def measure(lane, plot):
 
     # CK DRIFT (R7): pass 2's CK against pass 1's own edges
     ck2 = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"])
-    print(f"ck_drift_ps = {ck_drift(edges, ck2, 1e-9, PASS1_STOP) * 1e12:.3f}")
+    print(f"ck_drift_ps = {ck_drift(edges, ck2, 1e-9, pass2_stop) * 1e12:.3f}")
 
     # BITS AT DEMUX15
     clk = crossings(t, second["v(clk250)"], level=lane.vdd / 2)
-    clk = clk[(clk > RESET_RELEASE) & (clk < PASS2_STOP - 0.2e-9)][SETTLING_WORDS:]
+    clk = clk[(clk > RESET_RELEASE) & (clk < pass2_stop - 0.2e-9)][SETTLING_WORDS:]
     if len(clk) < WORDS:
         raise ValueError(f"only {len(clk)} word clocks after the first {SETTLING_WORDS}")
     clk = clk[:WORDS]
@@ -252,7 +283,7 @@ def measure(lane, plot):
     settled = launches[0] + centre + SETTLE
     ck2_fall = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"], rising=False)
     instants = np.sort(np.concatenate([ck2 + aperture["rise"], ck2_fall + aperture["fall"]]))
-    instants = instants[(instants > settled) & (instants < PASS2_STOP - ui - 0.1e-9)]
+    instants = instants[(instants > settled) & (instants < pass2_stop - ui - 0.1e-9)]
     bit_index = np.round(np.interp(instants - centre, launches, np.arange(len(launches)))).astype(int)
     y = second["v(xdut.yp)"] - second["v(xdut.yn)"]
     eye = inner_eye(sample(t, y, instants), sent[bit_index])
@@ -262,7 +293,7 @@ def measure(lane, plot):
     print(f"margin_late_ps = {late * 1e12:.2f}")
 
     # ENERGY
-    window = (t >= clk[0]) & (t <= PASS2_STOP)
+    window = (t >= clk[0]) & (t <= pass2_stop)
     span = t[window][-1] - t[window][0]
     power = (-integral(t[window], second["i(vvcc)"][window]) * lane.vcc
              - integral(t[window], second["i(vvdd)"][window]) * lane.vdd) / span
@@ -270,7 +301,7 @@ def measure(lane, plot):
     print(f"energy_pj = {power * ui * 1e12:.3f}")
 
     # PD BALANCE AT THE APPLIED PHASE (R6) AND THE BASEBAND (R32), from the settled part
-    grid = np.arange(settled, PASS2_STOP, 25e-12)
+    grid = np.arange(settled, pass2_stop, 25e-12)
     a = np.interp(grid, t, second["v(xdut.ap)"] - second["v(xdut.an)"])
     b = np.interp(grid, t, second["v(xdut.bp)"] - second["v(xdut.bn)"])
     vref = abs(np.mean(np.interp(grid, t, second["v(xdut.thp)"] - second["v(xdut.thn)"])))
@@ -284,7 +315,7 @@ def measure(lane, plot):
     print(f"a_rms_mv = {a_rms * 1e3:.2f}")
 
     # COST
-    bits_simulated = PASS2_STOP / ui
+    bits_simulated = pass2_stop / ui
     print(f"pass1_cpu_s = {lane.cpu['pass1']:.0f}")
     print(f"pass2_cpu_s = {lane.cpu['pass2']:.0f}")
     print(f"cpu_s_per_bit = {lane.cpu['pass2'] / bits_simulated:.3f}")

@@ -46,8 +46,12 @@ GROUPS = [
 # top-level outputs that float in a group without their driver
 OUTPUTS = [f"q{k}" for k in range(40)] + ["clk250", "cah", "cal", "cbh", "cbl", "cd", "cs"]
 
-# the whole receiver's operating point with every node tied
-WHOLE_OPTIONS = ".options gminfactor=3 rshunt=1e9 klu"
+# The whole receiver's operating point with every node tied. Newton from the initial guess does not converge
+# (100 iterations), and dynamic gmin stepping at a factor of 3 took 1,700 iterations in pass 1 and 3,500 in
+# pass 2 (23 and about 140 CPU s, tt). With every node held through 1 ohm, straight to
+# gmin stepping at a factor of up to 100 it took 170 and 241 iterations to the same operating point (node
+# voltages within 1e-12 V, pass 1, tt).
+WHOLE_OPTIONS = ".options gminfactor=100 noopiter rshunt=1e9 klu"
 TIE_OHM = 1                    # closed: the node follows its source within the composition's errors
 TIE_OPEN_OHM = 1e12            # open: under the 1 Gohm of rshunt on every node
 TIE_RELEASE = ("1p", "2p")     # the ties open on a 1 ps ramp of their control
