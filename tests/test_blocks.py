@@ -251,7 +251,7 @@ def test_klu_falls_back_on_a_failed_operating_point(tmp_path, monkeypatch):
     import blocks
     calls = []
 
-    def fake_run(folder, name, body, header, netlist, vectors, minutes, control=("run",)):
+    def fake_run(folder, name, body, header, netlist, vectors, minutes):
         calls.append((name, ".options klu" in body))
         if ".options klu" in body:
             raise SimulationError(f"{name}: ngspice failed (Error: The operating point could not be simulated)")
@@ -267,7 +267,7 @@ def test_klu_falls_back_on_a_failed_operating_point(tmp_path, monkeypatch):
 def test_klu_does_not_hide_other_failures(tmp_path, monkeypatch):
     import blocks
 
-    def fake_run(folder, name, body, header, netlist, vectors, minutes, control=("run",)):
+    def fake_run(folder, name, body, header, netlist, vectors, minutes):
         raise SimulationError(f"{name}: ngspice failed (no such vector v(x))")
 
     monkeypatch.setattr(blocks, "run", fake_run)
