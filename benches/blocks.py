@@ -69,13 +69,13 @@ class Blocks:
             files.append(ROOT / "channel" / f"{channel}.sp")
         return "\n".join(f'.include "{path}"' for path in files)
 
-    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel", klu=False, control=("run",)):
+    def sim(self, name, body, vectors, minutes=60, top=None, channel="channel", klu=False):
         """One deck; klu: with KLU, and as NAME_sparse with Sparse 1.3 if KLU's operating point fails (an HBT
         operating point can fail under KLU: the 18 dB front end's AC deck at tt did). The failed run's CPU is not
         counted here (spice.run gives none on a failure)."""
         if klu:
             try:
-                return self.sim(name, body + "\n.options klu", vectors, minutes, top, channel, control=control)
+                return self.sim(name, body + "\n.options klu", vectors, minutes, top, channel)
             except SimulationError as error:
                 if not re.search(r"operating point|timestep too small|op failed", str(error), re.I):
                     raise
@@ -87,7 +87,7 @@ class Blocks:
                 raise SimulationError(f"{name}: no bias line for {', '.join(unfed)}")
         with self.runs:
             data, log, cpu = run(self.folder, name, self.includes(top, channel) + "\n" + body, self.header,
-                                 self.netlist, vectors, minutes, control)
+                                 self.netlist, vectors, minutes)
         with self.books:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         return data

@@ -32,18 +32,17 @@ RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
 # and at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
 SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
-# Pass 2 ends once its own last word clock read has come: from PASS2_FIRST_CHECK on, ngspice pauses every
-# PASS2_CHECK, counts clk250's rises, and resumes while they are too few. Which CK/4 rise brings the first word
-# clock depends on the state of demux15's divider at the start (its reset is synchronous and is released before
-# CK/4's first edge): the sixth came on the 29th CK/4 rise at tt and ss_hot, and can come as late as the 32nd.
-PASS2_FIRST_CHECK = 20.0e-9    # six word clocks 4 ns apart: the sixth comes after 20 ns
-PASS2_CHECK = 0.4e-9           # a tenth of a word; each pause is a breakpoint of the transient
-WORD_READ = 0.2e-9             # the lane reads a word clock only this long before the end
+# demux15 divides the CK/4 converter's clock by five from its reset: word clock n comes on the CK/4 rise
+# 1 + 5 n after the release. Pass 2 ends WORD_CLOCK_LAG after that rise in pass 1 (where the converter drives
+# no demux15 and leads by about 20 ps); the word clock lags the rise by about 0.43 ns at tt (buffer and set gate),
+# and the lane reads the words up to 0.2 ns before the end.
+WORD_CLOCK_LAG = 1.2e-9
 PASS1_STOP = 30.0e-9           # the sixth word clock at ss_hot came at 29.4 ns from the earlier start; pass 2 at most
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
 # Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the
-# converters, or demux15, or the comparators, CK moved under 0.03 ps over 10 ns (tt).
-PASS1_LEFT_OUT = ("xc2c*", "xdemux15", "xcmp_*", "xvref")
+# converters, or demux15, or the comparators, CK moved under 0.03 ps over 10 ns (tt). It keeps the CK/4
+# converter, whose rises set pass 2's end.
+PASS1_LEFT_OUT = ("xc2c[0-7]", "xdemux15", "xcmp_*", "xvref")
 SHIFTED = ["b0", "b1", "b2", "sq", "s0", "s1", "s2", "s3", "c0", "c1", "c2", "c3"]
 
 
@@ -135,18 +134,16 @@ class Lane(Blocks):
         return "\n".join(sources)
 
 
-def until_word_clocks(needed, vdd):
-    """ngspice control lines that run pass 2 until clk250 has risen needed times after demux15's reset, each rise at
-    least WORD_READ before the pause, checked every PASS2_CHECK from PASS2_FIRST_CHECK; at most to the .tran end."""
-    count = [
-        f"let hi = v(clk250) gt {vdd / 2:.4f}",
-        "let n = length(hi)",
-        f"let up = ((hi[1,n-1] - hi[0,n-2]) gt 0.5) and (time[1,n-1] gt {RESET_RELEASE:.4e}) "
-        f"and (time[1,n-1] lt (check - {WORD_READ:.4e}))",
-        "let rises = mean(up) * length(up)"]
-    return [f"let check = {PASS2_FIRST_CHECK:.4e}", f"stop when time = {PASS2_FIRST_CHECK:.4e}", "run", *count,
-            f"while rises < {needed} and check < {PASS1_STOP - PASS2_CHECK:.4e}",
-            f"let check = check + {PASS2_CHECK:.4e}", "stop when time = $&check", "resume", *count, "end"]
+def word_clocks_end(time, ck4, vdd):
+    """Pass 2's end from pass 1's CK/4 converter: WORD_CLOCK_LAG after the rise that brings the last word clock
+    read, PASS1_STOP if pass 1 holds no such rise. A rise within 0.1 ns of the reset's release is not counted, so
+    a miscount can only make the end later."""
+    rises = crossings(time, ck4, level=vdd / 2)
+    rises = rises[rises > RESET_RELEASE + 0.1e-9]
+    needed = 1 + 5 * (SETTLING_WORDS + WORDS)
+    if len(rises) < needed:
+        return PASS1_STOP
+    return min(rises[needed - 1] + WORD_CLOCK_LAG, PASS1_STOP)
 
 
 def periodic(time, signal, period, start, stop):
@@ -217,8 +214,10 @@ def measure(lane, plot):
     top.write_text(group_top(kept, {}))
     body = lane.receiver(codes, idle, ties(within(state, kept))) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
     vectors = ["v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.loip)", "v(xdut.loin)", "v(xdut.loqp)", "v(xdut.loqn)"]
-    first = lane.sim("pass1", body, vectors, minutes=30, top=top)
+    first = lane.sim("pass1", body, vectors + ["v(xdut.ck4)"], minutes=30, top=top)
     t = first["time"]
+    pass2_stop = word_clocks_end(t, first["v(xdut.ck4)"], lane.vdd)
+    print(f"pass2_stop_ns = {pass2_stop * 1e9:.2f}")
     edges = crossings(t, first["v(xdut.ckp)"] - first["v(xdut.ckn)"])
     edges = edges[edges > 0.1e-9]
     running = edges[edges > 3e-9]
@@ -230,7 +229,7 @@ def measure(lane, plot):
     # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
     pulse_time, pulse = lane.pulse_response(boost, ui, name="ctle_trained")
     centre, _ = eye_centre(pulse_time, pulse, ui)
-    count = int((PASS1_STOP - EARLIEST_LAUNCH) / ui) + 2
+    count = int((pass2_stop - EARLIEST_LAUNCH) / ui) + 2
     sent = prbs7(count)
     # from pass 1's own CK edges: a bit sampled on a falling edge leaves before the midpoint of two rising ones
     launches = launch_times(edges, lock_phase, count, EARLIEST_LAUNCH)
@@ -246,14 +245,12 @@ def measure(lane, plot):
     print(f"sampling_offset_ps = {wrap(applied + aperture['rise'] - centre, ui) * 1e12:.2f}")
 
     # PASS 2: PRBS7 from those launches on the whole receiver, from the same start
-    body = lane.receiver(codes, lane.far_end(launches, sent), ties(state)) + f"\n.tran {STEP} {PASS1_STOP} 0 {MAX_STEP}\n.options method=gear"
+    body = lane.receiver(codes, lane.far_end(launches, sent), ties(state)) + f"\n.tran {STEP} {pass2_stop:.4e} 0 {MAX_STEP}\n.options method=gear"
     vectors += ["v(xdut.yp)", "v(xdut.yn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.thp)", "v(xdut.thn)", "v(clk250)", "i(vvcc)", "i(vvdd)"]
     vectors += [f"v(q{k})" for k in range(40)]
-    second = lane.sim("pass2", body, vectors, minutes=60, control=until_word_clocks(SETTLING_WORDS + WORDS, lane.vdd))
+    second = lane.sim("pass2", body, vectors, minutes=60)
     t = second["time"]
-    pass2_stop = t[-1]
-    print(f"pass2_stop_ns = {pass2_stop * 1e9:.2f}")
 
     # CK DRIFT (R7): pass 2's CK against pass 1's own edges
     ck2 = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"])
@@ -261,7 +258,7 @@ def measure(lane, plot):
 
     # BITS AT DEMUX15
     clk = crossings(t, second["v(clk250)"], level=lane.vdd / 2)
-    clk = clk[(clk > RESET_RELEASE) & (clk < pass2_stop - WORD_READ)][SETTLING_WORDS:]
+    clk = clk[(clk > RESET_RELEASE) & (clk < pass2_stop - 0.2e-9)][SETTLING_WORDS:]
     if len(clk) < WORDS:
         raise ValueError(f"only {len(clk)} word clocks after the first {SETTLING_WORDS}")
     clk = clk[:WORDS]

@@ -47,16 +47,15 @@ def read_raw(path):
     return {name.lower(): values[:, k] for k, name in enumerate(names)}
 
 
-def run(folder, name, body, header, netlist, vectors, minutes=60, control=("run",)):
-    """Run one deck; returns ({vector: array} of the last analysis, log text, CPU seconds). control: the lines
-    that run the analysis (a plain run unless given)."""
+def run(folder, name, body, header, netlist, vectors, minutes=60):
+    """Run one deck; returns ({vector: array} of the last analysis, log text, CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
     includes = [f'.include "{header}"', f'.include "{netlist}"'] if header else [f'.include "{netlist}"']
     deck = "\n".join([f"* {name}", *includes, body.strip(), ".control", "set num_threads=1", "set filetype=binary",
-                      *control, f"write {raw.name} {' '.join(vectors)}", ".endc", ".end", ""])
+                      "run", f"write {raw.name} {' '.join(vectors)}", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
     timed_out = threading.Event()
