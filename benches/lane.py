@@ -28,14 +28,16 @@ MAX_STEP = "5p"
 EARLIEST_LAUNCH = 0.3e-9       # the far end's first bit; it reaches the sampler about 1.1 ns later
 RESET_RELEASE = 0.2e-9         # demux15's rstn, low through the operating point
 # With the latches composed near balance the dividers toggle from the first CK edges, the CK/4 converter from
-# about 0.5 ns (tt), and the first word clock comes about 5 ns in, then one every 4 ns. Its word spans the start,
-# and at ss_hot the next still held one error with the eye at the sampler open by 45 mV or more: two settle.
+# about 0.5 ns (tt), and the first word clock comes at 3.5 (tt) or 3.8 ns (ss_hot), then one every 4 ns. Its word
+# spans the start and the next the data's arrival (7 errors at tt and ss_hot): two settle.
 SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
-# demux15 divides the CK/4 converter's clock by five from its reset: word clock n comes on the CK/4 rise
-# 1 + 5 n after the release. Pass 2 ends WORD_CLOCK_LAG after that rise in pass 1 (where the converter drives
-# no demux15 and leads by about 20 ps); the word clock lags the rise by about 0.43 ns at tt (buffer and set gate),
-# and the lane reads the words up to 0.2 ns before the end.
+# demux15 divides the CK/4 converter's clock by five. Its reset is synchronous and is released before CK/4's first
+# edge, so the divider starts from its composed state: the sixth word clock came on the 29th CK/4 rise at tt and
+# ss_hot, 0.44 and 0.62 ns after it (buffer and set gate). Pass 2 ends WORD_CLOCK_LAG after the 31st rise in pass 1
+# (where the converter drives no demux15 and leads by about 20 ps); the lane reads the words up to 0.2 ns before
+# the end. A start state that brought the sixth word clock on the 32nd rise or later would leave pass 2 one word
+# clock short, and the lane would fail there ("only 3 word clocks").
 WORD_CLOCK_LAG = 1.2e-9
 PASS1_STOP = 30.0e-9           # the sixth word clock at ss_hot came at 29.4 ns from the earlier start; pass 2 at most
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
