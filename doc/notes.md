@@ -692,6 +692,91 @@ from the schematic unless stated.
   20 ps step limit (2.8 CPU s a simulated ns) through 15 searches of 32 decisions at 4 ns:
   too long for CI. It runs as `make offset` from its own configuration.
 
+- Lane CPU, issue 14 (scratch runs in the lanecpu run folder on the decks of the lead's baseline lane at tt, commit
+  3cd09e9, on the shared machine; schematic). Where the passes' CPU went besides their time points:
+  - The tied operating point. Newton from the initial guess used all its 100 iterations, and dynamic gmin stepping
+    at the factor of 3 then took 1,734 iterations in pass 1 (about 23 CPU s) and 3,505 in pass 2 (about 140 CPU s).
+    With `noopiter` and a gmin factor of up to 100 each took 173 (5 and 19 CPU s for a whole 20 ps deck, parsing
+    included), and pass 1's operating point matched the old one within 1e-12 V on every node. Factors of 10, 100
+    and 1,000 with the first Newton attempt took 835, 274 and 387 iterations (pass 1). Kept for the tied receiver only: the start's own
+    groups are not tied (their operating points could land elsewhere) and the front group took longer with it
+    (41 against 29 CPU s: dynamic gmin stepping failed and true gmin stepping ran).
+  - The far end's breakpoints. A pwl source puts a breakpoint at each corner and ngspice cuts the step after it:
+    pass 2 took 239 time points a ns against pass 1's 203. From a B source (`v=pwl(time, ...)`, the same points
+    and a last point that holds the level) 3 ns of pass 2 took 631 time points against 693 and 2,549 iterations
+    against about 2,740, and the sampler input moved 0.31 mV rms (1.9 mV at most). CK moved too: over those 3 ns
+    pass 2's CK stayed within 0.3 ps of pass 1's, where with the pwl source it fell 2.5 ps behind. The drift
+    between the passes (ck_drift, Lane above and signoff/pending) is mostly this: the simulated VCO's frequency
+    depends on the steps, and only pass 2 had the data's breakpoints.
+  - The start. From the latches held a full swing apart (p 0.05 V under vcc, n 0.35 V), div1 toggled from 0.46 ns
+    but div2 only from 1.0 ns, the CK/4 converter missed CK/4's first period (its set-reset latch's active-low
+    reset input fell only to 0.29 V, for about 0.2 ns), toggled from 2.3 ns, and the first word clock came at
+    7.08 ns (tt). Each divider charged the next one's coupling capacitors (96 fF, 10 kohm) to one side of its
+    swing. With every latch held 20 mV from balance, p high: div2 from 0.05 ns, the converter from 1.25 ns (it
+    rested set with CK/4 just high and missed CK/4's first fall). p low: div2 from 0.04 ns, the converter rests
+    reset and rises at 0.47 ns, demux15's internal clock at 0.62 ns (against 2.78). Kept with p low.
+  - demux15's reset is synchronous (it acts through the divider's next state) and is released at 0.2 ns, before
+    CK/4's first edge, so the divider starts from its composed state: from the new start the first word clock came
+    on the fourth CK/4 rise (3.48 ns at tt, 3.78 ns at ss_hot), and the sixth on the 29th (23.46 and 23.78 ns).
+    From demux15's logic it can come as late as the 34th (from state 101 with clk250 high). The second word now
+    spans the data's arrival (7 errors at tt and ss_hot; the third to sixth whole), so two words still settle.
+  - Pass 2's end. Pass 2 ends 1.2 ns after pass 1's 31st CK/4 rise, the CK/4 converter kept in pass 1 (its rises
+    lead pass 2's by about 17 ps; CK moved under 0.05 ps against the baseline's pass 1): 25.81 ns at tt and
+    25.95 ns at ss_hot, 2.3 and 2.2 ns after the last word clock read. A start state of demux15's divider that
+    brought the sixth word clock on the 32nd rise or later would leave pass 2 a word clock short, and the lane
+    would fail there; covering every state (the 34th rise) would cost about 2.2 ns more.
+  - Failed: pass 2 ending on its own count (commit 476f255, reverted): ngspice paused every 0.4 ns from 20 ns
+    (`stop when time = ...` in the control block), counted clk250's rises and resumed while fewer than six had
+    come. At ss_hot it ran (24.00 ns, pass 2 694 CPU s, the lane's rows as below: 0 errors in 160 bits, eye
+    122.81 mV, pd_balance 0.114, pd_phase_err 0.21 ps, a_rms_err 15.79 %; scratch worktree of the run folder,
+    its command.log kept as run2_ss_hot in the lanecpu run folder). At tt ngspice printed "Too many iterations
+    without convergence" at the first pause (ss_hot printed it too), paused at the second, and died of a heap
+    corruption ("malloc(): smallbin double linked list corrupted", exit -6; worktree lanecpu, tt). Pause and
+    resume are not safe in this ngspice on the whole receiver.
+  - Not kept. Ties as B sources, I = (V - V0) g: with g read from a control node the first iteration saw 0 V on it
+    and the matrix was singular; with g a ramp of time the operating point converged, but 1 ns of pass 1 took
+    16.1 ms an iteration against 14.4 with the switches (load 10.3 against 8.8 CPU s). Pass 1 without the
+    baseband amplifiers and the combiner: CK moved 0.008 ps over 10 ns and the CPU did not fall (105 against
+    102 s, bipolar blocks are cheap); without demux14 as well CK moved 0.085 ps, over the 0.03 ps bar.
+  - Cost and figures, lane through signoff (schematic). Before: the lead's runs at 3cd09e9 (worktrees base_tt and
+    base_ff, build/signoff/alfiq.sim.lane/spec/lane/tt and ff_cold). After: commit 3b032ac, whose benches are
+    those of this branch's head (tt in worktree lanecpu, ss_hot in a scratch worktree of the lanecpu run folder;
+    both folders were since overwritten by the runs of 476f255, and their command.log lines are kept as
+    run1_tt_figures.txt and run1_ss_hot_figures.txt in the run folder). The machine was more loaded during the
+    runs after (load about 10 on 8 cores): the block runs, whose decks did not change, took 409 CPU s at tt
+    against 261 before, so the passes' CPU after is high by about as much; the time points and iterations are
+    the fair measure.
+
+    | CPU s | tt before | tt after | ss_hot after | ff_cold before |
+    |---|---|---|---|---|
+    | block runs | 261 | 409 | 564 | 322 |
+    | start | 47 | 61 | 127 | 51 |
+    | pass 1 | 310 | 325 | 335 | 396 |
+    | pass 2 | 1,191 | 896 | 795 | 1,535 |
+    | lane total | 1,813 | 1,696 | 1,832 | 2,307 |
+    | pass 2 end (ns) | 30 | 25.81 | 25.95 | 30 |
+    | pass 2 time points | 7,174 (239 a ns) | 5,214 (202 a ns) | | |
+
+    | figure | tt before | tt after | ss_hot after |
+    |---|---|---|---|
+    | bit errors / bits | 0 / 160 | 0 / 160 | 0 / 160 |
+    | eye (mV) | 118.38 | 120.54 | 120.66 |
+    | margin early / late (ps) | 43.39 / 33.37 | 37.41 / 40.80 | 47.87 / 37.29 |
+    | pd_balance | 0.823 | 0.162 | 0.144 |
+    | pd_phase_err (ps) | -9.00 | -1.92 | 0.45 |
+    | a_rms_err (%) | 12.83 | 12.96 | 8.08 |
+    | model_eye_err (%) | 19.09 | 16.97 | 13.47 |
+    | energy (pJ) | 10.259 | 10.263 | 9.320 |
+    | ck_drift (ps) | 8.92 | 4.20 | 2.12 |
+    | f_ck (GHz) | 5.00631 | 5.00631 | 5.00433 |
+
+    ss_hot had no baseline run at 3cd09e9; signoff/pending gives pd_balance -0.34, pd_phase_err +5.6 ps and a CK
+    drift of 5.2 ps there at 4f2de77 (CI). Over the same window as after (5.4 to 25.81 ns) the tt baseline's own
+    pass 2 gives pd_balance 0.861 and pd_phase_err -9.25 ps, so the PD rows moved with the run (the far end's
+    breakpoints and the start), not with the shorter window. The CK drift left grows about 0.15 ps a ns (tt:
+    +0.9 ps at 7 ns, +2.0 at 15, +3.9 at 25; before +7.4, +8.5, +8.6), not explained. At tt the third to sixth
+    word clocks came at 11.47 to 23.46 ns (15.07 to 27.06 before). Not run after: ff_cold and ss_cold.
+
 ## Offset bench
 
 - A single deck could not carry both parts. The sampler's latches stop the run on a NaN
