@@ -8,7 +8,9 @@ import time as clock
 from fnmatch import fnmatch
 from pathlib import Path
 
-import numpy as np
+# numpy's BLAS in one thread: its threads cost CPU, not time, in a bench that is one process a corner
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from blocks import DAC_BITS, EDGE, IREF, SWING, Blocks, measure as measure_blocks, write_params  # noqa: E402
@@ -34,11 +36,13 @@ SETTLING_WORDS = 2
 WORDS = 4                      # 160 bits
 # demux15 divides the CK/4 converter's clock by five. Its reset is synchronous and is released before CK/4's first
 # edge, so the divider starts from its composed state: the sixth word clock came on the 29th CK/4 rise at tt and
-# ss_hot, 0.44 and 0.62 ns after it (buffer and set gate). Pass 2 ends WORD_CLOCK_LAG after the 31st rise in pass 1
-# (where the converter drives no demux15 and leads by about 20 ps); the lane reads the words up to 0.2 ns before
-# the end. A start state that brought the sixth word clock on the 32nd rise or later would leave pass 2 one word
-# clock short, and the lane would fail there ("only 3 word clocks").
+# ss_hot, 0.44 and 0.62 ns after it (buffer and set gate). From another composed state it can come as late as the
+# 34th rise (demux15's divider logic), so pass 2 ends WORD_CLOCK_LAG after the 34th rise in pass 1 (where the
+# converter drives no demux15 and leads by about 20 ps), 2.4 ns more than tt and ss_hot need: the corners not run
+# with this start (ff_cold, ss_cold) can't come a word clock short. The lane reads the words up to 0.2 ns before
+# the end.
 WORD_CLOCK_LAG = 1.2e-9
+LATEST_PHASE = 3                # rises beyond the 31st where the sixth word clock may fall
 PASS1_STOP = 30.0e-9           # the sixth word clock at ss_hot came at 29.4 ns from the earlier start; pass 2 at most
 SETTLE = 4e-9                  # baseband poles near 200 MHz: the eye, margins and baseband from 4 ns after the data arrives
 # Pass 1 measures CK: the CMOS blocks beyond the clock's loads stay out of its deck. With or without the
@@ -142,7 +146,7 @@ def word_clocks_end(time, ck4, vdd):
     a miscount can only make the end later."""
     rises = crossings(time, ck4, level=vdd / 2)
     rises = rises[rises > RESET_RELEASE + 0.1e-9]
-    needed = 1 + 5 * (SETTLING_WORDS + WORDS)
+    needed = 1 + 5 * (SETTLING_WORDS + WORDS) + LATEST_PHASE
     if len(rises) < needed:
         return PASS1_STOP
     return min(rises[needed - 1] + WORD_CLOCK_LAG, PASS1_STOP)
