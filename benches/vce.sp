@@ -99,7 +99,9 @@ xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 * have the held demux latches and the comparators' SR latches: guesses latch them. With KLU
 * the operating point fails at ff_cold and ss_cold (gmin and source stepping, then the
 * transient op), with or without the guesses. With them the sparse solver finds it, by source
-* stepping at ff_cold and by the transient op at ss_cold.
+* stepping at ff_cold and by the transient op at ss_cold. Gmin stepping never finds it at either
+* corner and took most of the operating point's CPU (97 of 105 CPU s at ff_cold), so the route
+* starts at source stepping: no first plain iteration (noopiter), no gmin stepping (gminsteps=0).
 .nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(s0p)={vcc-0.05} v(s0n)={vcc-0.35}
 + v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
 + v(s1p)={vcc-0.05} v(s1n)={vcc-0.35}
@@ -107,7 +109,7 @@ xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 + v(a1p)={vcc-0.02} v(a1n)={vcc-0.3} v(b1p)={vcc-0.02} v(b1n)={vcc-0.3}
 + v(q_ap)={vdd} v(qb_ap)=0 v(q_an)={vdd} v(qb_an)=0 v(q_bp)={vdd} v(qb_bp)=0
 + v(q_bn)={vdd} v(qb_bn)=0 v(q_d)={vdd} v(qb_d)=0 v(q_s)={vdd} v(qb_s)=0
-.options gminfactor=2
+.options noopiter gminsteps=0
 
 .control
 set num_threads=1
