@@ -100,7 +100,7 @@ xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 * the operating point fails at ff_cold and ss_cold (gmin and source stepping, then the
 * transient op), with or without the guesses. With them the sparse solver finds it, by source
 * stepping at ff_cold and by the transient op at ss_cold. Gmin stepping never finds it at either
-* corner and took most of the operating point's CPU (97 of 105 CPU s at ff_cold), so the route
+* corner and took most of the operating point's CPU (about 92 of 97 s at ff_cold), so the route
 * starts at source stepping: no first plain iteration (noopiter), no gmin stepping (gminsteps=0).
 .nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(s0p)={vcc-0.05} v(s0n)={vcc-0.35}
 + v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}

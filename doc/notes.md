@@ -459,6 +459,146 @@ from the schematic unless stated.
   the bench does not judge) move with the step: at ff_cold one output change fewer (10 of 11),
   cmp_setup_ps 1322 to 1496 ps and i_cmp_ma 54.6 to 49.7 uA; at ss_hot cmp_rise_hold_ps 902 to
   1018 ps; cmp_errors stays 0 with the same decisions judged at every corner.
+- CPU of benches vce and mixbb, second pass (issue 14). Each figure is `signoff sim` under
+  /usr/bin/time (user+system) on this machine shared with other sign-off runs, schematic.
+  Before: commit 3cd09e9, runs /work/runs/vcecpu/base_vce_CORNER.out and
+  base_mixbb_CORNER.out (copies base_a, base_b); after: commit eae21d8, runs
+  /work/runs/vcecpu/fin_vce_CORNER.out (logs in fin_logs/), scratch runs in
+  /work/runs/vcecpu/exp/NAME_CORNER.
+
+  | bench | corner | before CPU s | after CPU s | after / before |
+  |---|---|---|---|---|
+  | vce | ff_cold | 697 | 501 | 0.72 |
+  | vce | ss_cold | 854 | 663 | 0.78 |
+  | mixbb | tt / ss_hot / ff_cold / ss_cold | 165 / 188 / 218 / 225 | unchanged | 1 |
+
+  Half is not reached on either bench. What bench vce now does:
+  - The far end's PRBS7 is a behavioural source through the same corner points
+    (`pwl(time, ...)`), which sets no breakpoints: each of a PWL source's 343 corners within the
+    run cut the step. Over the first 5 ns at ff_cold the transient took 1,017 points and 4,610 Newton
+    iterations against 1,152 and 5,090 (72.5 against 89.6 s of transient analysis).
+  - The operating point starts at source stepping (noopiter, gminsteps=0): gmin stepping never
+    found it, and took about 92 of the operating point's 97 s at ff_cold (ngspice's timers),
+    where source stepping alone takes 470 iterations and 5.5 s; at ss_cold source stepping fails
+    and the transient op finds it (runs of the operating point alone: 44.5 against 135 CPU s,
+    exp/o1 and o0).
+  The after figures at ff_cold are the signoff run's log (fin_logs/vce_ff_cold); at ss_cold
+  the signoff run's log was overwritten, and the figures below come from scratch run
+  exp/f2_ss_cold (the same deck with a raw written), whose three rows equal the signoff run's.
+  The rows and every printed figure:
+
+  | figure | ff_cold before | ff_cold after | ss_cold before | ss_cold after |
+  |---|---|---|---|---|
+  | vce_max_ctle1 | 1.47112 | 1.47109 | 1.44193 | 1.44189 |
+  | vce_min_ctle1 | 1.06391 | 1.06393 | 1.01276 | 1.01282 |
+  | vce_max_ctle1_tail | 1.20253 | 1.20251 | 0.960194 | 0.960176 |
+  | vce_min_ctle1_tail | 0.98017 | 0.980187 | 0.725428 | 0.725447 |
+  | vce_max_ctle_dump | 1.56122 | 1.5612 | 1.55218 | 1.55216 |
+  | vce_min_ctle_dump | 1.33876 | 1.33877 | 1.31738 | 1.3174 |
+  | vce_max_ctle2 | 1.06232 | 1.06286 | 1.10907 | 1.10958 |
+  | vce_min_ctle2 | 0.74488 | 0.744357 | 0.736955 | 0.736602 |
+  | vce_max_ctle2_tail | 1.53492 | 1.5349 | 1.22705 | 1.22704 |
+  | vce_min_ctle2_tail | 1.38026 | 1.38027 | 1.06679 | 1.0668 |
+  | vce_max_mix_follower | 1.11916 | 1.11982 | 1.17497 | 1.17502 |
+  | vce_min_mix_follower | 0.925026 | 0.924422 | 0.929782 | 0.929423 |
+  | vce_max_mix_follower_tail | 1.32525 | 1.32555 | 0.998241 | 0.998387 |
+  | vce_min_mix_follower_tail | 1.15742 | 1.15712 | 0.796303 | 0.796257 |
+  | vce_max_mix_rf | 1.15358 | 1.15379 | 0.947835 | 0.947854 |
+  | vce_min_mix_rf | 0.910822 | 0.909977 | 0.662957 | 0.662072 |
+  | vce_max_mix_tail_reference | 1.25955 | 1.25956 | 0.834158 | 0.83417 |
+  | vce_min_mix_tail_reference | 1.2559 | 1.2559 | 0.828266 | 0.828253 |
+  | vce_max_mix_quad | 1.06711 | 1.06394 | 1.08322 | 1.08314 |
+  | vce_min_mix_quad | 0.613884 | 0.61358 | 0.615526 | 0.616187 |
+  | vce_max_bb | 1.223 | 1.22301 | 1.25348 | 1.25342 |
+  | vce_min_bb | 0.720855 | 0.721139 | 0.681578 | 0.681982 |
+  | vce_max_bb_tail | 1.42041 | 1.42031 | 1.13004 | 1.12968 |
+  | vce_min_bb_tail | 1.30055 | 1.30052 | 1.00606 | 1.00603 |
+  | vce_max_bb_follower | 1.23308 | 1.23307 | 1.29979 | 1.29974 |
+  | vce_min_bb_follower | 0.84526 | 0.845267 | 0.849204 | 0.849222 |
+  | vce_max_vref_tail | 1.51689 | 1.51689 | 1.20952 | 1.20952 |
+  | vce_min_vref_tail | 1.51614 | 1.51614 | 1.20912 | 1.20912 |
+  | vce_max_vref_cascode | 0.832766 | 0.832766 | 0.843542 | 0.843542 |
+  | vce_min_vref_cascode | 0.83271 | 0.83271 | 0.843515 | 0.843515 |
+  | vce_max_vref_follower | 1.03695 | 1.03695 | 1.0724 | 1.0724 |
+  | vce_min_vref_follower | 1.03625 | 1.03625 | 1.07202 | 1.07203 |
+  | vce_max_smp_tail | 0.79526 | 0.795376 | 0.575585 | 0.575553 |
+  | vce_min_smp_tail | 0.723632 | 0.723497 | 0.496201 | 0.497266 |
+  | vce_max_bias_helper | 1.71777 | 1.71776 | 1.44173 | 1.44168 |
+  | vce_min_bias_helper | 1.70551 | 1.7055 | 1.4317 | 1.43168 |
+  | vce_max_bias_reference | 1.64374 | 1.64369 | 1.66604 | 1.66601 |
+  | vce_min_bias_reference | 1.39048 | 1.39113 | 1.57639 | 1.57665 |
+  | vce_max_smp | 1.04168 | 1.03771 | 1.08062 | 1.08161 |
+  | vce_min_smp | 0.629001 | 0.627889 | 0.623731 | 0.622666 |
+  | ctle_swing_vppd | 0.426058 | 0.427924 | 0.545062 | 0.546573 |
+  | vce_max | 1.71777 | 1.71776 | 1.66604 | 1.66601 |
+  | vce_min_switch | 0.613884 | 0.61358 | 0.615526 | 0.616187 |
+  | vce_min_tail | 0.723632 | 0.723497 | 0.496201 | 0.497266 |
+  | vce_min_follower | 0.83271 | 0.83271 | 0.843515 | 0.843515 |
+  | vds_min_mix_tail | 0.397032 | 0.396939 | 0.306789 | 0.306758 |
+  | a_rms_mv | 57.4274 | 57.3581 | 60.6439 | 60.0508 |
+  | a_rms_b7_mv | 119.24 | 119.149 | 107.565 | 107.375 |
+  | vref_mv | 16.8266 | 16.8266 | 16.6712 | 16.7419 |
+  | vref_ratio | 0.293007 | 0.29336 | 0.274903 | 0.278796 |
+  | cm_ab_v | 0.37445 | 0.374448 | 0.31173 | 0.311621 |
+  | cm_th_v | 0.389335 | 0.389335 | 0.319237 | 0.318842 |
+
+  Tolerance: the rows moved by 0.01 mV (vce_max), 0.3 and 0.7 mV (vce_min_switch) and 0.1 and
+  1.1 mV (vce_min_tail, less severe at ss_cold); a switching device's largest VCE, read on
+  points 5 ps apart at its LO or CK crossing, by up to 4 mV (mix_quad, smp at ff_cold). a_rms
+  moved 0.1 % at ff_cold and 1.0 % at ss_cold (60.64 to 60.05 mV), VREF 0.4 %: a one-period
+  a_rms itself moves by about 1 % when its window starts 0.25 ns later (below), and the
+  comparators' decisions near threshold, whose kickback lands on a and b, move with the
+  time points. We take 4 mV on a switching VCE, 1.5 mV on a row, 1.5 % on a_rms and VREF.
+- Levers that failed on bench vce (scratch runs, ff_cold unless named):
+  - KLU: with the operating point from source stepping it fails at once (singular matrix on a
+    bias line pMOS's SI node, then the transient op on a mixer resistor's i1 node: timestep too
+    small, exp/o2); the same with gshunt=1e-12 (exp/o3). ngspice picks the solver when it
+    builds the matrix, so the sparse operating point cannot hand over to a KLU transient.
+  - A 10 ps largest step still fails without the breakpoints: timestep too small at 0.23 ns on
+    vrefgen's follower (exp/t1).
+  - Gear integration: 6,448 iterations against 4,610 over 5 ns, 110 against 77 CPU s (exp/t3).
+    bypass=1 changed no iteration (exp/s3). abstol 1e-9 saved 3 % of the iterations and no
+    CPU (exp/t2), and would loosen a tolerance: not kept.
+  - A shorter transient op at ss_cold (`optran 1 0 1 20n 2u 0`) ran past 10 CPU minutes
+    (exp/o4, stopped).
+  - gminsteps=0 with the first plain iteration kept: fine at ff_cold (12.7 CPU s, exp/o5),
+    fails at tt (below). The old route (gmin stepping first) with the behavioural far end
+    fails at ss_cold: the transient op, timestep too small, 210 CPU s (fb_vce_ss.out, copy
+    fb_a): source stepping scales independent sources only, so a behavioural far end changes
+    the route's path.
+- Bench vce has no operating point at tt, before and after (quick check, not a CI corner):
+  at 3cd09e9 gmin and source stepping fail and the transient op fails with timestep too small
+  after 631 CPU s (exp/o0_tt, operating point alone); at eae21d8 source stepping fails and the
+  transient op fails at its initial point on xbias_ctle.xqr after 50 CPU s (fin_vce_tt.out,
+  copy fin_c); with gminsteps=0 alone after 586 CPU s (exp/o5_tt). Next: guesses on the bias
+  lines (ib_*, pg) as at the CI corners' operating points, tried on the operating point alone.
+  ss_hot was not run.
+  - A shorter span: not taken. Over one pattern period a_rms still moves with the window's
+    start (57.3 to 58.4 mV for starts 3.5 to 5.25 ns at ff_cold; at boost 7, 118.5 to 119.15 mV
+    for starts 21.75 to 22.4 ns, still rising), and the extremes the rows read sit late in each
+    segment: at ss_cold the sampler tail's least VCE (vce_min_tail) at 17.8 ns, 0.2 ns before
+    the boost step, still falling (0.4983 V up to 12 ns, 0.4973 V by 18 ns), and the quad's
+    least VCE (vce_min_switch) at 32.5 ns, 7.6 mV under the same pattern place one period
+    earlier, while the boost was settling. A shorter run reads both rows less severe
+    (exp/span_ff.txt, span_ss.txt from the raws of exp/f2_CORNER).
+  - What is left: 33,830 Newton iterations at ff_cold (about 4.7 a point at the 5 ps limit) at
+    about 16 CPU ms each. A profile (perf, 25 s of the ss_cold run) puts 35 % in the PSP103
+    model and its libm calls (the six comparators hold 414 of the deck's MOS), and ngspice's
+    own timers about 24 % in the sparse factor and solve of 9,105 equations (3,847 of them the
+    channel's ladder), the rest in ngspice's own loads (VBIC, the ladder) and the resistors. Halving needs fewer comparators or a shorter
+    channel model, which are the stimulus and its real neighbours: not done.
+- Levers that failed on bench mixbb (tt, scratch runs against exp/m0, 172 CPU s):
+  - KLU: each operating point took 5,205 to 6,656 iterations (598 with the sparse solver)
+    and the gain run 5,869 against 4,174; stopped at 227 CPU s before the beat run (exp/m1).
+  - The gain read over 3 to 7 ns (10 ns run cut to 7): conv_gain_total 12.14 to 10.49 and
+    bb_gain 4.49 to 3.96, the baseband not settled by 3 ns (exp/m2).
+  - A 20 ps largest step: 123 CPU s, but ripple_mv 0.4075 to 0.3873 mV (5 % low, the 5 GHz line
+    on 10 points a period), iq_phase_deg 89.95 to 87.36, conv_gain_total 12.14 to 12.02 (exp/m3).
+  - The operating point from source stepping: source stepping and the transient op both fail
+    for the VREF sweep (exp/m4).
+  - The rest is the three transients (34.1 ns, 4 iterations a point at the 10 ps limit, about
+    10 CPU ms an iteration; by a perf profile about half of it in the PSP103 model and its libm
+    calls, and the six comparators hold 414 of the deck's 496 MOS).
 
 ## Channel
 
