@@ -469,7 +469,7 @@ from the schematic unless stated.
   | bench | corner | before CPU s | after CPU s | after / before |
   |---|---|---|---|---|
   | vce | ff_cold | 697 | 501 | 0.72 |
-  | vce | ss_cold | 854 | 663 | 0.78 |
+  | vce | ss_cold | 854 | 663 and 578 (two runs) | 0.78 and 0.68 |
   | mixbb | tt / ss_hot / ff_cold / ss_cold | 165 / 188 / 218 / 225 | unchanged | 1 |
 
   Half is not reached on either bench. What bench vce now does:
@@ -482,9 +482,9 @@ from the schematic unless stated.
     where source stepping alone takes 470 iterations and 5.5 s; at ss_cold source stepping fails
     and the transient op finds it (runs of the operating point alone: 44.5 against 135 CPU s,
     exp/o1 and o0).
-  The after figures at ff_cold are the signoff run's log (fin_logs/vce_ff_cold); at ss_cold
-  the signoff run's log was overwritten, and the figures below come from scratch run
-  exp/f2_ss_cold (the same deck with a raw written), whose three rows equal the signoff run's.
+  The after figures are the signoff runs' logs (fin_logs/vce_CORNER; the second ss_cold run,
+  fin_vce_ss2.out in copy fin_d); scratch runs exp/f2_CORNER (the same deck with a raw
+  written) gave every figure the same.
   The rows and every printed figure:
 
   | figure | ff_cold before | ff_cold after | ss_cold before | ss_cold after |
@@ -566,27 +566,29 @@ from the schematic unless stated.
     fails at ss_cold: the transient op, timestep too small, 210 CPU s (fb_vce_ss.out, copy
     fb_a): source stepping scales independent sources only, so a behavioural far end changes
     the route's path.
+  - A shorter span: not taken. Over one pattern period a_rms still moves with the window's
+    start (57.3 to 58.4 mV for starts 3.5 to 5.25 ns at ff_cold; at boost 7, 118.5 to 119.15 mV
+    for starts 21.75 to 22.4 ns, still rising), and the extremes the rows read sit late in each
+    segment: at ss_cold the sampler tail's least VCE (vce_min_tail) at 17.8 ns, 0.2 ns before
+    the boost step, still falling (0.4983 V up to 12 ns, 0.4973 V by 18 ns), and the quad's
+    least VCE (vce_min_switch) at 32.5 ns, at least 7.6 mV under the same pattern place one
+    period earlier, while the boost was settling. A shorter run reads both rows less severe
+    (exp/span_ff.txt, span_ss.txt from the raws of exp/f2_CORNER).
+  - What is left: 33,830 Newton iterations at ff_cold (exp/f2_ff_cold; about 4.7 a point at
+    the 5 ps limit) at about 16 CPU ms each. A profile (perf, 25 s of the ss_cold run) puts
+    35 % in the PSP103 model and its libm calls (the six comparators hold 414 of the deck's MOS), and ngspice's
+    own timers about 24 % in the sparse factor and solve of 9,105 equations (3,847 of them the
+    channel's ladder), the rest in ngspice's own loads (VBIC, the ladder) and the resistors.
+    Halving needs fewer comparators or a coarser channel, which are the stimulus and its real
+    neighbours: not done.
 - Bench vce has no operating point at tt, before and after (quick check, not a CI corner):
   at 3cd09e9 gmin and source stepping fail and the transient op fails with timestep too small
   after 631 CPU s (exp/o0_tt, operating point alone); at eae21d8 source stepping fails and the
   transient op fails at its initial point on xbias_ctle.xqr after 50 CPU s (fin_vce_tt.out,
   copy fin_c); with gminsteps=0 alone after 586 CPU s (exp/o5_tt). Next: guesses on the bias
   lines (ib_*, pg) as at the CI corners' operating points, tried on the operating point alone.
-  ss_hot was not run.
-  - A shorter span: not taken. Over one pattern period a_rms still moves with the window's
-    start (57.3 to 58.4 mV for starts 3.5 to 5.25 ns at ff_cold; at boost 7, 118.5 to 119.15 mV
-    for starts 21.75 to 22.4 ns, still rising), and the extremes the rows read sit late in each
-    segment: at ss_cold the sampler tail's least VCE (vce_min_tail) at 17.8 ns, 0.2 ns before
-    the boost step, still falling (0.4983 V up to 12 ns, 0.4973 V by 18 ns), and the quad's
-    least VCE (vce_min_switch) at 32.5 ns, 7.6 mV under the same pattern place one period
-    earlier, while the boost was settling. A shorter run reads both rows less severe
-    (exp/span_ff.txt, span_ss.txt from the raws of exp/f2_CORNER).
-  - What is left: 33,830 Newton iterations at ff_cold (about 4.7 a point at the 5 ps limit) at
-    about 16 CPU ms each. A profile (perf, 25 s of the ss_cold run) puts 35 % in the PSP103
-    model and its libm calls (the six comparators hold 414 of the deck's MOS), and ngspice's
-    own timers about 24 % in the sparse factor and solve of 9,105 equations (3,847 of them the
-    channel's ladder), the rest in ngspice's own loads (VBIC, the ladder) and the resistors. Halving needs fewer comparators or a shorter
-    channel model, which are the stimulus and its real neighbours: not done.
+  At ss_hot (not a CI corner for vce either) the same route fails the same way after 528 CPU s
+  (exp/o1_ss_hot); the old route was not run there.
 - Levers that failed on bench mixbb (tt, scratch runs against exp/m0, 172 CPU s):
   - KLU: each operating point took 5,205 to 6,656 iterations (598 with the sparse solver)
     and the gain run 5,869 against 4,174; stopped at 227 CPU s before the beat run (exp/m1).
