@@ -71,8 +71,9 @@ lane (`make lane`) and CI's `signoff run`.
      - two-pass lane: pass 1 from the tied start measures CK, pass 2 sends PRBS7 at that rate
        and the model's lock phase; the model's eye is computed open loop, noiseless, at the
        same CK and on the same bits
-     - lane prints ck_drift_ps (3.7 ps at tt, 16.6 ps at ss_hot: pending ck-drift-ss-hot) and
-       model_eye_err_pct (33 % at tt, 26 % at ss_hot: row model_eye pending, F12)
+     - lane prints ck_drift_ps (5.9 / 2.1 / 3.8 / 6.9 ps at tt / ss_hot / ff_cold / ss_cold, CI at
+       80fd21e: pending ck-drift-ss-hot) and model_eye_err_pct (row model_eye, met at every corner
+       in the same CI, F12)
    * - R8
      - clk250 and clk_word left demux15 with untimed skew
      - binding rows (slack)
@@ -277,9 +278,12 @@ lane (`make lane`) and CI's `signoff run`.
        not: at the transistor lane's own instants at tt the linear prediction gives 93 mV and
        the transistor 131 mV.
      - row model_eye
-     - Not yet: a memoryless compression fitted on a front-end transient gives 110 mV (16 %)
-       in a scratch analysis; the model does not carry it.
-     - row model_eye (pending)
+     - The model's eye lay above the transistors' (the CTLE output at the trained boost is
+       narrower on data than the sum of its AC pulse; a fitted cubic expands at boosts 3 and 4,
+       so no memoryless law carries between boosts): the lane corrects the trained boost's pulse
+       by least squares on a PRBS7 transient of the front end at that boost, and the model's eye
+       and baseband runs take it (notes, Link model).
+     - row model_eye. CI at 80fd21e: 15.5 / 8.8 / 18.1 / 13.3 % at tt / ss_hot / ff_cold / ss_cold, met
    * - S1
      - The dead zone drops a sample when either \|a\| or \|b\| is under VREF. Woken from idle
        with the kept integrator within 2 ppm and u at 0 or 90 degrees (45 degrees from lock), b
@@ -330,7 +334,7 @@ lane (`make lane`) and CI's `signoff run`.
        front end's delay and gain at the specified swing from a PRBS7 transient (notes, Link
        model). The lane's trained pulse is built the same way.
      - unit test on a delayed two-pole response (0.04 % against 8.5 % before); row model_eye.
-       CI at 4f2de77: model_eye 19.1 / 2.2 / 30.1 / 20.5 % at tt / ss_hot / ff_cold / ss_cold, missed at ff_cold and ss_cold (pending; F12)
+       CI at 80fd21e: model_eye 15.5 / 8.8 / 18.1 / 13.3 % at tt / ss_hot / ff_cold / ss_cold, met (F12)
    * - R23
      - Interpolator and LO Q delays were wrapped at 200 ps and applied in seconds at the
        model's frequency.
@@ -347,7 +351,7 @@ lane (`make lane`) and CI's `signoff run`.
        boosts 0, 3 and 7 on the interpolators' LO; the gain is taken over the whole run (a 3 ns
        window's gain followed PRBS7's lines beside the LO; notes, Link model).
      - project rows pd_balance (within +-0.2) and pd_phase_err (under one interpolator step) at
-       every lane corner. CI at 4f2de77: pd_balance +0.82 / -0.34 / +0.80 / +0.86 and pd_phase_err -9.0 / +5.6 / -22.4 / -11.1 ps at tt / ss_hot / ff_cold / ss_cold: missed everywhere (pending)
+       every lane corner. CI at 80fd21e: pd_balance +0.20 / +0.32 / +0.66 / +0.28 and pd_phase_err -0.56 / +0.26 / -4.25 / -3.14 ps at tt / ss_hot / ff_cold / ss_cold (+0.82 / -0.34 / +0.80 / +0.86 and -9.0 / +5.6 / -22.4 / -11.1 ps at 4f2de77, before the far end lost its breakpoints): pd_balance missed at three corners, pd_phase_err at ff_cold (pending; two mixer attempts in the notes)
    * - R25
      - Bias beta-helpers at VCE 1.73 V and references at 1.66 V at ff_cold; references at 1.68
        V at ss_cold, where no row looks.
@@ -382,12 +386,13 @@ lane (`make lane`) and CI's `signoff run`.
    * - R30
      - CI's CPU did not fit two cores (19,070 CPU s).
      - CI limit
-     - A start with fewer ties, a short pass 1 on the clock's blocks, pass 2 from an early reset
-       with two settling words; benches demux and demux15 on the bias lines they use; block
-       runs once a build and corner, shared by benches model and lane (the review asked for
-       them cheap rather than shared: they are both, as far as done, and sharing takes
-       nothing from either bench's rows)
-     - .ci/run prints its CPU seconds; the README's budget table. CI at 4f2de77: 13,483 CPU s (19,070 before), over the 8,000 asked (pending ci-2core)
+     - A start with fewer ties and no gmin stepping, latches composed near balance so the
+       word clocks start early, a short pass 1 on the clock's blocks, pass 2 to the 34th CK/4
+       rise with two settling words and a far end without breakpoints; benches demux and
+       demux15 on the bias lines they use; vce's operating point by source stepping; cheaper
+       block runs. Each of benches model and lane runs its own block runs (benches share no
+       results: a shared cache was tried and taken out).
+     - .ci/run prints its CPU seconds; the README's budget table. CI at 80fd21e: 14,415 CPU s (13,483 at 4f2de77 with shared block runs, 19,070 before), over the 8,000 asked (pending ci-2core)
    * - R31
      - The decoder captured the comparators on the clk250 fall, where they start to reset.
      - binding rows (lock)
@@ -402,13 +407,14 @@ lane (`make lane`) and CI's `signoff run`.
      - The lane takes a_rms on the settled part of a and b as sqrt((var a + var b) / 2); the
        model's eye run at the lane's bits, CK period, phase and interpolator code prints its
        own.
-     - project row a_rms_err (within 20 %) at every lane corner. CI at 4f2de77: 12.8 / 9.9 / 33.2 / 6.1 % at tt / ss_hot / ff_cold / ss_cold, missed at ff_cold (pending)
+     - project row a_rms_err (within 20 %) at every lane corner. CI at 80fd21e: 6.3 / 1.9 / 7.5 / 1.6 % at tt / ss_hot / ff_cold / ss_cold, met
    * - R33
      - The far end was clocked from a line fitted to pass 1's CK while the VCO drifted.
      - binding rows (PRBS, eye)
      - Each bit launched from pass 1's own CK edges.
      - lane.ck_drift_ps then measures what differs between the passes; unit tests of the
-       launch times. CI at 4f2de77: ck_drift 8.9 / 5.2 / 13.8 / 9.0 ps (pending ck-drift-ss-hot)
+       launch times. The far end is a B source's pwl of time: a pwl source's breakpoints cut
+       pass 2's steps and the simulated VCO fell behind pass 1's. CI at 80fd21e: ck_drift 5.9 / 2.1 / 3.8 / 6.9 ps (8.9 / 5.2 / 13.8 / 9.0 at 4f2de77; pending ck-drift-ss-hot)
    * - P1
      - Lowering VREF to 0.3 of a_rms would leave pd_offset out of reach.
      - rows pd_offset, cold_lock
@@ -425,7 +431,7 @@ lane (`make lane`) and CI's `signoff run`.
      - 9,000 CPU s cannot hold the whole specification at the lane's cost a step.
      - CI limit
      - As R30; the budget item by item in the README.
-     - .ci/run's CPU seconds. 13,483 CPU s (pending ci-2core)
+     - .ci/run's CPU seconds. 14,415 CPU s at 80fd21e (pending ci-2core)
    * - P4
      - One PD zero at one boost cannot serve cold lock at boost 0 and the trained boost.
      - binding rows (lock phase)

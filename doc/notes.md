@@ -998,6 +998,19 @@ from the schematic unless stated.
     +0.9 ps at 7 ns, +2.0 at 15, +3.9 at 25; before +7.4, +8.5, +8.6), not explained. At tt the third to sixth
     word clocks came at 11.47 to 23.46 ns (15.07 to 27.06 before). Not run after: ff_cold and ss_cold.
 
+- CI at 80fd21e (clean clone, empty HOME, 8 cores; the lane's start and pass-2 end, the far end as a B
+  source, the trained boost's corrected pulse, the clock-phase run's 20 ps data corners, vce's source
+  stepping, divider on KLU, each bench with its own block runs): 0 errors in 160 bits at every corner;
+  pass 2 ended at 28.1 to 28.4 ns (34th CK/4 rise and 1.2 ns); pd_balance +0.20 / +0.32 / +0.66 / +0.28
+  and pd_phase_err -0.56 / +0.26 / -4.25 / -3.14 ps at tt / ss_hot / ff_cold / ss_cold; model_eye 15.5 /
+  8.8 / 18.1 / 13.3 % and a_rms_err 6.3 / 1.9 / 7.5 / 1.6 %, both met everywhere. The logic on the model
+  trained boost 2 at tt and ss_hot and 3 at ff_cold (3, 3 and 4 at 4f2de77), so the inner eye at the
+  sampler is 74 / 88 / 95 / 96 mV (118 / 134 / 119 / 101 before); eye_height and both margins hold. The
+  boost change came with the clock-phase run's data corners (the mixer's gain and delay the model reads
+  moved a little and the sweep's zero-error span with them); not examined further. CPU 14,415 s; the
+  only failures outside signoff/pending were the pending rows model_eye and a_rms_err, under which
+  nothing failed any more (removed).
+
 ## Offset bench
 
 - A single deck could not carry both parts. The sampler's latches stop the run on a NaN
