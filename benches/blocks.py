@@ -662,32 +662,13 @@ def pulse_correction(times, measured, launches, signs, pulse, step, ui, window, 
         for column, weight in ((i, 1 - f), (i + 1, f)):
             used = (column >= low) & (column <= high)
             free[row[used], column[used] - low] += sign * weight[used]
-    # einsum and solve_positive rather than numpy's matrix product and solver: on a loaded machine OpenBLAS's threads
-    # took 7 CPU s for one 258-square solve that one thread does in 5 ms
-    normal = np.einsum("ij,ik->jk", free, free)
+    # numpy's solver in one BLAS thread: the benches that call this set OPENBLAS_NUM_THREADS=1 before numpy loads
+    normal = free.T @ free
     normal += ridge * np.trace(normal) / len(normal) * np.eye(len(normal))
-    change = solve_positive(normal, np.einsum("ij,i->j", free, left))
+    change = np.linalg.solve(normal, free.T @ left)
     corrected = pulse.copy()
     corrected[low:high + 1] += change[:-1]
-    return corrected, float(np.std(left - np.einsum("ij,j->i", free, change)))
-
-
-def solve_positive(matrix, vector):
-    """x with matrix x = vector for a symmetric positive definite matrix (Cholesky, in numpy's own loops)."""
-    lower = np.array(matrix, dtype=float)
-    size = len(lower)
-    for k in range(size):
-        if lower[k, k] <= 0:
-            raise ValueError("the matrix is not positive definite")
-        lower[k, k] = np.sqrt(lower[k, k])
-        lower[k + 1:, k] /= lower[k, k]
-        lower[k + 1:, k + 1:] -= np.multiply.outer(lower[k + 1:, k], lower[k + 1:, k])
-    x = np.array(vector, dtype=float)
-    for k in range(size):
-        x[k] = (x[k] - np.dot(lower[k, :k], x[:k])) / lower[k, k]
-    for k in reversed(range(size)):
-        x[k] = (x[k] - np.dot(lower[k + 1:, k], x[k + 1:])) / lower[k, k]
-    return x
+    return corrected, float(np.std(left - free @ change))
 
 
 def data_wave(times, bits, ui, pulse, step):

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from blocks import (DAC_MID, DAC_TOP, baseband_fit, bracket, data_wave, delay_gain_fit, fit_two_poles,  # noqa: E402
                     lock_point, mixer_delay_at, phase_after, pulse_amplitude, pulse_correction, shifted_pulse,
-                    solve_positive, two_poles, write_params)
+                    two_poles, write_params)
 from spice import SimulationError  # noqa: E402
 
 
@@ -275,16 +275,6 @@ def test_klu_does_not_hide_other_failures(tmp_path, monkeypatch):
     deck = blocks.Blocks("h", "n", tmp_path, 2.5, 1.2, "tt")
     with pytest.raises(SimulationError, match="no such vector"):
         deck.sim("vco", "r1 a 0 1", ["v(x)"], klu=True)
-
-
-def test_solve_positive_matches_a_known_solution():
-    rng = np.random.default_rng(3)
-    square = rng.normal(size=(40, 40))
-    matrix = square @ square.T + 40 * np.eye(40)
-    x = rng.normal(size=40)
-    assert solve_positive(matrix, matrix @ x) == pytest.approx(x, rel=1e-9, abs=1e-12)
-    with pytest.raises(ValueError):
-        solve_positive(-np.eye(3), np.ones(3))
 
 
 def test_pulse_correction_recovers_the_pulse_under_a_transient():
