@@ -1592,7 +1592,8 @@ from the schematic unless stated.
   the whole bench 2,762 CPU s (user and system, children included). At ff_cold and ss_cold the front end's deck fails its operating point
   under KLU and the failed try cost about 40 CPU s at ff_cold (scratch run); the second deck now goes straight to Sparse 1.3.
   numpy's solver on the correction's 258 unknowns took 7 CPU s in OpenBLAS's threads on the loaded machine
-  (5 ms in one thread); the correction solves by its own Cholesky.
+  (5 ms in one thread). Benches model and lane now hold numpy's BLAS to one thread from their start, and
+  the correction uses numpy's own solver (commit c1f3438; a hand-written Cholesky stood in before).
 
 ## Port changes
 
