@@ -206,6 +206,7 @@ def measure(lane, plot):
         raise SimulationError(f"the logic found no codes on the model at {lane.corner} (no {', '.join(missing)})")
     codes = {name[len("code_"):]: int(trained[name]) for name in names}
     lock_phase = trained["lock_phase_ps"] * 1e-12
+    lock_delay = trained["lock_delay_ps"] * 1e-12
     boost = codes["boost"]
 
     # THE FRONT END AT THE TRAINED BOOST (F12): the model's eye and baseband runs below take that boost's pulse
@@ -245,13 +246,15 @@ def measure(lane, plot):
     period, phase = np.polyfit(np.arange(len(running)), running, 1)
     ui = period / 2
     print(f"f_ck_ghz = {1 / period / 1e9:.5f}")
-    # the far end at the measured rate, each bit launched lock_phase before the CK edge that samples it
+    # the far end at the measured rate, each bit launched the model's whole delay from launch to sampling edge
+    # before the CK edge that samples it: lock_phase (that delay modulo two bits at the model's rate) before an
+    # edge five periods earlier put the bits 1.0 to 1.9 ps late on a CK 900 to 1,700 ppm fast (notes, Link model)
     pulse_time, pulse = lane.pulse_response(boost, ui, name="ctle_trained")
     centre, _ = eye_centre(pulse_time, pulse, ui)
     count = int((pass2_stop - EARLIEST_LAUNCH) / ui) + 2
     sent = prbs7(count)
     # from pass 1's own CK edges: a bit sampled on a falling edge leaves before the midpoint of two rising ones
-    launches = launch_times(edges, lock_phase, count, EARLIEST_LAUNCH)
+    launches = launch_times(edges, lock_delay, count, EARLIEST_LAUNCH)
     # the same relation from the transistor LO of pass 1 and the pulse (R6): u at 45 degrees
     lo_i_wave = periodic(t, first["v(xdut.loip)"] - first["v(xdut.loin)"], period, 3e-9, PASS1_STOP)
     lo_q_wave = periodic(t, first["v(xdut.loqp)"] - first["v(xdut.loqn)"], period, 3e-9, PASS1_STOP)
@@ -298,11 +301,13 @@ def measure(lane, plot):
     print(f"bit_errors = {errors_best}")
     print(f"bits_checked = {received.size}")
 
-    # EYE AND MARGINS AT THE SAMPLER INPUT, from the settled part
+    # EYE AND MARGINS AT THE SAMPLER INPUT, from the settled part; the eye, the baseband and the model's
+    # comparison runs read the same window
     settled = launches[0] + centre + SETTLE
+    read_to = pass2_stop - ui - 0.1e-9
     ck2_fall = crossings(t, second["v(xdut.ckp)"] - second["v(xdut.ckn)"], rising=False)
     instants = np.sort(np.concatenate([ck2 + aperture["rise"], ck2_fall + aperture["fall"]]))
-    instants = instants[(instants > settled) & (instants < pass2_stop - ui - 0.1e-9)]
+    instants = instants[(instants > settled) & (instants < read_to)]
     bit_index = np.round(np.interp(instants - centre, launches, np.arange(len(launches)))).astype(int)
     y = second["v(xdut.yp)"] - second["v(xdut.yn)"]
     eye = inner_eye(sample(t, y, instants), sent[bit_index])
@@ -320,7 +325,7 @@ def measure(lane, plot):
     print(f"energy_pj = {power * ui * 1e12:.3f}")
 
     # PD BALANCE AT THE APPLIED PHASE (R6) AND THE BASEBAND (R32), from the settled part
-    grid = np.arange(settled, pass2_stop, 25e-12)
+    grid = np.arange(settled, read_to, 25e-12)
     a = np.interp(grid, t, second["v(xdut.ap)"] - second["v(xdut.an)"])
     b = np.interp(grid, t, second["v(xdut.bp)"] - second["v(xdut.bn)"])
     vref = abs(np.mean(np.interp(grid, t, second["v(xdut.thp)"] - second["v(xdut.thn)"])))
@@ -343,16 +348,22 @@ def measure(lane, plot):
     # THE MODEL ON THE SAME BITS AND CK (R7, R32): open loop, no noise or jitter
     sent_file = Path(lane.folder) / "sent.txt"
     sent_file.write_text("".join(str(bit) for bit in sent) + "\n")
-    compare_model(eye_path, sent_file, period, applied, boost, codes["pi"], eye, a_rms)
+    compare_model(eye_path, sent_file, period, applied, boost, codes["pi"], eye, a_rms,
+                  (settled - launches[0], read_to - launches[0]))
 
     if plot:
         plot_eye(plot, t, y, ck2, aperture["rise"], ui, lane.corner, settled)
 
 
-def compare_model(path, sent_file, period, applied, boost, pi_code, eye, a_rms):
-    """The model's open-loop eye and baseband on the lane's bits, CK period and applied phase, and their errors."""
+def compare_model(path, sent_file, period, applied, boost, pi_code, eye, a_rms, window):
+    """The model's open-loop eye and baseband on the lane's bits, CK period and applied phase, over the lane's own
+    read window (from the first bit's launch), and their errors. Over its own window (16.2 ns from 8 ns of settling
+    where the lane reads 22.4 ns) the model's a_rms came out 82.8 mV at ff_cold and 100.4 over the lane's (CI at
+    c1f3438, notes): PRBS7's baseband holds lines 39 MHz either side of the LO, and a window under a period of them
+    reads a part."""
     common = ["--ck-period", f"{period:.9e}", "--lock-phase", f"{applied:.9e}", "--boost", str(boost),
-              "--bits", str(sent_file), "--jitter-fs", "0", "--noise-mv", "0"]
+              "--bits", str(sent_file), "--jitter-fs", "0", "--noise-mv", "0",
+              "--window-start", f"{window[0]:.9e}", "--window-stop", f"{window[1]:.9e}"]
     figures, text = model_run(path, "eye", *common)
     print("\n".join(f"lane: model eye run: {line.replace(' = ', ': ')}" for line in text.splitlines()))
     if "model_eye_mv" not in figures:

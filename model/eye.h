@@ -10,6 +10,13 @@
 #include "mixer.h"
 #include "sampler.h"
 
+// a read window in seconds from the first bit's launch; not given (both zero): every covered instant
+struct ReadWindow {
+    double start = 0.0, stop = 0.0;
+    bool given() const { return start != 0.0 || stop != 0.0; }
+    bool holds(double t) const { return !given() || (t >= start && t <= stop); }
+};
+
 struct EyeResult {
     double inner = 0.0;     // least one less largest zero, V
     int ones = 0, zeros = 0;
@@ -17,9 +24,10 @@ struct EyeResult {
 
 // OPEN-LOOP EYE
 // bits launched at k T, T = P / 2; CK rises at delay + j P and falls half a period later; each instant
-// (edge plus aperture) is judged against the bit whose pulse peaks nearest it, noiseless
+// (edge plus aperture) is judged against the bit whose pulse peaks nearest it, noiseless. With a window, the
+// instants inside it, the far end idle (no bit) before the first launch as in the transistor lane's
 inline EyeResult open_loop_eye(FrontEnd &front, const Sampler &sampler, double ck_period, double delay,
-                               const std::vector<int> &bits, int boost) {
+                               const std::vector<int> &bits, int boost, const ReadWindow &window = {}) {
     double bit_period = ck_period / 2.0;
     FarEnd far(bit_period, 0.0);
     far.use_pattern(bits);
@@ -34,7 +42,9 @@ inline EyeResult open_loop_eye(FrontEnd &front, const Sampler &sampler, double c
     for (int64_t j = first; j <= last; ++j) {
         double rise = delay + j * ck_period;
         for (double instant : {sampler.instant(rise, true), sampler.instant(rise + bit_period, false)}) {
-            if (!front.covered(instant, far, static_cast<int64_t>(bits.size()))) continue;
+            if (window.given() ? !window.holds(instant)
+                               : !front.covered(instant, far, static_cast<int64_t>(bits.size())))
+                continue;
             int64_t k = std::llround((instant - front.cursor()) / bit_period);
             if (k < 0 || k >= static_cast<int64_t>(bits.size())) continue;
             double y = front.signal(instant, far);
@@ -47,6 +57,8 @@ inline EyeResult open_loop_eye(FrontEnd &front, const Sampler &sampler, double c
             }
         }
     }
+    if (window.given() && window.stop >= front.covered_until(far, static_cast<int64_t>(bits.size())))
+        result.ones = result.zeros = 0;    // the window reaches past the given bits
     result.inner = (result.ones && result.zeros) ? low_one - high_zero : 0.0;
     return result;
 }
@@ -61,10 +73,11 @@ struct BasebandResult {
 // the same bits and CK as the open-loop eye; LO I rises d(code) LO periods before CK, so
 // phi(t) = 2 pi (t - delay) / P + 2 pi d(code); a and b from the mixer at the boost's amplitude, read every
 // time step from ten time constants of the slower baseband pole after the first instant at which every
-// contributing bit lies inside the sequence, to the last such instant
+// contributing bit lies inside the sequence, to the last such instant. With a window: from the far end idle
+// at time zero, read over the window
 inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const Interpolator &interpolator,
                                          double ck_period, double delay, int pi_code, const std::vector<int> &bits,
-                                         int boost) {
+                                         int boost, const ReadWindow &window = {}) {
     double bit_period = ck_period / 2.0;
     double dt = bit_period / 32.0;
     FarEnd far(bit_period, 0.0);
@@ -78,18 +91,20 @@ inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const In
     double sum[2] = {0.0, 0.0}, square[2] = {0.0, 0.0}, product = 0.0;
     int64_t read = 0;
     double first = -1.0, last = -1.0;
-    double limit = count * bit_period + 4e-9;
-    for (int64_t n = 0; n * dt < limit; ++n) {
+    double limit = window.given() ? window.stop : count * bit_period + 4e-9;
+    if (window.given() && window.stop - mixer.delay() >= front.covered_until(far, count)) return BasebandResult{};
+    for (int64_t n = 0; n * dt <= limit; ++n) {
         double t = n * dt;
         double shifted = t - mixer.delay();
-        if (!front.covered(shifted, far, count)) {
+        if (!window.given() && !front.covered(shifted, far, count)) {
             if (first >= 0) break;
             continue;
         }
         if (first < 0) first = t;
         double phi = 2.0 * M_PI * (t - delay) / ck_period + 2.0 * M_PI * interpolator.turns(pi_code);
         mixer.step(front.signal(shifted, far), std::sin(phi), std::sin(phi - lo_q));
-        if (t - first < settle) continue;
+        if (window.given() ? t < window.start : t - first < settle) continue;
+        if (window.given() && first < window.start) first = t;
         double ab[2] = {mixer.a(), mixer.b()};
         for (int k = 0; k < 2; ++k) {
             sum[k] += ab[k];
@@ -108,6 +123,6 @@ inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const In
     double covariance = product / read - mean[0] * mean[1];
     double angle = 0.5 * std::atan2(2.0 * covariance, var[0] - var[1]);
     result.angle = angle < 0 ? angle + M_PI : angle;
-    result.window = last - first - settle;
+    result.window = window.given() ? last - first : last - first - settle;
     return result;
 }

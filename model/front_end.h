@@ -113,6 +113,11 @@ public:
         return t - pulse.end - far.start() >= 0.0 && t - pulse.begin - far.start() < bits * far.period();
     }
 
+    // the first instant at which a bit after the last of the sequence would contribute
+    double covered_until(const FarEnd &far, int64_t bits) const {
+        return far.start() + bits * far.period() + pulses[boost].begin;
+    }
+
 private:
     struct Pulse {
         std::vector<double> samples, slopes;    // slopes[i] = samples[i + 1] - samples[i]

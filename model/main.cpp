@@ -26,6 +26,7 @@ struct Options {
         {"idle-us", 1},     {"ppm-per-kelvin", -596}, {"kelvin-per-us", 0.1}, {"kelvin", 78},
         {"ck-period", 0},   {"lock-phase", 0},     {"boost", 0},         {"bit-count", 254},
         {"seeds", 5},       {"pullin-step", 1000}, {"pullin-max", 6000}, {"pi-code", 0},
+        {"window-start", 0}, {"window-stop", 0},
     };
 };
 
@@ -40,7 +41,9 @@ const char *USAGE =
     "  train   codes, lock phase and VREF over a_rms after training  (--ppm 0)\n"
     "  train-drift  train and drift from one cold start and training, their figures\n"
     "  eye     open-loop noiseless eye and baseband (--ck-period S --lock-phase S --boost N --pi-code N\n"
-    "                                               --bits FILE | --bit-count N)\n"
+    "                                               --bits FILE | --bit-count N; --window-start S --window-stop S:\n"
+    "                                               read both over that span from the first bit's launch,\n"
+    "                                               the far end idle before it)\n"
     "  common: --reference-ppm 0 --jitter-fs 100 --noise-mv 1 --seed 1 (cold: the seeds it runs)\n";
 
 struct UsageError : std::runtime_error {
@@ -523,9 +526,13 @@ int eye(const Options &options, const Parameters &parameters) {
     if (boost != options.value.at("boost") || boost < 0 || boost > 7) throw UsageError("--boost needs 0 to 7");
     if (pi_code != options.value.at("pi-code") || pi_code < 0 || pi_code > 15)
         throw UsageError("--pi-code needs 0 to 15");
+    // a read window given in seconds from the first bit's launch, as the transistor lane reads its own
+    ReadWindow window{options.value.at("window-start"), options.value.at("window-stop")};
+    if (window.given() && !(window.start > 0 && window.stop > window.start))
+        throw UsageError("--window-start and --window-stop need 0 < start < stop");
     FrontEnd front(parameters);
     Sampler sampler(parameters, 0.0, 1);
-    EyeResult result = open_loop_eye(front, sampler, period, options.value.at("lock-phase"), bits, boost);
+    EyeResult result = open_loop_eye(front, sampler, period, options.value.at("lock-phase"), bits, boost, window);
     if (result.ones == 0 || result.zeros == 0) {
         std::printf("model: no instant with every contributing bit inside the %zu given bits\n", bits.size());
         return 1;
@@ -536,7 +543,8 @@ int eye(const Options &options, const Parameters &parameters) {
     Mixer mixer(parameters, period / 64.0);
     Interpolator interpolator(parameters);
     BasebandResult baseband =
-        open_loop_baseband(front, mixer, interpolator, period, options.value.at("lock-phase"), pi_code, bits, boost);
+        open_loop_baseband(front, mixer, interpolator, period, options.value.at("lock-phase"), pi_code, bits, boost,
+                           window);
     if (baseband.window <= 0) {
         std::printf("model: the %zu given bits leave no settled baseband window\n", bits.size());
         return 1;

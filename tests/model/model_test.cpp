@@ -476,6 +476,15 @@ int main(int argc, char **argv) {
         // the next one's first ramp
         EyeResult late = open_loop_eye(front, sampler, 200e-12, 100.78125e-12 + 14.03e-12, bits, 0);
         check(near(late.inner, 2 * (0.08 - 0.015 - 0.025), 1e-9), "late rise on the pulse's falling ramp: 80 mV");
+        // a read window: the instants inside it alone, two of them a CK period
+        EyeResult inside = open_loop_eye(front, sampler, 200e-12, 60e-12, bits, 0, ReadWindow{1e-9, 3e-9});
+        check(near(inside.inner, eye.inner, 1e-12) && inside.ones + inside.zeros == 20,
+              "eye over a 2 ns window: 20 instants, the same 160 mV");
+        // from the far end idle: the first instant (bit 0 at 46 ps) sees no bit before it, 100 mV
+        EyeResult start = open_loop_eye(front, sampler, 200e-12, 60e-12, bits, 0, ReadWindow{1e-12, 0.1e-9});
+        check(start.ones + start.zeros == 1 && near(start.inner, 0.0, 1e-12), "window on the first bit alone");
+        EyeResult beyond = open_loop_eye(front, sampler, 200e-12, 60e-12, bits, 0, ReadWindow{1e-9, 20e-9});
+        check(beyond.ones == 0 && beyond.zeros == 0, "a window reaching past the given bits gives no eye");
     }
 
     // SAMPLING DELAY
@@ -572,6 +581,18 @@ int main(int argc, char **argv) {
                       baseband.window > 600e-9,
                   name);
         }
+        // over a read window from the far end idle: u is constant within a block and turns half a turn at the
+        // next, so a window centred on the first change holds half of each and reads the same a_rms
+        Mixer windowed(tone, period / 64);
+        double change = 2000 * ui;
+        BasebandResult part = open_loop_baseband(front, windowed, interpolator, period, delay, 0, bits, 0,
+                                                 ReadWindow{change - 100e-9, change + 100e-9});
+        check(near(part.a_rms, expected, 0.02 * expected) && near(part.window, 200e-9, period / 64),
+              "baseband over a 200 ns window across a block's change: the same a_rms, read over 200 ns");
+        Mixer past(tone, period / 64);
+        check(open_loop_baseband(front, past, interpolator, period, delay, 0, bits, 0,
+                                 ReadWindow{20e-9, 8000 * ui + 1e-9}).window == 0.0,
+              "baseband window past the given bits: no window");
     }
 
     // CLOSED LOOP ON THE STAND-IN
