@@ -1011,6 +1011,37 @@ from the schematic unless stated.
   only failures outside signoff/pending were the pending rows model_eye and a_rms_err, under which
   nothing failed any more (removed).
 
+- Two faults in the lane bench's reading of the model (found by the analysis of attempt 3 for the pd rows, Link
+  model), mended in commit e17f059:
+  - The far end launched each bit lock_phase_ps (the model's launch-to-sampling delay modulo two bits at 10
+    Gb/s) before a CK edge about five periods before the one that samples it. Pass 1's CK runs 866 to 1,738 ppm
+    fast of the model's, so the realised delay came out 1.0 to 1.9 ps short. Each bit now leaves the model's
+    whole delay (lock_delay_ps, 1.11 to 1.14 ns) before the edge that samples it.
+  - Row a_rms_err compared the model's a_rms over its own window (16.2 ns after 8 ns of settling) with the
+    lane's over 22.4 ns. PRBS7's baseband holds lines 39 MHz either side of the LO, and a window under a
+    period of them reads a part: at ff_cold the model gave 82.8 mV over its own window and 100.4 mV over the
+    lane's (CI at c1f3438, scratch runs of the model's eye run, /work/runs/lead/arms_window.py). The model's
+    eye run now takes the lane's read window (--window-start, --window-stop, from the first bit's launch, the
+    far end idle before it, as the lane's), and the lane reads its eye, baseband and PD rows over that window
+    (to one bit and 0.1 ns before pass 2's end). Model tests on the window.
+  Lanes at e17f059 (signoff sim, schematic and model, runs /work/runs/lead/lane_e17f059_<corner>), tt / ss_hot /
+  ff_cold / ss_cold: 0 errors in 160 bits; eye 74.9 / 87.6 / 99.1 / 96.6 mV; margins 31.2 / 34.6, 40.9 /
+  31.9, 32.8 / 36.6, 33.7 / 36.3 ps; model_eye 12.1 / 10.1 / 9.9 / 9.5 % (met); a_rms_err 31.7 / 39.8 / 33.3 /
+  49.1 % (missed: model 69.6 / 45.8 / 100.3 / 101.1 mV against the transistors' 52.8 / 32.8 / 75.3 / 67.8 mV);
+  pd_balance +0.254 / +0.363 / +0.842 / +0.383 and pd_phase_err -1.84 / -1.11 / -8.16 / -4.61 ps (balance
+  missed everywhere, phase at ff_cold and ss_cold); ck_drift 6.6 / 2.0 / 8.6 / 7.3 ps; CPU 1,537 / 1,718 /
+  2,014 / 2,022 s. Row a_rms_err was met before only through the windows.
+- Where the model's a_rms excess comes from (scratch analysis of the same lanes, /work/runs/lead/insitu_gain.py
+  and insitu_y.py, schematic against model, tt / ss_hot / ff_cold / ss_cold). The transistors' conversion gain
+  in place, the lane's own u against its own y on its own LO through the measured poles (27 to 34 % of u
+  left by the fit), is 14.6 / 9.9 / 15.2 / 17.7 where the model's mixer table holds 15.5 / 10.5 / 18.1 / 20.1 (one
+  gain for every amplitude: the clock-phase run's whole-run fit over boosts 0, 3 and 7), 6 / 5 / 19 / 14 % over.
+  The model's y on the same bits and launches (params_eye.txt's pulse at the trained boost) fits the lane's y
+  with gain 0.95 to 0.96 (7 to 10 % left), but its baseband on the lane's LO is 15 / 14 / 10 / 18 % over the
+  lane's y's: the pulse correction's least squares follows the eye, not y's content within the baseband's
+  150 MHz of 5 GHz. The two give 22 / 20 / 31 / 35 % of the 32 / 40 / 33 / 49 %; the rest is not split. Attempts
+  recorded for a_rms_err: two (mixer calibration attempts 1 and 2, Link model), neither kept.
+
 ## Offset bench
 
 - A single deck could not carry both parts. The sampler's latches stop the run on a NaN
