@@ -1595,6 +1595,90 @@ from the schematic unless stated.
   (5 ms in one thread). Benches model and lane now hold numpy's BLAS to one thread from their start, and
   the correction uses numpy's own solver (commit c1f3438; a hand-written Cholesky stood in before).
 
+- Attempt 3 for pd_balance and pd_phase_err: the lock phase from the model with the trained boost's corrected
+  pulse (params_eye.txt) in place of the AC pulses (params.txt). Analysis only, no ngspice run. Transistor
+  figures are the schematic lanes of CI at c1f3438 (/work/runs/lead/ci_c1f3438_spec/lane/CORNER: pass 1 and
+  pass 2 raws, sent.txt, both parameter files). Model figures are from the model at b801007 on those parameter
+  files (scratch tools and their outputs in /work/runs/pdlock/analysis). The model's open-loop baseband (eye.h's
+  arithmetic) runs on the lane's bits, pass 1's CK period and the applied phase, at pi code 8 and the trained
+  boost, and is read over the lane's own window (from 4 ns after the data arrive to the end of pass 2,
+  22.6 to 22.9 ns). The closed-loop figures come from a scratch build of the model whose boost and pi code
+  are held at the trained codes (/work/runs/pdlock/scratch_model, not committed). About 150 CPU s in all.
+  Figures are given tt / ss_hot / ff_cold / ss_cold. A launch-to-CK delay d later turns u by -1.76 degrees a ps
+  (model sweep). Lane figures are "the lane needs": the change in delay that would zero its row.
+
+  | figure | tt | ss_hot | ff_cold | ss_cold |
+  |---|---|---|---|---|
+  | lane (schematic): pd_balance | +0.200 | +0.319 | +0.662 | +0.276 |
+  | lane: pd_phase_err (ps), the delay change its angle needs | -0.56 | +0.26 | -4.25 | -3.14 |
+  | lane: delay change that zeroes its balance (u turned, ps) | -3.0 | -4.9 | -4.8 | -4.5 |
+  | model open loop, params.txt: balance / angle (deg) | -0.51 / 46.9 | -0.30 / 46.2 | -0.70 / 48.5 | -0.77 / 48.1 |
+  | model open loop, params_eye.txt: balance / angle (deg) | -0.68 / 47.6 | -0.66 / 47.3 | -0.90 / 52.8 | -0.45 / 46.3 |
+  | model open loop over 17 PRBS7 periods: balance zero moves, eye less AC (ps) | +0.35 | +0.61 | +2.42 | -1.03 |
+  | model closed loop, codes held: lock_phase_ps with params.txt | 119.71 | 135.63 | 111.57 | 122.61 |
+  | same with params_eye.txt | 120.06 | 135.96 | 114.09 | 121.21 |
+  | lock moves (closed loop, ps) | +0.35 | +0.33 | +2.52 | -1.40 |
+  | lane rows expected at the moved lock: pd_balance / pd_phase_err (ps) | 0.21 / -0.91 | 0.33 / -0.36 | 0.77 / -6.67 | 0.22 / -2.11 |
+
+  The last row reads the lane's own a and b turned by the open-loop move, not a lane run. The corrected pulse
+  moves the model's lock the wrong way at ff_cold (2.4 to 2.5 ps later where the lane needs 4.3 to 4.8 ps
+  earlier) and at tt. At ss_cold it moves the right way by 1.0 to 1.4 ps. At ss_hot it helps the phase error
+  and not the balance. Not kept: step 2 (the lane locking on params_eye.txt) was not built and no lane was
+  run. Training on params_eye.txt as a whole is no alternative: only the trained boost's pulse is corrected in
+  it, and the logic then trains another boost (3 / 2 / 4 / 3 against 2 / 2 / 3 / 2; model, train on those files).
+- What the analysis finds instead: where pd_phase_err comes from at c1f3438. These are lane figures from the
+  raws above against the model on the same bits, CK and window, in ps of delay in the row's sense. y is the
+  lane's CTLE output fitted against the sum of the model's pulses (7 to 12 % of it left), relative to
+  pass 1's CK. Conversion is the turn of the lane's a + jb against its own y times its own LO (a sine on
+  the LO's zero crossings, or sgn(LO), within 0.4 degrees of each other), through the model's poles, less
+  the model's turn from its mixer delay.
+
+  | term (ps) | tt | ss_hot | ff_cold | ss_cold |
+  |---|---|---|---|---|
+  | rate: the model's lock at 10 Gb/s, applied on a CK 1,222 / 866 / 1,738 / 1,336 ppm fast | +1.06 | +0.66 | +1.96 | +1.74 |
+  | pass 2's CK after pass 1's, mean over the window | -3.51 | -1.02 | -1.03 | -3.45 |
+  | y: the lane's later than the model's (AC pulses; corrected pulse in brackets) | +1.89 (+1.39) | +2.48 (+2.23) | +3.13 (+1.13) | +1.17 (+1.42) |
+  | conversion: lane 7.35 / 14.63 / 0.91 / 4.55 ps against the model's 6.96 / 16.88 / 8.26 / 6.87 | +0.39 | -2.25 | -7.35 | -2.32 |
+  | sum | -0.17 | -0.13 | -3.29 | -2.86 |
+  | the lane's pd_phase_err | -0.56 | +0.26 | -4.25 | -3.14 |
+
+  What the sum leaves, 0.3 to 1.0 ps, is not split further (LO Q against LO I, distortion).
+
+  - Conversion is the largest term at ff_cold. The model takes 8.87 ps from the clock-phase run's boost-3
+    window (its boost-0 window gave 3.31 ps at the same corner), and the transistors convert with about
+    0.9 ps. The front end's timing lies on the other side: the transistors' y comes 3.1 ps after the
+    model's. The corrected pulse brings the model's y 2.0 ps nearer the transistors'. That helps the eye
+    (F12), but it takes away part of the error that offsets the mixer's, so the lock moves the wrong way.
+    At c1f3438 the part before any mixer is small (y 3.1 ps, the LO against CK within 0.6 ps). The reading
+    at 1e3e78d (33 degrees before any mixer, above) no longer holds.
+  - The rate term is the lane bench's. Each bit leaves lock_phase_ps (the model's delay modulo two bits at
+    10 Gb/s) before a CK edge about five periods before the one that samples it. Pass 1's CK runs fast of
+    the model's, so the realised delay from launch to sampling edge is lock_delay_ps times that rate
+    shorter: 1.37 / 0.98 / 1.93 / 1.50 ps. At the model's own rate and lock_phase, and at the lane's rate
+    with lock_delay_ps modulo the lane's two bits, the model's open loop sits at 44.8 / 45.3 / 45.2 /
+    45.4 degrees (balance +0.04 / -0.08 / -0.08 / -0.11), as its closed loop does. Launching lock_delay_ps
+    before the sampling edge would make the rows read the model's lock faithfully. The expected rows would
+    then be worse: pd_phase_err about -1.6 / -0.4 / -6.2 / -4.9 ps. Not changed here.
+  - The pass-2 drift (ck_drift's mean) is most of pd_phase_err at ss_cold and offsets the rest at tt.
+  - pd_balance at tt and ss_hot is an offset, not a phase. Over the window the lane's a and b hold means of
+    +32.7 / +13.1, +32.4 / +9.3, +28.5 / +20.9 and +44.5 / +20.5 mV, where the model's hold 2.3 mV at most on
+    the same bits. Before the data arrive, a and b sit within 11 mV. With the means taken out, the lane's
+    balance is +0.02 / -0.09 / +0.65 / +0.70. Fitted as u_lane = K u_model + c over the window, c is
+    +28 / +21 mV at ff_cold (28 to 47 mV on a at every corner), and the model's u with that c added gives
+    balances +0.22 / +0.48 / -0.43 / +0.25. With the fitted turn as well, the balances are +0.23 / +0.48 /
+    +0.90 / +0.33, against the lane's +0.20 / +0.32 / +0.66 / +0.28. Square terms of the model's a and b
+    take 3 to 11 mV of it. The rest is not yet explained. The model carries no offset on data (mixer_offset
+    is read at rest).
+  - Aside: on the lane's own window the model's u is larger than the lane's (gain of the fit 0.64 to 0.75),
+    while row a_rms_err compares the model over its own 16.2 ns window with the lane over 22.6 ns. Over the
+    lane's window the model's a_rms is 106.2 mV at ff_cold with params.txt and 100.6 mV with params_eye.txt,
+    against the lane's 77.0. Over its own window it is 82.8 mV. In the same fit the lane's baseband lags
+    the model's by 0.15 to 0.40 ns, and the fit leaves 17 to 46 % of the lane's u.
+  - Next for these rows: the conversion delay on data at the trained boost, read as the lane reads it
+    (its u against its y and LO), in place of the clock-phase run's window; the offset of a and b on data,
+    found in the baseband and either carried into the model or removed; the launch from lock_delay_ps.
+    Attempts recorded for pd_balance and pd_phase_err: three, none kept.
+
 ## Port changes
 
 | block | architecture's ports | ports now | reason |
