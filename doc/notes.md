@@ -1603,7 +1603,7 @@ from the schematic unless stated.
   arithmetic) runs on the lane's bits, pass 1's CK period and the applied phase, at pi code 8 and the trained
   boost, and is read over the lane's own window (from 4 ns after the data arrive to the end of pass 2,
   22.6 to 22.9 ns). The closed-loop figures come from a scratch build of the model whose boost and pi code
-  are held at the trained codes (/work/runs/pdlock/scratch_model, not committed). About 150 CPU s in all.
+  are held at the trained codes (/work/runs/pdlock/scratch_model, not committed). About 200 CPU s in all.
   Figures are given tt / ss_hot / ff_cold / ss_cold. A launch-to-CK delay d later turns u by -1.76 degrees a ps
   (model sweep). Lane figures are "the lane needs": the change in delay that would zero its row.
 
