@@ -1709,6 +1709,8 @@ from the schematic unless stated.
     (its u against its y and LO), in place of the clock-phase run's window; the offset of a and b on data,
     found in the baseband and either carried into the model or removed; the launch from lock_delay_ps.
     Attempts recorded for pd_balance and pd_phase_err: three, none kept.
+  - Since then (commit e17f059) the lane launches each bit from lock_delay_ps and compares a_rms over its own
+    window; the rows at that commit are in the Lane section.
 
 ## Port changes
 
