@@ -680,6 +680,92 @@ from the schematic unless stated.
   - The rest is the three transients (34.1 ns, 4 iterations a point at the 10 ps limit, about
     10 CPU ms an iteration; by a perf profile about half of it in the PSP103 model and its libm
     calls, and the six comparators hold 414 of the deck's 496 MOS).
+- pd_balance: the offset of a and b on data. Over the lane's settled window (5.4 ns to 0.2 ns before pass 2's
+  end) the lane at c1f3438 (CI copy, schematic) holds a and b at means of +32.1 / +12.4, +32.4 / +9.0,
+  +27.3 / +19.9 and +43.8 / +19.9 mV at tt / ss_hot / ff_cold / ss_cold. It is a memory of the lane's start in
+  the mixers, not a fault of the blocks and not a property of a running receiver. Scratch replay decks (run
+  folder /work/runs/aboffset, rp/, decks from its gen.py; blocks of e17f059, unchanged since c1f3438;
+  schematic): the lane's own pass-2 CTLE output (through 1 ohm), both LOs (0.1 ohm) and clk250 (100 ohm), read
+  from its raw, drive both mixers, bbamps, the combiner, vrefgen at code 3 and the six comparators at the
+  lane's trims. At tt the replay gives the lane's a and b within 0.14 / 0.21 mV rms, and at every corner its
+  means within 0.15 mV and its PD rows (table).
+  - Not a term even in the data (mixer self-mixing, LO feedthrough against the RF's common mode, bbamp's
+    even order, the CTLE output's common mode): with yp and yn swapped every mean turns sign to the last
+    printed digit (a +32.845 / -32.845, b +12.864 / -12.864 mV, the I mixer's output +9.232 / -9.232 mV; runs
+    t_on, t_inv), as it must in a schematic without mismatch. The lane's CTLE output common mode stays within
+    0.4 mV (1 ns means) through the data.
+  - Not the comparators' kickback: without them +32.76 / +12.92 against +32.85 / +12.86 mV (t_on_nocmp).
+  - Not bbamp or the combiner: the mixers' outputs already hold +8.9 / +5.1 mV (v_on) and bbamp passes them
+    at its gain.
+  - Data off (y held at its idle level): 0.000 / 0.000 mV (t_off).
+  - What it is: two start memories that multiply in the mixers. (1) The far end idles at a constant level
+    before its first bit, 156 mV (tt) under the balanced level at y, and the mixer's RF coupling (3.75 pF,
+    7.5 kOhm) keeps it after the data arrive: the memory at the RF pair's bases is 142 mV at 2 ns, 126 mV at
+    5.4 ns and 54 mV at 28 ns (26 ns time constant), 85 mV on the window's mean (v_on against v_idle, I mixer).
+    (2) The start is composed from operating points with the clock path still and LO I held one way, so the
+    HBTs of each differential pair start at unequal temperatures (pass 2's ties at tt: the I quad's devices at
+    +2.08 and 0.00 K, the I interpolator's input pair at 8.90 and 0.33 K, the clock buffer's I pair at 7.07 and
+    0.00 K, the VCO's up to 7.97 and 0.00 K); they equalise with a time constant of about 12 ns, and meanwhile
+    the LO is not half-wave symmetric: at the I quad's bases (replay v_on) a duty of 0.566 over 1 to 3 ns, 0.511 over 5 to
+    7 ns, 0.502 over 25 to 27 ns (Q 0.511, 0.505, 0.500), and at the interpolators' outputs a DC of +12.2 /
+    +9.1 mV (I / Q) over 0 to 3 ns falling to +1.0 / +0.2 mV over 24 to 27 ns (lane raw). On the clock path
+    alone (th/, the lane's clock-phase deck with y held, 30 ns from its operating point) LO Q's DC runs
+    +5.6, +3.3, +1.6, +0.9 mV over 3-6, 9-12, 18-21, 27-30 ns with the kit's self-heating (th_a) and stays at
+    +0.4 to +0.6 mV with selft=0 on every HBT (th_b); LO I's within 0.8 mV in both after 3 ns.
+    A duty d off one half lets the RF pair's DC current through the quad: mixer output DC about
+    (2d - 1) x R_L x the pair's DC current, so a and b take about (2d - 1) x H x v_mem, H the RF-to-a gain with
+    the LO held (21 at tt from 20 to 40 MHz, the lane's mixer_poles run). On 0.5 ns steps of v_on's duty and
+    memory this gives +22.6 / +7.9 mV of the +34.0 / +18.9 mV that the memory adds (v_on against v_idle): the
+    RF pair is driven out of its linear range by the memory, and the I quad's own temperatures add a shift the
+    bases' duty does not show (sym LO with the quads heated as composed: a +11.7 mV, n_losym; heated evenly:
+    +4.1 mV, n_losym_bal; b -5.6 and +1.6 mV; LOs through 20 ohm).
+  - Either memory alone carries the offset at tt: without the far end's (y before the data at its window
+    mean, v_idle) a and b hold -1.7 / -6.3 mV; without the LO's asymmetry (LO made half-wave symmetric,
+    (x(t) - x(t + T/2)) / 2, quads heated evenly, v_symbal) +3.2 / +1.2 mV.
+  - The far end's memory also compresses the baseband: the RF pair sits off balance through the window, and
+    a_rms over the window is 52.8 mV with it and 75.5 mV without (tt).
+
+  | corner | run | a / b mean (mV) | pd_balance | pd_balance, means out | pd_phase_err (ps) | a_rms (mV) |
+  |---|---|---|---|---|---|---|
+  | tt | lane | +32.1 / +12.4 | +0.193 | +0.016 | -0.55 | 52.9 |
+  | tt | replay v_on | +32.2 / +12.4 | +0.196 | +0.027 | -0.57 | 52.8 |
+  | tt | no far-end memory, v_idle | -1.7 / -6.3 | -0.591 | -0.657 | +1.47 | 75.5 |
+  | tt | no LO asymmetry, v_symbal | +3.2 / +1.2 | +0.693 | +0.709 | -3.25 | 63.9 |
+  | tt | neither, v_clean | +1.4 / -5.6 | -0.577 | -0.664 | +2.25 | 72.9 |
+  | ss_hot | lane | +32.4 / +9.0 | +0.320 | -0.086 | +0.17 | 33.0 |
+  | ss_hot | replay | +32.4 / +9.0 | +0.330 | -0.092 | +0.17 | 32.9 |
+  | ss_hot | neither | -1.6 / -3.6 | +0.004 | +0.104 | -0.24 | 50.8 |
+  | ff_cold | lane | +27.3 / +19.9 | +0.659 | +0.653 | -4.28 | 76.8 |
+  | ff_cold | replay | +27.4 / +19.9 | +0.664 | +0.658 | -4.34 | 76.6 |
+  | ff_cold | neither | +0.3 / -3.3 | -0.567 | -0.553 | +1.26 | 100.7 |
+  | ss_cold | lane | +43.8 / +19.9 | +0.268 | +0.685 | -3.13 | 68.1 |
+  | ss_cold | replay | +44.0 / +19.9 | +0.276 | +0.687 | -3.17 | 67.9 |
+  | ss_cold | neither | -0.8 / -8.9 | -0.282 | -0.647 | +1.24 | 101.5 |
+
+  The lane's rows here are read by the same script as the replays (pdb.py, 25 ps grid, window above), so they
+  differ from its printed rows by a little (tt: 0.193 against 0.200, -0.55 against -0.56 ps). "Neither" is the
+  replay with the far end's memory and the LO's asymmetry both taken out, the state a receiver reaches after
+  data has run for a few hundred ns; it is still the lane's bits, CK, LO phase and trims.
+  - Conclusion: no circuit fix is built, and the model should not carry it: a running receiver has neither
+    memory. The lane's start should: (1) idle the far end at its balanced level (both legs at the common
+    level, in the start's groups and before the first bit), or compose the mixers' RF coupling (xmix*.rbp,
+    rbn) at the level the data's mean gives; (2) compose each differential pair's thermal nodes (the .t of the
+    VCO, clock buffer, interpolators and quads) at their running mean, or hold LO I balanced in the recovery
+    group's operating point as LO Q is. The model's mixer (a = G LPF2[y LO]) has no RF coupling and no
+    temperatures, so neither memory reaches its a and b.
+  - What it means for the rows (replays, not lane runs): with both memories gone pd_balance reads -0.58 /
+    +0.00 / -0.57 / -0.28 and pd_phase_err +2.25 / -0.24 / +1.26 / +1.24 ps at tt / ss_hot / ff_cold /
+    ss_cold, so pd_phase_err would hold at every corner and pd_balance would still miss at three. pd_balance
+    is steep in the phase: PRBS7 at an LO locked to it gives a baseband u = a + jb close to one line (its minor axis
+    0.04 to 0.06 of its major in rms in the clean replays at tt, ss_hot, ff_cold; 0.125 in v_on), so
+    sgn(a^2 - b^2) takes nearly one sign a few ps from 45 degrees. a_rms over the window rises by 38 / 55 / 31
+    / 50 %, to 72.9 / 50.8 / 100.7 / 101.5 mV, against the model's 56.3 / 32.3 / 82.8 / 69.3 mV on the same
+    window (lane at c1f3438), 18 to 36 % under; the model's training run gives 67.6 / 38.8 / 103.3 /
+    97.1 mV over its own long run. a_rms_err's pass at c1f3438 rests on the memory's compression: mending the
+    start alone would fail it unless the model's gain moves too (not examined: the clock-phase run's gain is
+    one figure for its three boosts' windows).
+  - Cost: a replay with the comparators 124 to 289 CPU s, without them 55 to 60 CPU s; a clock-path run
+    (th_a, th_b) 186 and 168 CPU s (/usr/bin/time, shared machine).
 
 ## Channel
 
