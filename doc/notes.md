@@ -764,6 +764,14 @@ from the schematic unless stated.
     97.1 mV over its own long run. a_rms_err's pass at c1f3438 rests on the memory's compression: mending the
     start alone would fail it unless the model's gain moves too (not examined: the clock-phase run's gain is
     one figure for its three boosts' windows).
+  - The same temperatures move the LO's quadrature: LO Q's lag after LO I runs 48.43, 49.02, 49.35, 49.47 ps
+    over 2-4, 10-12, 20-22, 28-30 ns on the clock path with self-heating (th_a) and stays at 49.50 ps without
+    (th_b); the lane's pass 2 has 49.87 to 49.62 ps (tt, 0-3 to 25-28 ns), 49.51 to 49.98 ps over the other
+    corners. The blocks' clock-phase run reads lo_q over 1.5 to 12.8 ns from a ring started still: the lane's
+    model parameters at tt give lo_q_phase 0.244406 LO periods, 48.75 ps at its 199.48 ps, th_a's own mean
+    over 1.5 to 12.8 ns to the printed digit. So the model takes LO Q about 0.8 to 0.9 ps earlier than the
+    transistor LO of the lane and of a warm receiver; the PD's zero sits at half the quadrature, so this moves
+    the model's lock by about 0.4 ps (estimate, not run). Not mended here (benches/blocks.py is others').
   - Cost: a replay with the comparators 124 to 289 CPU s, without them 55 to 60 CPU s; a clock-path run
     (th_a, th_b) 186 and 168 CPU s (/usr/bin/time, shared machine).
 
