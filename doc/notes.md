@@ -748,8 +748,9 @@ from the schematic unless stated.
   data has run for a few hundred ns; it is still the lane's bits, CK, LO phase and trims.
   - Conclusion: no circuit fix is built, and the model should not carry it: a running receiver has neither
     memory. The lane's start should: (1) idle the far end at its balanced level (both legs at the common
-    level, in the start's groups and before the first bit), or compose the mixers' RF coupling (xmix*.rbp,
-    rbn) at the level the data's mean gives; (2) compose each differential pair's thermal nodes (the .t of the
+    level, in the start's groups and before the first bit), so that the mixers' RF coupling starts charged
+    where the data's mean leaves it (composing rbp and rbn balanced under an idle y would keep the memory);
+    (2) compose each differential pair's thermal nodes (the .t of the
     VCO, clock buffer, interpolators and quads) at their running mean, or hold LO I balanced in the recovery
     group's operating point as LO Q is. The model's mixer (a = G LPF2[y LO]) has no RF coupling and no
     temperatures, so neither memory reaches its a and b.
