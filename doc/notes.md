@@ -745,7 +745,11 @@ from the schematic unless stated.
   The lane's rows here are read by the same script as the replays (pdb.py, 25 ps grid, window above), so they
   differ from its printed rows by a little (tt: 0.193 against 0.200, -0.55 against -0.56 ps). "Neither" is the
   replay with the far end's memory and the LO's asymmetry both taken out, the state a receiver reaches after
-  data has run for a few hundred ns; it is still the lane's bits, CK, LO phase and trims.
+  data has run for a few hundred ns; it is still the lane's bits, CK, LO phase and trims. The model's linear
+  baseband on each replay's own y and LO crossings (G LPF2[y(t - tau) sin(phase)], G, tau and poles from the
+  lane's parameters; rp/lin.py) holds means of +3.1 / -2.6, +0.2 / -1.1, +3.2 / -0.4 and +2.9 / -4.6 mV on
+  the clean replays, within 0.9 to 3.4 mV of theirs, and +3.2 / -3.0 mV under v_on (tt), where the memories
+  add +29.6 / +16.0 mV.
   - Conclusion: no circuit fix is built, and the model should not carry it: a running receiver has neither
     memory. The lane's start should: (1) idle the far end at its balanced level (both legs at the common
     level, in the start's groups and before the first bit), so that the mixers' RF coupling starts charged
