@@ -747,7 +747,7 @@ from the schematic unless stated.
   replay with the far end's memory and the LO's asymmetry both taken out, the state a receiver reaches after
   data has run for a few hundred ns; it is still the lane's bits, CK, LO phase and trims. The model's linear
   baseband on each replay's own y and LO crossings (G LPF2[y(t - tau) sin(phase)], G, tau and poles from the
-  lane's parameters; rp/lin.py) holds means of +3.1 / -2.6, +0.2 / -1.1, +3.2 / -0.4 and +2.9 / -4.6 mV on
+  lane's parameters; rp/lin.py, 5.4 ns to the end) holds means of +3.1 / -2.6, +0.2 / -1.1, +3.2 / -0.4 and +2.9 / -4.6 mV on
   the clean replays, within 0.9 to 3.4 mV of theirs, and +3.2 / -3.0 mV under v_on (tt), where the memories
   add +29.6 / +16.0 mV.
   - Conclusion: no circuit fix is built, and the model should not carry it: a running receiver has neither
