@@ -705,9 +705,10 @@ from the schematic unless stated.
     (2) The start is composed from operating points with the clock path still and LO I held one way, so the
     HBTs of each differential pair start at unequal temperatures (pass 2's ties at tt: the I quad's devices at
     +2.08 and 0.00 K, the I interpolator's input pair at 8.90 and 0.33 K, the clock buffer's I pair at 7.07 and
-    0.00 K, the VCO's up to 7.97 and 0.00 K); they equalise with a time constant of about 12 ns, and meanwhile
-    the LO is not half-wave symmetric: at the I quad's bases (replay v_on) a duty of 0.566 over 1 to 3 ns, 0.511 over 5 to
-    7 ns, 0.502 over 25 to 27 ns (Q 0.511, 0.505, 0.500), and at the interpolators' outputs a DC of +12.2 /
+    0.00 K, the VCO's up to 7.97 and 0.00 K); they equalise with a time constant of about 12 ns (the I quad's
+    pair 2.32 K apart at 0 ns, 0.19 K at 29 ns, th_a below), and meanwhile the LO is not half-wave symmetric:
+    at the I quad's bases (replay v_on) a duty of 0.566 over 1 to 3 ns, 0.511 over 5 to 7 ns, 0.502 over 25
+    to 27 ns (Q 0.511, 0.505, 0.500), and at the interpolators' outputs a DC of +12.2 /
     +9.1 mV (I / Q) over 0 to 3 ns falling to +1.0 / +0.2 mV over 24 to 27 ns (lane raw). On the clock path
     alone (th/, the lane's clock-phase deck with y held, 30 ns from its operating point) LO Q's DC runs
     +5.6, +3.3, +1.6, +0.9 mV over 3-6, 9-12, 18-21, 27-30 ns with the kit's self-heating (th_a) and stays at
@@ -719,7 +720,7 @@ from the schematic unless stated.
     RF pair is driven out of its linear range by the memory, and the I quad's own temperatures add a shift the
     bases' duty does not show (sym LO with the quads heated as composed: a +11.7 mV, n_losym; heated evenly:
     +4.1 mV, n_losym_bal; b -5.6 and +1.6 mV; LOs through 20 ohm).
-  - Either memory alone carries the offset at tt: without the far end's (y before the data at its window
+  - Both memories are needed: taking either out removes the offset at tt. Without the far end's (y before the data at its window
     mean, v_idle) a and b hold -1.7 / -6.3 mV; without the LO's asymmetry (LO made half-wave symmetric,
     (x(t) - x(t + T/2)) / 2, quads heated evenly, v_symbal) +3.2 / +1.2 mV.
   - The far end's memory also compresses the baseband: the RF pair sits off balance through the window, and
