@@ -117,7 +117,8 @@ class Lane(Blocks):
         return "\n".join(lines)
 
     def far_end(self, launches, bits):
-        """PRBS from the far end: bit n launched at launches[n], 30 ps edges, 1.6 Vppd open circuit behind 50 ohm.
+        """PRBS from the far end: bit n launched at launches[n], 30 ps edges, 1.6 Vppd open circuit behind 50 ohm,
+        from the balanced idle.
 
         A B source's pwl of time, not a pwl source: ngspice puts a breakpoint at each corner of a pwl source and
         cuts the step after it, so pass 2 took about 10 % more time points than the idle pass 1 and its CK fell
@@ -125,7 +126,7 @@ class Lane(Blocks):
         edges from a B source the two stayed within 0.3 ps over 3 ns (tt). The step limit resolves each edge.
         """
         ramp = EDGE / 0.8
-        points, level = [(0.0, -1)], -1
+        points, level = [(0.0, 0)], 0           # from the balanced idle of the start and pass 1
         for at, bit in zip(launches, bits):
             new = 1 if bit else -1
             if new != level:
@@ -223,7 +224,11 @@ def measure(lane, plot):
                  "written by benches/lane.py for the model's eye and baseband runs")
 
     # START: every node tied to the composed operating points of the receiver's groups
-    idle = "vfp fp 0 {0.8*vcc-0.4}\nvfn fn 0 {0.8*vcc+0.4}"
+    # the far end idles balanced, at its common level, as it starts in pass 2: idling a full swing low put y 156 mV
+    # under balance, which the mixers' RF coupling (about 26 ns) held into the data and, with the LO's duty off
+    # half while the clock path's devices even out their temperatures, set means of 28 to 45 mV on a and b
+    # (notes, Clock recovery baseband)
+    idle = "vfp fp 0 {0.8*vcc}\nvfn fn 0 {0.8*vcc}"
     state = compose(lane, lane.receiver(codes, idle))
     start_cpu = sum(cpu for name, cpu in lane.cpu.items() if name.startswith("start_"))
     print(f"start_cpu_s = {start_cpu:.0f}")
