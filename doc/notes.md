@@ -1142,6 +1142,25 @@ from the schematic unless stated.
   150 MHz of 5 GHz. The two give 22 / 20 / 31 / 35 % of the 32 / 40 / 33 / 49 %; the rest is not split. Attempts
   recorded for a_rms_err: two (mixer calibration attempts 1 and 2, Link model), neither kept.
 
+- The far end idles balanced (commit 7e6a988). Idling a full swing low in the start and pass 1 and starting pass
+  2 from there left y 156 mV off balance (tt), which the mixers' RF coupling (26 ns) held into the data; with
+  the LO's duty off half while the clock path's devices even out their temperatures (about 12 ns from the
+  composed start), it set means of 28 to 45 mV on a and b and compressed the baseband (Clock recovery
+  baseband, "pd_balance: the offset of a and b on data"). The far end now idles at its common level and
+  pass 2's first bit leaves from there. Lanes at 7e6a988 (signoff sim, schematic and model, runs
+  /work/runs/lead/lane_s2_<corner>), tt / ss_hot / ff_cold / ss_cold: 0 errors in 160 bits; eye 77.6 / 88.4 /
+  104.6 / 99.3 mV; margins 32.4 / 35.5, 42.0 / 32.1, 34.2 / 37.6, 35.2 / 36.4 ps; model_eye 8.2 / 9.1 / 4.1 /
+  6.5 %; a_rms 74.5 / 53.4 / 101.9 / 104.3 mV on transistors against the model's 69.6 / 45.8 / 100.3 / 101.1,
+  a_rms_err 6.7 / 14.1 / 1.6 / 3.2 % (met); pd_phase_err +1.39 / -2.07 / -1.20 / -0.31 ps (met); pd_balance
+  -0.583 / +0.720 / +0.401 / +0.066 (met at ss_cold only); ck_drift 5.1 / 1.6 / 7.8 / 7.3 ps; CPU 1,562 /
+  1,646 / 1,941 / 1,810 s. The a_rms figures in the entry above (the model's excess) belonged to the
+  compressed start; the model's own-window figures that entry's replays were set against are mended too
+  (e17f059), so with both a_rms_err holds.
+- pd_balance is steep in the phase on this stimulus: PRBS7 on an LO locked to it gives u close to one line
+  (minor axis 0.04 to 0.06 of the major in rms, replays above), so sgn(a - b) sgn(a + b) takes nearly one sign a
+  few ps from 45 degrees, and the row's +-0.2 asks the transistor PD's zero within about a picosecond of the
+  model's where pd_phase_err holds it within 3.3 ps. Still missed at tt, ss_hot and ff_cold.
+
 ## Offset bench
 
 - A single deck could not carry both parts. The sampler's latches stop the run on a NaN
