@@ -13,12 +13,13 @@ vpd pdsrc 0 {vdd*pdon}
 rpd pdsrc pd 1k
 
 xdut iref pd pg vtt vccbias vddbias 0 bias
+xdut_ptat pt pg pd vccbias 0 ptat
 xdut_ctle ib_ctle pg iref pd vccbias 0 bias_line
-xdut_mixi ib_mixi pg iref pd vccbias 0 bias_line
-xdut_mixq ib_mixq pg iref pd vccbias 0 bias_line
-xdut_bbi ib_bbi pg iref pd vccbias 0 bias_line
-xdut_bbq ib_bbq pg iref pd vccbias 0 bias_line
-xdut_vref ib_vref pg iref pd vccbias 0 bias_line
+xdut_mixi ib_mixi pt iref pd vccbias 0 bias_line
+xdut_mixq ib_mixq pt iref pd vccbias 0 bias_line
+xdut_bbi ib_bbi pt iref pd vccbias 0 bias_line
+xdut_bbq ib_bbq pt iref pd vccbias 0 bias_line
+xdut_vref ib_vref pt iref pd vccbias 0 bias_line
 xdut_vco ib_vco pg iref pd vccbias 0 bias_line
 xdut_dac ib_dac pg iref pd vccbias 0 bias_line
 xdut_clkbuf ib_clkbuf pg iref pd vccbias 0 bias_line

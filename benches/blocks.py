@@ -28,6 +28,8 @@ DEMUX_LATENCY = 6              # CK periods from a sampler decision to demux15's
 HIER = ["sampler", "div2", "demux14", "rx_top"]
 BIAS_LINES = ("ib_ctle ib_mixi ib_mixq ib_bbi ib_bbq ib_vref ib_vco ib_dac ib_clkbuf ib_pii ib_piq ib_pick "
               "ib_smp ib_div ib_dmx ib_c2c")
+# the lines on the ptat cell's gate line pt, as rx_top has them
+PTAT_LINES = re.findall(r"(?m)^xbias_\w+ (ib_\w+) pt ", (ROOT / "circuits" / "rx_top.sp").read_text())
 MIXER_BOOSTS = (0, 3, 7)       # CTLE outputs spanning the boosts' amplitudes, a third of the clock-phase run each
 MIXER_LEAD, MIXER_READ = 1.5e-9, 3.0e-9    # a lead-in, then the last 3 ns of each: the poles near 176 MHz forget
 POLES_FROM = 40e6              # the mixer's RF coupling (1.9 pF, 50 kOhm) takes the RF-to-a response down below 16 MHz
@@ -113,8 +115,9 @@ class Blocks:
             raise ValueError(f"no bias line {', '.join(sorted(unknown))}")
         return "\n".join([
             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vcc iref {IREF}", self.power_up(),
-            "xbias iref pd pg vtt vcc vdd 0 bias",
-            *[f"xbias_{net[3:]} {net} pg iref pd vcc 0 bias_line" for net in nets]])
+            "xbias iref pd pg vtt vcc vdd 0 bias", "xbias_ptat pt pg pd vcc 0 ptat",
+            *[f"xbias_{net[3:]} {net} {'pt' if net in PTAT_LINES else 'pg'} iref pd vcc 0 bias_line"
+              for net in nets]])
 
     def mixer_guess(self, *instances):
         """The RF pair's bases near vb, one VBE and a quarter of the rest of vcc (the mixer's bias divider): with no

@@ -23,11 +23,12 @@ vpd pds 0 0
 rpd pds pd 1k
 * the lines that feed a block here
 xbias iref pd pg vtt vcc vdd 0 bias
-xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
-xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
-xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
-xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
-xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_ptat pt pg pd vcc 0 ptat
+xbias_mixi ib_mixi pt iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pt iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pt iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pt iref pd vcc 0 bias_line
+xbias_vref ib_vref pt iref pd vcc 0 bias_line
 
 * RF
 * Upper level through 50 Ohm a side: a tone of amplitude v(env) at f_lo + df plus a

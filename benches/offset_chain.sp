@@ -9,12 +9,13 @@ iref vcc iref 50u
 vpd pds 0 0
 rpd pds pd 1k
 xbias iref pd pg vtt vcc vdd 0 bias
+xbias_ptat pt pg pd vcc 0 ptat
 xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
-xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
-xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
-xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
-xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
-xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pt iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pt iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pt iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pt iref pd vcc 0 bias_line
+xbias_vref ib_vref pt iref pd vcc 0 bias_line
 xbias_vco ib_vco pg iref pd vcc 0 bias_line
 xbias_dac ib_dac pg iref pd vcc 0 bias_line
 xbias_clkbuf ib_clkbuf pg iref pd vcc 0 bias_line

@@ -10,8 +10,9 @@ vvdd vdd gnd dc {vdd}
 vpd pd gnd dc 0
 iiref vcc iref dc 50u
 xbias iref pd pg vtt vcc vdd gnd bias
-xbias_mixi ib_mixi pg iref pd vcc gnd bias_line
-xbias_mixq ib_mixq pg iref pd vcc gnd bias_line
+xbias_ptat pt pg pd vcc gnd ptat
+xbias_mixi ib_mixi pt iref pd vcc gnd bias_line
+xbias_mixq ib_mixq pt iref pd vcc gnd bias_line
 xbias_clkbuf ib_clkbuf pg iref pd vcc gnd bias_line
 xbias_pii ib_pii pg iref pd vcc gnd bias_line
 xbias_piq ib_piq pg iref pd vcc gnd bias_line

@@ -10,12 +10,13 @@ vvdd vdd 0 {vdd}
 iref vcc iref 50u
 vpd pd 0 0
 xbias iref pd pg vtt vcc vdd 0 bias
+xbias_ptat pt pg pd vcc 0 ptat
 xbias_ctle ib_ctle pg iref pd vcc 0 bias_line
-xbias_mixi ib_mixi pg iref pd vcc 0 bias_line
-xbias_mixq ib_mixq pg iref pd vcc 0 bias_line
-xbias_bbi ib_bbi pg iref pd vcc 0 bias_line
-xbias_bbq ib_bbq pg iref pd vcc 0 bias_line
-xbias_vref ib_vref pg iref pd vcc 0 bias_line
+xbias_mixi ib_mixi pt iref pd vcc 0 bias_line
+xbias_mixq ib_mixq pt iref pd vcc 0 bias_line
+xbias_bbi ib_bbi pt iref pd vcc 0 bias_line
+xbias_bbq ib_bbq pt iref pd vcc 0 bias_line
+xbias_vref ib_vref pt iref pd vcc 0 bias_line
 xbias_smp ib_smp pg iref pd vcc 0 bias_line
 xbias_dmx ib_dmx pg iref pd vcc 0 bias_line
 
@@ -99,9 +100,11 @@ xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 * have the held demux latches and the comparators' SR latches: guesses latch them. With KLU
 * the operating point fails at ff_cold and ss_cold (gmin and source stepping, then the
 * transient op), with or without the guesses. With them the sparse solver finds it, by source
-* stepping at ff_cold and by the transient op at ss_cold. Gmin stepping never finds it at either
+* stepping at ff_cold and by the transient op at ss_cold. Gmin stepping never found it at either
 * corner and took most of the operating point's CPU (about 92 of 97 s at ff_cold), so the route
-* starts at source stepping: no first plain iteration (noopiter), no gmin stepping (gminsteps=0).
+* started at source stepping (noopiter, gminsteps=0). Since the ptat cell (its self-biased core)
+* joined the deck, source stepping and the transient op both fail at ss_cold and dynamic gmin
+* stepping finds it (scratch runs, design notes, Clock recovery baseband): the default route.
 .nodeset v(xsmp.mrp)={vcc-0.05} v(xsmp.mrn)={vcc-0.35} v(s0p)={vcc-0.05} v(s0n)={vcc-0.35}
 + v(xsmp.mfp)={vcc-0.05} v(xsmp.mfn)={vcc-0.35} v(xsmp.sfp)={vcc-0.05} v(xsmp.sfn)={vcc-0.35}
 + v(s1p)={vcc-0.05} v(s1n)={vcc-0.35}
@@ -109,7 +112,6 @@ xcs sp sn thn thn t0 t1 t2 t3 t4 clk q_s qb_s vdd 0 cmp
 + v(a1p)={vcc-0.02} v(a1n)={vcc-0.3} v(b1p)={vcc-0.02} v(b1n)={vcc-0.3}
 + v(q_ap)={vdd} v(qb_ap)=0 v(q_an)={vdd} v(qb_an)=0 v(q_bp)={vdd} v(qb_bp)=0
 + v(q_bn)={vdd} v(qb_bn)=0 v(q_d)={vdd} v(qb_d)=0 v(q_s)={vdd} v(qb_s)=0
-.options noopiter gminsteps=0
 
 .control
 set num_threads=1
@@ -170,6 +172,7 @@ set devices = (
 + smp_tail t xsmp.xmf.tail xsmp.xmf.et
 + smp_tail t xsmp.xsf.tail xsmp.xsf.et
 + smp_tail t xsmp.xrt.tail xsmp.xrt.et
++ bias_ptat f pt xbias_ptat.e2
 + bias_helper f vcc ib_ctle
 + bias_helper f vcc ib_mixi
 + bias_helper f vcc ib_mixq

@@ -31,12 +31,14 @@ xre8 ei8 tail gnd rppd w=2u l=0.65u
 cwtail tail gnd 3f ; wire est
 
 * TAIL
-xqt tail ib et gnd npn13G2 Nx=6 ; 300 uA
+* six units of the line's current, which follows T (ptat cell), so that gm / VT and the
+* gain hold over temperature (VREF at 0.25 to 0.4 of a_rms, design review R20, P1)
+xqt tail ib et gnd npn13G2 Nx=6 ; 370 uA at 27 C, 270 at -40 C, 440 at 105 C (ss)
 xret et gnd gnd rppd w=1u l=7u m=6
 
 * LOADS AND POLE 3
-* 0.22 V drop: the pair keeps 0.6 V VCE cold with the mixer's 0.3 V drop above it,
-* also when it limits (collector at VCC - 0.44 V)
+* 0.27 V drop at 27 C, 0.22 V cold, where the mixer's drop above it is 0.3 V on its own
+* line: the pair keeps 0.6 V VCE cold, also when it limits (collector at VCC - 0.5 V)
 xrlp vcc cp gnd rppd w=2u l=10.8u ; about 1.47 kOhm
 xrln vcc cn gnd rppd w=2u l=10.8u
 xclp vcc cp cap_cmim w=12u l=12u ; 216 fF: pole 3 near 450 MHz against the LO ripple
@@ -46,14 +48,15 @@ cwcn cn gnd 4f ; wire est
 
 * SHIFT AND POLE 2
 * A constant-drop shift keeps the gain that a divider would lose. The sinks draw
-* (VCC - VGS) / 65 kOhm times six, so the drop over 7.9 kOhm grows with VCC and the
-* output sits near 0.3 V at every corner; vrefgen copies this half.
+* (VCC - VGS) / 65 kOhm times six, so the drop over 7.5 kOhm grows with VCC and the
+* output sits near 0.35 V at every corner (the loads' drop rises with T as the
+* follower's VBE falls); vrefgen copies this half.
 xqfp vcc cp efp gnd npn13G2 Nx=2 ; about 140 uA
 xqfn vcc cn efn gnd npn13G2 Nx=2
-xrsp efp outp gnd rppd w=2u l=60u ; about 7.9 kOhm, wide against mismatch
-xrsn efn outn gnd rppd w=2u l=60u
-xcop outp gnd cap_cmim w=7u l=7u ; 74 fF with the loads: pole 2 near 200 MHz
-xcon outn gnd cap_cmim w=7u l=7u
+xrsp efp outp gnd rppd w=2u l=57u ; about 7.5 kOhm, wide against mismatch; 55 mV less
+xrsn efn outn gnd rppd w=2u l=57u ; than 7.9 kOhm gave, for the loads' larger drop
+xcop outp gnd cap_cmim w=7.2u l=7.2u ; 78 fF with the loads: pole 2 near 200 MHz
+xcon outn gnd cap_cmim w=7.2u l=7.2u
 xry vcc gy gnd rppd w=0.5u l=125u ; about 65 kOhm
 xmy gy gy gnd gnd sg13_hv_nmos w=16u l=4u
 xmsp outp gy gnd gnd sg13_hv_nmos w=16u l=4u m=6 ; long and large against mismatch

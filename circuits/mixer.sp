@@ -1,6 +1,12 @@
 * mixer: RF buffer, Gilbert cell with the LO quad on top, first baseband pole
 .subckt mixer rfp rfn lop lon bbp bbn ib vcc gnd
 
+* The currents and drops written below are per 50 uA of line current. The mixers' line
+* comes from the ptat cell and follows T, so that gm / VT and the conversion gain hold
+* over temperature: 62 uA at 27 C (load drop 0.42 V), 46 uA at -40 C and 73 uA at
+* 105 C (ss; 0.34 and 0.53 V), 54 uA at -40 C (ff). The LO shift grows with it, which
+* keeps the quad's VCE hot (0.66 V least at ss_hot, bench mixbb).
+
 * RF BUFFER
 * Emitter followers isolate the CTLE node; the RF pair is AC-coupled because a CML
 * stage shifting the CTLE's VCC - 0.2 V down to VCC - 0.7 V would itself run at 0.3 V VCE.

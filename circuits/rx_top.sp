@@ -5,12 +5,13 @@
 
 * BIAS
 xbias iref pd pg vtt vcc vdd gnd bias
+xbias_ptat pt pg pd vcc gnd ptat
 xbias_ctle ib_ctle pg iref pd vcc gnd bias_line
-xbias_mixi ib_mixi pg iref pd vcc gnd bias_line
-xbias_mixq ib_mixq pg iref pd vcc gnd bias_line
-xbias_bbi ib_bbi pg iref pd vcc gnd bias_line
-xbias_bbq ib_bbq pg iref pd vcc gnd bias_line
-xbias_vref ib_vref pg iref pd vcc gnd bias_line
+xbias_mixi ib_mixi pt iref pd vcc gnd bias_line
+xbias_mixq ib_mixq pt iref pd vcc gnd bias_line
+xbias_bbi ib_bbi pt iref pd vcc gnd bias_line
+xbias_bbq ib_bbq pt iref pd vcc gnd bias_line
+xbias_vref ib_vref pt iref pd vcc gnd bias_line
 xbias_vco ib_vco pg iref pd vcc gnd bias_line
 xbias_dac ib_dac pg iref pd vcc gnd bias_line
 xbias_clkbuf ib_clkbuf pg iref pd vcc gnd bias_line

@@ -7,14 +7,14 @@
 * load drop, follower density and shift as in bbamp, so that the thresholds' common
 * mode is a and b's at every corner; the load at a third of bbamp's current, the
 * follower and shift at half
-xrl1 vcc rl1 gnd rppd w=2u l=10.8u ; 3 x 1.47 kOhm at 50 uA: bbamp's 0.22 V drop
-xrl2 rl1 rl2 gnd rppd w=2u l=10.8u
+xrl1 vcc rl1 gnd rppd w=2u l=10.8u ; 3 x 1.47 kOhm at a sixth of bbamp's tail: its drop,
+xrl2 rl1 rl2 gnd rppd w=2u l=10.8u ; both on lines of the ptat cell, so the drops track over T
 xrl3 rl2 rc gnd rppd w=2u l=10.8u
 xqc rc rc ec gnd npn13G2 Nx=1 ; diode cascode keeps the tail under 1.6 V VCE
-xqt ec ib et gnd npn13G2 Nx=1 ; 50 uA
+xqt ec ib et gnd npn13G2 Nx=1 ; 62 uA at 27 C
 xret et gnd gnd rppd w=1u l=7u
 xqf vcc rc ef gnd npn13G2 Nx=1 ; about 70 uA, bbamp's follower density
-xrt ef up7 gnd rppd w=1u l=59.2u ; twice bbamp's 7.9 kOhm less half the ladder
+xrt ef up7 gnd rppd w=1u l=56.2u ; twice bbamp's 7.5 kOhm less half the ladder
 xry vcc gy gnd rppd w=0.5u l=125u ; bbamp's sink reference
 xmy gy gy gnd gnd sg13_hv_nmos w=16u l=4u
 xms dn7 gy gnd gnd sg13_hv_nmos w=16u l=4u m=3 ; half of a bbamp sink
