@@ -302,15 +302,32 @@ class Blocks:
     def mixer_rest(self):
         """The baseband's offset at rest (a and b at the operating point, LO held one way, RF pair balanced): what a
         schematic without mismatch carries to the comparators. The clock-phase run's fit leaves a mean that follows
-        the chain's compression on data (31 to 43 mV on b at tt and ss_cold), which is no offset."""
+        the chain's compression on data (31 to 43 mV on b at tt and ss_cold), which is no offset.
+
+        Also the mixers', bbamps' and their lines' node voltages, named as in the clock-phase deck: its operating
+        point takes them as guesses (clock_phases)."""
         body = "\n".join([
             self.supplies(),
             "vlop lop0 0 {vcc-0.05}", "vlon lon0 0 {vcc-0.35}", "rlop lop0 lop 50", "rlon lon0 lon 50",
             "vlqp lqp0 0 {vcc-0.05}", "vlqn lqn0 0 {vcc-0.35}", "rlqp lqp0 lqp 50", "rlqn lqn0 lqn 50",
             "vrfp rfp0 0 dc {vcc-0.2}", "vrfn rfn0 0 dc {vcc-0.2}", "rrfp rfp0 rfp 50", "rrfn rfn0 rfn 50",
             self.baseband(), ".op", ".options rshunt=1e9"])
-        data = self.sim("mixer_rest", body, ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
-        return float(data["v(ap)"][0] - data["v(an)"][0]), float(data["v(bp)"][0] - data["v(bn)"][0])
+        data = self.sim("mixer_rest", body, ["all"])
+        nodes = {}
+        for name, values in data.items():
+            match = re.fullmatch(r"v\(([^#()]+)\)", name) or re.fullmatch(r"([^#()]+)", name)
+            if match and name != "time":
+                nodes[match[1]] = float(values[0].real)
+        offset = (nodes["ap"] - nodes["an"], nodes["bp"] - nodes["bn"])
+        outputs = {"bbp": "aip", "bbn": "ain", "bqp": "bip", "bqn": "bin", "ap": "ap", "an": "an", "bp": "bp",
+                   "bn": "bn", "pt": "pt", "pg": "pg"}
+        guess = {}
+        for node, volts in nodes.items():
+            if re.fullmatch(r"(xmix|xmixq|xbb|xbbq)\.\w+|ib_\w+", node):
+                guess[re.sub(r"^xmix\.", "xmixi.", node)] = volts
+            elif node in outputs:
+                guess[outputs[node]] = volts
+        return offset, guess
 
     # THRESHOLDS
     def vref_table(self):
@@ -373,7 +390,7 @@ class Blocks:
         return centre, (centre - high) / 4, max(delay_centre, delay_high)
 
     # CLOCK PHASES
-    def clock_phases(self, band, dac, pulses, ui, poles):
+    def clock_phases(self, band, dac, pulses, ui, poles, guess=None):
         """From one run at the given band and DAC code with the receiver's clock loads: CK's rise after LO I's at
         every interpolator code and LO Q's, in LO periods; and the mixer-bbamp path's gain and conversion delay
         on data at the CTLE outputs of MIXER_BOOSTS, on the LO the interpolators give it.
@@ -391,6 +408,10 @@ class Blocks:
         no delay): G = |K|, the delay from K's angle. On trapezoid LO sources at the mixer the gain came out 16.5
         where the receiver's LO gives 12.8 (lane at tt); tones at the LO's rate as large as the CTLE output put
         all their power at DC and saturated bbamp (design notes, Link model).
+
+        guess: node voltages of the mixers, bbamps and their lines at rest (mixer_rest), as .nodeset: with the
+        baseband's tails on the ptat cell the operating point failed at ff_cold by every route without them (gmin
+        and source stepping, the transient op; design notes, Clock recovery baseband).
         """
         codes = [index ^ (index >> 1) for index in range(16)]
         stop = PHASE_START + len(codes) * PHASE_WINDOW + 0.1e-9    # an LO edge after the last window's
@@ -430,6 +451,9 @@ class Blocks:
                     points.append(f"{at:.4e} {self.vcc * level:.3f} {at + 20e-12:.4e} {self.vcc * bit:.3f}")
                     level = bit
             lines += [f"vs_c{k}h src_c{k}h 0 pwl({' '.join(points)})", f"rs_c{k}h src_c{k}h c{k}h 200"]
+        if guess:
+            pairs = [f"v({node})={volts:.4f}" for node, volts in sorted(guess.items())]
+            lines.append(".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)))
         lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP}", ".options method=gear rshunt=1e9 gminfactor=3"]
         data = self.sim("clock_phases", "\n".join(lines), ["v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)",
                                                            "v(ckn)", "v(yp)", "v(yn)", "v(ap)", "v(an)", "v(bp)",
@@ -799,20 +823,20 @@ def measure(blocks, log=print, channel="channel"):
         runs["corrected"] = pool.submit(corrected)
         runs["phases"] = pool.submit(lambda: blocks.clock_phases(*lock_point(runs["vco"].result()),
                                                                  runs["pulses"].result()[1], ui,
-                                                                 runs["poles"].result()))
+                                                                 runs["poles"].result(), runs["rest"].result()[1]))
         done = {name: run.result() for name, run in runs.items()}
     vco, (grid, pulses, response), poles = done["vco"], done["corrected"], done["poles"]
     (vref, common), (offset, trim, clock_q) = done["vref"], done["comparator"]
     aperture, phases = done["aperture"], done["phases"]
     # the mixer ran on the AC pulses: its amplitudes take the front end's gain at the specified swing
     mixer = {"tones": [(amplitude * response["gain"], gain, delay) for amplitude, gain, delay in phases["tones"]],
-             "offset": done["rest"]}
+             "offset": done["rest"][0]}
     log("blocks: VCO " + ", ".join(f"band {b} dac {d}: {f / 1e9:.4f} GHz" for (b, d), f in sorted(vco.items())))
     log(f"blocks: front end on PRBS7 at the specified swing against its AC pulse: {response['delay'] * 1e12:+.2f} ps, "
         f"gain {response['gain']:.4f}, offset {response['offset'] * 1e3:+.2f} mV (boost 0)")
     band, dac = lock_point(vco)
     log(f"blocks: clock phases at band {band} dac {dac}, LO period {phases['period'] * 1e12:.2f} ps")
-    log(f"blocks: baseband offset at rest a {done['rest'][0] * 1e3:+.3f} mV, b {done['rest'][1] * 1e3:+.3f} mV; the "
+    log(f"blocks: baseband offset at rest a {mixer['offset'][0] * 1e3:+.3f} mV, b {mixer['offset'][1] * 1e3:+.3f} mV; the "
         f"clock-phase fit's residual mean on data (not used) a {phases['offset'][0] * 1e3:+.2f}, "
         f"b {phases['offset'][1] * 1e3:+.2f} mV")
     for amplitude, gain, delay in mixer["tones"]:
