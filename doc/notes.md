@@ -680,6 +680,101 @@ from the schematic unless stated.
   - The rest is the three transients (34.1 ns, 4 iterations a point at the 10 ps limit, about
     10 CPU ms an iteration; by a perf profile about half of it in the PSP103 model and its libm
     calls, and the six comparators hold 414 of the deck's 496 MOS).
+- Attempt 3 for vref_ratio (review table R20, P1; model.cold_vref_ratio, 0.25 to 0.4): the baseband's
+  gain made to hold over temperature instead of falling as 1 / T, with VREF unchanged. Every figure
+  below is from the schematic; "model" marks figures of bench model (the link model on the blocks'
+  measurements), "mixbb", "vce", "bias" the block benches. Before: CI at c1f3438
+  (/work/runs/lead/ci_c1f3438_spec). After: worktree wip-vrefhot, runs copied to
+  /work/runs/vrefhot/runs/ (BENCH_CORNER folders).
+  - On paper (from the CI's figures): the model's baseband gain G (mixer and bbamp on data) was 15.5 /
+    10.5 / 18.1 / 20.1 at tt / ss_hot / ff_cold / ss_cold, while the boost-0 CTLE pulse is nearly
+    the same at every corner (91 to 100 mV). VREF / (a_rms / G) came to 5.7 / 6.0 / 5.5 / 6.7 mV:
+    with G the same at every corner the ratio would spread 1.21 times, against 1.89 (0.573 / 0.303)
+    with today's G. The row's window allows 1.6. A tail current proportional to T holds
+    gm = Ic / VT, so the gain of a stage whose emitter resistance is mostly re (bbamp: re 173 ohm
+    against 30 ohm of degeneration; mixer 26 against 25) holds too; bbamp alone on it left the
+    estimate at 0.39 at ss_hot, so the mixers' tails follow as well.
+  - Built: circuits/ptat.sp, a delta-VBE core (1 against 8 npn13G2 instances, 58 mV over rppd, pMOS
+    mirror, started by 2.5 uA from the gate line pg, bases grounded in power-down) whose gate line pt
+    feeds the lines of both mixers, both bbamps and vrefgen (rx_top; the block benches and
+    blocks.py's supplies likewise). So vrefgen's replica load tracks bbamp's drop and the thresholds'
+    common mode stays with a and b (mixbb cm_th - cm_a 6 to 13 mV, as before). A pt line carries 1.27
+    times a pg line at tt, 1.49 at ss_hot, 1.08 at ff_cold and 0.93 at ss_cold (scratch deck,
+    /work/runs/vrefhot/t1): at 1.0 times at tt (first sizing) it carried 0.91 times at ff_cold, its
+    helper sat 10 mV higher and vce_max at ff_cold rose from 1.7178 to 1.7231 V (scratch vce run,
+    /work/runs/vrefhot/vce2_ff_cold.out), so the core runs at 31 uA and that level sets the gain.
+    bbamp's shift resistor 7.9 to 7.5 kOhm (and vrefgen's replica shift with it) for the loads'
+    larger drop; pole 2's capacitor 74 to 78 fF. No capacitor on pt: with 0.15 pF the lines settled
+    in 125 ns against 99 (bias, tt).
+  - Model, before -> after (run model_CORNER, commit dce579f; tt's run had the 0.15 pF on pt, the
+    same operating point):
+    | corner | cold_vref_ratio | cold_a_rms_mv | cold_vref_mv | G | cold_lock_us | relock_us |
+    |---|---|---|---|---|---|---|
+    | tt | 0.370 -> 0.267 | 35.6 -> 49.3 | 13.17 -> 13.16 | 15.49 -> 21.29 | 12.22 -> 12.18 | 1.216 -> 1.216 |
+    | ss_hot | 0.573 -> 0.359 | 19.4 -> 30.8 | 11.11 -> 11.03 | 10.50 -> 16.76 | 9.85 -> 10.57 | 1.216 -> 1.216 |
+    | ff_cold | 0.303 -> 0.267 | 47.7 -> 54.4 | 14.48 -> 14.52 | 18.06 -> 20.40 | 8.83 -> 8.49 | 1.216 -> 1.216 |
+    | ss_cold | 0.330 -> 0.338 | 46.0 -> 45.2 | 15.19 -> 15.28 | 20.14 -> 19.40 | 11.41 -> 11.39 | 1.216 -> 1.216 |
+    cold_lock_18db (tt) 12.216 -> 12.184 us; cold_18db_vref_ratio (tt, not a row) 0.421.
+    ff_cold's run is model_ff_cold2 at commit b248910 (below). Row vref_ratio met at every corner on
+    the model, with margins 0.017 (tt, ff_cold) and 0.041 (ss_hot); spread 1.35 against 1.89. Bench
+    model CPU (blocks_cpu_s + model_cpu_s, this machine under other load): 359 / 625 / 483 / 440 CPU s
+    against the CI's 367 / 473 / 449 / 429.
+  - Bench model at ff_cold first failed: the clock-phase deck found no operating point (dynamic and
+    true gmin stepping, source stepping, the transient op; run model_ff_cold). The same deck failed
+    with the lines back on pg and no core but the new bbamp (scratch cp_x2), and with the core but the
+    old bbamp (cp_x5); the CI's deck converged (cp_x4). gminfactor 1.5, 2 and 10, gminsteps=50, gmin
+    1e-11, noopiter and guesses on pt and the lines all failed (cp_*). With guesses for every node of
+    the mixers, bbamps and lines taken from mixer_rest's operating point it converges by true gmin
+    stepping (cp_z1): blocks.py now passes them (commit b248910).
+  - Bench vce took the default operating-point route (gmin stepping first): with the core in the
+    deck, source stepping and the transient op failed at ss_cold (scratch vce_sc, vce_sc_a: the core
+    present with the lines on pg, vce_sc_c1 to c3: with guesses, a capacitor on the core's base
+    node, no start current), while dynamic gmin stepping found it at both corners (vce_sc_d1, d3).
+    vce (runs vce3_ss_cold, vce3_ff_cold, commit b248910), before -> after: vce_min_switch at
+    ss_cold 0.6162 -> 0.6230 V (the mixer quad 0.616 -> 0.635; the least is now the sampler's),
+    vce_min_tail at ss_cold 0.4973 -> 0.4973 V, vce_max at ff_cold 1.7178 -> 1.7177 V (the pg lines'
+    helpers; missed before and after) and at ss_cold 1.6660 -> 1.6656 V. At ff_cold the mixer quad's
+    least VCE falls 0.6136 -> 0.6000 V (vce_min_switch there 0.600007 V: met with no margin; the row
+    is judged at ss_cold) and bbamp's pair 0.721 -> 0.707 V: the mixers' current there is 1.08 times
+    the old. The core's own VCE is 1.22 V at ff_cold (new device in the list, bias_ptat).
+  - mixbb (run mixbb_CORNER; the 0.15 pF on pt, same operating point), before -> after at tt / ss_hot
+    / ff_cold / ss_cold: bb_ripple 0.41 / 0.32 / 0.71 / 0.39 -> 0.61 / 0.57 / 0.88 / 0.36 mV (met,
+    the gain before pole 2 being larger); cmp_hold 2631 / 3058 / 2406 / 2894 -> 2614 / 2922 / 2420 /
+    3030 ps; conv_gain_total 12.14 / 8.66 / 15.53 / 16.34 -> 16.60 / 13.67 / 17.60 / 16.10; cm_a
+    0.390 / 0.409 / 0.377 / 0.313 -> 0.389 / 0.359 / 0.419 / 0.372 V; least linear VCE (RF pair,
+    bbamp pair) at ss_hot 0.702 -> 0.587 V and the mixer tail's VDS 0.295 -> 0.245 V (hot is now a
+    headroom corner too: no row reads it); mixer current 2.43 -> 3.03 mA at tt, 2.30 -> 3.22 mA at
+    ss_hot.
+  - bias (run bias_CORNER): bias_settle, missed before, 109.3 / 127.8 / 93.0 / 101.6 -> 98.9 / 109.5
+    / 87.8 / 102.4 ns; vce_max_helper at ff_cold 1.7091 -> 1.7091 V; power-down current at ss_hot
+    0.63 -> 0.81 mA (pd_bias_ma, no row; 0.055 to 0.17 mA at the other corners, as before or less).
+  - Lane (runs lane_tt and lane_ss_hot, commit dce579f, schematic), before (CI c1f3438) -> after:
+    | row | tt | ss_hot |
+    |---|---|---|
+    | bit errors (160 bits) | 0 -> 0 | 0 -> 0 |
+    | eye_mv | 74.0 -> 116.5 (boost 2 -> 3) | 88.0 -> 83.6 (boost 2) |
+    | margin early / late ps | 29.6 / 35.8 -> 33.7 / 44.8 | 40.0 / 32.8 -> 30.7 / 41.7 |
+    | a_rms_err % | 6.3 -> 9.0 | 1.9 -> 9.9 |
+    | model_eye % | 15.5 -> 8.3 | 8.8 -> 13.9 |
+    | pd_balance | +0.200 -> -0.017 (met) | +0.319 -> -0.307 (missed) |
+    | pd_phase_err ps | -0.56 -> +1.39 | +0.26 -> +10.78 (missed) |
+    | energy pJ/bit | 10.26 -> 10.66 | 9.32 -> 9.92 |
+    | lane CPU s (blocks, front end, start, pass 1, pass 2) | 1,456 -> 1,421 | 1,589 -> 1,668 |
+    At ss_hot pd_phase_err, met before, is now missed: the model's conversion delays there moved from
+    21.5 / 16.0 / 13.1 ps to 6.6 / 10.3 / 9.3 ps (tones of 91 to 189 mV, bench model) with the
+    baseband's larger current, and the lane's lock phase against the model's relation from +2.00 to
+    -3.61 ps; the transistor PD's zero sits 10.8 ps from the model's lock phase. The pd rows are
+    another helper's work (the model's lock and bench lane); this attempt leaves that row worse at
+    ss_hot and both pd rows met at tt.
+  - Not run: bench offset (pd_offset: the comparators' residual offset against VREF is unchanged in
+    mV, but a and b are larger), the lanes at ff_cold and ss_cold, and the other block benches that
+    hold the moved lines (ctle, sampler, rl, pi, offset benches: only their bias lines changed).
+  - Next: the quad's headroom at ff_cold (its load drop grows with the line; a load 10 % lower with
+    pole 1's capacitor 10 % larger would give back about 40 mV at the cost of gain), and the pd rows
+    at ss_hot against the model's new conversion delays. Margins of the row on the model are 0.017 at
+    tt and ff_cold: about 5 % less gain would centre it, but a longer xr2 in the ptat cell for it
+    leaves the pt lines within 2 % of the pg lines at ff_cold (vce_max, above): the gain is better
+    taken off in bbamp.
 
 ## Channel
 
