@@ -9,6 +9,7 @@ import numpy as np
 
 from lanecalc import conversion_delay, pulse_from_ac, wrap
 from spice import ROOT, SimulationError, crossings, prbs7, read_raw, run
+from start import node_voltages
 
 UI_NOMINAL = 100e-12
 EDGE = 30e-12                  # far end, 10-90 %
@@ -312,12 +313,7 @@ class Blocks:
             "vlqp lqp0 0 {vcc-0.05}", "vlqn lqn0 0 {vcc-0.35}", "rlqp lqp0 lqp 50", "rlqn lqn0 lqn 50",
             "vrfp rfp0 0 dc {vcc-0.2}", "vrfn rfn0 0 dc {vcc-0.2}", "rrfp rfp0 rfp 50", "rrfn rfn0 rfn 50",
             self.baseband(), ".op", ".options rshunt=1e9"])
-        data = self.sim("mixer_rest", body, ["all"])
-        nodes = {}
-        for name, values in data.items():
-            match = re.fullmatch(r"v\(([^#()]+)\)", name) or re.fullmatch(r"([^#()]+)", name)
-            if match and name != "time":
-                nodes[match[1]] = float(values[0].real)
+        nodes = node_voltages(self.sim("mixer_rest", body, ["all"]))
         offset = (nodes["ap"] - nodes["an"], nodes["bp"] - nodes["bn"])
         outputs = {"bbp": "aip", "bbn": "ain", "bqp": "bip", "bqn": "bin", "ap": "ap", "an": "an", "bp": "bp",
                    "bn": "bn", "pt": "pt", "pg": "pg"}
@@ -836,7 +832,8 @@ def measure(blocks, log=print, channel="channel"):
         f"gain {response['gain']:.4f}, offset {response['offset'] * 1e3:+.2f} mV (boost 0)")
     band, dac = lock_point(vco)
     log(f"blocks: clock phases at band {band} dac {dac}, LO period {phases['period'] * 1e12:.2f} ps")
-    log(f"blocks: baseband offset at rest a {mixer['offset'][0] * 1e3:+.3f} mV, b {mixer['offset'][1] * 1e3:+.3f} mV; the "
+    log(f"blocks: baseband offset at rest a {mixer['offset'][0] * 1e3:+.3f} mV, "
+        f"b {mixer['offset'][1] * 1e3:+.3f} mV; the "
         f"clock-phase fit's residual mean on data (not used) a {phases['offset'][0] * 1e3:+.2f}, "
         f"b {phases['offset'][1] * 1e3:+.2f} mV")
     for amplitude, gain, delay in mixer["tones"]:
