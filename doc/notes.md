@@ -715,7 +715,9 @@ from the schematic unless stated.
     | ff_cold | 0.303 -> 0.267 | 47.7 -> 54.4 | 14.48 -> 14.52 | 18.06 -> 20.40 | 8.83 -> 8.49 | 1.216 -> 1.216 |
     | ss_cold | 0.330 -> 0.338 | 46.0 -> 45.2 | 15.19 -> 15.28 | 20.14 -> 19.40 | 11.41 -> 11.39 | 1.216 -> 1.216 |
     cold_lock_18db (tt) 12.216 -> 12.184 us; cold_18db_vref_ratio (tt, not a row) 0.421.
-    ff_cold's run is model_ff_cold2 at commit b248910 (below). Row vref_ratio met at every corner on
+    ff_cold's run is model_ff_cold2 at commit b248910 (below). tt again at b248910 (model_tt2, no
+    capacitor on pt, the clock-phase deck with its guesses): 0.2673 (a_rms 49.24 mV, G 21.27, cold
+    lock 12.18 us, relock 1.216 us, cold_lock_18db 12.18 us), against 0.2671 at dce579f. Row vref_ratio met at every corner on
     the model, with margins 0.017 (tt, ff_cold) and 0.041 (ss_hot); spread 1.35 against 1.89. Bench
     model CPU (blocks_cpu_s + model_cpu_s, this machine under other load): 359 / 625 / 483 / 440 CPU s
     against the CI's 367 / 473 / 449 / 429.
