@@ -750,26 +750,29 @@ from the schematic unless stated.
   - bias (run bias_CORNER): bias_settle, missed before, 109.3 / 127.8 / 93.0 / 101.6 -> 98.9 / 109.5
     / 87.8 / 102.4 ns; vce_max_helper at ff_cold 1.7091 -> 1.7091 V; power-down current at ss_hot
     0.63 -> 0.81 mA (pd_bias_ma, no row; 0.055 to 0.17 mA at the other corners, as before or less).
-  - Lane (runs lane_tt and lane_ss_hot, commit dce579f, schematic), before (CI c1f3438) -> after:
-    | row | tt | ss_hot |
-    |---|---|---|
-    | bit errors (160 bits) | 0 -> 0 | 0 -> 0 |
-    | eye_mv | 74.0 -> 116.5 (boost 2 -> 3) | 88.0 -> 83.6 (boost 2) |
-    | margin early / late ps | 29.6 / 35.8 -> 33.7 / 44.8 | 40.0 / 32.8 -> 30.7 / 41.7 |
-    | a_rms_err % | 6.3 -> 9.0 | 1.9 -> 9.9 |
-    | model_eye % | 15.5 -> 8.3 | 8.8 -> 13.9 |
-    | pd_balance | +0.200 -> -0.017 (met) | +0.319 -> -0.307 (missed) |
-    | pd_phase_err ps | -0.56 -> +1.39 | +0.26 -> +10.78 (missed) |
-    | energy pJ/bit | 10.26 -> 10.66 | 9.32 -> 9.92 |
-    | lane CPU s (blocks, front end, start, pass 1, pass 2) | 1,456 -> 1,421 | 1,589 -> 1,668 |
+  - Lane (runs lane_tt and lane_ss_hot at commit dce579f, lane_ff_cold at b248910; schematic), before
+    (CI c1f3438) -> after:
+    | row | tt | ss_hot | ff_cold |
+    |---|---|---|---|
+    | bit errors (160 bits) | 0 -> 0 | 0 -> 0 | 0 -> 0 |
+    | eye_mv | 74.0 -> 116.5 (boost 2 -> 3) | 88.0 -> 83.6 (boost 2) | 95.3 -> 92.9 (boost 3) |
+    | margin early / late ps | 29.6 / 35.8 -> 33.7 / 44.8 | 40.0 / 32.8 -> 30.7 / 41.7 | 29.4 / 42.5 -> 27.9 / 44.4 |
+    | a_rms_err % | 6.3 -> 9.0 | 1.9 -> 9.9 | 7.5 -> 6.2 |
+    | model_eye % | 15.5 -> 8.3 | 8.8 -> 13.9 | 18.1 -> 20.2 (missed) |
+    | pd_balance | +0.200 -> -0.017 (met) | +0.319 -> -0.307 (missed) | +0.662 -> +0.490 (missed) |
+    | pd_phase_err ps | -0.56 -> +1.39 | +0.26 -> +10.78 (missed) | -4.25 -> -2.72 (met) |
+    | energy pJ/bit | 10.26 -> 10.66 | 9.32 -> 9.92 | 11.16 -> 11.29 |
+    | lane CPU s (blocks, front end, start, pass 1, pass 2) | 1,456 -> 1,421 | 1,589 -> 1,668 | 1,862 -> 2,050 |
     At ss_hot pd_phase_err, met before, is now missed: the model's conversion delays there moved from
     21.5 / 16.0 / 13.1 ps to 6.6 / 10.3 / 9.3 ps (tones of 91 to 189 mV, bench model) with the
     baseband's larger current, and the lane's lock phase against the model's relation from +2.00 to
     -3.61 ps; the transistor PD's zero sits 10.8 ps from the model's lock phase. The pd rows are
     another helper's work (the model's lock and bench lane); this attempt leaves that row worse at
-    ss_hot and both pd rows met at tt.
+    ss_hot, both pd rows met at tt and pd_phase_err met at ff_cold. model_eye at ff_cold, met before
+    (18.1 %), is now missed (20.2 %): the model's eye 112.5 -> 111.7 mV against the transistors'
+    95.3 -> 92.9 mV at the same boost; not looked into.
   - Not run: bench offset (pd_offset: the comparators' residual offset against VREF is unchanged in
-    mV, but a and b are larger), the lanes at ff_cold and ss_cold, and the other block benches that
+    mV, but a and b are larger), the lane at ss_cold, and the other block benches that
     hold the moved lines (ctle, sampler, rl, pi, offset benches: only their bias lines changed).
   - Next: the quad's headroom at ff_cold (its load drop grows with the line; a load 10 % lower with
     pole 1's capacitor 10 % larger would give back about 40 mV at the cost of gain), and the pd rows
