@@ -315,11 +315,13 @@ lane (`make lane`) and CI's `signoff run`.
      - binding rows (cold lock, PRBS at ff_cold)
      - a_rms raised rather than VREF lowered (P1): the mixer and bbamp out of saturation with
        the gain made up after the shift (R26), thresholds 10 % lower, on rhigh so that VREF
-       tracks the baseband's gain over temperature (notes, Clock recovery baseband)
+       tracks the baseband's gain over temperature; the mixers', bbamps' and vrefgen's tails on a
+       line proportional to absolute temperature (cell ptat), so that the baseband's gain holds
+       hot (notes, Clock recovery baseband, attempt 3 for vref_ratio)
      - bench model prints cold_vref_ratio, vref_ratio, fd_pullin_ppm and the cold lock of five
        seeds at +300 and -300 ppm, each run; project rows vref_ratio (0.25 to 0.4, every
        corner) and cold_lock_18db (tt); bench vce prints a_rms and vref_ratio on transistors.
-       CI at 4f2de77: cold lock 12.2 / 10.1 / 8.6 / 11.4 us at tt / ss_hot / ff_cold / ss_cold (ff_cold now locks at both ppm), 12.2 us on the 18 dB ladder (tt), FD pull-in 5000 to 6000 ppm; vref_ratio 0.38 / 0.56 / 0.31 / 0.33, missed at ss_hot (pending)
+       CI at 0bd9182: cold lock 12.18 / 10.57 / 8.49 / 11.39 us at tt / ss_hot / ff_cold / ss_cold, 12.18 us on the 18 dB ladder (tt), FD pull-in 6000 ppm; vref_ratio 0.267 / 0.359 / 0.267 / 0.339, met at every corner (0.38 / 0.56 / 0.31 / 0.33 at 4f2de77)
    * - R21
      - The logic bench ran on one hand-made parameter file with 2.7 times the measured a_rms.
      - binding rows (lock)
@@ -349,9 +351,12 @@ lane (`make lane`) and CI's `signoff run`.
      - binding rows (lock phase)
      - The model's mixer carries delay against RF amplitude from PRBS7 at the CTLE outputs of
        boosts 0, 3 and 7 on the interpolators' LO; the gain is taken over the whole run (a 3 ns
-       window's gain followed PRBS7's lines beside the LO; notes, Link model).
+       window's gain followed PRBS7's lines beside the LO; notes, Link model). The lane launches
+       each bit the model's whole delay before its own CK edge, and its far end idles balanced
+       (idling low held y off balance through the mixers' RF coupling into the data and set
+       means of 28 to 45 mV on a and b; notes, Lane and Clock recovery baseband).
      - project rows pd_balance (within +-0.2) and pd_phase_err (under one interpolator step) at
-       every lane corner. CI at 80fd21e: pd_balance +0.20 / +0.32 / +0.66 / +0.28 and pd_phase_err -0.56 / +0.26 / -4.25 / -3.14 ps at tt / ss_hot / ff_cold / ss_cold (+0.82 / -0.34 / +0.80 / +0.86 and -9.0 / +5.6 / -22.4 / -11.1 ps at 4f2de77, before the far end lost its breakpoints): pd_balance missed at three corners, pd_phase_err at ff_cold (pending; two mixer attempts in the notes)
+       every lane corner. CI at 0bd9182: pd_phase_err +0.83 / -0.90 / -1.25 / -0.44 ps at tt / ss_hot / ff_cold / ss_cold, met; pd_balance -0.41 / +0.21 / +0.42 / +0.10, missed at tt, ss_hot and ff_cold (pending, three attempts in the notes; on PRBS7 u lies close to one line, so the balance takes nearly one sign a few ps from 45 degrees)
    * - R25
      - Bias beta-helpers at VCE 1.73 V and references at 1.66 V at ff_cold; references at 1.68
        V at ss_cold, where no row looks.
@@ -367,7 +372,7 @@ lane (`make lane`) and CI's `signoff run`.
        bases shifted 0.2 V under the LO by rsil; bbamp's inputs 0.1 V under the mixer's output
        (notes, Clock recovery baseband)
      - bench vce at ss_cold and ff_cold (CI); bench mixbb rows bb_ripple and cmp_hold at every
-       corner. CI at 4f2de77: vce_min_switch 0.616 V and vce_min_tail 0.496 V at ss_cold (met); bb_ripple 0.32 to 0.71 mV (met)
+       corner. CI at 0bd9182 (the baseband's tails on the ptat cell): vce_min_switch 0.623 V and vce_min_tail 0.497 V at ss_cold (met); bb_ripple 0.36 to 0.88 mV (met). The larger hot current leaves the mixer quad at 0.600 V at ff_cold and, in bench mixbb at ss_hot, the RF and bbamp input pairs at 0.587 V and the mixer tail's VDS at 0.245 V, where no row reads (pending headroom-hot)
    * - R27
      - The data sampler remembers its last decision (24 mV wide with no mismatch at tt).
      - rows sampler_offset, eye
@@ -392,7 +397,7 @@ lane (`make lane`) and CI's `signoff run`.
        demux15 on the bias lines they use; vce's operating point by source stepping; cheaper
        block runs. Each of benches model and lane runs its own block runs (benches share no
        results: a shared cache was tried and taken out).
-     - .ci/run prints its CPU seconds; the README's budget table. CI at 80fd21e: 14,415 CPU s (13,483 at 4f2de77 with shared block runs, 19,070 before), over the 8,000 asked (pending ci-2core)
+     - .ci/run prints its CPU seconds; the README's budget table. CI at 0bd9182: 12,996 CPU s, about 108 minutes on 2 cores at that count (14,415 at 80fd21e, 13,483 at 4f2de77 with shared block runs, 19,070 before), over the 8,000 asked (pending ci-2core)
    * - R31
      - The decoder captured the comparators on the clk250 fall, where they start to reset.
      - binding rows (lock)
@@ -406,15 +411,16 @@ lane (`make lane`) and CI's `signoff run`.
      - binding rows (lock)
      - The lane takes a_rms on the settled part of a and b as sqrt((var a + var b) / 2); the
        model's eye run at the lane's bits, CK period, phase and interpolator code prints its
-       own.
-     - project row a_rms_err (within 20 %) at every lane corner. CI at 80fd21e: 6.3 / 1.9 / 7.5 / 1.6 % at tt / ss_hot / ff_cold / ss_cold, met
+       own over the lane's own window (a window of its own read a different part of PRBS7's
+       slow baseband lines, notes, Lane).
+     - project row a_rms_err (within 20 %) at every lane corner. CI at 0bd9182: 0.3 / 9.9 / 2.0 / 5.2 % at tt / ss_hot / ff_cold / ss_cold, met (at 80fd21e the row was met only through the two windows and the compressed start)
    * - R33
      - The far end was clocked from a line fitted to pass 1's CK while the VCO drifted.
      - binding rows (PRBS, eye)
      - Each bit launched from pass 1's own CK edges.
      - lane.ck_drift_ps then measures what differs between the passes; unit tests of the
        launch times. The far end is a B source's pwl of time: a pwl source's breakpoints cut
-       pass 2's steps and the simulated VCO fell behind pass 1's. CI at 80fd21e: ck_drift 5.9 / 2.1 / 3.8 / 6.9 ps (8.9 / 5.2 / 13.8 / 9.0 at 4f2de77; pending ck-drift-ss-hot)
+       pass 2's steps and the simulated VCO fell behind pass 1's. CI at 0bd9182: ck_drift 4.2 / 2.4 / 7.9 / 7.2 ps (8.9 / 5.2 / 13.8 / 9.0 at 4f2de77; pending ck-drift-ss-hot)
    * - P1
      - Lowering VREF to 0.3 of a_rms would leave pd_offset out of reach.
      - rows pd_offset, cold_lock
@@ -431,7 +437,7 @@ lane (`make lane`) and CI's `signoff run`.
      - 9,000 CPU s cannot hold the whole specification at the lane's cost a step.
      - CI limit
      - As R30; the budget item by item in the README.
-     - .ci/run's CPU seconds. 14,415 CPU s at 80fd21e (pending ci-2core)
+     - .ci/run's CPU seconds. 12,996 CPU s at 0bd9182 (pending ci-2core)
    * - P4
      - One PD zero at one boost cannot serve cold lock at boost 0 and the trained boost.
      - binding rows (lock phase)

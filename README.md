@@ -32,43 +32,46 @@ far end (PRBS7, 800 mVppd, 30 ps edges, 50 ohm a side)
 Every figure names the run that made it and says what it comes from: the schematic
 (transistors, with estimated wire loads), the link model (C++, on parameters measured from
 the schematic blocks at the same corner), or the logic's RTL. Nothing comes from an extracted
-layout yet. CI is `bash .ci/run` on a clean clone (80fd21e, 2026-12-21, empty HOME); block
+layout yet. CI is `bash .ci/run` on a clean clone (0bd9182, 2026-12-21, empty HOME); block
 benches run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`.
 
 | figure | tt | ss_hot | ff_cold | ss_cold | run | from |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors in bits compared (rows prbs_tt, bits_tt, prbs, bits) | 0 in 160 | 0 in 160 | 0 in 160 | 0 in 160 | lane on the model's codes, CI | schematic |
-| codes the logic found on the model: band, dac, boost, pi | 7, 2313, 2, 8 | 13, 2036, 2, 8 | 1, 2265, 3, 8 | 11, 2420, 2, 8 | lane (model's training at the corner), CI | model on schematic blocks |
-| inner eye at the sampler input, at the sampling instants (row eye_height at ss_hot) | 74 mV | 88 mV | 95 mV | 96 mV | lane, CI | schematic |
-| timing margins of the inner eye, early / late (project rows margin_early, margin_late) | 29.6 / 35.8 ps | 40.0 / 32.8 ps | 29.4 / 42.5 ps | 32.4 / 38.2 ps | lane, CI | schematic |
-| the model's open-loop eye on the same bits and CK, its pulse at the trained boost corrected on a front-end transient, and its error (row model_eye) | 85 mV, 15.5 % | 96 mV, 8.8 % | 113 mV, 18.1 % | 109 mV, 13.3 % | lane, CI | model |
-| a_rms on the settled baseband, transistors / model, and the error (project row a_rms_err) | 53.0 / 56.3 mV, 6.3 % | 32.9 / 32.3 mV, 1.9 % | 77.0 / 82.8 mV, 7.5 % | 68.1 / 69.3 mV, 1.6 % | lane, CI | schematic, model |
-| transistor PD balance and phase error at the model's lock phase (project rows pd_balance, pd_phase_err) | +0.20, -0.56 ps | +0.32, +0.26 ps | +0.66, -4.25 ps | +0.28, -3.14 ps | lane, CI | schematic |
-| energy per bit, both supplies, bias included (row energy at tt) | 10.26 pJ/bit | 9.32 pJ/bit | 11.16 pJ/bit | 9.41 pJ/bit | lane, CI | schematic |
-| CK drift between pass 1 and pass 2 (R7) | 5.9 ps | 2.1 ps | 3.8 ps | 6.9 ps | lane, CI | schematic |
-| lane CPU s: block runs, start, pass 1, pass 2, total; CPU s a simulated bit in pass 2 (pass 2 of 28.1 to 28.4 ns) | 340, 61, 318, 800, 1559; 2.8 | 468, 160, 307, 810, 1800; 2.9 | 433, 67, 404, 1045, 2026; 3.7 | 395, 60, 403, 1101, 2009; 3.9 | lane, CI | - |
-| cold lock, worst of five seeds at +300 and -300 ppm, CTLE at lowest boost (row cold_lock) | 12.22 us | 9.85 us | 8.83 us | 11.41 us | bench model, CI | model |
-| cold lock on the ladder with 18 dB at 5 GHz (row cold_lock_18db) | 12.22 us | | | | bench model, CI | model |
-| VREF over a_rms at boost 0, the model's own a and b (row vref_ratio, 0.25 to 0.4) | 0.37 | 0.57 | 0.30 | 0.33 | bench model, CI | model |
+| codes the logic found on the model: band, dac, boost, pi | 7, 2314, 3, 8 | 13, 2036, 2, 8 | 1, 2265, 3, 8 | 11, 2420, 2, 8 | lane (model's training at the corner), CI | model on schematic blocks |
+| inner eye at the sampler input, at the sampling instants (row eye_height at ss_hot) | 123 mV | 89 mV | 104 mV | 100 mV | lane, CI | schematic |
+| timing margins of the inner eye, early / late (project rows margin_early, margin_late) | 37.6 / 42.2 ps | 37.0 / 37.0 ps | 33.9 / 38.4 ps | 36.3 / 35.7 ps | lane, CI | schematic |
+| the model's open-loop eye on the same bits and CK, its pulse at the trained boost corrected on a front-end transient, and its error (row model_eye) | 126 mV, 2.1 % | 98 mV, 10.7 % | 108 mV, 3.4 % | 106 mV, 6.2 % | lane, CI | model |
+| a_rms on the settled baseband, transistors / model over the same window, and the error (project row a_rms_err) | 122.5 / 122.2 mV, 0.3 % | 80.8 / 72.8 mV, 9.9 % | 116.5 / 114.2 mV, 2.0 % | 104.0 / 98.6 mV, 5.2 % | lane, CI | schematic, model |
+| transistor PD balance and phase error at the model's lock phase (project rows pd_balance, pd_phase_err) | -0.41, +0.83 ps | +0.21, -0.90 ps | +0.42, -1.25 ps | +0.10, -0.44 ps | lane, CI | schematic |
+| energy per bit, both supplies, bias included (row energy at tt) | 10.66 pJ/bit | 9.92 pJ/bit | 11.29 pJ/bit | 9.33 pJ/bit | lane, CI | schematic |
+| CK drift between pass 1 and pass 2 (R7) | 4.2 ps | 2.4 ps | 7.9 ps | 7.2 ps | lane, CI | schematic |
+| lane CPU s: block runs, start, pass 1, pass 2, total; CPU s a simulated bit in pass 2 (pass 2 of 28.1 to 28.4 ns) | 347, 46, 265, 775, 1463; 2.7 | 482, 78, 265, 753, 1618; 2.7 | 417, 46, 344, 1011, 1875; 3.6 | 348, 48, 331, 1029, 1790; 3.6 | lane, CI | - |
+| cold lock, worst of five seeds at +300 and -300 ppm, CTLE at lowest boost (row cold_lock) | 12.18 us | 10.57 us | 8.49 us | 11.39 us | bench model, CI | model |
+| cold lock on the ladder with 18 dB at 5 GHz (row cold_lock_18db) | 12.18 us | | | | bench model, CI | model |
+| VREF over a_rms at boost 0, the model's own a and b (row vref_ratio, 0.25 to 0.4) | 0.267 | 0.359 | 0.267 | 0.339 | bench model, CI | model |
 | re-lock from idle, worst of nine phases over 180 degrees (row relock) | 1.216 us | 1.216 us | 1.216 us | 1.216 us | bench model, CI | model |
-| FD pull-in: largest error from which the FD alone brings the loop in | 6000 ppm | 4000 ppm | 6000 ppm | 6000 ppm | bench model, CI | model |
+| FD pull-in: largest error from which the FD alone brings the loop in | 6000 ppm | 6000 ppm | 6000 ppm | 6000 ppm | bench model, CI | model |
 | lock held while the VCO drifts 0.1 K/us over 78 K | held | held | held | held | bench model, CI | model |
 | logic bench around the model: failures in its cases (hand-made and measured tt and ff_cold files) | 0 | | | | bench logic, CI (no corner) | RTL, model |
 | return loss, DC to 5 GHz (row return_loss) | 15.5 dB | 14.6 dB | 15.9 dB | 14.9 dB | rl, CI | schematic |
 | VCO range over bands and DAC; least band overlap (vco_low, vco_high, vco_overlap on the schematic VCO) | 3.59-7.12 GHz; 587 MHz | 3.03-5.71 GHz; 445 MHz | 4.30-8.99 GHz; 772 MHz | 3.00-6.24 GHz; 490 MHz | vco, CI | schematic |
 | VCO I/Q error | 0.23 deg | 0.38 deg | 0.24 deg | 0.20 deg | vco, CI | schematic |
 | largest VCE at full channel swing (row vce_max at ff_cold) | | | 1.718 V (bias helpers) | 1.666 V | vce, CI | schematic |
-| least VCE at full swing: switching, tail (rows at ss_cold) | | | 0.614 V, 0.723 V | 0.616 V, 0.497 V | vce, CI | schematic |
-| baseband at boost 0 on transistors, PRBS7 through the channel: a_rms, VREF over a_rms | | | 57.4 mV, 0.29 | 60.1 mV, 0.28 | vce, CI | schematic |
-| LO ripple at the comparators (row bb_ripple); comparators' window against the capturing clk250 rise, setup / hold (R31) | 0.41 mV; 3161 / 621 ps | 0.32 mV; 2685 / 1018 ps | 0.71 mV; 3496 / 406 ps | 0.39 mV; 2787 / 886 ps | mixbb, CI | schematic |
-| bias settling from a 0.5 ns supply ramp (row bias_settle) | 109 ns | 128 ns | 93 ns | 102 ns | bias, CI | schematic |
+| least VCE at full swing: switching, tail (rows at ss_cold) | | | 0.600 V, 0.724 V | 0.623 V, 0.497 V | vce, CI | schematic |
+| baseband at boost 0 on transistors, PRBS7 through the channel: a_rms, VREF over a_rms | | | 65.2 mV, 0.26 | 59.1 mV, 0.28 | vce, CI | schematic |
+| LO ripple at the comparators (row bb_ripple); comparators' window against the capturing clk250 rise, setup / hold (R31) | 0.61 mV; 3154 / 607 ps | 0.57 mV; 2801 / 777 ps | 0.88 mV; 3447 / 420 ps | 0.36 mV; 2620 / 1025 ps | mixbb, CI | schematic |
+| bias settling from a 0.5 ns supply ramp (row bias_settle) | 99 ns | 110 ns | 88 ns | 102 ns | bias, CI | schematic |
 | demux14 margins: stage 1 setup / hold, stage 2 setup / hold; CK/4 duty | 123 / 76 / 147 / 175 ps, 49.8 % | 124 / 72 / 153 / 173 ps, 47.8 % | 119 / 80 / 139 / 179 ps, 50.7 % | 123 / 74 / 149 / 174 ps, 46.2 % | demux, CI | schematic |
 | demux15 input margins setup / hold; CK/4 duty (rows demux15_*) | 398 / 134 ps, 49.5 % | 457 / 47 ps, 47.5 % | 345 / 200 ps, 50.4 % | 448 / 64 ps, 46.1 % | demux15, CI | schematic |
-| CPU of CI (all four corners and the builds) | 14,415 CPU s, 2,329 s of wall time | | | | `bash .ci/run` on a clean clone of 80fd21e, 8 cores | - |
+| CPU of CI (all four corners and the builds) | 12,996 CPU s, 2,073 s of wall time | | | | `bash .ci/run` on a clean clone of 0bd9182, 8 cores | - |
 
-The inner eye at tt is 74 mV where the CI at 4f2de77 gave 118 mV: the logic's boost sweep on the model now
-settles on boost 2 at tt and ss_hot (3 before) and 3 at ff_cold (4), after the clock-phase run's data
-source moved to corners every 20 ps; every lane row holds at the new codes.
+The mixers', bbamps' and vrefgen's tails run on a line proportional to absolute temperature (cell ptat), so
+that the baseband's gain holds hot (row vref_ratio, met at every corner on the model); the logic's boost sweep
+on the model now settles on boost 3 at tt (2 before), where the inner eye is 123 mV. The lane's far end idles
+balanced and launches each bit the model's whole delay before its CK edge, and the model's comparison runs read
+the lane's own window (notes, Lane): rows a_rms_err and pd_phase_err hold at every corner; pd_balance holds at
+ss_cold only (pending).
 
 The lane compares 160 bits a corner: it shows that the slice carries PRBS7 on transistors at
 every corner on the codes and lock phase that the logic found on the model; it proves no low
@@ -82,27 +85,24 @@ met yet, and every part not built yet, are listed in signoff/pending.
 ### CPU budget
 
 CI must fit two cores within 120 minutes; the specification's whole sign-off is held at
-10,800 CPU s, and today's content at 8,000. CPU s of the last CI run (80fd21e, on 8 cores
-loaded 8 to 13 runs deep, which raises every run's CPU: the block runs took 253 CPU s at tt
-on an idle machine and 334 in CI), by item:
+10,800 CPU s, and today's content at 8,000. CPU s of the last CI run (0bd9182, on 8 cores, the machine
+otherwise idle), by item:
 
 | item | CPU s | source |
 |---|---|---|
-| lane at four corners, each with its own block runs | 7,394 (1,559 / 1,800 / 2,026 / 2,009; block runs 340 / 468 / 433 / 395) | lane's own count, CI |
-| bench model at four corners: its own block runs, and the model runs | 2,089 (block runs 1,637 and 34 for the 18 dB pulses; model runs 384) | bench model's count, CI |
-| bench vce at ff_cold and ss_cold | about 1,080 (501 / 578 to 663) | signoff sim on the same decks, a loaded machine |
+| lane at four corners, each with its own block runs | 6,746 (1,463 / 1,618 / 1,875 / 1,790; block runs 347 / 482 / 417 / 348) | lane's own count, CI |
+| bench model at four corners: its own block runs, and the model runs | about 1,820 (block runs 1,528 and 21 for the 18 dB pulses; model runs 274) | bench model's count, CI |
+| bench vce at ff_cold and ss_cold | about 1,080 (501 / 578 to 663) | signoff sim on the same decks, a loaded machine (80fd21e) |
 | bench demux15 at four corners | about 1,600 (380 / 330 / 453 / 437) | signoff sim on the same decks, a loaded machine |
 | bench mixbb at four corners | about 800 (165 / 188 / 218 / 225) | signoff sim on the same decks |
 | bench demux at four corners | about 640 (140 / 139 / 178 / 180) | signoff sim on the same decks |
-| benches vco, divider, rl, bias; bench logic; builds and unit tests | the rest, about 800 | by difference |
-| whole CI | 14,415 | .ci/run |
+| benches vco, divider, rl, bias; bench logic; builds and unit tests | the rest, about 300 by difference (the figures from a loaded machine above run high) | by difference |
+| whole CI | 12,996 | .ci/run |
 
-On 2 cores that is about 120 minutes (14,415 / 2) at this count, at the limit, and 6,415 CPU s
-over today's 8,000. Since the CI at 4f2de77 (13,483): benches model and lane each run their own
-block runs again (benches share no results), about 1,600 CPU s more; the lane's pass 2 is 28 ns
-from an earlier start with no gmin stepping and no breakpoints at the far end (800 to 1,100 CPU
-s against 924 to 1,313), vce's operating point and far end cost about 0.7 of before, the
-clock-phase run 0.78, divider 0.6 to 0.9. Not met: pending ci-2core.
+On 2 cores that is about 108 minutes (12,996 / 2) at this count, inside the 120-minute limit with little to
+spare, and about 5,000 CPU s over today's 8,000. Since the CI at 80fd21e (14,415, a machine loaded 8 to 13
+runs deep) no lever was added: the difference is mostly the machine's load.
+Attempts and their figures are in the notes; not met: pending ci-2core.
 
 ## Use
 

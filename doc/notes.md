@@ -1261,6 +1261,25 @@ from the schematic unless stated.
   few ps from 45 degrees, and the row's +-0.2 asks the transistor PD's zero within about a picosecond of the
   model's where pd_phase_err holds it within 3.3 ps. Still missed at tt, ss_hot and ff_cold.
 
+- Lanes at 8f44715 (the far end idling balanced, the launch from the model's whole delay, the like-for-like
+  window, and the baseband's tails on the ptat cell; signoff sim, schematic and model, runs
+  /work/runs/lead/lane_m3_<corner>), tt / ss_hot / ff_cold / ss_cold: the logic trained boost 3 / 2 / 3 / 2;
+  0 errors in 160 bits; eye 123.2 / 88.6 / 104.3 / 100.3 mV; margins 37.6 / 42.2, 37.0 / 37.0, 33.9 / 38.4,
+  36.3 / 35.7 ps; model_eye 2.1 / 10.7 / 3.4 / 6.2 %; a_rms 122.5 / 80.8 / 116.5 / 104.0 mV on transistors
+  against the model's 122.2 / 72.8 / 114.2 / 98.6, a_rms_err 0.3 / 9.9 / 2.0 / 5.2 %; pd_phase_err +0.83 /
+  -0.90 / -1.25 / -0.44 ps; pd_balance -0.413 / +0.205 / +0.422 / +0.099 (met at ss_cold only); ck_drift 4.2
+  / 2.4 / 7.9 / 7.2 ps; energy 10.66 / 9.92 / 11.29 / 9.33 pJ/bit; CPU 1,544 / 1,766 / 2,016 / 1,883 s. On
+  the old lane bench the ptat change had put pd_phase_err at ss_hot at +10.8 ps and model_eye at ff_cold at
+  20.2 % (attempt 3 for vref_ratio, Clock recovery baseband); with the bench's faults mended both hold.
+
+- CI at 0bd9182 (clean clone, empty HOME, 8 cores, the machine otherwise idle): SIGNOFF OPEN, exit 0, 2,073 s
+  of wall time, 12,996 CPU s. Every lane figure is the same as in the lanes at 8f44715 above (0bd9182 adds
+  records only); bench model: cold lock 12.18 / 10.57 / 8.49 / 11.39 us, 12.18 us on the 18 dB ladder, re-lock
+  1.216 us, FD pull-in 6,000 ppm at every corner, vref_ratio 0.267 / 0.359 / 0.267 / 0.339 (met at every
+  corner); bench vce at ff_cold: the mixer quad's least VCE 0.600 V; bench mixbb at ss_hot: the RF and
+  bbamp input pairs' least VCE 0.587 V and the mixer tail's VDS 0.245 V (no row reads them; pending
+  headroom-hot).
+
 ## Offset bench
 
 - A single deck could not carry both parts. The sampler's latches stop the run on a NaN
