@@ -780,6 +780,10 @@ from the schematic unless stated.
     the model's lock by about 0.4 ps (estimate, not run). Not mended here (benches/blocks.py is others').
   - Cost: a replay with the comparators 124 to 289 CPU s, without them 55 to 60 CPU s; a clock-path run
     (th_a, th_b) 186 and 168 CPU s (/usr/bin/time, shared machine).
+  - Since then: (1) is built (commit 7e6a988: the far end idles at its common level in the start and pass 1
+    and pass 2 starts from there); (2), the thermal start, is not. The a_rms figures of the model quoted
+    above are its own-window figures: over the lane's window (commit e17f059) the lanes after (1) hold
+    a_rms_err within 15 % at every corner (section Lane).
 - Attempt 3 for vref_ratio (review table R20, P1; model.cold_vref_ratio, 0.25 to 0.4): the baseband's
   gain made to hold over temperature instead of falling as 1 / T, with VREF unchanged. Every figure
   below is from the schematic; "model" marks figures of bench model (the link model on the blocks'
