@@ -37,6 +37,8 @@ inline EyeResult open_loop_eye(FrontEnd &front, const Sampler &sampler, double c
     double low_one = std::numeric_limits<double>::infinity();
     double high_zero = -std::numeric_limits<double>::infinity();
     EyeResult result;
+    if (window.given() && window.stop >= front.covered_until(far, static_cast<int64_t>(bits.size())))
+        return result;    // the window reaches past the given bits: no eye
     int64_t first = static_cast<int64_t>(std::floor(-delay / ck_period)) - 1;
     int64_t last = static_cast<int64_t>(std::ceil((bits.size() * bit_period - delay) / ck_period)) + 1;
     for (int64_t j = first; j <= last; ++j) {
@@ -57,8 +59,6 @@ inline EyeResult open_loop_eye(FrontEnd &front, const Sampler &sampler, double c
             }
         }
     }
-    if (window.given() && window.stop >= front.covered_until(far, static_cast<int64_t>(bits.size())))
-        result.ones = result.zeros = 0;    // the window reaches past the given bits
     result.inner = (result.ones && result.zeros) ? low_one - high_zero : 0.0;
     return result;
 }
@@ -90,7 +90,7 @@ inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const In
     double lo_q = 2.0 * M_PI * mixer.lo_q_turns();
     double sum[2] = {0.0, 0.0}, square[2] = {0.0, 0.0}, product = 0.0;
     int64_t read = 0;
-    double first = -1.0, last = -1.0;
+    double first = -1.0, begin = -1.0, last = -1.0;    // first covered step, first and last read
     double limit = window.given() ? window.stop : count * bit_period + 4e-9;
     if (window.given() && window.stop - mixer.delay() >= front.covered_until(far, count)) return BasebandResult{};
     for (int64_t n = 0; n * dt <= limit; ++n) {
@@ -104,7 +104,7 @@ inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const In
         double phi = 2.0 * M_PI * (t - delay) / ck_period + 2.0 * M_PI * interpolator.turns(pi_code);
         mixer.step(front.signal(shifted, far), std::sin(phi), std::sin(phi - lo_q));
         if (window.given() ? t < window.start : t - first < settle) continue;
-        if (window.given() && first < window.start) first = t;
+        if (begin < 0) begin = t;
         double ab[2] = {mixer.a(), mixer.b()};
         for (int k = 0; k < 2; ++k) {
             sum[k] += ab[k];
@@ -123,6 +123,6 @@ inline BasebandResult open_loop_baseband(FrontEnd &front, Mixer &mixer, const In
     double covariance = product / read - mean[0] * mean[1];
     double angle = 0.5 * std::atan2(2.0 * covariance, var[0] - var[1]);
     result.angle = angle < 0 ? angle + M_PI : angle;
-    result.window = window.given() ? last - first : last - first - settle;
+    result.window = last - begin;
     return result;
 }

@@ -92,16 +92,18 @@ otherwise idle), by item:
 |---|---|---|
 | lane at four corners, each with its own block runs | 6,746 (1,463 / 1,618 / 1,875 / 1,790; block runs 347 / 482 / 417 / 348) | lane's own count, CI |
 | bench model at four corners: its own block runs, and the model runs | about 1,820 (block runs 1,528 and 21 for the 18 dB pulses; model runs 274) | bench model's count, CI |
-| bench vce at ff_cold and ss_cold | about 1,080 (501 / 578 to 663) | signoff sim on the same decks, a loaded machine (80fd21e) |
-| bench demux15 at four corners | about 1,600 (380 / 330 / 453 / 437) | signoff sim on the same decks, a loaded machine |
-| bench mixbb at four corners | about 800 (165 / 188 / 218 / 225) | signoff sim on the same decks |
-| bench demux at four corners | about 640 (140 / 139 / 178 / 180) | signoff sim on the same decks |
-| benches vco, divider, rl, bias; bench logic; builds and unit tests | the rest, about 300 by difference (the figures from a loaded machine above run high) | by difference |
+| bench vce at ff_cold and ss_cold | about 835 (414 / 421) | wall time of each ngspice run, CI (one thread, the machine otherwise idle) |
+| bench demux15 at four corners | about 1,310 (295 / 288 / 345 / 379) | the same |
+| bench vco at four corners | about 830 (203 / 214 / 204 / 207) | the same |
+| bench mixbb at four corners | about 690 (127 / 163 / 191 / 207) | the same |
+| bench demux at four corners | about 500 (118 / 109 / 139 / 138) | the same |
+| benches divider, rl, bias | about 210 | the same |
+| bench logic; builds and unit tests | the rest, under 100 by difference (the wall times above run a little over their CPU) | by difference |
 | whole CI | 12,996 | .ci/run |
 
 On 2 cores that is about 108 minutes (12,996 / 2) at this count, inside the 120-minute limit with little to
 spare, and about 5,000 CPU s over today's 8,000. Since the CI at 80fd21e (14,415, a machine loaded 8 to 13
-runs deep) no lever was added: the difference is mostly the machine's load.
+runs deep) no CPU lever was added: the difference is mostly the machine's load.
 Attempts and their figures are in the notes; not met: pending ci-2core.
 
 ## Use

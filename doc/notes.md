@@ -1961,5 +1961,6 @@ from the schematic unless stated.
 | idac | d0..d9 itune ib vcc vdd gnd | d0..d11 itune ib vcc vdd gnd | F3: 10 or 11 bits at no more than 60 ppm can't cover a band step and the temperature drift on both sides |
 | bias | iref pd ib_* vtt vcc vdd gnd | iref pd pg vtt vcc vdd gnd | the sixteen tail lines moved into bias_line, so that a deck holds only the lines it feeds. pg is the mirrors' gate line |
 | bias_line | not given (part of bias) | ib pg iref pd vcc gnd | one tail line with its mirror, reference HBT, beta helper, bleed, power-down switches and line filter, as in the bias cell before |
+| ptat (new) | not given (part of bias) | pt pg pd vcc gnd | the gate line pt of a current proportional to absolute temperature (delta-VBE core, started from pg); the lines of both mixers, both bbamps and vrefgen mirror pt in place of pg, so that the baseband's gain holds hot (R20, P1; attempt 3 for vref_ratio, Clock recovery baseband) |
 | rx_top | not given | vcc vdd gnd, padp padn iref pd rstn b0..b2 sq s0..s3 d0..d11 c0..c3 v0..v2, five trim bits per comparator (tah, tal, tbh, tbl, td, ts), q0..q39 clk250, the six comparator outputs | the logic's view of the slice; supplies first because ngspice dropped the vdd port when it came 111th of 112 (its name is also a parameter of signoff's header) and the 1.2 V domain floated |
 | rlatch (new leaf), sampler | sampler of 5 slatch | rlatch dp dn ckp ckn qp qn ib vcc gnd, as slatch; sampler of 2 slatch (the masters) and 3 rlatch (the slaves and the retime latch), its ports unchanged | at ss_cold a slave's data pair has VCE of its VBE less the swing: one device a side instead of four gives the 70 mV that 0.6 V needs, and only the masters' pairs need four instances for matching (R10) |
