@@ -4,8 +4,9 @@ Design review
 One table for every finding: R1 to R11 from the review of the plan, R12 to R19 from the
 review of the first lane, F1 to F12 found while building, S1 and S2 from the second
 review of the plan, which worked two cases through by reading and simulated nothing, R20 to
-R33 from the review of the corners and P1 to P5 from the review of the revised plan
-(corners); R25, R27 to R29 and P2 wait for the bias, sampler and offsets work.
+R33 from the review of the corners, P1 to P5 from the review of the revised plan
+(corners) and D1 from a read of the user documents; R25, R27 to R29 and P2 wait for the
+bias, sampler and offsets work.
 Figures are from the schematic at the typical corner unless a corner is named. The runs
 are the block benches (`signoff sim signoff/alfiq.toml BENCH --corner CORNER`), the
 lane (`make lane`) and CI's `signoff run`.
@@ -451,3 +452,9 @@ lane (`make lane`) and CI's `signoff run`.
        nothing that was kept; a pull-in mode (proportional path only) during the wake's bias
        step.
      - logic bench checks that idle keeps them; row relock at every corner. CI at 4f2de77: re-lock 1.216 us at every corner and phase
+   * - D1
+     - User documents omitted the bias current and that a band kept from a cold lock fails hot
+       at the slow corner, and said every run start clears the error count.
+     - documents
+     - Stated in the user documents.
+     - none (documents)

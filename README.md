@@ -27,6 +27,8 @@ far end (PRBS7, 800 mVppd, 30 ps edges, 50 ohm a side)
   bias (tail lines, vtt, power-down), lsh (1.2 V to 2.5 V control bits)
 ```
 
+The bias current is 50 uA, sourced into iref from vcc.
+
 ## Results
 
 Every figure names the run that made it and says what it comes from: the schematic
@@ -52,7 +54,7 @@ benches run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`.
 | VREF over a_rms at boost 0, the model's own a and b (row vref_ratio, 0.25 to 0.4) | 0.267 | 0.359 | 0.267 | 0.339 | bench model, CI | model |
 | re-lock from idle, worst of nine phases over 180 degrees (row relock) | 1.216 us | 1.216 us | 1.216 us | 1.216 us | bench model, CI | model |
 | FD pull-in: largest error from which the FD alone brings the loop in | 6000 ppm | 6000 ppm | 6000 ppm | 6000 ppm | bench model, CI | model |
-| lock held while the VCO drifts 0.1 K/us over 78 K | held | held | held | held | bench model, CI | model |
+| lock held while the VCO drifts 0.1 K/us over 78 K from the corner's own lock | held | held | held | held | bench model, CI | model |
 | logic bench around the model: failures in its cases (hand-made and measured tt and ff_cold files) | 0 | | | | bench logic, CI (no corner) | RTL, model |
 | return loss, DC to 5 GHz (row return_loss) | 15.5 dB | 14.6 dB | 15.9 dB | 14.9 dB | rl, CI | schematic |
 | VCO range over bands and DAC; least band overlap (vco_low, vco_high, vco_overlap on the schematic VCO) | 3.59-7.12 GHz; 587 MHz | 3.03-5.71 GHz; 445 MHz | 4.30-8.99 GHz; 772 MHz | 3.00-6.24 GHz; 490 MHz | vco, CI | schematic |
@@ -65,6 +67,10 @@ benches run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`.
 | demux14 margins: stage 1 setup / hold, stage 2 setup / hold; CK/4 duty | 123 / 76 / 147 / 175 ps, 49.8 % | 124 / 72 / 153 / 173 ps, 47.8 % | 119 / 80 / 139 / 179 ps, 50.7 % | 123 / 74 / 149 / 174 ps, 46.2 % | demux, CI | schematic |
 | demux15 input margins setup / hold; CK/4 duty (rows demux15_*) | 398 / 134 ps, 49.5 % | 457 / 47 ps, 47.5 % | 345 / 200 ps, 50.4 % | 448 / 64 ps, 46.1 % | demux15, CI | schematic |
 | CPU of CI (all four corners and the builds) | 12,996 CPU s, 2,073 s of wall time | | | | `bash .ci/run` on a clean clone of 0bd9182, 8 cores | - |
+
+A band kept from a lock at one end of the temperature range does not reach the data rate at the
+other end at the slow corner (a lock made at -40 C fails as the die warms to 105 C), so the start
+command must be given again after such a change.
 
 The mixers', bbamps' and vrefgen's tails run on a line proportional to absolute temperature (cell ptat), so
 that the baseband's gain holds hot (row vref_ratio, met at every corner on the model); the logic's boost sweep

@@ -234,7 +234,8 @@ the longest run of consecutive error-free interpolator codes (ties to the lower 
 the code at the run's start plus half its length; with no error-free code, the first pair
 with fewest errors. The checker predicts each bit from the received bits 6 and 7 before
 it, so one wrong bit counts up to three times. The running error count is cleared when run
-starts.
+starts after the sweep. A wake or a return from a loss of lock does not clear it, so clear it
+with control bit 4 once locked.
 
 ## Registers
 
