@@ -70,7 +70,9 @@ benches run with `signoff sim signoff/alfiq.toml BENCH --corner CORNER`.
 
 A band kept from a lock at one end of the temperature range does not reach the data rate at the
 other end at the slow corner (a lock made at -40 C fails as the die warms to 105 C), so the start
-command must be given again after such a change.
+command must be given again after such a change. Band 11, which the logic finds at ss_cold on
+the model (codes row above), tops out at 4.98 GHz at ss_hot on the schematic VCO (bench vco,
+`signoff sim` at f84636a).
 
 The mixers', bbamps' and vrefgen's tails run on a line proportional to absolute temperature (cell ptat), so
 that the baseband's gain holds hot (row vref_ratio, met at every corner on the model); the logic's boost sweep
