@@ -112,6 +112,9 @@ otherwise idle), by item:
 On 2 cores that is about 108 minutes (12,996 / 2) at this count, inside the 120-minute limit with little to
 spare, and about 5,000 CPU s over today's 8,000. Since the CI at 80fd21e (14,415, a machine loaded 8 to 13
 runs deep) no CPU lever was added: the difference is mostly the machine's load.
+Two later CIs of afea683 on clean clones, 8 cores each, counted 12,036 and 6,861 CPU s (1,769 and
+1,222 s of wall time; the lane 781 / 874 / 1,104 / 1,016 a corner in the second) on the same content: the
+count moves by nearly a factor two between hosts, so the budget is judged on the larger.
 Attempts and their figures are in the notes; not met: pending ci-2core.
 
 ## Use
